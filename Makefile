@@ -1,0 +1,43 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/tcam.toml
+CORNER ?= tt
+PYTHON ?= python3
+BENCHES := function pattern search leakage energy discriminate offset
+
+.PHONY: all setup netlists benches demo test signoff pending $(BENCHES) clean
+
+all: netlists benches
+
+setup:
+	$(PYTHON) -m pip install --quiet pytest
+
+# NETLISTS AND BENCHES
+netlists:
+	$(PYTHON) tools/gen_netlists.py
+
+benches:
+	$(PYTHON) tools/gen_benches.py
+
+# ONE BENCH AT ONE CORNER (make search CORNER=ss)
+$(BENCHES): all
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# MAIN JOB: write and search a pattern on transistors at typical
+demo: all
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+	$(SIGNOFF) sim $(CONFIG) search --corner tt
+	$(PYTHON) tools/show_run.py build/signoff/tcam.sim.function/spec/function/tt/run.log \
+		build/signoff/tcam.sim.search/spec/search/tt/run.log
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# WHOLE SIGN-OFF
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Figures of the slice benches, made from the raw values that a deck prints
+into its run log: the slower decision of a search, the worst margins and
+stage times, and the search energy scaled to the whole array.
+
+    python3 bench/measure.py search [LOG]
+    python3 bench/measure.py energy [LOG]
+
+LOG defaults to $SIGNOFF_DIR/run.log. Any missing or unreadable value is an
+error, never a zero."""
+
+import os
+import re
+import sys
+
+LINE = re.compile(r"^(raw_\w+)\s*=\s*(\S+)\s*$")
+
+ENTRIES = 16
+BITS = 16
+SLICE_CELLS = ENTRIES + BITS - 1  # the critical word and column
+DECISIONS = ("miss_a", "match", "miss_b")
+ENERGY_CASES = ("miss_one", "match", "miss_all")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def parse(text):
+    """Every raw_ value of a log, each printed once."""
+    values = {}
+    for line in text.splitlines():
+        found = LINE.match(line.strip())
+        if not found:
+            if line.strip().startswith("raw_"):
+                raise MeasureError(f"unreadable line: {line.strip()}")
+            continue
+        name, number = found.groups()
+        try:
+            value = float(number)
+        except ValueError:
+            raise MeasureError(f"{name} is not a number: {number}") from None
+        if value != value or value in (float("inf"), float("-inf")):
+            raise MeasureError(f"{name} is not finite: {number}")
+        if name in values:
+            raise MeasureError(f"{name} printed twice")
+        values[name] = value
+    return values
+
+
+def need(values, name):
+    if name not in values:
+        raise MeasureError(f"missing {name}")
+    return values[name]
+
+
+def search_figures(values):
+    """The slower of the full match and the one-bit misses, the smaller
+    margin of each kind and the slowest stage times."""
+    if need(values, "raw_decision_errors") != 0:
+        raise MeasureError("a decision was wrong, so no search time is valid")
+    times = {d: need(values, f"raw_time_{d}_ns") for d in DECISIONS}
+    for decision, time in times.items():
+        if time <= 0:
+            raise MeasureError(f"search time of {decision} is not positive: {time}")
+    misses = [need(values, f"raw_margin_{d}_mv") for d in DECISIONS if d != "match"]
+    return {
+        "time_ns": max(times.values()),
+        "time_match_ns": times["match"],
+        "time_miss_ns": max(times["miss_a"], times["miss_b"]),
+        "margin_match_mv": need(values, "raw_margin_match_mv"),
+        "margin_miss_mv": min(misses),
+        "clk_to_sl_ns": max(need(values, f"raw_sl_{d}_ns") for d in DECISIONS),
+        "clk_to_trip_ns": max(need(values, f"raw_trip_{d}_ns") for d in DECISIONS),
+        "clk_to_sae_ns": max(need(values, f"raw_sae_{d}_ns") for d in DECISIONS),
+    }
+
+
+def energy_figures(values):
+    """One search of the whole array with 15 entries missing. Each supply
+    class counts once at its real number of copies: the critical entry's
+    sense row 15 times at its costlier miss and once at a match, the cells
+    as 256 over the 31 simulated, and the periphery at its costliest search.
+    The other 15 sense rows of the slice repeat the critical entry's class
+    and are left out."""
+    if need(values, "raw_decision_errors") != 0:
+        raise MeasureError("a decision was wrong, so the energy is not of a search")
+
+    def energy(supply, case):
+        return need(values, f"raw_e_{supply}_{case}_fj")
+
+    def costliest(supply):
+        return max(energy(supply, case) for case in ENERGY_CASES)
+
+    row_miss = max(energy("crit", "miss_one"), energy("crit", "miss_all"))
+    row_match = energy("crit", "match")
+    periphery = sum(costliest(s) for s in ("ctrl", "sl", "rep", "wr"))
+    cells = costliest("cell") * ENTRIES * BITS / SLICE_CELLS
+    total = periphery + cells + (ENTRIES - 1) * row_miss + row_match
+    if total <= 0:
+        raise MeasureError(f"search energy is not positive: {total}")
+    return {
+        "fj_per_bit": total / (ENTRIES * BITS),
+        "pj_per_search": total / 1000,
+        "row_miss_fj": row_miss,
+        "row_match_fj": row_match,
+        "control_fj": costliest("ctrl"),
+        "search_lines_fj": costliest("sl"),
+        "replica_fj": costliest("rep"),
+    }
+
+
+FIGURES = {"search": search_figures, "energy": energy_figures}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in FIGURES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    if len(argv) == 3:
+        path = argv[2]
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("measure: SIGNOFF_DIR is not set and no log was named", file=sys.stderr)
+            return 1
+        path = os.path.join(folder, "run.log")
+    try:
+        with open(path, encoding="utf-8", errors="replace") as log:
+            figures = FIGURES[argv[1]](parse(log.read()))
+    except (OSError, MeasureError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

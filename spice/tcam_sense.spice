@@ -1,0 +1,91 @@
+.subckt tcam_sense_slice vdd vss pre_n sae_n ml rml outp outn
+* Every pair below is placed symmetric about one vertical axis, with the
+* tail on the axis. The ml and rml routes into the input gates, and the
+* outp and outn routes, are matched in layer, width, vias and length.
+
+* MATCH-LINE PRECHARGE
+* tcam_mlpre size, symmetric pair with the rml precharge
+xpre ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* TAIL
+* on the axis, tcam_sa size
+xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* INPUT PAIR
+* symmetric pair, tcam_sa size
+xin1 dp ml tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin2 dn rml tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CROSS-COUPLED PAIRS
+* symmetric pfet pair
+xlp1 outn outp dp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp2 outp outn dn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* symmetric nfet pair
+xln1 outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xln2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* RESET TO VSS
+* symmetric pair on the inner drains
+xrp dp sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrn dn sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* symmetric pair on the outputs
+xrop outp sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xron outn sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tcam_sense_slice
+
+.subckt tcam_sense_replica vdd vss pre_n rsl rml trip
+* compare finger of tcam_cell, one finger of each device here and two in the cell
+.param wc=0.6
+
+.subckt tcam_sense_dummy vss rml
+* data gates off, search gates off, cell sizes
+xda1 rml vss na vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xda2 rml vss na vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xsa1 na vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xsa2 na vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xdb1 rml vss nb vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xdb2 rml vss nb vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xsb1 nb vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xsb2 nb vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+.ends tcam_sense_dummy
+
+* REPLICA PRECHARGE
+* two tcam_mlpre devices: rml carries about 75 fF, twice a match line
+* symmetric pair with the ml precharge
+xpre1 rml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpre2 rml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* HALF-CURRENT STACK
+* The replica stack and the 16 dummy pairs are placed as one plain row.
+* one finger of each: half a one-bit miss's current
+xrd rml vdd rn vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xrs rn rsl vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+
+* DUMMY PAIRS
+xd0 vss rml tcam_sense_dummy
+xd1 vss rml tcam_sense_dummy
+xd2 vss rml tcam_sense_dummy
+xd3 vss rml tcam_sense_dummy
+xd4 vss rml tcam_sense_dummy
+xd5 vss rml tcam_sense_dummy
+xd6 vss rml tcam_sense_dummy
+xd7 vss rml tcam_sense_dummy
+xd8 vss rml tcam_sense_dummy
+xd9 vss rml tcam_sense_dummy
+xd10 vss rml tcam_sense_dummy
+xd11 vss rml tcam_sense_dummy
+xd12 vss rml tcam_sense_dummy
+xd13 vss rml tcam_sense_dummy
+xd14 vss rml tcam_sense_dummy
+xd15 vss rml tcam_sense_dummy
+
+* TRIP INVERTER
+* pfet 8x the nfet: switches near 1.0 V at tt on a slow ramp
+xtn trip rml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtp trip rml vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30
+.ends tcam_sense_replica
+
+.subckt tcam_sense vdd vss pre_n rsl sae_n ml rml outp outn trip
+xslice vdd vss pre_n sae_n ml rml outp outn tcam_sense_slice
+xreplica vdd vss pre_n rsl rml trip tcam_sense_replica
+.ends tcam_sense

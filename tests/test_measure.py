@@ -1,0 +1,144 @@
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def search_values():
+    return measure.parse((CASES / "search_run.log").read_text())
+
+
+def energy_values(**energies):
+    values = measure.parse((CASES / "energy_zero.log").read_text())
+    for name, value in energies.items():
+        values[f"raw_e_{name}_fj"] = value
+    return values
+
+
+# SEARCH
+
+def test_search_known_answer():
+    figures = measure.search_figures(search_values())
+    assert figures["time_ns"] == pytest.approx(1.57)
+    assert figures["time_miss_ns"] == pytest.approx(1.42)
+    assert figures["margin_miss_mv"] == pytest.approx(497)
+    assert figures["margin_match_mv"] == pytest.approx(688)
+    assert figures["clk_to_sae_ns"] == pytest.approx(1.16)
+
+
+@pytest.mark.parametrize("slow", ["miss_a", "match", "miss_b"])
+def test_search_picks_the_slower_decision_in_any_order(slow):
+    values = search_values()
+    for decision in ("miss_a", "match", "miss_b"):
+        values[f"raw_time_{decision}_ns"] = 1.0
+    values[f"raw_time_{slow}_ns"] = 2.5
+    assert measure.search_figures(values)["time_ns"] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("low, high", [("miss_a", "miss_b"), ("miss_b", "miss_a")])
+def test_search_picks_the_smaller_miss_margin_in_both_orders(low, high):
+    values = search_values()
+    values[f"raw_margin_{low}_mv"] = 120
+    values[f"raw_margin_{high}_mv"] = 480
+    assert measure.search_figures(values)["margin_miss_mv"] == pytest.approx(120)
+
+
+def test_search_fails_on_a_missing_decision():
+    values = search_values()
+    del values["raw_time_match_ns"]
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(values)
+
+
+def test_search_fails_after_a_wrong_decision():
+    values = search_values()
+    values["raw_decision_errors"] = 1
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(values)
+
+
+def test_search_fails_on_a_negative_time():
+    values = search_values()
+    values["raw_time_miss_b_ns"] = -0.2
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(values)
+
+
+# ENERGY
+
+def test_energy_known_answer():
+    values = energy_values(crit_miss_one=100, crit_miss_all=80, crit_match=20)
+    # 15 missing rows at 100 fJ and one matching row at 20 fJ, over 256 bits
+    assert measure.energy_figures(values)["fj_per_bit"] == pytest.approx(1520 / 256)
+
+
+@pytest.mark.parametrize("one, every", [(100, 80), (80, 100)])
+def test_energy_takes_the_costlier_miss_in_both_orders(one, every):
+    values = energy_values(crit_miss_one=one, crit_miss_all=every, crit_match=0)
+    assert measure.energy_figures(values)["row_miss_fj"] == pytest.approx(100)
+
+
+def test_energy_counts_the_periphery_once_and_scales_the_cells():
+    values = energy_values(ctrl_match=512, sl_miss_one=256, rep_miss_all=256,
+                           cell_match=31, oth_match=10000)
+    # the other sense rows are not counted; 31 cells stand for 256
+    assert measure.energy_figures(values)["fj_per_bit"] == pytest.approx((1024 + 256) / 256)
+
+
+@pytest.mark.parametrize("first, second", [(300, 500), (500, 300)])
+def test_energy_takes_the_costliest_periphery_search_in_both_orders(first, second):
+    values = energy_values(ctrl_miss_one=first, ctrl_match=second)
+    assert measure.energy_figures(values)["control_fj"] == pytest.approx(500)
+
+
+def test_energy_fails_on_a_missing_supply():
+    values = energy_values()
+    del values["raw_e_sl_match_fj"]
+    with pytest.raises(measure.MeasureError):
+        measure.energy_figures(values)
+
+
+def test_energy_fails_on_no_energy():
+    with pytest.raises(measure.MeasureError):
+        measure.energy_figures(energy_values())
+
+
+# LOG READING
+
+def test_parse_rejects_a_garbled_value():
+    with pytest.raises(measure.MeasureError):
+        measure.parse("raw_time_match_ns = 1.2.3\n")
+
+
+def test_parse_rejects_a_line_it_cannot_read():
+    with pytest.raises(measure.MeasureError):
+        measure.parse("raw_time_match_ns =\n")
+
+
+def test_parse_rejects_a_value_printed_twice():
+    with pytest.raises(measure.MeasureError):
+        measure.parse("raw_sl_match_ns = 1\nraw_sl_match_ns = 2\n")
+
+
+def test_parse_rejects_not_a_number():
+    with pytest.raises(measure.MeasureError):
+        measure.parse("raw_margin_match_mv = nan\n")
+
+
+def test_command_prints_figures_and_fails_without_a_log(tmp_path):
+    script = ROOT / "bench" / "measure.py"
+    done = subprocess.run([sys.executable, script, "search", CASES / "search_run.log"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "time_ns = 1.57" in done.stdout
+    missing = subprocess.run([sys.executable, script, "search", tmp_path / "run.log"],
+                             capture_output=True, text=True)
+    assert missing.returncode != 0
+    assert missing.stdout == ""
