@@ -26,7 +26,7 @@ $(BENCHES): all
 demo: all
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(CONFIG) search --corner tt
-	$(PYTHON) tools/show_run.py build/signoff/tcam.sim.function/spec/function/tt/run.log \
+	$(PYTHON) tools/show_run.py bench/function.sp build/signoff/tcam.sim.function/spec/function/tt/run.log \
 		build/signoff/tcam.sim.search/spec/search/tt/run.log
 
 test:

@@ -23,6 +23,7 @@ vml mls 0 pwl(0 {vrml-window} {tstart} {vrml-window} {tstart+cycles*period} {vrm
 rml mls ml 1k
 vrml rmls 0 {vrml}
 rrml rmls rml 1k
+* line loads
 cml ml 0 30f
 crml rml 0 15f
 

@@ -18,7 +18,7 @@ xmi1 dn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xmi2 dn d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt1 dn open x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmt2 dn hold x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2x output, drives 8 decode inputs and about 10 fF of wire
+* 2x output, 8 decode inputs and about 10 fF of wire on each of addrl and addrn
 xmo1 q x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmo2 q x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmk1 x hold k1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -35,7 +35,7 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 .ends tcam_ctrl_inv
 
 .subckt tcam_ctrl_dly vdd vss a y
-* long channel, more delay per stage for less charge than minimum stages
+* 0.5 um channel, more delay per stage for less charge than minimum stages
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends tcam_ctrl_dly
@@ -57,7 +57,7 @@ xpd3 vdd vss cd2 clkd_n tcam_ctrl_dly
 
 xmpu1 pulse_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpu2 pulse_n clkd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* falling edge closes the latches
+* 1.26 um stack, the falling edge closes the latches
 xmpu3 pulse_n clk pu1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmpu4 pu1 clkd_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
@@ -75,7 +75,7 @@ xigo vdd vss go_n go tcam_ctrl_inv
 xmst1 set_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmst2 set_n clkd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmst3 set_n go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 3-stack on the search path
+* 1.26 um: 3-stack on the search path, falls within about one inverter delay
 xmst4 set_n clk st1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmst5 st1 clkd_n st2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmst6 st2 go vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -88,7 +88,9 @@ xmws5 ws1 clkd_n ws2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmws6 ws2 wel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PHASE LATCH
-* set pull-up on the search path
+* A set pulse that meets a held reset leaves phase low when the pulse ends, so a trip stuck high
+* at power-up ends evaluation by itself.
+* 1.68 um set pull-up, phase rising is on the search path
 xmph1 phase set_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmph2 phase phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmph3 phase phase_n ph1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -99,6 +101,7 @@ xmpn3 phase_n phase pn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xmpn4 pn1 rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * EVAL BUFFER
+* 1.26 um: drives the 6 um pull-up at a fanout of about 4
 xmev1 eval1 phase vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmev2 eval1 phase vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmev3 eval eval1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,6 +109,7 @@ xmev3 eval eval1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd
 xmev4 eval eval1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * PRECHARGE BUFFER
+* 1.5 um: pre_n must rise ahead of eval
 xmpr1 pre1 phase vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmpr2 pre1 phase vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak pull-down, precharge turns on after eval has fallen
@@ -115,27 +119,30 @@ xmpr4 pre_n pre1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 
 * LATCH ENABLE
 * hold and open each carry 108 gates of the 54 latches, about 60 fF with wire
-* the rising edge of hold closes the latches, so the pull-ups are strong and the stack is not
+* 2 um pull-ups, hold rising closes the latches, the 1 um stack only reopens them
 xmho1 hold pulse_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmho2 hold phase_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmho3 hold wbusy_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmho4 hold pulse_n ho1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmho5 ho1 phase_n ho2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmho6 ho2 wbusy_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 3 um pull-down, open falling turns off the pass nfets
 xmop1 open hold vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmop2 open hold vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SAE DRIVER
-* skewed for trip rising, 3 fF at the input
+* skewed for trip rising, about 2 fF on the trip inverter
 xmsa1 trip_n trip vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsa2 trip_n trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2.5 um pull-up into the 4 um pull-down, fanout near 3
 xmsa3 sae trip_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsa4 sae trip_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* 140 fF of tails and wire; rising edge resets the sense amplifiers in precharge and may be slow
+* 4 um pull-down into 140 fF of tails and wire, the weak pull-up only resets the sense amplifiers
 xmsa5 sae_n sae vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsa6 sae_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * PHASE RESET DELAY
+* six minimum stages, about 0.35 ns from sae_n to phase at tt for the latches to resolve
 xrd1 vdd vss sae_n rd1 tcam_ctrl_inv
 xrd2 vdd vss rd1 rd2 tcam_ctrl_inv
 xrd3 vdd vss rd2 rd3 tcam_ctrl_inv
@@ -146,14 +153,17 @@ xrd6 vdd vss rd5 rst_n tcam_ctrl_inv
 * WRITE LATCH
 xmwq1 wq wset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmwq2 wq wq_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1.26 um stack, wq falling ends wen
 xmwq3 wq wq_n wq1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmwq4 wq1 wset_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* 0.84 um, reset edge
 xmwn1 wq_n wrst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmwn2 wq_n wq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmwn3 wq_n wq wn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmwn4 wn1 wrst_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * WRITE PULSE WIDTH
+* seven long stages and one short, about 1.0 ns at tt and 0.77 ns at ff
 xwd1 vdd vss wq wd1 tcam_ctrl_dly
 xwd2 vdd vss wd1 wd2 tcam_ctrl_dly
 xwd3 vdd vss wd2 wd3 tcam_ctrl_dly
@@ -165,23 +175,26 @@ xwd8 vdd vss wd7 wdel tcam_ctrl_inv
 xiwr vdd vss wdel wrst_n tcam_ctrl_inv
 
 * WPULSE BUFFER
+* wpulse rises after wen and falls on wdel, ahead of wq
 xmwp1 wp1 wq_n wp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmwp2 wp0 wdel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmwp3 wp1 wq_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmwp4 wp1 wdel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xiwp vdd vss wp1 wp2 tcam_ctrl_inv
-* 63 fF of word-line driver inputs and wire
+* 1.5/2 um into 63 fF of word-line driver inputs and wire
 xmwp5 wpulse wp2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmwp6 wpulse wp2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WRITE ENABLE
+* 2x, drives the 7 um wen driver
 xmwb1 wbusy_n wq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmwb2 wbusy_n wq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmwb3 wbusy wbusy_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmwb4 wbusy wbusy_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* 143 fF each of tri-state gates and wire
+* 3 um pull-down, wen must fall soon after wpulse, 143 fF of tri-state gates and wire each
 xmwe1 wen wbusy_n vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmwe2 wen wbusy_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 um pull-ups: wen_n rising disables the drivers
 xmwe3 wen_n wbusy vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmwe4 wen_n wbusy vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -1,15 +1,17 @@
 .subckt tcam_sa vdd vss sae_n ml rml outp outn
 
 * TAIL
-* 2 um: resolves 100 mV in 0.3 ns at ss
+* 4 um: a 2 um tail adds 40 to 150 ps of resolution at ss
 xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* 2 x 0.3 um: 0.6 um2 a side for about 12 mV offset sigma
-xin1 dp ml tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin2 dn rml tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 3 x 0.15 um: about 10.5 mV offset sigma. Every extra um on all 16 latches
+* slows rml by 45 ps at ss, and a longer channel raises |Vt| near the 1 V of gate drive left at ss
+xin1 dp ml tail vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xin2 dn rml tail vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * CROSS-COUPLED PAIRS
+* 1 um: the output node charges from one weak input device at ss, so keep it light
 xlp1 outn outp dp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp2 outp outn dn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln1 outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

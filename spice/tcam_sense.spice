@@ -1,20 +1,22 @@
 .subckt tcam_sense_slice vdd vss pre_n sae_n ml rml outp outn
-* Every pair below is placed symmetric about one vertical axis, with the
-* tail on the axis. The ml and rml routes into the input gates, and the
-* outp and outn routes, are matched in layer, width, vias and length.
+* Every pair below, and the two precharges, are placed symmetric about one
+* axis with the tail on it. The ml and rml routes into the input gates, and
+* the outp and outn routes, are matched in layer, width, vias and length.
+* Device sizes are those of tcam_sa.
 
 * MATCH-LINE PRECHARGE
-* tcam_mlpre size, symmetric pair with the rml precharge
-xpre ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* tcam_mlpre devices, mirrored by the rml precharge
+xpre1 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpre2 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * TAIL
-* on the axis, tcam_sa size
+* self-symmetric on the axis
 xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* symmetric pair, tcam_sa size
-xin1 dp ml tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin2 dn rml tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* symmetric pair
+xin1 dp ml tail vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xin2 dn rml tail vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * CROSS-COUPLED PAIRS
 * symmetric pfet pair
@@ -50,10 +52,12 @@ xsb2 nb vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.
 .ends tcam_sense_dummy
 
 * REPLICA PRECHARGE
-* two tcam_mlpre devices: rml carries about 75 fF, twice a match line
-* symmetric pair with the ml precharge
+* twice the ml precharge: rml carries about twice a match line, and an rml
+* left low by a weak precharge trips early. Mirrors the ml precharge.
 xpre1 rml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xpre2 rml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpre3 rml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpre4 rml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * HALF-CURRENT STACK
 * The replica stack and the 16 dummy pairs are placed as one plain row.
@@ -80,7 +84,8 @@ xd14 vss rml tcam_sense_dummy
 xd15 vss rml tcam_sense_dummy
 
 * TRIP INVERTER
-* pfet 8x the nfet: switches near 1.0 V at tt on a slow ramp
+* pfet 8x the nfet: switches near 0.95 V at tt. At ss it cannot switch
+* above 0.8 V because |Vt| of the pfet is near 0.9 V there.
 xtn trip rml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtp trip rml vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30
 .ends tcam_sense_replica

@@ -208,6 +208,8 @@ def checks(sequence, only=None):
     and count the wrong ones; also counts false misses on their own."""
     lines = ["let errors = 0", "let false_misses = 0"]
     for index, cycle in enumerate(sequence.cycles):
+        if cycle.get("recovery"):
+            continue
         at = edge_ns(index) + SAMPLE_NS
         for entry in range(ENTRIES):
             if only is not None and entry not in only:
@@ -225,7 +227,11 @@ def checks(sequence, only=None):
 def deck(title, sequence, start, body_lines, control_lines, split=False, step="20p"):
     stop = edge_ns(len(sequence.cycles)) + 0.2
     parts = [f"TCAM slice: {title}", HEADER,
-             ".include ../spice/tcam_word.spice", ".include ../spice/tcam_slice.spice", ""]
+             ".include ../spice/tcam_word.spice", ".include ../spice/tcam_slice.spice"]
+    if split:
+        parts.append("* the core's halves are subcircuits of its own file")
+        parts.append(".include ../spice/tcam_sense.spice")
+    parts.append("")
     parts += ["* SUPPLY AND PINS"]
     if split:
         for name in ("vctrl", "vsl", "vrep", "vcrit", "voth", "vcell", "vwr"):
@@ -242,23 +248,26 @@ def deck(title, sequence, start, body_lines, control_lines, split=False, step="2
     parts += ["", "* START STATE", start, ""]
     parts += body_lines
     parts += [".csparam vdd_cs={vdd}", f".tran {step} {stop:.3f}n", "", ".control",
-              "set num_threads=1", "save " + " ".join(save_list(sequence, body_lines)), "run",
+              "set num_threads=1", "save " + " ".join(save_list(sequence, body_lines, split)), "run",
               "let half = vdd_cs/2"]
     parts += control_lines
     parts += [".endc", ".end", ""]
     return "\n".join(parts)
 
 
-def save_list(sequence, extra):
+def save_list(sequence, extra, split=False):
     nodes = ["clk"] + [f"match{e}" for e in range(ENTRIES)]
     nodes += ["xs.ml15", "xs.rml", "xs.sae_n", "xs.sl0", "xs.slb0", "xs.trip"]
-    return [f"v({n})" for n in nodes]
+    currents = [f"i(vv{supply})" for supply in ENERGY_CLASSES] if split else []
+    return [f"v({n})" for n in nodes] + currents
 
 
 def cycle_table(sequence):
     lines = ["* CYCLES (edge ns, operation, expected match15..match0)"]
     for index, cycle in enumerate(sequence.cycles):
         vector = "".join("1" if m else "0" for m in reversed(cycle["expect"]))
+        if cycle.get("recovery"):
+            vector = "-" * ENTRIES
         lines.append(f"* {edge_ns(index):6.1f}  {cycle['kind']:6s} {vector}  {cycle['label']}")
     return lines
 
@@ -296,7 +305,8 @@ def function_bench():
     wrong = [not hit for hit in probe.matches(key)]
 
     sequence = Sequence(array, wrong)
-    sequence.write(CRITICAL, pattern, "write entry 15, search enable also set", se=1)
+    sequence.write(CRITICAL, pattern, "power-up recovery, not read; write entry 15 with se also set", se=1)
+    sequence.cycles[-1]["recovery"] = True
     sequence.search(key, "second cycle, first valid search")
     for entry, value in enumerate(rotate(column)):
         filler = "1" if entry % 2 else "0"
