@@ -1,5 +1,5 @@
 offset of the sense amplifier
-.param vrml=0.8
+.param vrml=0.6
 .param window=0.06
 .param period=1n
 .param cycles=60

@@ -358,6 +358,7 @@ def decision_measures(sequence):
             f"meas tran sae_{name} when v(xs.sae_n)=half fall=1 td={edge}n",
             f"meas tran ml_{name} find v(xs.ml15) at=$&sae_{name}",
             f"meas tran rml_{name} find v(xs.rml) at=$&sae_{name}",
+            f"let raw_rml_{name}_v = rml_{name}",
             f"let raw_time_{name}_ns = t_{name}*1e9",
             f"let raw_sl_{name}_ns = sl_{name}*1e9",
             f"let raw_trip_{name}_ns = trip_{name}*1e9 - {edge}",
@@ -368,6 +369,7 @@ def decision_measures(sequence):
         else:
             lines.append(f"let raw_margin_{name}_mv = (rml_{name} - ml_{name})*1e3")
         lines += print_figures([f"raw_time_{name}_ns", f"raw_sl_{name}_ns", f"raw_trip_{name}_ns",
+                                f"raw_rml_{name}_v",
                                 f"raw_sae_{name}_ns", f"raw_margin_{name}_mv"])
     return lines
 
@@ -380,9 +382,25 @@ def search_bench():
                 sequence, start, cycle_table(sequence), control)
 
 
+def margin_measures(sequence):
+    """The critical entry's margin at sae in each decision, which moves with
+    every mismatch sample while the error count may not."""
+    lines = []
+    for index in range(len(sequence.cycles)):
+        hit = sequence.cycles[index]["expect"][CRITICAL]
+        edge = edge_ns(index)
+        lines += [f"meas tran sae_{index} when v(xs.sae_n)=half fall=1 td={edge}n",
+                  f"meas tran ml_{index} find v(xs.ml15) at=$&sae_{index}",
+                  f"meas tran rml_{index} find v(xs.rml) at=$&sae_{index}"]
+        sign = "ml_{0} - rml_{0}" if hit else "rml_{0} - ml_{0}"
+        lines.append(f"let margin_{index}_mv = ({sign.format(index)})*1e3")
+        lines += print_figures([f"margin_{index}_mv"])
+    return lines
+
+
 def discriminate_bench():
     sequence, start = resolving_search("discriminate", [])
-    control = checks(sequence) + print_figures(["errors"])
+    control = checks(sequence) + print_figures(["errors"]) + margin_measures(sequence)
     return deck("discriminate, a one-bit miss, a full match and a one-bit miss on 16 sense amplifiers",
                 sequence, start, cycle_table(sequence), control)
 

@@ -11,9 +11,10 @@ BITS = 16
 CRITICAL_ENTRY = 15  # farthest from the search-line drivers
 CRITICAL_BIT = 0  # farthest from the sense amplifiers
 
-# Cell device sizes, as drawn in spice/tcam_cell.spice (um)
+# Cell device sizes, as in spice/tcam_cell.spice (um)
 ACCESS_W, ACCESS_L = 0.42, 0.15
 COMPARE_W, COMPARE_L = 0.6, 0.15
+DATA_DRAIN = (0.087, 0.89)  # half of the ml drain that two data fingers share
 
 # Estimated wire capacitance of the long lines (fF), from a 5.5 x 4.5 um
 # cell pitch and about 0.15 fF/um of metal 1 or 2
@@ -134,10 +135,12 @@ def common_wires():
     return out
 
 
-def nfet(name, d, g, s, w, l, m):
+def nfet(name, d, g, s, w, l, m, drain=None):
+    """A kit load device; drain gives (area, perimeter) where the cell shares it."""
     area, perim = w * 0.29, 2 * (w + 0.29)
+    drain_area, drain_perim = drain or (area, perim)
     return (f"{name} {d} {g} {s} vss sky130_fd_pr__nfet_01v8 w={w} l={l} "
-            f"ad={area:.4g} as={area:.4g} pd={perim:.4g} ps={perim:.4g} m={m}")
+            f"ad={drain_area:.4g} as={area:.4g} pd={drain_perim:.4g} ps={perim:.4g} m={m}")
 
 
 def slice_loads(cell_vdd):
@@ -159,7 +162,8 @@ def slice_loads(cell_vdd):
         if entry == CRITICAL_ENTRY:
             continue
         out.append(nfet(f"xload_wl{entry}", "vss", f"wl{entry}", "vss", ACCESS_W, ACCESS_L, 4 * (BITS - 1)))
-        out.append(nfet(f"xload_ml{entry}", f"ml{entry}", "vss", "vss", COMPARE_W, COMPARE_L, 4 * (BITS - 1)))
+        out.append(nfet(f"xload_ml{entry}", f"ml{entry}", "vss", "vss", COMPARE_W, COMPARE_L,
+                        4 * (BITS - 1), DATA_DRAIN))
     return out
 
 
