@@ -1,5 +1,6 @@
 offset of the sense amplifier
-.param vrml=0.6
+* rml at sae at tt, from the search bench
+.param vrml=0.57
 .param window=0.06
 .param period=1n
 .param cycles=60

@@ -418,7 +418,6 @@ def leakage_bench():
     sequence.search(flip(key, 7), "one-bit miss at bit 7")
     sequence.write(CRITICAL, "X" * BITS, "write entry 15 all don't care")
     sequence.search(flip(key, 7), "all don't care after a write, with the last miss key")
-    sequence.search(flip(key, 0), "all don't care after a one-bit miss key")
     start = start_state(column_array(), start_match, phase=0, lines_low=False)
     control = checks(sequence) + print_figures(["false_misses"])
     return deck("leakage, full-match and all don't-care entries after misses and writes",

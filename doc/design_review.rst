@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through
+it at the worst corner. Each fault that held is kept below with the test or
+run that now covers it. S1 and S2 came from a second reading of the plan and
+the specification, also without simulation, and were then run on the slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - One-bit miss at ss, 1.62 V, -40 C. The trip inverter fires with
+       ``rml`` near 0.5 V and the missing ``ml`` at 0 V, so NMOS inputs
+       (threshold near 0.6 V there) are off on both sides and the latch
+       settles to a false match.
+     - high
+     - PMOS input pair, reset to ``vss``, in ``tcam_sa`` and
+       ``tcam_sense``.
+     - ``search`` prints ``margin_match_mv`` and ``margin_miss_mv`` at every
+       corner; rows pattern and told_apart at ss
+   * - R2
+     - Kit flip-flops on the inputs add 0.7 to 0.9 ns of clock-to-output at
+       ss, and their clock tree more, before the search lines can move.
+     - high
+     - Own input latches, transparent in precharge and closed at the clock
+       edge, so the search lines wait only for ``eval``.
+     - row search_time; ``search`` prints ``clk_to_sl_ns``
+   * - R3
+     - The replica line falls slowly, so a balanced trip inverter and an
+       untapered ``sae`` driver into about 140 fF take 0.8 to 1.0 ns.
+     - high
+     - Trip inverter skewed with a strong PMOS, tapered ``sae`` driver,
+       compare fingers chosen for replica speed.
+     - row search_time at every corner; ``search`` prints
+       ``clk_to_trip_ns`` and ``clk_to_sae_ns``
+   * - R4
+     - Full match right after a one-bit miss or a write at ff. With the
+       search device on the match line, up to 16 inner nodes at 0 V share
+       charge with ``ml`` and it reads as a miss.
+     - high
+     - Stack order ``ml``-``q``-``sl``-``vss`` in the cells and the
+       replica's dummies.
+     - row no_false_miss (full-match and all don't-care entry after a miss
+       and after a write); row pattern (first search after every write)
+   * - R5
+     - told_apart with one latch on ``rml``, where the array has 16. The
+       replica trips at another time and level, and the common kickback of
+       16 latches is never seen.
+     - high
+     - ``discriminate`` holds all 16 sense amplifiers on ``rml``, each with
+       its own match line, fired by the real ``sae`` driver.
+     - row told_apart (100 samples at ss)
+   * - R6
+     - A replica without its dummy pairs is still slower than a one-bit
+       miss, so as a planted fault it fails nothing.
+     - medium
+     - Each planted fault is worked by hand and run on the loaded slice,
+       and names the row that fails there.
+     - each ``[[fault]]`` in ``signoff/tcam.toml``
+   * - R7
+     - A bench that expects a match passes when nothing resolves, because
+       the output latch holds its last state; a failed measure turns "the
+       slower of two" into the other one.
+     - medium
+     - Every expected decision of the critical entry is the opposite of the
+       one before, and every output is read after every cycle. The slower
+       decision is picked by a tested script that fails on a missing value.
+     - rows function, pattern, search, leakage; ``tests/test_generators.py``
+       and ``tests/test_measure.py``
+   * - R8
+     - Power-up recovery shown by a noiseless supply ramp settles every
+       latch the same way, so the phase latch's recovery is never taken.
+     - medium
+     - ``function`` starts from ``.ic`` with the phase latch in the search
+       state, ``ml`` and ``rml`` at 0 V, the output latches wrong and one
+       cell at ``qa = qb = 1``. The first cycle is not read and the second
+       cycle's search must be right.
+     - rows function_typical and function
+   * - R9
+     - The energy rule counted the other sense slices 16 times and the
+       search-line drivers 15 times, and left out the input latches.
+     - medium
+     - One supply source per element class, each scaled once by its real
+       count (``bench/measure.py``).
+     - row energy
+   * - S1
+     - The input latches close only when evaluation starts, and a write
+       never starts evaluation, so during a write they stay open. Inputs
+       changed 0.5 ns after the edge move the address and data under the
+       word-line pulse.
+     - high
+     - The latches close at every rising edge (edge pulse) and stay closed
+       while the phase latch is set or a write is in progress.
+     - every slice bench changes all inputs 0.5 ns after each edge; rows
+       function and pattern (writes to entries 0 to 14 each followed by the
+       next cycle's address)
+   * - S2
+     - ``tcam_sense`` has one supply pin, so the energy bench cannot count
+       the critical sense slice 16 times and the replica once.
+     - medium
+     - ``tcam_sense`` is built from two subcircuits, ``tcam_sense_slice``
+       and ``tcam_sense_replica``. The energy bench instances them on their
+       own supplies. The drawn core will need two supply pins for the same
+       count once it is extracted.
+     - row energy
