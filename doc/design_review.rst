@@ -110,3 +110,15 @@ the specification, also without simulation, and were then run on the slice.
        own supplies. The drawn core will need two supply pins for the same
        count once it is extracted.
      - row energy
+   * - F1
+     - The planned fault "replica precharge sized for a 30 fF match line"
+       does not fail. Sized as the match-line precharge is (2.4 um for about
+       80 fF), a 30 fF line takes about 0.9 um. Run on the slice, even a
+       single 1.2 um or a 0.7 um device restores ``rml`` from its 0.3 to
+       0.5 V low point within the 2.9 ns left of the cycle at ss, sf and fs,
+       and the search only gets slightly faster. At 0.5 um it fails at ss.
+     - medium
+     - The planted circuit fault is the search-line driver left at minimum
+       size (search time 3.07 ns at ss). A second circuit fault is still to
+       be chosen and is listed in ``signoff/pending``.
+     - ``[[fault]]`` minimum_search_line_driver, fails spec:search_time

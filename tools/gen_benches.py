@@ -6,6 +6,8 @@ the project root: python3 tools/gen_benches.py"""
 import argparse
 import pathlib
 
+from gen_netlists import wrap
+
 ENTRIES = 16
 BITS = 16
 CRITICAL = 15
@@ -170,17 +172,6 @@ def clock_source(cycles):
 
 
 # DECK TEXT
-
-def wrap(words, first):
-    lines, line = [], first
-    for word_ in words:
-        if len(line) + len(word_) + 1 > 100:
-            lines.append(line)
-            line = "+"
-        line += " " + word_
-    lines.append(line)
-    return "\n".join(lines)
-
 
 def slice_instance(split):
     supplies = ["vctrl", "vsl", "vrep", "vcrit", "voth", "vcell", "vwr"] if split else ["vdd"] * 7

@@ -26,4 +26,4 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 - **The first cut used 42.1 fJ/bit at tt, over the 40 fJ/bit limit.** Each missing match line cost about 400 fJ against about 240 fJ in the budget: `ml` carried about 80 fF instead of 40 fF, most of it the compare stacks' diffusion and the 3 um sense inputs. Two changes brought it to 38.8 fJ/bit (`energy` at tt, schematic):
   - the cell's junction areas are now those of its planned diffusion strip, in which the two data fingers share one `ml` drain and the inner nodes are uncontacted diffusion between gates;
-  - the sense-amplifier inputs went from 3 to 2 um, which moved the offset sigma from 10.5 to 13.2 mV (20 samples at tt).
+  - the sense-amplifier inputs went from 3 to 2 um, which moved the offset sigma from 10.5 to 13.4 mV (20 samples at tt, with `rml` held at its level at `sae`, 0.57 V).
