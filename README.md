@@ -41,7 +41,7 @@ Every figure below is from the schematic (hand-written SPICE with junction areas
 | row | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
 | function_typical, function: wrong outputs writing and searching a pattern | 0 | 0 | 0 | 0 | 0 | 0 | `function` |
-| pattern: wrong outputs, 0/1/X words, full match and a miss in each position | 0 | 0 | run in CI | run in CI | run in CI | run in CI | `pattern` |
+| pattern: wrong outputs, 0/1/X words, full match and a miss in each position | 0 | 0 | 0 | 0 | 0 | 0 | `pattern` |
 | search_time: clock edge to `match`, slower of full match and one-bit miss | 3.0 ns | 1.35 | 2.08 | 1.00 | 1.68 | 1.74 | `search` |
 | search_time_typical (stretch, gates nothing) | 2.0 ns | 1.35 | | | | | `search` |
 | no_false_miss: full-match and all don't-care entry after misses and writes | 0 | | | 0 | | | `leakage` |
