@@ -70,10 +70,13 @@ the specification, also without simulation, and were then run on the slice.
        slower of two" into the other one.
      - medium
      - Every expected decision of the critical entry is the opposite of the
-       one before, and every output is read after every cycle. The slower
-       decision is picked by a tested script that fails on a missing value.
-     - rows function, pattern, search, leakage; ``tests/test_generators.py``
-       and ``tests/test_measure.py``
+       one before, and every output is read after every cycle; an output
+       that cannot be read counts as an error. ``discriminate``, which
+       starts without an operating point, also checks every output at its
+       start value before the first edge. The slower decision is picked by
+       a tested script that fails on a missing value.
+     - rows function, pattern, search, leakage, told_apart;
+       ``tests/test_generators.py`` and ``tests/test_measure.py``
    * - R8
      - Power-up recovery shown by a noiseless supply ramp settles every
        latch the same way, so the phase latch's recovery is never taken.

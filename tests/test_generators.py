@@ -80,3 +80,77 @@ def test_inputs_change_half_a_nanosecond_after_the_edge():
     points = gen_benches.pwl([0, 1, 1, 0])
     # level 1 from 0.5 ns after edge 0 (1 ns), level 0 from 0.5 ns after edge 2 (11 ns)
     assert points == "0.000n 0 1.500n 0 1.580n {vdd} 11.500n {vdd} 11.580n 0"
+
+
+# TIME STEP
+
+def tran_of(name):
+    lines = [l for l in (ROOT / "bench" / f"{name}.sp").read_text().splitlines() if l.startswith(".tran")]
+    assert len(lines) == 1
+    return lines[0].split()
+
+
+@pytest.mark.parametrize("name", ["search", "discriminate", "energy"])
+def test_timed_benches_step_at_the_print_step(name):
+    fields = [f for f in tran_of(name) if f != "uic"]
+    assert fields[1] == "20p" and len(fields) == 3  # no larger maximum step
+
+
+def test_only_discriminate_starts_without_an_operating_point_and_checks_its_start():
+    for name in gen_benches.BENCHES:
+        assert ("uic" in tran_of(name)) == (name == "discriminate")
+    text = (ROOT / "bench" / "discriminate.sp").read_text()
+    assert "let errors = errors + start_errors" in text
+    assert len(re.findall(r"^meas tran s_\d+ find v\(match\d+\) at=0\.950n$", text, re.M)) == 16
+    assert len(re.findall(r"xout\d+\.qn\)", text)) == 16  # both sides of each output latch
+
+
+@pytest.mark.parametrize("name", ["function", "pattern", "leakage"])
+def test_counting_benches_step_at_most_50_ps(name):
+    fields = tran_of(name)
+    assert fields[1] == "20p" and fields[3:] == ["0", "50p"]
+
+
+# OUTPUT CHECKS, RUN IN NGSPICE ON IDEAL LEVELS
+
+def one_search():
+    sequence = gen_benches.Sequence(gen_benches.column_array(), [False] * 16)
+    sequence.search(gen_benches.key_of(gen_benches.P_CRITICAL), "full match")
+    return sequence
+
+
+def run_checks(tmp_path, levels, stop_ns):
+    """One search cycle's checks on 16 fixed match levels; returns the
+    printed errors and false misses."""
+    sequence = one_search()
+    sources = [f"vm{e} match{e} 0 {1.8 if level else 0}" for e, level in enumerate(levels)]
+    control = gen_benches.checks(sequence) + gen_benches.print_figures(["errors", "false_misses"])
+    deck = "\n".join(["checks"] + sources + [f".tran 20p {stop_ns}n", ".control", "run",
+                                             "let half = 0.9"] + control + [".endc", ".end", ""])
+    (tmp_path / "checks.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "checks.sp"], cwd=tmp_path, capture_output=True, text=True)
+    figures = dict(re.findall(r"^(errors|false_misses) = (\S+)$", result.stdout, re.M))
+    return float(figures["errors"]), float(figures["false_misses"])
+
+
+def test_checks_pass_the_expected_vector(tmp_path):
+    levels = one_search().cycles[0]["expect"]
+    assert 0 < sum(levels) < 16  # both kinds of output are read
+    assert run_checks(tmp_path, levels, 6.2) == (0, 0)
+
+
+@pytest.mark.parametrize("want", [True, False])
+def test_checks_count_one_wrong_output_of_either_sign(tmp_path, want):
+    levels = list(one_search().cycles[0]["expect"])
+    entry = levels.index(want)
+    levels[entry] = not want
+    errors, false_misses = run_checks(tmp_path, levels, 6.2)
+    assert errors == 1
+    assert false_misses == (1 if want else 0)
+
+
+def test_checks_fail_a_run_cut_short(tmp_path):
+    levels = one_search().cycles[0]["expect"]
+    # the run ends before the 5.8 ns read: every output is unread
+    errors, false_misses = run_checks(tmp_path, levels, 4.0)
+    assert errors >= 16 and false_misses >= 16
