@@ -103,6 +103,10 @@ def test_only_discriminate_starts_without_an_operating_point_and_checks_its_star
     assert "let errors = errors + start_errors" in text
     assert len(re.findall(r"^meas tran s_\d+ find v\(match\d+\) at=0\.950n$", text, re.M)) == 16
     assert len(re.findall(r"xout\d+\.qn\)", text)) == 16  # both sides of each output latch
+    # without an operating point, no active-low set or reset net may start at 0 V
+    assert len(re.findall(r"xout\d+\.(set|reset)_n\)=\{vdd\}", text)) == 32
+    for net in ("pulse_n", "set_n", "wset_n", "rst_n", "wrst_n", "wbusy_n"):
+        assert f"v(xs.xctrl.{net})={{vdd}}" in text
 
 
 @pytest.mark.parametrize("name", ["function", "pattern", "leakage"])

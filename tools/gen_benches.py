@@ -187,9 +187,12 @@ def slice_instance(split):
 
 
 def start_state(array, match, phase, lines_low, latch_pairs=False):
-    """The .ic start. latch_pairs also sets the other side of each output
-    latch, for a transient that starts from these values without an
-    operating point."""
+    """The .ic start. latch_pairs is for a transient that starts from these
+    values without an operating point, where every other node starts at
+    0 V: it also sets the other side of each output latch, the write-pulse
+    latch, the input latches' enables and the active-low set and reset nets
+    of the control and of the output latches at their idle levels, so that
+    none of them fires while the logic settles."""
     nodes = []
     for (entry, bit), value in sorted(array.cells.items()):
         qa, qb = encode(value)
@@ -199,9 +202,14 @@ def start_state(array, match, phase, lines_low, latch_pairs=False):
         nodes.append((f"xs.xout{entry}.q", int(match[entry])))
         if latch_pairs:
             nodes.append((f"xs.xout{entry}.qn", 1 - int(match[entry])))
+            nodes += [(f"xs.xout{entry}.set_n", 1), (f"xs.xout{entry}.reset_n", 1)]
         nodes.append((f"xs.ml{entry}", 0 if lines_low else 1))
     nodes.append(("xs.rml", 0 if lines_low else 1))
     nodes += [("xs.xctrl.phase", phase), ("xs.xctrl.phase_n", 1 - phase)]
+    if latch_pairs:
+        idle = {"pulse_n": 1, "set_n": 1, "wset_n": 1, "rst_n": 1, "wrst_n": 1,
+                "wq": 0, "wq_n": 1, "wbusy": 0, "wbusy_n": 1, "hold": 0, "open": 1}
+        nodes += [(f"xs.xctrl.{net}", level) for net, level in idle.items()]
     words = [f"v({node})={'{vdd}' if level else '0'}" for node, level in nodes]
     return wrap(words, ".ic")
 
