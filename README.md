@@ -36,7 +36,7 @@ This is the first cut: every block is on transistors and the whole slice writes 
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with junction areas and estimated wire loads) in the simulated slice: the critical word (entry 15) and the critical column (bit 0) on transistors, the rest as kit-device loads. None is from an extracted layout or from a model yet. Each was printed by `signoff sim signoff/tcam.toml BENCH --corner C` on the committed benches; the CI run of `signoff run` reproduces them.
+Every figure below is from the schematic (hand-written SPICE with junction areas and estimated wire loads) in the simulated slice: the critical word (entry 15) and the critical column (bit 0) on transistors, the rest as kit-device loads. None is from an extracted layout or from a model yet. Each was printed by `signoff sim signoff/tcam.toml BENCH --corner C` on the committed benches, and the CI run of `signoff run` on a fresh clone printed the same; told_apart and offset_sigma are from that CI run, with the 100 samples of the locked rows.
 
 | row | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
@@ -46,8 +46,8 @@ Every figure below is from the schematic (hand-written SPICE with junction areas
 | search_time_typical (stretch, gates nothing) | 2.0 ns | 1.35 | | | | | `search` |
 | no_false_miss: full-match and all don't-care entry after misses and writes | 0 | | | 0 | | | `leakage` |
 | energy: fJ per bit per search, 16 words with 15 missing | 40 | 38.8 | | | | | `energy` |
-| told_apart: wrong decisions in each mismatch sample | 0 | | 0 (6 samples; 100 in CI) | | | | `discriminate` |
-| offset_sigma: sense-amplifier offset, no trim | 20 mV | 13.4 (20 samples; 100 in CI) | | | | | `offset` |
+| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest margin at `sae`: one-bit miss 251 mV, full match 1289 mV) | | | | `discriminate` |
+| offset_sigma: sense-amplifier offset, no trim | 20 mV | 14.5 (100 samples) | | | | | `offset` |
 | model_agreement, march, march_reset, flow rows | | not built | | | | | |
 
 Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C. The search bench also prints the margins at `sae` (full match 956 to 1412 mV, one-bit miss 228 to 658 mV over the five corners) and the stage times; `clk` to the search lines is 0.36 ns at tt and 0.52 ns at ss.
@@ -82,4 +82,4 @@ make test
 - The crossings outside the five corners (ss at 85 C, ff at 1.62 V and 85 C, tt at both temperature ends) were not run.
 - The budget line for the replica trip (0.60 ns at ss) is missed at about 0.96 ns; the search time still meets the specification (`doc/design_notes.md`).
 
-CI wall time on 8 cores: see the last line of this section once measured.
+CI wall time on 8 cores: 23 minutes (1,389 s for `.ci/run` on a fresh clone with an empty HOME, ending SIGNOFF OPEN and 48 tests passed). The benches that count wrong outputs step at most 50 ps and `discriminate` starts from its `.ic` state without an operating point, to fit the 100 mismatch samples in that time (`doc/design_notes.md`).

@@ -21,13 +21,13 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 - **Power-up recovery changes the output latches.** From the `.ic` start (phase latch set, `ml` and `rml` at 0 V) the replica fires `sae` at once, and the sense amplifiers write an arbitrary vector into the output latches. The function bench expected the wrong start vector to hold through the first cycle. The first cycle is a recovery cycle and is no longer read; the second cycle's search is.
 - **The slice took minutes to start.** ngspice spent about 200 s expanding the kit's device subcircuits for 2,700 devices, growing with the square of the count, because it checks every instance's model. `set ng_nomodcheck` (with `ngbehavior=hsa` and `skywaterpdk`) in `[spice] init` brought it to a few seconds, and KLU cut the transient by a third.
-- **CI took 35 minutes on 8 cores, over its 30.** The first whole run (`.ci/run` on a fresh clone) spent 14,600 core-seconds in ngspice: half in the 100 mismatch samples of `discriminate` (about 75 s each at ss, three decisions), a quarter in `pattern` (about 13 minutes a corner). Three changes:
+- **CI took 35 minutes on 8 cores, over its 30.** The first whole run (`.ci/run` on a fresh clone) spent 14,600 core-seconds in ngspice: half in the 100 mismatch samples of `discriminate` (about 75 s each at ss, three decisions), a quarter in `pattern` (about 13 minutes a corner). What was done, in order:
   - The benches that count wrong outputs (`function`, `pattern`, `leakage`) read `match` at full swing 4.8 ns after the edge, so they let the step grow to 50 ps between events. At tt this moved the search bench by under 0.03 ns and 6 mV of margin, and `function` and `pattern` took 0.57 of the time.
   - `discriminate` decides a full match and then a one-bit miss. It keeps the miss after a match, the smaller margin of the search bench's two misses at four of five corners (by at most 5 mV), and stays at 20 ps.
   - A profile of one two-decision `discriminate` sample at ss (ngspice `rusage`) showed 23 s of its 67 s in the operating point: about 200 Newton iterations of dynamic gmin stepping from the `.ic` start, each about ten times the cost of one without `.ic` (the same deck without `.ic` took 4 s for as many iterations). The bench now starts the transient from its `.ic` values (`uic`) and counts any `match` output that is not at its start value 50 ps before the first edge as an error. The miss margin moved by 1 mV and the match margin by 17 mV (lower, as the stack nodes start discharged), and the sample took 42 s.
   - The first `uic` start failed 14 of 100 samples in the whole run: every node without an `.ic` starts at 0 V, so the control's active-low set nets started active, the phase latch set at time zero, and a spurious evaluation either swallowed the first search or rewrote the output latches (their own set and reset nets also started low). A `.nodeset` start instead of `.ic` lost the stored states in all of 16 samples and was no faster. The `.ic` now also holds, at their idle levels, the control's set and reset nets, its write-pulse latch and the input latches' enables, and both sides and both inputs of every output latch; the 16 samples that included four of the failing ones then passed, with miss margins within 0.5 mV of a trial that started with an idle recovery cycle instead.
 
-  The benches that time, weigh or charge (`search`, `energy`, `offset`) are unchanged.
+  The benches that time, weigh or charge (`search`, `energy`, `offset`) are unchanged. With these changes `.ci/run` on a fresh clone took 1,389 s (23 minutes) and `told_apart` held 0 errors in 100 samples at ss, every output at its start value.
 - **A run cut short printed no errors.** A profile run stopped at 0.1 ns printed `errors = 0`: each failed `meas` left its vector missing, the sums that used it failed, and the count kept its start value. Every read of `match` now starts from -1, a value no output takes, and a read that stays there counts as an error (and as a false miss); a test in `tests/test_generators.py` runs the checks in ngspice on fixed levels, with one wrong output of each sign and with a run that ends before the read.
 
 ## Energy
