@@ -158,3 +158,41 @@ def test_checks_fail_a_run_cut_short(tmp_path):
     # the run ends before the 5.8 ns read: every output is unread
     errors, false_misses = run_checks(tmp_path, levels, 4.0)
     assert errors >= 16 and false_misses >= 16
+
+
+# START STATE NODES
+
+def subcircuits():
+    """name -> (tokens used as nets, {instance: subcircuit}) of every .subckt
+    under spice/, with + continuations joined."""
+    found = {}
+    for path in (ROOT / "spice").glob("*.spice"):
+        text = re.sub(r"\n\+", " ", path.read_text())
+        for block in re.findall(r"^\.subckt (.*?)^\.ends", text, re.M | re.S):
+            lines = [l.split("*")[0].split() for l in block.splitlines()]
+            header, body = lines[0], [l for l in lines[1:] if l]
+            nets = set(header[1:])
+            instances = {}
+            for words in body:
+                nets.update(w for w in words[1:] if "=" not in w)
+                if words[0].lower().startswith("x"):
+                    instances[words[0].lower()] = words[-1] if "=" not in words[-1] else None
+            found[header[0]] = (nets, instances)
+    return found
+
+
+@pytest.mark.parametrize("name", ["function", "pattern", "search", "discriminate", "leakage", "energy"])
+def test_every_start_node_exists_in_the_netlists(name):
+    """A start value on a node that is not there would be dropped, and the
+    start would not be the one the bench claims."""
+    cells = subcircuits()
+    text = re.sub(r"\n\+", " ", (ROOT / "bench" / f"{name}.sp").read_text())
+    top = "tcam_slice_split" if name == "energy" else "tcam_slice"
+    paths = re.findall(r"v\((xs\.[\w.]+)\)=", re.search(r"^\.ic .*$", text, re.M).group(0))
+    assert len(paths) > 100
+    for path in paths:
+        *instances, net = path.split(".")[1:]
+        cell = top
+        for instance in instances:
+            cell = cells[cell][1][instance]
+        assert net in cells[cell][0], f"{path}: no net {net} in {cell}"

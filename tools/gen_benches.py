@@ -225,7 +225,7 @@ def read_match(name, entry, at_ns, counter):
             f"let {counter} = {counter} + ({name} lt {UNREAD / 2})"]
 
 
-def checks(sequence, only=None):
+def checks(sequence):
     """Control lines that read every match output at the end of each cycle
     and count the wrong ones; also counts false misses on their own. An
     output that could not be read counts in both."""
@@ -235,8 +235,6 @@ def checks(sequence, only=None):
             continue
         at = edge_ns(index) + SAMPLE_NS
         for entry in range(ENTRIES):
-            if only is not None and entry not in only:
-                continue
             name = f"m{index}_{entry}"
             lines += read_match(name, entry, at, "unread")
             if cycle["expect"][entry]:
@@ -384,6 +382,17 @@ def resolving_search():
     return sequence, start
 
 
+def sae_margin(tag, edge, hit):
+    """Measures of ml15 and rml at the first sae after edge (ns), and the
+    expression of the critical entry's margin there in mV: ml above rml for
+    an expected match, rml above ml for an expected miss."""
+    at_sae = [f"meas tran sae_{tag} when v(xs.sae_n)=half fall=1 td={edge}n",
+              f"meas tran ml_{tag} find v(xs.ml15) at=$&sae_{tag}",
+              f"meas tran rml_{tag} find v(xs.rml) at=$&sae_{tag}"]
+    margin = f"(ml_{tag} - rml_{tag})*1e3" if hit else f"(rml_{tag} - ml_{tag})*1e3"
+    return at_sae, margin
+
+
 def decision_measures(sequence):
     """Clock to match15, and the margins and stage times of each decision."""
     lines = []
@@ -400,19 +409,16 @@ def decision_measures(sequence):
             f"meas tran sl_{name} trig v(clk) val=half rise={index + 1} "
             f"targ v({line}) val=half rise=1 td={edge}n",
             f"meas tran trip_{name} when v(xs.trip)=half rise=1 td={edge}n",
-            f"meas tran sae_{name} when v(xs.sae_n)=half fall=1 td={edge}n",
-            f"meas tran ml_{name} find v(xs.ml15) at=$&sae_{name}",
-            f"meas tran rml_{name} find v(xs.rml) at=$&sae_{name}",
+        ]
+        at_sae, margin = sae_margin(name, edge, hit)
+        lines += at_sae + [
             f"let raw_rml_{name}_v = rml_{name}",
             f"let raw_time_{name}_ns = t_{name}*1e9",
             f"let raw_sl_{name}_ns = sl_{name}*1e9",
             f"let raw_trip_{name}_ns = trip_{name}*1e9 - {edge}",
             f"let raw_sae_{name}_ns = sae_{name}*1e9 - {edge}",
         ]
-        if hit:
-            lines.append(f"let raw_margin_{name}_mv = (ml_{name} - rml_{name})*1e3")
-        else:
-            lines.append(f"let raw_margin_{name}_mv = (rml_{name} - ml_{name})*1e3")
+        lines.append(f"let raw_margin_{name}_mv = {margin}")
         lines += print_figures([f"raw_time_{name}_ns", f"raw_sl_{name}_ns", f"raw_trip_{name}_ns",
                                 f"raw_rml_{name}_v",
                                 f"raw_sae_{name}_ns", f"raw_margin_{name}_mv"])
@@ -433,12 +439,8 @@ def margin_measures(sequence):
     lines = []
     for index in range(len(sequence.cycles)):
         hit = sequence.cycles[index]["expect"][CRITICAL]
-        edge = edge_ns(index)
-        lines += [f"meas tran sae_{index} when v(xs.sae_n)=half fall=1 td={edge}n",
-                  f"meas tran ml_{index} find v(xs.ml15) at=$&sae_{index}",
-                  f"meas tran rml_{index} find v(xs.rml) at=$&sae_{index}"]
-        sign = "ml_{0} - rml_{0}" if hit else "rml_{0} - ml_{0}"
-        lines.append(f"let margin_{index}_mv = ({sign.format(index)})*1e3")
+        at_sae, margin = sae_margin(index, edge_ns(index), hit)
+        lines += at_sae + [f"let margin_{index}_mv = {margin}"]
         lines += print_figures([f"margin_{index}_mv"])
     return lines
 
