@@ -48,7 +48,10 @@ the specification, also without simulation, and were then run on the slice.
      - Stack order ``ml``-``q``-``sl``-``vss`` in the cells and the
        replica's dummies.
      - row no_false_miss (full-match and all don't-care entry after a miss
-       and after a write); row pattern (first search after every write)
+       and after a write); row pattern (first search after every write).
+       ``leakage`` searches the all don't-care entry once: a second search
+       could not be a transition of ``match15`` (R7), since that entry
+       cannot miss.
    * - R5
      - told_apart with one latch on ``rml``, where the array has 16. The
        replica trips at another time and level, and the common kickback of
@@ -121,7 +124,26 @@ the specification, also without simulation, and were then run on the slice.
        0.5 V low point within the 2.9 ns left of the cycle at ss, sf and fs,
        and the search only gets slightly faster. At 0.5 um it fails at ss.
      - medium
-     - The planted circuit fault is the search-line driver left at minimum
-       size (search time 3.07 ns at ss). A second circuit fault is still to
-       be chosen and is listed in ``signoff/pending``.
-     - ``[[fault]]`` minimum_search_line_driver, fails spec:search_time
+     - The first planted circuit fault was the search-line driver left at
+       minimum size (search time 3.07 ns at ss). Once the replica's dummy
+       pairs took the cell's junctions it gave 2.98 ns at ss and fails no
+       row; it stays planted and listed in ``signoff/pending``. The caught
+       circuit fault is the write driver's swapped bit lines.
+     - ``[[fault]]`` minimum_search_line_driver (listed miss) and
+       swapped_write_bit_lines, fails spec:function_typical
+   * - F2
+     - R4's stack-order slip (search device on ``ml``, data device on
+       ``vss``), planted in a copy, gave no false miss in ``leakage`` at ff:
+       the uncontacted inner nodes of the cell's strip hold too little
+       charge against ``ml`` to pull it below the latch's decision.
+     - low
+     - Not used as a planted fault. The stack order of R4 is kept; its
+       harm was not shown on this slice.
+     - run of ``leakage`` at ff on the patched copy, 0 false misses
+   * - F3
+     - The write driver's tri-state stacks at minimum width (0.42 um for
+       1.5 um) still wrote every entry at ss, sf and tt, so "minimum write
+       driver" is no planted fault for the sf corner.
+     - low
+     - Kept at 1.5 um as margin for the bit-line wire that is not drawn.
+     - runs of ``function`` at ss, sf and tt on the patched copies, 0 errors

@@ -40,15 +40,16 @@ xron outn sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 .param wc=0.6
 
 .subckt tcam_sense_dummy vss rml
-* data gates off, search gates off, cell sizes
-xda1 rml vss na vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xda2 rml vss na vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xsa1 na vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xsa2 na vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xdb1 rml vss nb vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xdb2 rml vss nb vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xsb1 nb vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xsb2 nb vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+* data gates off, search gates off, cell sizes and the junctions of the cell's planned
+* strip (tcam_cell): the data fingers share one rml drain, na and nb are uncontacted
+xda1 rml vss na vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
+xda2 rml vss na vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
+xsa1 na vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.063 as={wc*0.29} pd=0.21 ps={2*(wc+0.29)}
+xsa2 na vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.063 as={wc*0.29} pd=0.21 ps={2*(wc+0.29)}
+xdb1 rml vss nb vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
+xdb2 rml vss nb vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
+xsb1 nb vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.063 as={wc*0.29} pd=0.21 ps={2*(wc+0.29)}
+xsb2 nb vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.063 as={wc*0.29} pd=0.21 ps={2*(wc+0.29)}
 .ends tcam_sense_dummy
 
 * REPLICA PRECHARGE

@@ -18,7 +18,8 @@ xp7 qb qbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xn7 qb qbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * TRI-STATE DRIVERS
-* 1.5 um stacks sink about twice the access device's current, so the cell's pull-up loses at sf
+* 1.5 um stacks sink about twice the access device's current. Minimum stacks still wrote at
+* ss, sf and tt in the function bench; the width is margin for the bit-line wire not drawn yet
 xp10 p0 qan vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xp11 bla wen_n p0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xn10 bla wen n0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

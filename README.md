@@ -42,15 +42,15 @@ Every figure below is from the schematic (hand-written SPICE with junction areas
 |---|---|---|---|---|---|---|---|
 | function_typical, function: wrong outputs writing and searching a pattern | 0 | 0 | 0 | 0 | 0 | 0 | `function` |
 | pattern: wrong outputs, 0/1/X words, full match and a miss in each position | 0 | 0 | 0 | 0 | 0 | 0 | `pattern` |
-| search_time: clock edge to `match`, slower of full match and one-bit miss | 3.0 ns | 1.35 | 2.08 | 1.00 | 1.68 | 1.74 | `search` |
-| search_time_typical (stretch, gates nothing) | 2.0 ns | 1.35 | | | | | `search` |
+| search_time: clock edge to `match`, slower of full match and one-bit miss | 3.0 ns | 1.30 | 2.00 | 0.97 | 1.64 | 1.67 | `search` |
+| search_time_typical (stretch, gates nothing) | 2.0 ns | 1.30 | | | | | `search` |
 | no_false_miss: full-match and all don't-care entry after misses and writes | 0 | | | 0 | | | `leakage` |
-| energy: fJ per bit per search, 16 words with 15 missing | 40 | 38.8 | | | | | `energy` |
-| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest margin at `sae`: one-bit miss 251 mV, full match 1289 mV) | | | | `discriminate` |
-| offset_sigma: sense-amplifier offset, no trim | 20 mV | 14.5 (100 samples) | | | | | `offset` |
+| energy: fJ per bit per search, 16 words with 15 missing | 40 | 38.7 | | | | | `energy` |
+| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest margin at `sae`: one-bit miss 206 mV, full match 1318 mV) | | | | `discriminate` |
+| offset_sigma: sense-amplifier offset, no trim | 20 mV | 14.4 (100 samples) | | | | | `offset` |
 | model_agreement, march, march_reset, flow rows | | not built | | | | | |
 
-Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C. The search bench also prints the margins at `sae` (full match 956 to 1412 mV, one-bit miss 228 to 658 mV over the five corners) and the stage times; `clk` to the search lines is 0.36 ns at tt and 0.52 ns at ss.
+Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C. The search bench also prints the margins at `sae` (full match 990 to 1435 mV, one-bit miss 203 to 607 mV over the five corners) and the stage times; `clk` to the search lines is 0.36 ns at tt and 0.52 ns at ss.
 
 ## Tools
 
@@ -80,6 +80,7 @@ make test
 
 - The drawn core, its extraction, the model, the march logic and its flow are not built; their rows and the faults that need them are in `signoff/pending`.
 - The crossings outside the five corners (ss at 85 C, ff at 1.62 V and 85 C, tt at both temperature ends) were not run.
-- The budget line for the replica trip (0.60 ns at ss) is missed at about 0.96 ns; the search time still meets the specification (`doc/design_notes.md`).
+- Four figures of the architecture's plan are missed or not shown while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (0.83 ns at ss against 0.60 ns), the 300 mV aim for the one-bit-miss margin (203 mV at sf, 260 mV at ss), the 34 fJ/bit energy budget (38.7), and the precharge restore time, which no bench measures.
+- Planted faults: swapped write bit lines fail function_typical. The minimum search-line driver slows search at ss to 2.98 ns, under the 3.0 ns limit, and fails no row; it stays planted and is listed in `signoff/pending`.
 
 CI wall time on 8 cores: 23 minutes (1,389 s for `.ci/run` on a fresh clone with an empty HOME, ending SIGNOFF OPEN and 48 tests passed). The benches that count wrong outputs step at most 50 ps and `discriminate` starts from its `.ic` state without an operating point, to fit the 100 mismatch samples in that time (`doc/design_notes.md`).
