@@ -50,7 +50,7 @@ Every figure below is from the schematic (hand-written SPICE with junction areas
 | offset_sigma: sense-amplifier offset, no trim | 20 mV | 14.4 (100 samples) | | | | | `offset` |
 | model_agreement, march, march_reset, flow rows | | not built | | | | | |
 
-Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C. The search bench also prints the margins at `sae` (full match 990 to 1435 mV, one-bit miss 203 to 607 mV over the five corners) and the stage times; `clk` to the search lines is 0.36 ns at tt and 0.52 ns at ss.
+Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C. The search bench also prints the margins at `sae` (full match 990 to 1435 mV, one-bit miss 202 to 604 mV over the five corners) and the stage times; `clk` to the search lines is 0.36 ns at tt and 0.52 ns at ss.
 
 ## Tools
 
@@ -80,7 +80,7 @@ make test
 
 - The drawn core, its extraction, the model, the march logic and its flow are not built; their rows and the faults that need them are in `signoff/pending`.
 - The crossings outside the five corners (ss at 85 C, ff at 1.62 V and 85 C, tt at both temperature ends) were not run.
-- Four figures of the architecture's plan are missed or not shown while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (0.83 ns at ss against 0.60 ns), the 300 mV aim for the one-bit-miss margin (203 mV at sf, 260 mV at ss), the 34 fJ/bit energy budget (38.7), and the precharge restore time, which no bench measures.
+- Four figures of the architecture's plan are missed or not shown while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (0.83 ns at ss against 0.60 ns), the 300 mV aim for the one-bit-miss margin (202 mV at sf, 260 mV at ss), the 34 fJ/bit energy budget (38.7), and the precharge restore time, which no bench measures.
 - Planted faults: swapped write bit lines fail function_typical. The minimum search-line driver slows search at ss to 2.98 ns, under the 3.0 ns limit, and fails no row; it stays planted and is listed in `signoff/pending`.
 
-CI wall time on 8 cores: 23 minutes (1,389 s for `.ci/run` on a fresh clone with an empty HOME, ending SIGNOFF OPEN and 48 tests passed). The benches that count wrong outputs step at most 50 ps and `discriminate` starts from its `.ic` state without an operating point, to fit the 100 mismatch samples in that time (`doc/design_notes.md`).
+CI wall time on 8 cores: 24 minutes (1,422 s for `.ci/run` in a fresh clone of main with an empty HOME and nothing beside it, ending SIGNOFF OPEN with 54 tests passed; the lock check is N/A there, as it compares with `../shared/lock` only where that exists). The benches that count wrong outputs step at most 50 ps and `discriminate` starts from its `.ic` state without an operating point, to fit the 100 mismatch samples in that time (`doc/design_notes.md`).

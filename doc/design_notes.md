@@ -12,7 +12,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The first StrongARM hardly resolved at ss.** With 2/0.3 um inputs the PMOS threshold, about 0.9 V at ss and -40 C, left almost no overdrive against an `rml` near 0.5 V. Minimum-length inputs and lighter output nodes fixed it.
 - **The replica trips late at ss.** `rsl` to trip takes about 0.96 ns at ss against 0.60 ns in the budget, because the PMOS threshold at -40 C delays the trip inverter on the slow `rml` ramp. The total still meets the specification's 3 ns (2.08 ns at ss, `search` bench), so the budget line is recorded as missed and the trip stage was left as it is. A pseudo-NMOS trip stage enabled by `rsl` cut the delay to 0.45 ns at ss in a scratch run, but it draws static current during evaluation and changes the plan, so it was not taken.
 
-- **The replica's dummy pairs were heavier than the cells they stand for.** They kept separately contacted junctions after the cell moved to its shared-drain strip, so `rml` carried more diffusion than 16 cells' stacks and fell later. That flattered the one-bit-miss margin. With the cell's junctions on the dummies, the miss margin at `sae` went from 296 to 260 mV at ss and from 229 to 203 mV at sf, and the search time at ss from 2.08 to 2.00 ns (`search`, schematic); told_apart held 0 errors in 100 samples at ss, the smallest miss margin 206 mV; energy 38.7 fJ/bit and offset sigma 14.4 mV. The planted minimum search-line driver then slowed search at ss only to 2.98 ns and no longer fails search_time; it stays planted and listed, and swapped write bit lines are the caught circuit fault (doc/design_review.rst, F1 to F3).
+- **The replica's dummy pairs were heavier than the cells they stand for.** They kept separately contacted junctions after the cell moved to its shared-drain strip, so `rml` carried more diffusion than 16 cells' stacks and fell later. That flattered the one-bit-miss margin. With the cell's junctions on the dummies, the miss margin at `sae` went from 296 to 260 mV at ss and from 228 to 202 mV at sf, and the search time at ss from 2.08 to 2.00 ns (`search`, schematic); told_apart held 0 errors in 100 samples at ss, the smallest miss margin 206 mV; energy 38.7 fJ/bit and offset sigma 14.4 mV. The planted minimum search-line driver then slowed search at ss only to 2.98 ns and no longer fails search_time; it stays planted and listed, and swapped write bit lines are the caught circuit fault (doc/design_review.rst, F1 to F3).
 
 ## Control
 
