@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := function pattern search leakage energy discriminate offset
 
-.PHONY: all setup netlists benches demo test signoff pending $(BENCHES) clean
+.PHONY: all setup netlists benches layout crossings demo test signoff pending $(BENCHES) clean
 
 all: netlists benches
 
@@ -17,6 +17,10 @@ netlists:
 
 benches:
 	$(PYTHON) tools/gen_benches.py
+
+# DRAWN CORE: build/gds/tcam_sense.gds and the layout picture
+layout:
+	$(PYTHON) layout/tcam_sense.py
 
 # ONE BENCH AT ONE CORNER (make search CORNER=ss)
 $(BENCHES): all

@@ -19,6 +19,7 @@ ENTRIES = 16
 BITS = 16
 SLICE_CELLS = ENTRIES + BITS - 1  # the critical word and column
 DECISIONS = ("miss_a", "match", "miss_b")
+PRECHARGE = [f"{line}_{case}" for case in ("miss_b", "miss_all") for line in ("ml15", "rml")]
 ENERGY_CASES = ("miss_one", "match", "miss_all")
 
 
@@ -56,7 +57,10 @@ def need(values, name):
 
 def search_figures(values):
     """The slower of the full match and the one-bit misses, the smaller
-    margin of each kind and the slowest stage times."""
+    margin of each kind and the slowest stage times. The precharge figures
+    are the slowest restore of ml15 and rml to within 20 mV of vdd after a
+    one-bit and an all-bit miss: from pre_n falling, and from the clock
+    edge (which must stay under the 5 ns cycle)."""
     if need(values, "raw_decision_errors") != 0:
         raise MeasureError("a decision was wrong, so no search time is valid")
     times = {d: need(values, f"raw_time_{d}_ns") for d in DECISIONS}
@@ -64,6 +68,12 @@ def search_figures(values):
         if time <= 0:
             raise MeasureError(f"search time of {decision} is not positive: {time}")
     misses = [need(values, f"raw_margin_{d}_mv") for d in DECISIONS if d != "match"]
+    restore = {line: need(values, f"raw_pre_{line}_ns") for line in PRECHARGE}
+    back = {line: need(values, f"raw_back_{line}_ns") for line in PRECHARGE}
+    for line in PRECHARGE:
+        if restore[line] <= 0 or back[line] <= restore[line]:
+            raise MeasureError(f"precharge of {line} is out of order: restored {restore[line]} ns "
+                               f"after pre_n, {back[line]} ns after the edge")
     return {
         "time_ns": max(times.values()),
         "time_match_ns": times["match"],
@@ -73,6 +83,8 @@ def search_figures(values):
         "clk_to_sl_ns": max(need(values, f"raw_sl_{d}_ns") for d in DECISIONS),
         "clk_to_trip_ns": max(need(values, f"raw_trip_{d}_ns") for d in DECISIONS),
         "clk_to_sae_ns": max(need(values, f"raw_sae_{d}_ns") for d in DECISIONS),
+        "precharge_ns": max(restore.values()),
+        "precharge_done_ns": max(back.values()),
     }
 
 

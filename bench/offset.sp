@@ -1,35 +1,51 @@
 offset of the sense amplifier
-* rml at sae at tt, from the search bench
-.param vrml=0.57
+* rml at sae in the search bench at tt; other corners set it in their own params
+.param vrml=0.53
 .param window=0.06
-.param period=1n
 .param cycles=60
 .param tstart=2n
+.param wire_load=1
+* A decision near zero input resolves in about 1 ns at ss, -40 C, so each
+* cycle gives the latch 1.3 ns before the read.
+.param period=2n
+.param tread=1.3n
 
 * SUPPLY AND STATIC CONTROLS
+* replica and match-line precharge off, replica stack off
 vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
 vpre pres 0 {vdd}
 rpre pres pre_n 1k
 vrsl rsls 0 0
 rrsl rsls rsl 1k
 
 * SENSE CLOCK
-* sae_n low for 0.65 ns of every 1 ns cycle, first decision at tstart
-vsae saes 0 pulse({vdd} 0 {tstart} 60p 60p 0.59n {period})
+* sae_n low from each cycle's edge until 0.5 ns before the next
+vsae saes 0 pulse({vdd} 0 {tstart} 60p 60p {period-0.56n} {period})
 rsae saes sae_n 100
 
 * INPUTS
-* ml ramps across vrml +- window over the decisions, so each step is 2 mV
+* ml ramps across vrml +- window over the decisions, 2 mV a step. Both lines
+* are driven through 200 ohm: through 1 kohm the latch's own kickback had not
+* settled on the lighter ml by the decision, which read -2.9 mV at tt and
+* -6.9 mV at ff on the schematic.
 vml mls 0 pwl(0 {vrml-window} {tstart} {vrml-window} {tstart+cycles*period} {vrml+window})
-rml mls ml 1k
+rml mls ml 200
 vrml rmls 0 {vrml}
-rrml rmls rml 1k
-* line loads
-cml ml 0 30f
-crml rml 0 15f
+rrml rmls rml 200
+
+* LINE LOADS
+* ml: the 64 data-device drains of its 16 cells and its wire
+xload_ml ml 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=64
+cwire_ml ml 0 {12e-15*wire_load}
+* rml: the gates of the other 15 sense amplifiers' rml inputs, inverted as at
+* a decision, and the route past them. Their kickback, common to all 16, is
+* left to the search and discriminate benches, which hold them whole.
+xload_in vdd rml vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15
+cwire_rml rml 0 {15e-15*wire_load}
 
 * CORE AND NEXT STAGE
-xcore vdd 0 pre_n rsl sae_n ml rml outp outn trip tcam_sense
+xcore vdd vddr 0 pre_n rsl sae_n ml rml outp outn trip tcam_sense
 xlatch vdd 0 outp outn match tcam_outlat
 cmatch match 0 10f
 
@@ -37,17 +53,18 @@ cmatch match 0 10f
 .csparam period_cs={period}
 .csparam cycles_cs={cycles}
 .csparam tstart_cs={tstart}
+.csparam tread_cs={tread}
 
 .control
 set num_threads=1
 save v(ml) v(rml) v(outp) v(outn)
-let tstop = tstart_cs + cycles_cs * period_cs + 0.8n
-tran 5p $&tstop
+let tstop = tstart_cs + cycles_cs * period_cs + period_cs
+tran 20p $&tstop
 let input = v(ml) - v(rml)
 let output = v(outp) - v(outn)
 
 * DECISIONS
-* Each decision is read 0.6 ns after sae_n starts to fall, and the input
+* Each decision is read tread after sae_n starts to fall, and the input
 * difference just before the edge. A measure that fails leaves the
 * sentinel, which voids the run below.
 let ncycle = cycles_cs + 1
@@ -56,11 +73,11 @@ let difference = vector(ncycle)
 let k = 0
 while k < ncycle
   let tedge = tstart_cs + k * period_cs
-  let tread = tedge + 0.6n
+  let tnow = tedge + tread_cs
   let dnow = 999
   let outnow = 999
   meas tran dnow find input at=$&tedge
-  meas tran outnow find output at=$&tread
+  meas tran outnow find output at=$&tnow
   let difference[k] = dnow
   let decision[k] = outnow
   let k = k + 1

@@ -21,16 +21,17 @@ xgb2 blbb wl qbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * COMPARE STACKS
 * Wc = 0.6 per finger: one finger pair discharges the 75 fF replica at about 1 V/ns at ss.
-* Junctions are those of the planned strip vss-sl-na-q-ml-q-na-sl-vss: the two data
-* fingers share one contacted ml drain, and na is uncontacted diffusion between gates.
-xda1 ml qa na vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
-xda2 ml qa na vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
-xsa1 na sl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78
-xsa2 na sl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78
+* Junctions are those of the strip vss-sl-na1-q-ml-q-na2-sl-vss: the two data fingers
+* share one contacted ml drain, and each inner node is uncontacted diffusion between
+* two gates, so the two stacks of a half have an inner node each.
+xda1 ml qa na1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
+xsa1 na1 sl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78
+xda2 ml qa na2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
+xsa2 na2 sl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78
 
-xdb1 ml qb nb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
-xdb2 ml qb nb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
-xsb1 nb slb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78
-xsb2 nb slb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78
+xdb1 ml qb nb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
+xsb1 nb1 slb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78
+xdb2 ml qb nb2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
+xsb2 nb2 slb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78
 
 .ends tcam_cell

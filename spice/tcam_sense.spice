@@ -35,36 +35,39 @@ xrop outp sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xron outn sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tcam_sense_slice
 
-.subckt tcam_sense_replica vdd vss pre_n rsl rml trip
-* compare finger of tcam_cell, one finger of each device here and two in the cell
-.param wc=0.6
-
 .subckt tcam_sense_dummy vss rml
-* data gates off, search gates off, cell sizes and the junctions of the cell's planned
-* strip (tcam_cell): the data fingers share one rml drain, na and nb are uncontacted
-xda1 rml vss na vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
-xda2 rml vss na vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
-xsa1 na vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.063 as={wc*0.29} pd=0.21 ps={2*(wc+0.29)}
-xsa2 na vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.063 as={wc*0.29} pd=0.21 ps={2*(wc+0.29)}
-xdb1 rml vss nb vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
-xdb2 rml vss nb vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
-xsb1 nb vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.063 as={wc*0.29} pd=0.21 ps={2*(wc+0.29)}
-xsb2 nb vss vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad=0.063 as={wc*0.29} pd=0.21 ps={2*(wc+0.29)}
+* data gates off, search gates off, cell sizes and the junctions of the cell's strip
+* vss-sl-na1-q-rml-q-na2-sl-vss: the data fingers share one rml drain, and each
+* inner node is uncontacted diffusion between two gates
+xda1 rml vss na1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
+xsa1 na1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78
+xda2 rml vss na2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
+xsa2 na2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78
+xdb1 rml vss nb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
+xsb1 nb1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78
+xdb2 rml vss nb2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21
+xsb2 nb2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78
 .ends tcam_sense_dummy
+
+.subckt tcam_sense_replica vdd vddr vss pre_n rsl rml trip
+* Every PMOS body is on vdd, so that the core needs one n-well; only the replica's
+* PMOS sources are on vddr.
 
 * REPLICA PRECHARGE
 * twice the ml precharge: rml carries about twice a match line, and an rml
-* left low by a weak precharge trips early. Mirrors the ml precharge.
-xpre1 rml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xpre2 rml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xpre3 rml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xpre4 rml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* left low by a weak precharge trips early. xpre1 and xpre2 mirror the two ml
+* precharge fingers about the core's axis; xpre3 and xpre4 sit in the replica row.
+xpre1 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpre2 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpre3 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpre4 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * HALF-CURRENT STACK
 * The replica stack and the 16 dummy pairs are placed as one plain row.
-* one finger of each: half a one-bit miss's current
-xrd rml vdd rn vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-xrs rn rsl vss vss sky130_fd_pr__nfet_01v8 w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+* one compare finger of the cell's size for each device, where a one-bit miss has
+* two: half a one-bit miss's current
+xrd rml vddr rn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xrs rn rsl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * DUMMY PAIRS
 xd0 vss rml tcam_sense_dummy
@@ -88,10 +91,10 @@ xd15 vss rml tcam_sense_dummy
 * pfet 8x the nfet: switches near 0.95 V at tt. At ss it cannot switch
 * above 0.8 V because |Vt| of the pfet is near 0.9 V there.
 xtn trip rml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtp trip rml vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30
+xtp trip rml vddr vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30
 .ends tcam_sense_replica
 
-.subckt tcam_sense vdd vss pre_n rsl sae_n ml rml outp outn trip
+.subckt tcam_sense vdd vddr vss pre_n rsl sae_n ml rml outp outn trip
 xslice vdd vss pre_n sae_n ml rml outp outn tcam_sense_slice
-xreplica vdd vss pre_n rsl rml trip tcam_sense_replica
+xreplica vdd vddr vss pre_n rsl rml trip tcam_sense_replica
 .ends tcam_sense

@@ -187,12 +187,11 @@ def test_every_start_node_exists_in_the_netlists(name):
     start would not be the one the bench claims."""
     cells = subcircuits()
     text = re.sub(r"\n\+", " ", (ROOT / "bench" / f"{name}.sp").read_text())
-    top = "tcam_slice_split" if name == "energy" else "tcam_slice"
     paths = re.findall(r"v\((xs\.[\w.]+)\)=", re.search(r"^\.ic .*$", text, re.M).group(0))
     assert len(paths) > 100
     for path in paths:
         *instances, net = path.split(".")[1:]
-        cell = top
+        cell = "tcam_slice"
         for instance in instances:
             cell = cells[cell][1][instance]
         assert net in cells[cell][0], f"{path}: no net {net} in {cell}"

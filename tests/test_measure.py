@@ -50,6 +50,39 @@ def test_search_picks_the_smaller_miss_margin_in_both_orders(low, high):
     assert measure.search_figures(values)["margin_miss_mv"] == pytest.approx(120)
 
 
+def test_precharge_known_answer():
+    figures = measure.search_figures(search_values())
+    assert figures["precharge_ns"] == pytest.approx(0.83)
+    assert figures["precharge_done_ns"] == pytest.approx(2.47)
+
+
+@pytest.mark.parametrize("slow, fast", [("ml15_miss_all", "rml_miss_b"), ("rml_miss_b", "ml15_miss_all")])
+def test_precharge_picks_the_slower_restore_in_both_orders(slow, fast):
+    values = search_values()
+    values[f"raw_pre_{slow}_ns"] = 1.3
+    values[f"raw_back_{slow}_ns"] = 3.1
+    values[f"raw_pre_{fast}_ns"] = 0.2
+    values[f"raw_back_{fast}_ns"] = 1.9
+    figures = measure.search_figures(values)
+    assert figures["precharge_ns"] == pytest.approx(1.3)
+    assert figures["precharge_done_ns"] == pytest.approx(3.1)
+
+
+def test_precharge_fails_on_a_missing_restore():
+    values = search_values()
+    del values["raw_pre_rml_miss_all_ns"]
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(values)
+
+
+def test_precharge_fails_on_swapped_edges():
+    # restored before pre_n fell: the measure caught the wrong edge
+    values = search_values()
+    values["raw_pre_ml15_miss_b_ns"] = -0.4
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(values)
+
+
 def test_search_fails_on_a_missing_decision():
     values = search_values()
     del values["raw_time_match_ns"]

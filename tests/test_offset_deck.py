@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CORE = "xcore vdd 0 pre_n rsl sae_n ml rml outp outn trip tcam_sense"
+CORE = "xcore vdd vddr 0 pre_n rsl sae_n ml rml outp outn trip tcam_sense"
 
 CONFIG = """kind = "models"
 kit = "sky130"

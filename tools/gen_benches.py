@@ -183,7 +183,7 @@ def clock_source(cycles):
 def slice_instance(split):
     supplies = ["vctrl", "vsl", "vrep", "vcrit", "voth", "vcell", "vwr"] if split else ["vdd"] * 7
     pins = (["clk"] + pin_names() + [f"match{e}" for e in range(ENTRIES)])
-    return wrap(supplies + ["0"] + pins + ["tcam_slice_split" if split else "tcam_slice"], "xs")
+    return wrap(supplies + ["0"] + pins + ["tcam_slice"], "xs")
 
 
 def start_state(array, match, phase, lines_low, latch_pairs=False):
@@ -250,10 +250,8 @@ def deck(title, sequence, start, body_lines, control_lines, split=False, max_ste
     stop = edge_ns(len(sequence.cycles)) + 0.2
     parts = [f"TCAM slice: {title}", HEADER,
              ".include ../spice/tcam_word.spice", ".include ../spice/tcam_slice.spice"]
-    if split:
-        parts.append("* the core's halves are subcircuits of its own file")
-        parts.append(".include ../spice/tcam_sense.spice")
     parts.append("")
+    parts += ["* WIRE ESTIMATES, SCALED BY THE PASSIVES CROSSING", ".param wire_load=1", ""]
     parts += ["* SUPPLY AND PINS"]
     if split:
         for name in ("vctrl", "vsl", "vrep", "vcrit", "voth", "vcell", "vwr"):
@@ -286,7 +284,7 @@ def tran_line(stop_ns, max_step, from_ic=False):
 
 def save_list(sequence, extra, split=False):
     nodes = ["clk"] + [f"match{e}" for e in range(ENTRIES)]
-    nodes += ["xs.ml15", "xs.rml", "xs.sae_n", "xs.sl0", "xs.slb0", "xs.trip"]
+    nodes += ["xs.ml15", "xs.rml", "xs.sae_n", "xs.sl0", "xs.slb0", "xs.trip", "xs.pre_n"]
     currents = [f"i(vv{supply})" for supply in ENERGY_CLASSES] if split else []
     return [f"v({n})" for n in nodes] + currents
 
@@ -368,8 +366,8 @@ def function_bench():
 
 
 def resolving_search():
-    """A one-bit miss at the critical cell, a full match, and the miss again,
-    each a transition of match15."""
+    """A one-bit miss at the critical cell, a full match, the miss again, a
+    full match and an all-bit miss, each a transition of match15."""
     array = column_array()
     key = key_of(P_CRITICAL)
     start_match = array.matches(flip(key, 0))
@@ -378,6 +376,8 @@ def resolving_search():
     sequence.search(flip(key, 0), "one-bit miss at the critical cell")
     sequence.search(key, "full match")
     sequence.search(flip(key, 0), "one-bit miss at the critical cell")
+    sequence.search(key, "full match")
+    sequence.search(complement(key), "all-bit miss")
     start = start_state(column_array(), start_match, phase=0, lines_low=False)
     return sequence, start
 
@@ -394,7 +394,8 @@ def sae_margin(tag, edge, hit):
 
 
 def decision_measures(sequence):
-    """Clock to match15, and the margins and stage times of each decision."""
+    """Clock to match15, and the margins and stage times of each timed
+    decision; the precharge restore after each miss that is not timed."""
     lines = []
     names = {0: "miss_a", 1: "match", 2: "miss_b"}
     for index, name in names.items():
@@ -422,6 +423,27 @@ def decision_measures(sequence):
         lines += print_figures([f"raw_time_{name}_ns", f"raw_sl_{name}_ns", f"raw_trip_{name}_ns",
                                 f"raw_rml_{name}_v",
                                 f"raw_sae_{name}_ns", f"raw_margin_{name}_mv"])
+    for index, name in PRECHARGE_CASES.items():
+        lines += precharge_measures(name, edge_ns(index))
+    return lines
+
+
+# misses whose precharge is timed: the one-bit miss after a match, the all-bit miss
+PRECHARGE_CASES = {2: "miss_b", 4: "miss_all"}
+
+
+def precharge_measures(name, edge):
+    """Restore of ml15 and rml after the decision of the cycle at edge (ns):
+    from pre_n falling through half supply to the line back within 20 mV of
+    vdd, and that end point counted from the edge."""
+    lines = ["let restored = vdd_cs - 0.02",
+             f"meas tran pre_{name} when v(xs.pre_n)=half fall=1 td={edge}n"]
+    for line in ("ml15", "rml"):
+        tag = f"{line}_{name}"
+        lines += [f"meas tran back_{tag} when v(xs.{line})=restored rise=1 td=$&pre_{name}",
+                  f"let raw_pre_{tag}_ns = (back_{tag} - pre_{name})*1e9",
+                  f"let raw_back_{tag}_ns = back_{tag}*1e9 - {edge}"]
+        lines += print_figures([f"raw_pre_{tag}_ns", f"raw_back_{tag}_ns"])
     return lines
 
 

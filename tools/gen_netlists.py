@@ -17,7 +17,8 @@ COMPARE_W, COMPARE_L = 0.6, 0.15
 DATA_DRAIN = (0.087, 0.89)  # half of the ml drain that two data fingers share
 
 # Estimated wire capacitance of the long lines (fF), from a 5.5 x 4.5 um
-# cell pitch and about 0.15 fF/um of metal 1 or 2
+# cell pitch and about 0.15 fF/um of metal 1 or 2. Each is scaled by the deck
+# parameter wire_load, which the passives crossing sets to 0.85 and 1.15.
 WIRE_FF = {
     "sl": 10, "bl": 10, "wl": 12, "ml": 12, "rml": 15,
     "sae_n": 10, "eval": 15, "pre_n": 15, "wpulse": 15, "wen": 15, "addr": 10,
@@ -94,16 +95,12 @@ def periphery(vdd):
     return out
 
 
-def sense_rows(vdd, split):
+def sense_rows(vdd):
     out = ["", "* SENSE CORE ON THE CRITICAL ENTRY"]
     ml = f"ml{CRITICAL_ENTRY}"
     outs = f"outp{CRITICAL_ENTRY} outn{CRITICAL_ENTRY}"
-    if split:
-        out.append("* the core's two halves on their own supplies, for the energy count")
-        out.append(f"xsense_slice {vdd['crit']} vss pre_n sae_n {ml} rml {outs} tcam_sense_slice")
-        out.append(f"xsense_replica {vdd['rep']} vss pre_n rsl rml trip tcam_sense_replica")
-    else:
-        out.append(f"xsense {vdd['crit']} vss pre_n rsl sae_n {ml} rml {outs} trip tcam_sense")
+    out.append("* the sense slice counts with the critical entry, the replica half once")
+    out.append(f"xsense {vdd['crit']} {vdd['rep']} vss pre_n rsl sae_n {ml} rml {outs} trip tcam_sense")
     out.append(f"xout{CRITICAL_ENTRY} {vdd['crit']} vss {outs} match{CRITICAL_ENTRY} tcam_outlat")
     out += ["", "* SENSE ROWS OF THE OTHER ENTRIES"]
     for entry in range(ENTRIES):
@@ -116,7 +113,7 @@ def sense_rows(vdd, split):
 
 
 def wire_caps(nets, kind):
-    return [f"cw_{net} {net} vss {WIRE_FF[kind]}f" for net in nets]
+    return [f"cw_{net} {net} vss {{{WIRE_FF[kind]}e-15*wire_load}}" for net in nets]
 
 
 def common_wires():
@@ -184,15 +181,14 @@ def slice_cells(cell_vdd):
 
 def slice_netlist():
     out = [HEADER]
-    for name, split in (("tcam_slice", False), ("tcam_slice_split", True)):
-        vdd = {key[4:]: key for key in SUPPLIES}
-        out.append(wrap(SUPPLIES + ["vss"] + pin_ports(), f".subckt {name}"))
-        out += periphery(vdd)
-        out += sense_rows(vdd, split)
-        out += slice_cells(vdd["cell"])
-        out += slice_loads(vdd["cell"])
-        out += common_wires()
-        out.append(f".ends {name}\n")
+    vdd = {key[4:]: key for key in SUPPLIES}
+    out.append(wrap(SUPPLIES + ["vss"] + pin_ports(), ".subckt tcam_slice"))
+    out += periphery(vdd)
+    out += sense_rows(vdd)
+    out += slice_cells(vdd["cell"])
+    out += slice_loads(vdd["cell"])
+    out += common_wires()
+    out.append(".ends tcam_slice\n")
     return "\n".join(out)
 
 
@@ -200,7 +196,7 @@ def array_netlist():
     vdd = {key[4:]: "vdd" for key in SUPPLIES}
     out = [HEADER, wrap(["vdd", "vss"] + pin_ports(), ".subckt tcam16x16")]
     out += periphery(vdd)
-    out += sense_rows(vdd, False)
+    out += sense_rows(vdd)
     out += ["", "* ARRAY"]
     for entry in range(ENTRIES):
         nets = ["vdd", "vss", f"wl{entry}", f"ml{entry}"]
