@@ -22,6 +22,10 @@ benches:
 layout:
 	$(PYTHON) layout/tcam_sense.py
 
+# CROSSINGS OUTSIDE THE LOCKED CORNERS AND MISMATCH RECORDS (outside CI)
+crossings: all
+	$(PYTHON) tools/crossings.py
+
 # ONE BENCH AT ONE CORNER (make search CORNER=ss)
 $(BENCHES): all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
