@@ -187,11 +187,12 @@ def test_every_start_node_exists_in_the_netlists(name):
     start would not be the one the bench claims."""
     cells = subcircuits()
     text = re.sub(r"\n\+", " ", (ROOT / "bench" / f"{name}.sp").read_text())
+    top = re.search(r"^xs .* (tcam_slice\w*)$", text, re.M).group(1)
     paths = re.findall(r"v\((xs\.[\w.]+)\)=", re.search(r"^\.ic .*$", text, re.M).group(0))
     assert len(paths) > 100
     for path in paths:
         *instances, net = path.split(".")[1:]
-        cell = "tcam_slice"
+        cell = top
         for instance in instances:
             cell = cells[cell][1][instance]
         assert net in cells[cell][0], f"{path}: no net {net} in {cell}"

@@ -180,10 +180,10 @@ def clock_source(cycles):
 
 # DECK TEXT
 
-def slice_instance(split):
+def slice_instance(split, top="tcam_slice"):
     supplies = ["vctrl", "vsl", "vrep", "vcrit", "voth", "vcell", "vwr"] if split else ["vdd"] * 7
     pins = (["clk"] + pin_names() + [f"match{e}" for e in range(ENTRIES)])
-    return wrap(supplies + ["0"] + pins + ["tcam_slice"], "xs")
+    return wrap(supplies + ["0"] + pins + [top], "xs")
 
 
 def start_state(array, match, phase, lines_low, latch_pairs=False):
@@ -246,7 +246,7 @@ def checks(sequence):
 
 
 def deck(title, sequence, start, body_lines, control_lines, split=False, max_step=None,
-         from_ic=False):
+         from_ic=False, top="tcam_slice"):
     stop = edge_ns(len(sequence.cycles)) + 0.2
     parts = [f"TCAM slice: {title}", HEADER,
              ".include ../spice/tcam_word.spice", ".include ../spice/tcam_slice.spice"]
@@ -258,7 +258,7 @@ def deck(title, sequence, start, body_lines, control_lines, split=False, max_ste
             parts.append(f"v{name} {name} 0 {{vdd}}")
     else:
         parts.append("vvdd vdd 0 {vdd}")
-    parts.append(slice_instance(split))
+    parts.append(slice_instance(split, top))
     parts.append(clock_source(len(sequence.cycles) + 1))
     for name in pin_names():
         parts.append(f"v{name} {name}_drive 0 pwl({pwl(input_levels(sequence, name))})")
@@ -474,7 +474,8 @@ def discriminate_bench():
     corners (by at most 5 mV); two decisions, not three, keep 100 samples
     inside CI's time. The transient starts from the .ic values without an
     operating point (uic), which took 40 % of a sample's time at ss; the
-    outputs are checked at their start values before the first edge."""
+    outputs are checked at their start values before the first edge. The
+    slice has no write path, which plays no part in either decision."""
     array = column_array()
     key = key_of(P_CRITICAL)
     start_match = [not hit for hit in array.matches(key)]
@@ -485,7 +486,8 @@ def discriminate_bench():
     control = checks(sequence) + start_checks(start_match)
     control += print_figures(["start_errors", "errors"]) + margin_measures(sequence)
     return deck("discriminate, a full match and a one-bit miss on 16 sense amplifiers",
-                sequence, start, cycle_table(sequence), control, from_ic=True)
+                sequence, start, cycle_table(sequence), control, from_ic=True,
+                top="tcam_slice_search")
 
 
 def leakage_bench():

@@ -77,13 +77,16 @@ def decode_nets(entry):
     return [f"addrl{k}" if (entry >> k) & 1 else f"addrn{k}" for k in range(4)]
 
 
-def periphery(vdd):
-    """Drivers shared by the slice and the array; vdd maps a class to its supply."""
+def periphery(vdd, write=True):
+    """Drivers shared by the slice and the array; vdd maps a class to its supply.
+    Without write, the write and word-line drivers are left out."""
     out = ["* CONTROL", ctrl_instance(vdd["ctrl"]), "", "* SEARCH-LINE DRIVERS"]
     for bit in range(BITS):
         out.append(f"xsl{bit} {vdd['sl']} vss keyl{bit} eval sl{bit} slb{bit} tcam_sldrv")
     out.append("* the replica's driver has its key tied high, so rsl follows eval")
     out.append(f"xslr {vdd['rep']} vss {vdd['rep']} eval rsl rslb tcam_sldrv")
+    if not write:
+        return out
     out += ["", "* WRITE DRIVERS"]
     for bit in range(BITS):
         out.append(f"xwr{bit} {vdd['wr']} vss wdatal{bit} wcarel{bit} wen wen_n "
@@ -164,9 +167,12 @@ def slice_loads(cell_vdd):
     return out
 
 
-def slice_cells(cell_vdd):
+def slice_cells(cell_vdd, write=True):
+    def word_line(entry):
+        return f"wl{entry}" if write else "vss"
+
     out = ["", "* CRITICAL WORD"]
-    nets = [cell_vdd, "vss", f"wl{CRITICAL_ENTRY}", f"ml{CRITICAL_ENTRY}"]
+    nets = [cell_vdd, "vss", word_line(CRITICAL_ENTRY), f"ml{CRITICAL_ENTRY}"]
     for bit in range(BITS):
         nets += column_nets(bit)
     out.append(wrap(nets + ["tcam_word"], f"xword{CRITICAL_ENTRY}"))
@@ -174,7 +180,7 @@ def slice_cells(cell_vdd):
     for entry in range(ENTRIES):
         if entry == CRITICAL_ENTRY:
             continue
-        nets = [cell_vdd, "vss", f"wl{entry}"] + column_nets(CRITICAL_BIT) + [f"ml{entry}"]
+        nets = [cell_vdd, "vss", word_line(entry)] + column_nets(CRITICAL_BIT) + [f"ml{entry}"]
         out.append(f"xcell{entry}_{CRITICAL_BIT} {' '.join(nets)} tcam_cell")
     return out
 
@@ -182,13 +188,17 @@ def slice_cells(cell_vdd):
 def slice_netlist():
     out = [HEADER]
     vdd = {key[4:]: key for key in SUPPLIES}
-    out.append(wrap(SUPPLIES + ["vss"] + pin_ports(), ".subckt tcam_slice"))
-    out += periphery(vdd)
-    out += sense_rows(vdd)
-    out += slice_cells(vdd["cell"])
-    out += slice_loads(vdd["cell"])
-    out += common_wires()
-    out.append(".ends tcam_slice\n")
+    for name, write in (("tcam_slice", True), ("tcam_slice_search", False)):
+        out.append(wrap(SUPPLIES + ["vss"] + pin_ports(), f".subckt {name}"))
+        if not write:
+            out.append("* The search path alone, for the mismatch samples: no write or word-line")
+            out.append("* drivers, word lines held at vss, bit lines left to their loads.")
+        out += periphery(vdd, write)
+        out += sense_rows(vdd)
+        out += slice_cells(vdd["cell"], write)
+        out += slice_loads(vdd["cell"])
+        out += common_wires()
+        out.append(f".ends {name}\n")
     return "\n".join(out)
 
 
