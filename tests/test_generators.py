@@ -8,6 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import gen_benches  # noqa: E402
+import show_run  # noqa: E402
 
 
 @pytest.mark.parametrize("script, folder, names", [
@@ -101,7 +102,7 @@ def test_only_discriminate_starts_without_an_operating_point_and_checks_its_star
         assert ("uic" in tran_of(name)) == (name == "discriminate")
     text = (ROOT / "bench" / "discriminate.sp").read_text()
     assert "let errors = errors + start_errors" in text
-    assert len(re.findall(r"^meas tran s_\d+ find v\(match\d+\) at=0\.950n$", text, re.M)) == 16
+    assert re.search(r"^  meas tran level find v\(match\$&entry\) at=0\.950n$", text, re.M)
     assert len(re.findall(r"xout\d+\.qn\)", text)) == 16  # both sides of each output latch
     # without an operating point, no active-low set or reset net may start at 0 V
     assert len(re.findall(r"xout\d+\.(set|reset)_n\)=\{vdd\}", text)) == 32
@@ -117,47 +118,128 @@ def test_counting_benches_step_at_most_50_ps(name):
 
 # OUTPUT CHECKS, RUN IN NGSPICE ON IDEAL LEVELS
 
-def one_search():
+def two_searches():
     sequence = gen_benches.Sequence(gen_benches.column_array(), [False] * 16)
-    sequence.search(gen_benches.key_of(gen_benches.P_CRITICAL), "full match")
+    key = gen_benches.key_of(gen_benches.P_CRITICAL)
+    sequence.search(key, "full match")
+    sequence.search(gen_benches.flip(key, 0), "one-bit miss at the critical cell")
     return sequence
 
 
-def run_checks(tmp_path, levels, stop_ns):
-    """One search cycle's checks on 16 fixed match levels; returns the
-    printed errors and false misses."""
-    sequence = one_search()
-    sources = [f"vm{e} match{e} 0 {1.8 if level else 0}" for e, level in enumerate(levels)]
-    control = gen_benches.checks(sequence) + gen_benches.print_figures(["errors", "false_misses"])
+def expected_levels():
+    return [list(cycle["expect"]) for cycle in two_searches().cycles]
+
+
+def run_control(tmp_path, levels, stop_ns, control, names):
+    """Runs control lines on match outputs that hold levels[k] from 1 ns
+    after edge k (from time zero for k = 0) to their read at the end of
+    cycle k; returns the ngspice output and the printed figures of the
+    given names."""
+    sources = []
+    for entry in range(16):
+        volts = [1.8 if cycle[entry] else 0 for cycle in levels]
+        points = [f"0 {volts[0]}"]
+        for index in range(1, len(levels)):
+            change = gen_benches.edge_ns(index) + 1
+            points += [f"{change}n {volts[index - 1]}", f"{change + 0.05}n {volts[index]}"]
+        sources.append(f"vm{entry} match{entry} 0 pwl({' '.join(points)})")
     deck = "\n".join(["checks"] + sources + [f".tran 20p {stop_ns}n", ".control", "run",
                                              "let half = 0.9"] + control + [".endc", ".end", ""])
     (tmp_path / "checks.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "checks.sp"], cwd=tmp_path, capture_output=True, text=True)
-    figures = dict(re.findall(r"^(errors|false_misses) = (\S+)$", result.stdout, re.M))
-    return float(figures["errors"]), float(figures["false_misses"])
+    # a read after the end of the run may fail, nothing else
+    faults = [line for line in result.stderr.splitlines()
+              if re.match(r"(Error|Warning)", line) and not line.startswith("Error: measure  level ")]
+    assert not faults, faults
+    figures = dict(re.findall(rf"^({'|'.join(names)}) = (\S+)$", result.stdout, re.M))
+    return result.stdout, tuple(float(figures[name]) for name in names)
 
 
-def test_checks_pass_the_expected_vector(tmp_path):
-    levels = one_search().cycles[0]["expect"]
-    assert 0 < sum(levels) < 16  # both kinds of output are read
-    assert run_checks(tmp_path, levels, 6.2) == (0, 0)
+def run_checks(tmp_path, levels, stop_ns):
+    """The two searches' checks; returns the printed errors and false
+    misses."""
+    names = ["errors", "false_misses"]
+    control = gen_benches.checks(two_searches()) + gen_benches.print_figures(names)
+    return run_control(tmp_path, levels, stop_ns, control, names)[1]
 
 
+def test_checks_pass_the_expected_vectors(tmp_path):
+    levels = expected_levels()
+    assert all(0 < sum(cycle) < 16 for cycle in levels)  # both kinds of output are read
+    assert levels[0] != levels[1]
+    assert run_checks(tmp_path, levels, 11.2) == (0, 0)
+
+
+@pytest.mark.parametrize("cycle", [0, 1])
 @pytest.mark.parametrize("want", [True, False])
-def test_checks_count_one_wrong_output_of_either_sign(tmp_path, want):
-    levels = list(one_search().cycles[0]["expect"])
-    entry = levels.index(want)
-    levels[entry] = not want
-    errors, false_misses = run_checks(tmp_path, levels, 6.2)
+def test_checks_count_one_wrong_output_of_either_sign(tmp_path, want, cycle):
+    levels = expected_levels()
+    entry = levels[cycle].index(want)
+    levels[cycle][entry] = not want
+    errors, false_misses = run_checks(tmp_path, levels, 11.2)
     assert errors == 1
     assert false_misses == (1 if want else 0)
 
 
-def test_checks_fail_a_run_cut_short(tmp_path):
-    levels = one_search().cycles[0]["expect"]
-    # the run ends before the 5.8 ns read: every output is unread
-    errors, false_misses = run_checks(tmp_path, levels, 4.0)
-    assert errors >= 16 and false_misses >= 16
+@pytest.mark.parametrize("stop_ns, unread", [(4.0, [0, 1]), (8.0, [1])])
+def test_checks_fail_a_run_cut_short(tmp_path, stop_ns, unread):
+    levels = expected_levels()
+    # every output of a cycle read after the end counts as unread, and an
+    # expected match also as read low
+    errors, false_misses = run_checks(tmp_path, levels, stop_ns)
+    assert errors == false_misses == sum(16 + sum(levels[cycle]) for cycle in unread)
+
+
+def test_checks_print_every_read_for_show_run(tmp_path):
+    levels = expected_levels()
+    names = ["errors"]
+    control = gen_benches.checks(two_searches()) + gen_benches.print_figures(names)
+    output, _ = run_control(tmp_path, levels, 11.2, control, names)
+    read = show_run.samples(output)
+    assert sorted(read) == [(cycle, entry) for cycle in range(2) for entry in range(16)]
+    for cycle in range(2):
+        assert [read[(cycle, entry)] > 0.9 for entry in range(16)] == levels[cycle]
+
+
+START = [entry % 3 == 0 for entry in range(16)]
+
+
+@pytest.mark.parametrize("wrong, stop_ns, counted", [
+    (None, 2.0, 0), (0, 2.0, 1), (1, 2.0, 1),
+    (None, 0.5, 16 + sum(START)),  # cut short before the 0.95 ns read
+])
+def test_start_checks(tmp_path, wrong, stop_ns, counted):
+    levels = [list(START)]
+    if wrong is not None:
+        levels[0][wrong] = not levels[0][wrong]
+    names = ["start_errors", "errors"]
+    control = ["let errors = 0"] + gen_benches.start_checks(START) + gen_benches.print_figures(names)
+    assert run_control(tmp_path, levels, stop_ns, control, names)[1] == (counted, counted)
+
+
+# DECK SIZE AND READ TABLE
+
+def read_table(text):
+    text = re.sub(r"\n\+", " ", text)
+    return {name: values.split() for name, values in re.findall(r"^compose (\w+) values (.*)$", text, re.M)}
+
+
+@pytest.mark.parametrize("name", ["function", "pattern", "search", "discriminate", "leakage", "energy"])
+def test_every_cycle_of_the_table_is_read_once_at_its_vector(name):
+    text = (ROOT / "bench" / f"{name}.sp").read_text()
+    cycles = re.findall(r"^\*\s+([\d.]+)\s+(?:search|write|idle)\s+([01-]{16})\s", text, re.M)
+    table = read_table(text)
+    read = [(int(c), t, int(w)) for c, t, w in zip(table["read_cycle"], table["read_at"], table["expect"])]
+    assert len(read) == len(table["read_cycle"]) == len(table["read_at"]) == len(table["expect"])
+    wanted = [(index, f"{float(edge) + 4.8:.3f}n", int(vector, 2))
+              for index, (edge, vector) in enumerate(cycles) if "-" not in vector]
+    assert read == wanted
+    assert len(re.findall(r"find v\(match", text)) == 1 + (name == "discriminate")
+
+
+@pytest.mark.parametrize("name", ["function", "pattern", "search", "discriminate", "leakage", "energy"])
+def test_decks_are_short(name):
+    assert len((ROOT / "bench" / f"{name}.sp").read_text().splitlines()) < 600
 
 
 # START STATE NODES

@@ -217,32 +217,54 @@ def start_state(array, match, phase, lines_low, latch_pairs=False):
 UNREAD = -1  # a measure that fails keeps this value, which no output takes
 
 
-def read_match(name, entry, at_ns, counter):
-    """Reads match{entry} into name; a failed read (a run cut short) adds
-    one to counter instead of leaving a stale or missing value."""
-    return [f"let {name} = {UNREAD}",
-            f"meas tran {name} find v(match{entry}) at={at_ns:.3f}n",
-            f"let {counter} = {counter} + ({name} lt {UNREAD / 2})"]
+def expected_word(match):
+    return sum(1 << entry for entry, hit in enumerate(match) if hit)
+
+
+def read_table(name, values):
+    return wrap([str(value) for value in values], f"compose {name} values")
 
 
 def checks(sequence):
     """Control lines that read every match output at the end of each cycle
-    and count the wrong ones; also counts false misses on their own. An
-    output that could not be read counts in both."""
-    lines = ["let errors = 0", "let false_misses = 0", "let unread = 0"]
-    for index, cycle in enumerate(sequence.cycles):
-        if cycle.get("recovery"):
-            continue
-        at = edge_ns(index) + SAMPLE_NS
-        for entry in range(ENTRIES):
-            name = f"m{index}_{entry}"
-            lines += read_match(name, entry, at, "unread")
-            if cycle["expect"][entry]:
-                lines.append(f"let errors = errors + ({name} lt half)")
-                lines.append(f"let false_misses = false_misses + ({name} lt half)")
-            else:
-                lines.append(f"let errors = errors + ({name} gt half)")
-    return lines + ["let errors = errors + unread", "let false_misses = false_misses + unread"]
+    in one loop and count the wrong ones; also counts false misses on their
+    own. An output that could not be read counts in both."""
+    reads = [(index, cycle) for index, cycle in enumerate(sequence.cycles) if not cycle.get("recovery")]
+    assert len(reads) > 1  # ngspice does not index a vector of one value
+    assert edge_ns(len(sequence.cycles)) < 1000  # $& prints six digits, exact below 1 us
+    return [
+        "* OUTPUT CHECKS",
+        f"* Each read cycle's outputs are read {SAMPLE_NS} ns after its edge and held to its",
+        "* expected word, in which bit n is match n. A read that fails leaves the level",
+        f"* at {UNREAD}, and every unread output adds to both the errors and the false misses.",
+        read_table("read_cycle", [index for index, _ in reads]),
+        read_table("read_at", [f"{edge_ns(index) + SAMPLE_NS:.3f}n" for index, _ in reads]),
+        read_table("expect", [expected_word(cycle["expect"]) for _, cycle in reads]),
+        "let errors = 0",
+        "let false_misses = 0",
+        "let unread = 0",
+        "* ngspice would take an underscore after $&cycle as part of the name",
+        'set sep = "_"',
+        "let row = 0",
+        "while row < length(read_at)",
+        "  let cycle = read_cycle[row]",
+        "  let at = read_at[row]",
+        "  let entry = 0",
+        f"  while entry < {ENTRIES}",
+        "    let want = floor(expect[row] / 2^entry) % 2",
+        f"    let level = {UNREAD}",
+        "    meas tran level find v(match$&entry) at=$&at",
+        '    echo "m$&cycle$sep$&entry = $&level"',
+        f"    let unread = unread + (level lt {UNREAD / 2})",
+        "    let errors = errors + want*(level lt half) + (1 - want)*(level gt half)",
+        "    let false_misses = false_misses + want*(level lt half)",
+        "    let entry = entry + 1",
+        "  end",
+        "  let row = row + 1",
+        "end",
+        "let errors = errors + unread",
+        "let false_misses = false_misses + unread",
+    ]
 
 
 def deck(title, sequence, start, body_lines, control_lines, split=False, max_step=None,
@@ -311,16 +333,25 @@ def column_array(critical=P_CRITICAL, column=COLUMN):
 
 def start_checks(start_match):
     """Counts match outputs that are not at their start values just before
-    the first edge, and adds them to the errors: a start that did not hold
-    would let a decision pass without a transition."""
-    lines = ["let start_errors = 0"]
+    the first edge, and adds them to the errors. A failed read counts
+    once more."""
     at = FIRST_EDGE_NS - 0.05
-    for entry in range(ENTRIES):
-        name = f"s_{entry}"
-        lines += read_match(name, entry, at, "start_errors")
-        test = "lt" if start_match[entry] else "gt"
-        lines.append(f"let start_errors = start_errors + ({name} {test} half)")
-    return lines + ["let errors = errors + start_errors"]
+    return [
+        "* START CHECK",
+        "* A start that did not hold would let a decision pass without a transition.",
+        f"let start_word = {expected_word(start_match)}",
+        "let start_errors = 0",
+        "let entry = 0",
+        f"while entry < {ENTRIES}",
+        "  let want = floor(start_word / 2^entry) % 2",
+        f"  let level = {UNREAD}",
+        f"  meas tran level find v(match$&entry) at={at:.3f}n",
+        f"  let start_errors = start_errors + (level lt {UNREAD / 2})",
+        "  let start_errors = start_errors + want*(level lt half) + (1 - want)*(level gt half)",
+        "  let entry = entry + 1",
+        "end",
+        "let errors = errors + start_errors",
+    ]
 
 
 def print_figures(names):
