@@ -1,8 +1,8 @@
 .subckt tcam_sa vdd vss sae_n ml rml outp outn
 
 * TAIL
-* 4 um: a 2 um tail adds 40 to 150 ps of resolution at ss
-xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 um: 4 um resolved 20 ps sooner at ss, but its gate on sae_n cost 0.5 fJ/bit
+xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
 * 2 x 0.15 um: offset sigma 14.5 mV (offset bench, 100 samples at tt) against 20 mV.
