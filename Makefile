@@ -9,7 +9,7 @@ BENCHES := function pattern search leakage energy discriminate offset
 all: netlists benches
 
 setup:
-	$(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -m pip install --quiet pytest klayout
 
 # NETLISTS AND BENCHES
 netlists:
@@ -27,11 +27,11 @@ crossings: all
 	$(PYTHON) tools/crossings.py
 
 # ONE BENCH AT ONE CORNER (make search CORNER=ss)
-$(BENCHES): all
+$(BENCHES): all layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # MAIN JOB: write and search a pattern on transistors at typical
-demo: all
+demo: all layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(CONFIG) search --corner tt
 	$(PYTHON) tools/show_run.py bench/function.sp build/signoff/tcam.sim.function/spec/function/tt/run.log \
@@ -41,8 +41,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # WHOLE SIGN-OFF
-signoff: all
+signoff: all layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/tcam_sense.toml
 
 pending:
 	@cat signoff/pending
