@@ -1,6 +1,6 @@
 offset of the sense amplifier
-* rml at sae in the search bench at tt; other corners set it in their own params
-.param vrml=0.56
+* rml at sae in the search bench at tt, extracted core; other corners set it in their own params
+.param vrml=0.59
 .param window=0.06
 .param cycles=60
 .param tstart=2n
