@@ -111,5 +111,8 @@ if valid = 1 and found = 1
 else
   echo "no decision flip in the window"
 end
+
+* CPU TIME OF THE RUN
+rusage time
 .endc
 .end

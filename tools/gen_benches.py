@@ -293,7 +293,7 @@ def deck(title, sequence, start, body_lines, control_lines, split=False, max_ste
               "set num_threads=1", "save " + " ".join(save_list(sequence, body_lines, split)), "run",
               "let half = vdd_cs/2"]
     parts += control_lines
-    parts += [".endc", ".end", ""]
+    parts += ["* CPU TIME OF THE RUN", "rusage time", ".endc", ".end", ""]
     return "\n".join(parts)
 
 

@@ -1,10 +1,11 @@
 # Design notes
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from schematic runs (`signoff sim` at the corner named), not from extracted layout.
+Each entry is a failure met while the macro was built, with its cause and the fix. Figures are from `signoff sim` runs at the corner named. Each says whether it is from the schematic or from the drawn core's C-only extraction; the entries of the first cut are all from the schematic.
 
 ## Compare and search path
 
 - **Search lines fell late into precharge.** The first `tcam_sldrv` let `sl` fall 347 ps after `eval` at ss while the precharge was already fighting a conducting stack. We widened the NAND's `eval` PMOS from 0.42 to 0.6 um and the output NMOS from 1.0 to 1.2 um, which brought the fall to 272 ps for about 8 ps more rise delay.
+- **The precharge missed its 1.0 ns at ss by 6 ps.** Once the search bench timed it (from `pre_n` falling to the line back within 20 mV of `vdd`, after a one-bit and an all-bit miss), 2 x 1.2 um restored `ml15` after an all-bit miss in 1.006 ns at ss (schematic). The `ml` and `rml` precharge fingers are now 1.26 um: 0.976 ns on the schematic and 0.996 ns with the core extracted.
 - **A 1 um precharge did not restore a match line in time.** At ss a 1 um PMOS left `ml` 59 mV short 1.9 ns after a miss. The line is heavier than the planned 40 fF because the inner nodes of stacks whose data device is on recharge through it, and an all-bit miss leaves 16 of them at 0 V. `tcam_mlpre` is now two 1.2 um devices, which restore an all-bit miss in 0.84 ns at ss.
 
 ## Sense amplifier and replica
@@ -13,6 +14,14 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The replica trips late at ss.** `rsl` to trip takes about 0.96 ns at ss against 0.60 ns in the budget, because the PMOS threshold at -40 C delays the trip inverter on the slow `rml` ramp. The total still meets the specification's 3 ns (2.08 ns at ss, `search` bench), so the budget line is recorded as missed and the trip stage was left as it is. A pseudo-NMOS trip stage enabled by `rsl` cut the delay to 0.45 ns at ss in a scratch run, but it draws static current during evaluation and changes the plan, so it was not taken.
 
 - **The replica's dummy pairs were heavier than the cells they stand for.** They kept separately contacted junctions after the cell moved to its shared-drain strip, so `rml` carried more diffusion than 16 cells' stacks and fell later. That flattered the one-bit-miss margin. With the cell's junctions on the dummies, the miss margin at `sae` went from 296 to 260 mV at ss and from 228 to 202 mV at sf, and the search time at ss from 2.08 to 2.00 ns (`search`, schematic); told_apart held 0 errors in 100 samples at ss, the smallest miss margin 206 mV; energy 38.7 fJ/bit and offset sigma 14.4 mV. The planted minimum search-line driver then slowed search at ss only to 2.98 ns and no longer fails search_time; it stays planted and listed, and swapped write bit lines are the caught circuit fault (doc/design_review.rst, F1 to F3).
+
+## Drawn core
+
+- **The offset bench measured the bench.** With `ml` and `rml` held through 1 kohm and each line's real load, the latch's own kickback had not settled on the lighter `ml` when it decided: -2.9 mV at tt, -1.8 mV at ss and -6.9 mV at ff on the schematic, over the core's 5 mV before any layout. At ss the first-cut bench found no flip at all, because `rml` was held at the tt level and the decision was read 0.6 ns after `sae`. The bench now holds each corner's `rml` level at `sae`, reads 1.3 ns after `sae` and drives both lines through 200 ohm, so the schematic reads -1.0, 0.0 and -1.0 mV at tt, ss and ff.
+- **Unequal crossings in an interdigitated input pair.** A common-centroid pair needs `ml`, `rml`, `dp` and `dn` to cross the axis, and two mirror-image routes that cross it meet on the axis. The first try crossed them in different places, with equal lengths and via counts, and read -15 mV at tt extracted against -1 mV on the schematic: 0.05 to 0.18 fF of unequal coupling around the crossings. The pair is now a two-row cross-coupled quad. Each crossing has a twin of the same layers, widths, vias and length on the neighbouring track, with a `vss` shield on its outer side, and the couplings that differ between the halves are 0.006 fF or less.
+- **One-sided ground.** With one `vss` spine on the left of the core, `dp` and `dn` saw different coupling to ground and ff read -5.0 mV extracted. A mirrored spine on the right fixed it. Without the `vss` shields beside the `outp` and `outn` bars, which must cross each other, ff read -11 mV.
+- **Extraction took most of the energy margin.** The first extracted core raised energy at tt from 38.12 to 39.67 fJ/bit, against 40, because each slice's `ml`, `dp`, `dn`, outputs and tail gained about 10 fF of wiring (the quad's crossings are longer than a side-by-side pair's). Halving the output latch's last two stages (it toggles in every missing row of the energy count) brought it to 38.98 fJ/bit for 8 ps of search time at ss.
+- **The replica got slower.** The replica row's `rml` buses add about 10 fF, and the slice's wiring slows the latch: search at ss went from 2.02 ns on the schematic to 2.26 ns extracted, still inside 3 ns. The one-bit-miss margin at ss grew from 275 to 312 mV because `rml` falls later.
 
 ## Control
 
@@ -32,8 +41,12 @@ Each entry is a failure met while the first cut was built, with its cause and th
   The benches that time, weigh or charge (`search`, `energy`, `offset`) are unchanged. With these changes `.ci/run` on a fresh clone took 1,389 s (23 minutes) and `told_apart` held 0 errors in 100 samples at ss, every output at its start value.
 - **A run cut short printed no errors.** A profile run stopped at 0.1 ns printed `errors = 0`: each failed `meas` left its vector missing, the sums that used it failed, and the count kept its start value. Every read of `match` now starts from -1, a value no output takes, and a read that stays there counts as an error (and as a false miss); a test in `tests/test_generators.py` runs the checks in ngspice on fixed levels, with one wrong output of each sign and with a run that ends before the read.
 
+- **The counting benches were typed out one measure at a time.** `pattern.sp` alone was 5,338 lines. Each deck now reads every output in one control-language loop over a table of read times and expected words. ngspice refuses to index a vector of one value, so the generator requires at least two read cycles.
+- **`discriminate` carried the write path.** Its two decisions never write, so it now runs on `tcam_slice_search`, the slice without write and word-line drivers (word lines held at `vss`), which cut a sample at ss from about 42 to 22 s.
+
 ## Energy
 
 - **The first cut used 42.1 fJ/bit at tt, over the 40 fJ/bit limit.** Each missing match line cost about 400 fJ against about 240 fJ in the budget: `ml` carried about 80 fF instead of 40 fF, most of it the compare stacks' diffusion and the 3 um sense inputs. Two changes brought it to 38.8 fJ/bit (`energy` at tt, schematic):
   - the cell's junction areas are now those of its planned diffusion strip, in which the two data fingers share one `ml` drain and the inner nodes are uncontacted diffusion between gates;
   - the sense-amplifier inputs went from 3 to 2 um, which moved the offset sigma from 10.5 to 13.4 mV (20 samples at tt, with `rml` held at its level at `sae`, 0.57 V).
+- **Margin for the drawn core.** Before the core was drawn, the sense tail went from 4 to 2 um, since its gate on `sae_n` in 16 latches cost 0.5 fJ/bit and 4 um resolved only 20 ps sooner at ss (38.69 to 38.16 fJ/bit at tt, schematic).
