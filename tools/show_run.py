@@ -35,7 +35,7 @@ def show_function(deck_path, log_path):
     if not table or not values:
         raise SystemExit(f"show_run: no cycles or samples in {log_path.parent}")
     supply = max(values.values())
-    wrong = 0
+    wrong = read_cycles = 0
     print("edge ns  operation  match[15:0] read    expected          note")
     for index, (edge, kind, expected, note) in enumerate(table):
         if "-" in expected:
@@ -47,10 +47,11 @@ def show_function(deck_path, log_path):
                 raise SystemExit(f"show_run: match{entry} was not read after cycle {index}")
             bits.append("1" if values[(index, entry)] > supply / 2 else "0")
         read = "".join(bits)
+        read_cycles += 1
         flag = "" if read == expected else "  <-- wrong"
         wrong += read != expected
         print(f"{float(edge):7.1f}  {kind:9s}  {read}  {expected}  {note}{flag}")
-    print(f"{wrong} of {len(table)} cycles read wrong")
+    print(f"{wrong} of {read_cycles} read cycles wrong")
     return wrong
 
 
