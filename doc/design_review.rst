@@ -5,6 +5,9 @@ The plan was reviewed before design work by working concrete cases through
 it at the worst corner. Each fault that held is kept below with the test or
 run that now covers it. S1 and S2 came from a second reading of the plan and
 the specification, also without simulation, and were then run on the slice.
+D1 to D5 came from a reading of the drawn-core, model and logic plan, also
+without simulation. The rows after them are cases found while the core was
+drawn and the corners were closed.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +150,111 @@ the specification, also without simulation, and were then run on the slice.
      - low
      - Kept at 1.5 um as margin for the bit-line wire that is not drawn.
      - runs of ``function`` at ss, sf and tt on the patched copies, 0 errors
+   * - D1
+     - LVS of the drawn core against a schematic that put both fingers of
+       each dummy half on one inner node. LVS merges parallel fingers but
+       never series stacks, so the drawn strip's 128 devices on 64 inner
+       nets cannot match. Two ``ml`` precharge fingers cannot mirror four
+       ``rml`` ones, and one n-well tapped to ``vdd`` and ``vddr`` shorts
+       the supplies.
+     - high
+     - ``tcam_cell`` and ``tcam_sense_dummy`` name their inner nodes apart
+       (``na1``, ``na2``, ``nb1``, ``nb2``). The two ``ml`` precharge
+       fingers mirror ``xpre1`` and ``xpre2`` of the replica, and the other
+       two sit in the replica row. Every PMOS body of the core is on
+       ``vdd`` in one n-well tapped to ``vdd`` only, and the replica's PMOS
+       sources are on ``vddr``. No end dummies are drawn, since both DRC
+       decks are clean without them.
+     - LVS in ``signoff/tcam_sense.toml`` (149 devices and 11 ports match)
+   * - D2
+     - CI time. The first cut's run took 25 minutes on 8 cores, and the
+       drawn core's configuration, run after it, would put CI over 30.
+     - medium
+     - Both configurations run at once in ``.ci/run``. ``discriminate``
+       runs on ``tcam_slice_search``, the slice without its write path,
+       with all 100 samples. The layout fault is aimed at the core's
+       three short offset runs. Each bench prints its CPU time.
+     - CI wall time and CPU time per bench in the README
+   * - D3
+     - The ``offset`` bench cannot make the mismatch records at ss and ff.
+       At ss it finds no flip, and at ff ``rml`` is held at the tt level.
+     - medium
+     - The bench holds ``rml`` at each corner's level at ``sae`` (tt
+       0.59 V, ss 0.32 V and ff 0.79 V, from ``search`` on the extracted
+       core), reads the decision 1.3 ns after ``sae`` and drives both
+       lines through 200 ohm with each line's real load.
+     - row systematic_offset at tt, ss and ff; the offset records at ss
+       and ff in ``doc/crossings.md``, which name the bench's revision
+   * - D4
+     - A dead word line planted in the model leaves its entry at X, so a
+       correct self-test reports pass or an unknown entry.
+     - medium
+     - Planted defects will leave known values. The model and the march
+       logic are not built yet.
+     - none yet; ``signoff/pending`` lists the model, the march logic and
+       their rows
+   * - D5
+     - The crossing of passives against transistors is run nowhere, and
+       the kit's R and C corners act on nothing in the macro, which has no
+       kit passives.
+     - low
+     - Every wire estimate is scaled by the deck parameter ``wire_load``,
+       run at 0.85 and 1.15 at ss and at ff. The README says that the R
+       and C corners move nothing.
+     - ``make crossings``, recorded in ``doc/crossings.md``
+   * - X1
+     - The crossings that the five corners leave out (ss and sf at 85 C,
+       fs and ff at -40 C, ff at 1.62 V, tt at -40 C and 85 C) and the
+       passives crossing (wire loads x0.85 and x1.15 at ss and ff) were
+       never run. Run on the schematic, every limit holds (search at most
+       2.06 ns, no false miss, no wrong output). The one-bit-miss margin
+       at ss with either wire load (267 and 282 mV) and the precharge at
+       ss with wire load x1.15 (1.005 ns) miss the plan's aims.
+     - low
+     - None needed for the limits. The aims stay listed in
+       ``signoff/pending``.
+     - ``make crossings``, recorded in ``doc/crossings.md``
+   * - X2
+     - told_apart is judged at ss, but sf has the smallest nominal
+       one-bit-miss margin of the five corners.
+     - medium
+     - None needed. 100 samples at sf on the schematic give no wrong
+       decision, with a smallest one-bit-miss margin of 189 mV and a
+       smallest full-match margin of 1378 mV.
+     - ``discriminate`` at sf in ``doc/crossings.md``
+   * - P1
+     - Precharge was not timed by any bench. Once ``search`` timed it,
+       2 x 1.2 um restored ``ml15`` after an all-bit miss in 1.006 ns at
+       ss, against 1.0 ns.
+     - low
+     - Precharge fingers of 1.26 um for ``ml`` and ``rml``: 0.976 ns at ss
+       on the schematic.
+     - ``search`` prints ``precharge_ns`` and ``precharge_done_ns`` at
+       every corner
+   * - L1
+     - An interdigitated input pair needs ``ml``, ``rml``, ``dp`` and
+       ``dn`` to cross the core's axis, and mirror-image routes that cross
+       it meet there. Crossings in different places read -15 mV at tt
+       extracted against -1 mV on the schematic.
+     - high
+     - A two-row cross-coupled quad. Each crossing has a twin of the same
+       layers, widths, vias and length, with a ``vss`` shield on its outer
+       side. The script fails when a matched pair's figures differ or a
+       matched group is not its own mirror image.
+     - row systematic_offset; ``make layout`` (matched-route and symmetry
+       checks)
+   * - L2
+     - A dropped route constraint (the ``outp`` bar running 2.4 um past
+       both its ends, with the script's route check removed) passes DRC
+       and LVS.
+     - medium
+     - None needed in the core. The planted copy reads +15, +7.7 and
+       +23 mV at tt, ss and ff against 5 mV.
+     - ``[[fault]]`` outp_route_detour, fails spec:systematic_offset
+   * - E1
+     - Energy with the core extracted: 39.67 fJ/bit at tt, against 40,
+       because each slice gains about 10 fF of wiring.
+     - medium
+     - The output latch's last stages are halved (38.98 fJ/bit), after the
+       sense tail went from 4 to 2 um before the core was drawn.
+     - row energy
