@@ -123,13 +123,19 @@ def test_verdict_without_a_figure_raises(value):
 
 # WHOLE CASES
 
-def test_single_run_figures(tmp_path):
+def search_run(tmp_path, values, summary):
+    """The figures of one search run folder with the given values.csv."""
     run = tmp_path / "spec" / "search" / "ss_temp_85.0"
     run.mkdir(parents=True)
     shutil.copy(CASES / "crossings_post.log", run / "post.log")
-    shutil.copy(CASES / "crossings_values.csv", tmp_path / "spec" / "values.csv")
+    shutil.copy(CASES / values, tmp_path / "spec" / "values.csv")
     outcome = outcome_of("search", 0)
-    crossings.single_figures(outcome, tmp_path, "search ss temp=85.0: time_ns=2.4174")
+    crossings.single_figures(outcome, tmp_path, summary)
+    return outcome
+
+
+def test_single_run_figures(tmp_path):
+    outcome = search_run(tmp_path, "crossings_values.csv", "search ss temp=85.0: time_ns=2.4174")
     assert not outcome.failures
     assert figure(outcome, "time_ns").value == pytest.approx(2.41735, rel=1e-6)
     assert figure(outcome, "time_ns").result == "met"
@@ -138,12 +144,8 @@ def test_single_run_figures(tmp_path):
 
 
 def test_single_run_that_signoff_voided_fails(tmp_path):
-    run = tmp_path / "spec" / "search" / "ss_temp_85.0"
-    run.mkdir(parents=True)
-    shutil.copy(CASES / "crossings_post.log", run / "post.log")
-    shutil.copy(CASES / "crossings_values_empty.csv", tmp_path / "spec" / "values.csv")
-    outcome = outcome_of("search", 0)
-    crossings.single_figures(outcome, tmp_path, "search ss temp=85.0: ngspice: timestep too small; see run.log")
+    outcome = search_run(tmp_path, "crossings_values_empty.csv",
+                         "search ss temp=85.0: ngspice: timestep too small; see run.log")
     assert "timestep too small" in outcome.failures[0]
     assert all(one.value is None and one.result == "failed" for one in outcome.figures)
 
