@@ -2,7 +2,7 @@
 
 A 16-entry by 16-bit ternary CAM macro in SKY130 for the packet classifier of a switch chip. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and makes one search or one write in each 5 ns cycle. Each entry has a NOR match line, precharged high and sensed by a StrongARM latch against one replica match line that discharges at half a one-bit miss's current. The replica also fires the 16 latches, so the decision tracks process, supply and temperature without a delay line.
 
-This is the first cut: every block is on transistors and the whole slice writes and searches at every corner, on the schematic. The drawn sense core, the real-number model, the march self-test and its flow are not built yet (see `signoff/pending`).
+Every block is on transistors, and the sense core of the critical entry (`tcam_sense`: its StrongARM latch, its `ml` precharge and the whole replica) is drawn. Every bench that holds the core simulates its C-only extraction; the other blocks are simulated from their hand-written schematics. The real-number model, the march self-test, its flow and the datasheet are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -26,61 +26,125 @@ This is the first cut: every block is on transistors and the whole slice writes 
                      | ml15                                             ^ rml     |
                      v                                                  |         |
   +----------------------------------------------------------------+   |         |
-  | tcam_sense (drawn core): StrongARM + ml precharge | replica    |---+         |
-  | match line rml, half-current stack, 16 dummy pairs, trip inv.  |             |
+  | tcam_sense (drawn core)                                        |---+         |
+  |  on vdd:  StrongARM latch + ml precharge of entry 15           |             |
+  |  on vddr: replica match line rml, its precharge, half-current  |             |
+  |           stack, 16 dummy pairs, trip inverter                 |             |
   +----------------------------------------------------------------+             |
                      | outp/outn                                                  |
                      v                                                            v
                tcam_outlat x16 ----------------------------------------------> match[15:0]
 ```
 
+In the macro `vdd` and `vddr` are the same supply; they are separate pins of the core so that the energy bench can split the replica from the sense slice. Every PMOS body of the core is on `vdd`; only the replica's PMOS sources are on `vddr`.
+
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with junction areas and estimated wire loads) in the simulated slice: the critical word (entry 15) and the critical column (bit 0) on transistors, the rest as kit-device loads. None is from an extracted layout or from a model yet. Each was printed by `signoff sim signoff/tcam.toml BENCH --corner C` on the committed benches, and the CI run of `signoff run` on a fresh clone printed the same; told_apart and offset_sigma are from that CI run, with the 100 samples of the locked rows.
+All figures below come from one run: `.ci/run` on a fresh clone of commit 24cc20f (empty HOME, 8 cores), which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml`. The slice's figures are read from that run's `build/signoff/tcam/spec/values.csv` and the search bench's `post.log`; the core's from `build/signoff/tcam_sense/spec/values.csv`.
+
+Where they come from: the simulated slice holds the critical word (entry 15) and the critical column (bit 0) on transistors and the rest as kit-device loads. In every bench of that run, `tcam_sense` is the netlist that Magic extracted from the drawn core, with its wiring capacitance and no wire resistance (each run folder's `cells.spice` says "tcam_sense, extracted by Magic" above it). The other blocks are the schematic, with junction areas and estimated wire loads. signoff's own table labels these rows "met on the schematic", as most of the slice is schematic. The core's systematic offset is on the extracted core alone (signoff labels it "layout"). No figure comes from a model.
 
 | row | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
 | function_typical, function: wrong outputs writing and searching a pattern | 0 | 0 | 0 | 0 | 0 | 0 | `function` |
 | pattern: wrong outputs, 0/1/X words, full match and a miss in each position | 0 | 0 | 0 | 0 | 0 | 0 | `pattern` |
-| search_time: clock edge to `match`, slower of full match and one-bit miss | 3.0 ns | 1.30 | 2.00 | 0.97 | 1.64 | 1.67 | `search` |
-| search_time_typical (stretch, gates nothing) | 2.0 ns | 1.30 | | | | | `search` |
+| search_time: clock edge to `match`, slower of full match and one-bit miss | 3.0 ns | 1.450 | 2.265 | 1.068 | 1.880 | 1.845 | `search` |
+| search_time_typical (stretch, gates nothing) | 2.0 ns | 1.450 | | | | | `search` |
 | no_false_miss: full-match and all don't-care entry after misses and writes | 0 | | | 0 | | | `leakage` |
-| energy: fJ per bit per search, 16 words with 15 missing | 40 | 38.7 | | | | | `energy` |
-| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest margin at `sae`: one-bit miss 206 mV, full match 1318 mV) | | | | `discriminate` |
-| offset_sigma: sense-amplifier offset, no trim | 20 mV | 14.4 (100 samples) | | | | | `offset` |
+| energy: fJ per bit per search, 16 words with 15 missing | 40 | 38.98 | | | | | `energy` |
+| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest margin at `sae`: one-bit miss 279 mV, full match 1251 mV) | | | | `discriminate` |
+| offset_sigma: sense-amplifier offset, no trim | 20 mV | 14.04 (100 samples, mean -0.51) | | | | | `offset` |
+| systematic_offset (the core's own row, `signoff/tcam_sense.toml`, no mismatch) | ±5 mV | -1.01 | -0.55 | -1.01 | | | `offset` |
 | model_agreement, march, march_reset, flow rows | | not built | | | | | |
 
-Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C. The search bench also prints the margins at `sae` (full match 990 to 1435 mV, one-bit miss 202 to 604 mV over the five corners) and the stage times; `clk` to the search lines is 0.36 ns at tt and 0.52 ns at ss.
+Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C.
+
+The search bench's other figures in that run (extracted core):
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| margin at `sae`, full match (mV) | 1227 | 1306 | 1221 | 1371 | 922 |
+| margin at `sae`, one-bit miss (mV) | 543 | 312 | 679 | 253 | 615 |
+| `clk` to search lines (ns) | 0.360 | 0.517 | 0.289 | 0.462 | 0.435 |
+| `clk` to replica trip (ns) | 0.944 | 1.444 | 0.710 | 1.145 | 1.185 |
+| `clk` to `sae` (ns) | 1.064 | 1.614 | 0.808 | 1.284 | 1.352 |
+| precharge restore, `ml15` and `rml` within 20 mV of vdd, from `pre_n` (ns) | 0.688 | 0.996 | 0.547 | 0.920 | 0.761 |
+| the same from the clock edge (ns) | 2.429 | 3.530 | 1.906 | 2.972 | 3.002 |
+
+The energy bench at tt splits one search of 9.98 pJ into 351 fJ for each missing row (114 fJ for the matching one), 2.39 pJ for the search lines and their drivers, 1.73 pJ for the control and 0.45 pJ for the replica.
+
+## The drawn core
+
+`layout/tcam_sense.py` (run by `make layout`) draws `tcam_sense` with `klayout.db` as rectangles on the kit's layers and writes `build/gds/tcam_sense.gds`, which is not committed, and `doc/tcam_sense_layout.png`. The core is 8.45 um by 29.51 um, 249.36 um² (signoff's figure; the area is not bound by a row).
+
+![tcam_sense layout](doc/tcam_sense_layout.png)
+
+Placement is a B*-tree (as in "Towards Expert-Level Analog Physical Design: Large Language Model as Optimizer", Section 2 and Appendix B.2): a left child abuts its parent on the right, a right child sits above it. The replica row (the half-current stack, the 16 dummy pairs as folded strips, the trip inverter and two of the four `rml` precharge fingers) is the root, and the sense island is a right-child chain on the core's axis above it: the precharge group (the two `ml` fingers mirrored about the axis against two `rml` fingers), the tail on the axis, the input pair as a common-centroid cross-coupled quad, the PMOS latch pair, and the NMOS row with the latch pair and the reset pairs of `dp`/`dn` and of `outp`/`outn`. The script checks that every matched group is its own mirror image about the axis, and that each matched pair of routes has the same length, widths, layers and via counts; it exits non-zero when either fails. Its printout in that CI run:
+
+| route | length (um) | widths (um) | layers | vias |
+|---|---|---|---|---|
+| ml, rml (into the input gates) | 7.430 each | 0.14, 0.17, 0.3 | li, met2, met3 | mcon 3, via1 3, via2 3 |
+| dp, dn | 10.955 each | 0.14 | met1, met2 | mcon 4, via1 2 |
+| outp, outn | 4.025 each | 0.14 | met1, met2 | mcon 3, via1 2 |
+
+In the same run `signoff/tcam_sense.toml` ended SIGNOFF PASS: no violation in either DRC deck (KLayout and Magic; density and antenna rules are not run by it), 149 devices and 11 ports matched in LVS, 33.3 fF of wiring extracted, and the systematic offset above at tt, ss and ff. No end dummies are drawn: both DRC decks are clean without them. The planted layout fault (`tests/faults/outp_route_detour.patch`, the `outp` bar running past both its ends with the script's own route check removed) reads +7.1 to +23.0 mV and fails that row, so it is caught. The offset bench holds `rml` at each corner's level at `sae` (0.59 V at tt, 0.32 V at ss, 0.79 V at ff, from `search` on the extracted core), ramps `ml` across it through the same 200 ohm source and each line's own load, and reads the decision 1.3 ns after `sae`.
+
+## Crossings and mismatch records
+
+`make crossings` runs `search`, `leakage` and `function` once at each crossing that the specification's ranges allow and the five corners leave out (ss and sf at 85 C, fs at -40 C, ff at 1.98 V and -40 C, ff at 1.62 V and 85 C, tt at -40 C and at 85 C), `search` and `leakage` at ss and ff with every wire estimate scaled by 0.85 and by 1.15, `discriminate` with 100 samples at sf and `offset` with 100 samples at ss and at ff, and writes `doc/crossings.md`. The committed record is of commit a545f6c, on the schematic core: it was made before the core's layout key was set, so these figures are schematic, not extracted. Every limit holds there (search at most 2.06 ns, no false miss, no wrong output, no wrong decision in 100 samples at sf). Four of the architecture's aims are missed: the one-bit-miss margin at ss with wire loads x0.85 and x1.15 (267 and 282 mV against 300), precharge at ss with wire loads x1.15 (1.005 ns against 1.0) and the smallest one-bit-miss margin of the 100 samples at sf (189 mV). The offset sigma is 16.4 mV at ss and 17.0 mV at ff.
+
+The kit's R and C corners act on nothing in the macro. It uses no kit resistor or capacitor; the wire estimates in the schematics and Magic's C-only extraction of the core are plain capacitors. The passives are crossed against the transistors by the `wire_load` deck parameter instead.
 
 ## Tools
 
-The project needs, on PATH: `signoff` (the sign-off command), ngspice 45, GNU make, patch and Python 3 with pytest, and the SKY130A PDK under `$PDK_ROOT`. `signoff run signoff/tcam.toml` ends with one verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`.
+The project needs, on PATH: `signoff` (the sign-off command, which runs Magic and netgen for the core's DRC, extraction and LVS, and KLayout's DRC deck), ngspice 45, GNU make, patch and Python 3 with pytest and the `klayout` module, and the SKY130A PDK under `$PDK_ROOT`. `signoff run signoff/tcam.toml` ends with one verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`.
 
 ## Use
 
 Set-up, then the main job and the tests:
 
 ```
-make setup    # installs pytest
-make demo     # writes and searches a pattern on transistors at typical
+make setup    # installs pytest and the klayout module
+make demo     # draws the core, writes and searches a pattern on transistors at typical
 make test
 ```
 
-`make demo` runs the `function` and `search` benches at tt (3 minutes 14 s on a fresh clone, one core), then prints the match vector read after every cycle beside the expected one, and the search time. `make BENCH CORNER=ss` runs one bench at one corner. `.ci/run` installs what it uses, checks that the generated netlists and benches match their generators, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the tests.
+`make demo` draws the core, runs the `function` and `search` benches at tt with the extracted core, then prints the match vector read after every cycle beside the expected one, and the search time (3 minutes 40 s on a fresh clone of 24cc20f with an empty HOME, on an otherwise idle machine; 0 of 20 read cycles wrong, search time 1.450 ns). `make layout` draws the core alone. `make BENCH CORNER=ss` runs one bench at one corner. `make crossings` remakes `doc/crossings.md` (30 minutes on 4 cores). `.ci/run` installs what it uses, checks that the generated netlists and benches match their generators, draws the core, runs `signoff run` on both configurations in `signoff/` at once, prints `signoff/pending` and runs the tests.
 
 | path | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `tcam_word`, `tcam_slice` and `tcam16x16` are generated by `tools/gen_netlists.py` |
+| `layout/` | `tcam_sense.py`, the drawn core |
 | `bench/` | ngspice decks, generated by `tools/gen_benches.py` except `offset.sp`; `measure.py` makes the search and energy figures |
-| `signoff/` | `tcam.toml`, the locked `tcam.limits.toml`, and `pending` |
-| `doc/` | `design_review.rst` (review findings and their tests), `design_notes.md` (design failures, causes and fixes) |
-| `tests/` | tests of the measurement scripts, the offset deck and the generators; `faults/` holds the planted faults |
+| `signoff/` | `tcam.toml` (the slice), `tcam_sense.toml` (the core alone), the locked `tcam.limits.toml`, and `pending` |
+| `doc/` | `design_review.rst` (review findings and their tests), `design_notes.md` (design failures, causes and fixes), `crossings.md` (the crossings record, generated by `tools/crossings.py`), the layout PNG |
+| `tests/` | tests of the measurement scripts, the crossings record, the offset deck and the generators; `faults/` holds the planted faults |
+
+## CI time
+
+`.ci/run` on a fresh clone of 24cc20f beside `../shared`, with an empty HOME, took 1,071 s (17 minutes 51 s) of wall time on 8 cores. Both configurations ran at once: `signoff/tcam.toml` on 8 jobs ended SIGNOFF OPEN (8 of 14 spec rows met, the six of the model, the march and the flow open and listed, both planted faults caught, the lock check passed), `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF PASS; then 121 tests passed.
+
+CPU time per bench in that run, the sum of ngspice's own analysis time ("Total analysis time" from `rusage`, printed at the end of every deck) over the run's logs. It leaves out each run's start-up and model load, and signoff's Magic, netgen and KLayout steps.
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| `pattern` | 5 corners | 34.2 |
+| `discriminate` | 100 samples at ss | 32.2 |
+| `function` | 5 corners | 11.3 |
+| `offset` | 100 samples at tt | 10.8 |
+| `search` | 5 corners | 6.5 |
+| `search` under the minimum search-line driver fault | 5 corners | 6.2 |
+| `function` under the swapped write bit lines fault | tt | 2.3 |
+| `leakage` | ff | 1.2 |
+| `energy` | tt | 1.1 |
+| `offset` on the core alone (`tcam_sense.toml`) | tt, ss, ff | 0.4 |
+| `offset` under the layout fault | tt, ss, ff | 0.5 |
+| total | | 106.6 |
 
 ## What was not run or is not done
 
-- The drawn core, its extraction, the model, the march logic and its flow are not built; their rows and the faults that need them are in `signoff/pending`.
-- The crossings outside the five corners (ss at 85 C, ff at 1.62 V and 85 C, tt at both temperature ends) were not run.
-- Four figures of the architecture's plan are missed or not shown while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (0.83 ns at ss against 0.60 ns), the 300 mV aim for the one-bit-miss margin (202 mV at sf, 260 mV at ss), the 34 fJ/bit energy budget (38.7), and the precharge restore time, which no bench measures.
-- Planted faults: swapped write bit lines fail function_typical. The minimum search-line driver slows search at ss to 2.98 ns, under the 3.0 ns limit, and fails no row; it stays planted and is listed in `signoff/pending`.
-
-CI wall time on 8 cores: 24 minutes (1,422 s for `.ci/run` in a fresh clone of main with an empty HOME and nothing beside it, ending SIGNOFF OPEN with 54 tests passed; the lock check is N/A there, as it compares with `../shared/lock` only where that exists). The benches that count wrong outputs step at most 50 ps and `discriminate` starts from its `.ic` state without an operating point, to fit the 100 mismatch samples in that time (`doc/design_notes.md`).
+- The real-number model, the march self-test, its flow and the datasheet are not built; their six rows and the keys `model`, `march_logic`, `flow`, `fault_logic`, `fault_model` and `fault_circuit_second` are in `signoff/pending`.
+- Only `tcam_sense` is drawn. The other blocks, the array and its lines are schematic with estimated wire loads; no resistance is extracted anywhere.
+- The crossings and mismatch records are on the schematic core, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings.
+- Four figures of the architecture's plan are missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (0.93 ns at ss against 0.60 ns), the 300 mV aim for the one-bit-miss margin (253 mV at sf extracted, and the crossings above), the 34 fJ/bit energy budget (38.98), and the 1.0 ns precharge at ss with wire loads x1.15 (1.005 ns, schematic).
+- Planted faults: swapped write bit lines fail function_typical (48 wrong outputs at tt). The minimum search-line driver fails search_time at ss (3.26 ns against 3.0 ns, extracted core); what it does to the model is not shown until the model is built. The layout fault fails the core's systematic_offset row.

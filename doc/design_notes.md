@@ -42,7 +42,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **A run cut short printed no errors.** A profile run stopped at 0.1 ns printed `errors = 0`: each failed `meas` left its vector missing, the sums that used it failed, and the count kept its start value. Every read of `match` now starts from -1, a value no output takes, and a read that stays there counts as an error (and as a false miss); a test in `tests/test_generators.py` runs the checks in ngspice on fixed levels, with one wrong output of each sign and with a run that ends before the read.
 
 - **The counting benches were typed out one measure at a time.** `pattern.sp` alone was 5,338 lines. Each deck now reads every output in one control-language loop over a table of read times and expected words. ngspice refuses to index a vector of one value, so the generator requires at least two read cycles.
-- **`discriminate` carried the write path.** Its two decisions never write, so it now runs on `tcam_slice_search`, the slice without write and word-line drivers (word lines held at `vss`), which cut a sample at ss from about 42 to 22 s.
+- **`discriminate` carried the write path.** Its two decisions never write, so it now runs on `tcam_slice_search`, the slice without write and word-line drivers (word lines held at `vss`), In the CI run of commit 24cc20f (fresh clone, 8 cores, extracted core) its 100 samples at ss took 32.2 CPU minutes of ngspice analysis, 19 s a sample. The 42 s of a sample with the write path (above) was timed on the schematic before the core was drawn, so the two are not of the same circuit, and what the smaller slice saves alone was not measured.
 
 ## Energy
 
