@@ -7,7 +7,7 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds", "tcam_sense.gds")
 PNG = os.path.join(ROOT, "doc", "tcam_sense_layout.png")
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+LYP = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 # LAYERS
 LAYERS = {
@@ -533,8 +533,7 @@ def render(path):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(GDS)
-    if os.path.exists(LYP):
-        view.load_layer_props(LYP)
+    view.load_layer_props(LYP)
     view.max_hier()
     view.zoom_fit()
     os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -542,6 +541,9 @@ def render(path):
 
 
 def main():
+    if not os.environ.get("PDK_ROOT") or not os.path.isfile(LYP):
+        print(f"tcam_sense: the kit's KLayout layer properties are missing ({LYP if os.environ.get('PDK_ROOT') else 'PDK_ROOT is not set'})", file=sys.stderr)
+        return 1
     # TREE: replica row at the root, the island as a right-child chain on the axis
     nrow = Node("nrow", 4.45, 1.2, pairs=[("xln1", "xln2"), ("xrp", "xrn"), ("xron", "xrop")])
     lp = Node("lp", 3.05, 1.0, gap=1.865, pairs=[("xlp1", "xlp2")], right=nrow)

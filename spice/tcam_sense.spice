@@ -2,27 +2,28 @@
 * Every pair below, and the two precharges, are placed symmetric about one
 * axis with the tail on it. The ml and rml routes into the input gates, and
 * the outp and outn routes, are matched in layer, width, vias and length.
-* Device sizes are those of tcam_sa.
+* Sizes are those of tcam_mlpre and tcam_sa, which serve the other 15 entries.
 
 * MATCH-LINE PRECHARGE
-* tcam_mlpre devices, mirrored by the rml precharge
+* 2 x 1.26 um: an all-bit miss restores within 1.0 ns at ss, where 2 x 1.2 um took 1.01 ns
 xpre1 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xpre2 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * TAIL
-* self-symmetric on the axis, drawn as fingers
+* 2 um, drawn as fingers on the axis: 4 um resolved 20 ps sooner at ss but its
+* gate on sae_n in 16 latches cost 0.5 fJ/bit
 xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
-* symmetric pair
+* 2 um: offset sigma 14.0 mV on this extracted core (offset, 100 samples at tt)
+* against 20 mV, while every extra um on 16 latches slows rml by 45 ps at ss
 xin1 dp ml tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2 dn rml tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CROSS-COUPLED PAIRS
-* symmetric pfet pair
+* 1 um pfets: each output charges through one weak input device at ss, so keep it light
 xlp1 outn outp dp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp2 outp outn dn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* symmetric nfet pair
 xln1 outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xln2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -68,17 +68,14 @@ def test_precharge_picks_the_slower_restore_in_both_orders(slow, fast):
     assert figures["precharge_done_ns"] == pytest.approx(3.1)
 
 
-def test_precharge_fails_on_a_missing_restore():
+# a missing restore, and one before pre_n fell (the measure caught the wrong edge)
+@pytest.mark.parametrize("name, value", [("raw_pre_rml_miss_all_ns", None), ("raw_pre_ml15_miss_b_ns", -0.4)])
+def test_precharge_fails_on_a_missing_or_swapped_edge(name, value):
     values = search_values()
-    del values["raw_pre_rml_miss_all_ns"]
-    with pytest.raises(measure.MeasureError):
-        measure.search_figures(values)
-
-
-def test_precharge_fails_on_swapped_edges():
-    # restored before pre_n fell: the measure caught the wrong edge
-    values = search_values()
-    values["raw_pre_ml15_miss_b_ns"] = -0.4
+    if value is None:
+        del values[name]
+    else:
+        values[name] = value
     with pytest.raises(measure.MeasureError):
         measure.search_figures(values)
 

@@ -454,6 +454,7 @@ def decision_measures(sequence):
         lines += print_figures([f"raw_time_{name}_ns", f"raw_sl_{name}_ns", f"raw_trip_{name}_ns",
                                 f"raw_rml_{name}_v",
                                 f"raw_sae_{name}_ns", f"raw_margin_{name}_mv"])
+    lines.append("let restored = vdd_cs - 0.02")
     for index, name in PRECHARGE_CASES.items():
         lines += precharge_measures(name, edge_ns(index))
     return lines
@@ -467,8 +468,7 @@ def precharge_measures(name, edge):
     """Restore of ml15 and rml after the decision of the cycle at edge (ns):
     from pre_n falling through half supply to the line back within 20 mV of
     vdd, and that end point counted from the edge."""
-    lines = ["let restored = vdd_cs - 0.02",
-             f"meas tran pre_{name} when v(xs.pre_n)=half fall=1 td={edge}n"]
+    lines = [f"meas tran pre_{name} when v(xs.pre_n)=half fall=1 td={edge}n"]
     for line in ("ml15", "rml"):
         tag = f"{line}_{name}"
         lines += [f"meas tran back_{tag} when v(xs.{line})=restored rise=1 td=$&pre_{name}",

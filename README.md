@@ -143,7 +143,7 @@ CPU time per bench in that run, the sum of ngspice's own analysis time ("Total a
 
 ## What was not run or is not done
 
-- The real-number model, the march self-test, its flow and the datasheet are not built; their six rows and the keys `model`, `march_logic`, `flow`, `fault_logic`, `fault_model` and `fault_circuit_second` are in `signoff/pending`.
+- The real-number model, the march self-test, its flow and the datasheet are not built; their six rows and the keys `model`, `march_logic`, `flow`, `fault_logic` and `fault_model` are in `signoff/pending`.
 - Only `tcam_sense` is drawn. The other blocks, the array and its lines are schematic with estimated wire loads; no resistance is extracted anywhere.
 - The crossings and mismatch records are on the schematic core, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings.
 - Four figures of the architecture's plan are missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (0.93 ns at ss against 0.60 ns), the 300 mV aim for the one-bit-miss margin (253 mV at sf extracted, and the crossings above), the 34 fJ/bit energy budget (38.98), and the 1.0 ns precharge at ss with wire loads x1.15 (1.005 ns, schematic).
