@@ -40,7 +40,7 @@ In the macro `vdd` and `vddr` are the same supply; they are separate pins of the
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a fresh clone of commit 24cc20f (empty HOME, 8 cores), which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml`. The slice's figures are read from that run's `build/signoff/tcam/spec/values.csv` and the search bench's `post.log`; the core's from `build/signoff/tcam_sense/spec/values.csv`.
+All figures below come from one run: `.ci/run` on a fresh clone of commit 1e432ae (empty HOME, 8 cores, nothing beside the clone), which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml`. The slice's figures are read from that run's `build/signoff/tcam/spec/values.csv` and the search bench's `post.log`; the core's from `build/signoff/tcam_sense/spec/values.csv`.
 
 Where they come from: the simulated slice holds the critical word (entry 15) and the critical column (bit 0) on transistors and the rest as kit-device loads. In every bench of that run, `tcam_sense` is the netlist that Magic extracted from the drawn core, with its wiring capacitance and no wire resistance (each run folder's `cells.spice` says "tcam_sense, extracted by Magic" above it). The other blocks are the schematic, with junction areas and estimated wire loads. signoff's own table labels these rows "met on the schematic", as most of the slice is schematic. The core's systematic offset is on the extracted core alone (signoff labels it "layout"). No figure comes from a model.
 
@@ -122,24 +122,24 @@ make test
 
 ## CI time
 
-`.ci/run` on a fresh clone of 24cc20f beside `../shared`, with an empty HOME, took 1,071 s (17 minutes 51 s) of wall time on 8 cores. Both configurations ran at once: `signoff/tcam.toml` on 8 jobs ended SIGNOFF OPEN (8 of 14 spec rows met, the six of the model, the march and the flow open and listed, both planted faults caught, the lock check passed), `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF PASS; then 121 tests passed.
+`.ci/run` on a fresh clone of 1e432ae with nothing beside it and an empty HOME took 1,166 s (19 minutes 26 s) of wall time on 8 cores. Both configurations ran at once: `signoff/tcam.toml` on 8 jobs ended SIGNOFF OPEN (8 of 14 spec rows met, the six of the model, the march and the flow open and listed, both planted faults caught), `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF PASS; then 121 tests passed. The lock check is N/A in such a clone, as it compares with `../shared/lock` only where that exists. The run before it, of 24cc20f in a clone beside `../shared`, passed the lock check, gave the same figures and took 1,071 s.
 
 CPU time per bench in that run, the sum of ngspice's own analysis time ("Total analysis time" from `rusage`, printed at the end of every deck) over the run's logs. It leaves out each run's start-up and model load, and signoff's Magic, netgen and KLayout steps.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| `pattern` | 5 corners | 34.2 |
-| `discriminate` | 100 samples at ss | 32.2 |
-| `function` | 5 corners | 11.3 |
-| `offset` | 100 samples at tt | 10.8 |
-| `search` | 5 corners | 6.5 |
-| `search` under the minimum search-line driver fault | 5 corners | 6.2 |
-| `function` under the swapped write bit lines fault | tt | 2.3 |
-| `leakage` | ff | 1.2 |
-| `energy` | tt | 1.1 |
-| `offset` on the core alone (`tcam_sense.toml`) | tt, ss, ff | 0.4 |
-| `offset` under the layout fault | tt, ss, ff | 0.5 |
-| total | | 106.6 |
+| `pattern` | 5 corners | 37.1 |
+| `discriminate` | 100 samples at ss | 35.7 |
+| `function` | 5 corners | 13.0 |
+| `offset` | 100 samples at tt | 10.9 |
+| `search` | 5 corners | 7.9 |
+| `search` under the minimum search-line driver fault | 5 corners | 7.0 |
+| `function` under the swapped write bit lines fault | tt | 2.5 |
+| `leakage` | ff | 1.4 |
+| `energy` | tt | 1.2 |
+| `offset` on the core alone (`tcam_sense.toml`) | tt, ss, ff | 0.5 |
+| `offset` under the layout fault | tt, ss, ff | 0.6 |
+| total | | 117.7 |
 
 ## What was not run or is not done
 
