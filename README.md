@@ -141,6 +141,22 @@ CPU time per bench in that run, the sum of ngspice's own analysis time ("Total a
 | `offset` under the layout fault | tt, ss, ff | 0.6 |
 | total | | 117.7 |
 
+### Budget for the model, the self-test and its flow
+
+Before they were added, we budgeted their CPU time from the figures above (117.7 CPU minutes of ngspice analysis, 1,166 s of wall time on 8 cores). Start-up and the kit's model load (about 12 s a run, 229 runs) take the rest of the wall time.
+
+| addition | runs | CPU minutes, budget |
+|---|---|---|
+| `model`: block characterisation in one deck and the model in Icarus | 5 corners | 5 |
+| `model`: the transistor slice's search at tt, for model_agreement | tt | 1.6 |
+| `march`: self-checking bench on the model and the reset test, Icarus | once | 1 |
+| `flow`: ORFS sky130hd run of the self-test, slow and fast corners | once | 10 |
+| logic fault, `march` rerun | once | 1 |
+| second circuit fault, its transistor row at one corner where the row allows, and `model` at 5 corners | 5 to 10 runs | 15 |
+| total | | 34 |
+
+That is about 152 CPU minutes of analysis. The flow runs on one core for most of its time, so it must start early in the run to stay off the critical path. We expect 24 to 26 minutes of wall time on 8 cores, inside the 30 minutes that CI aims at.
+
 ## What was not run or is not done
 
 - The real-number model, the march self-test, its flow and the datasheet are not built; their six rows and the keys `model`, `march_logic`, `flow`, `fault_logic` and `fault_model` are in `signoff/pending`.
