@@ -1,0 +1,188 @@
+`timescale 1ns/1ps
+// Real-number model of the 16 x 16 ternary CAM macro, timed from block simulations.
+module tcam16x16 #(
+  // Defaults are the tt figures of the model bench: block simulations with the core extracted.
+  parameter real VDD         = 1.8,
+  parameter real T_CLK_SL    = 0.361,    // clk to search lines at the far word (ns)
+  parameter real I_MISS      = 222e-6,   // one missing bit's compare stacks on a full line (A)
+  parameter real C_ML        = 41.3e-15, // match line (F)
+  parameter real C_RML       = 63.1e-15, // replica match line (F)
+  parameter real V_TRIP      = 0.833,    // rml where the trip inverter crosses half swing (V)
+  parameter real T_SAE       = 0.122,    // trip to sae_n (ns)
+  parameter real T_OUT_MATCH = 0.368,    // sae_n to match rising (ns)
+  parameter real T_OUT_MISS  = 0.349,    // sae_n to match falling (ns)
+  parameter real T_SAE_PRE   = 0.668,    // sae_n to the precharge turning on (ns)
+  parameter real T_PRE       = 0.560,    // precharge to within 20 mV of vdd (ns)
+  parameter real T_WL_ON     = 0.646,    // clk to word line rising (ns)
+  parameter real T_WRITE     = 1.657,    // clk to word line falling, the cells hold the new word (ns)
+  parameter real V_OFFSET    = 0.0,      // sense-amplifier offset, ml against rml (V)
+  parameter real T_SETUP     = 0.3,      // inputs stable before the rising edge (ns)
+  parameter real T_HOLD      = 0.5,      // and after it, until the input latches close (ns)
+  parameter real STEP        = 0.005     // time step of the falling lines (ns)
+) (
+  input  logic        clk,
+  input  logic        se,
+  input  logic        we,
+  input  logic [3:0]  addr,
+  input  logic [15:0] key,
+  input  logic [15:0] wdata,
+  input  logic [15:0] wcare,
+  output logic [15:0] match
+);
+
+  localparam int ENTRIES = 16;
+  localparam int BITS = 16;
+
+  // STORAGE: stored 0 is qa=1 qb=0, stored 1 is qa=0 qb=1, don't care is 0 0
+  logic [BITS-1:0] qa [0:ENTRIES-1];
+  logic [BITS-1:0] qb [0:ENTRIES-1];
+
+  // LINES
+  real ml [0:ENTRIES-1];
+  real rml;
+  realtime restored_at;
+
+  // INPUT TIMING
+  realtime last_edge;
+  realtime last_change;
+  bit      hold_broken;
+
+  initial begin
+    match = 'x;
+    rml = VDD;
+    for (int k = 0; k < ENTRIES; k++) ml[k] = VDD;
+    restored_at = 0;
+    last_edge = -1e9;
+    last_change = -1e9;
+    hold_broken = 0;
+  end
+
+  always @(se, we, addr, key, wdata, wcare) begin
+    last_change = $realtime;
+    if ($realtime - last_edge < T_HOLD) hold_broken = 1;
+  end
+
+  // COMPARE
+  // A missing bit discharges the line through its stack. An unknown key bit
+  // or cell, or the illegal state, leaves the line's fate unknown unless
+  // another bit surely misses.
+  int missing [0:ENTRIES-1];
+  bit unknown [0:ENTRIES-1];
+  logic decision [0:ENTRIES-1];
+
+  task automatic compare(input logic [BITS-1:0] search_key);
+    logic hit;
+    for (int k = 0; k < ENTRIES; k++) begin
+      missing[k] = 0;
+      unknown[k] = 0;
+      for (int b = 0; b < BITS; b++) begin
+        hit = (qa[k][b] & search_key[b]) | (qb[k][b] & ~search_key[b]);
+        if (qa[k][b] === 1'b1 && qb[k][b] === 1'b1) unknown[k] = 1;
+        else if (hit === 1'b1) missing[k]++;
+        else if (hit !== 1'b0) unknown[k] = 1;
+      end
+    end
+  endtask
+
+  // EVALUATION
+  // dV/dt = -n I_MISS / C_ML on each match line, -(I_MISS / 2) / C_RML on the
+  // replica. The replica is stepped exactly onto the trip level.
+  task automatic fall(input real duration, input bit to_trip);
+    real elapsed, dt, rml_slope;
+    rml_slope = I_MISS / 2.0 / C_RML * 1e-9;  // V per ns
+    elapsed = 0;
+    while (to_trip ? rml > V_TRIP : elapsed < duration) begin
+      dt = STEP;
+      if (to_trip && (rml - V_TRIP) / rml_slope < dt) dt = (rml - V_TRIP) / rml_slope;
+      if (!to_trip && duration - elapsed < dt) dt = duration - elapsed;
+      #(dt);
+      elapsed += dt;
+      rml = rml - rml_slope * dt;
+      if (to_trip && rml < V_TRIP + 1e-9) rml = V_TRIP;
+      for (int k = 0; k < ENTRIES; k++) begin
+        ml[k] = ml[k] - missing[k] * I_MISS / C_ML * 1e-9 * dt;
+        if (ml[k] < 0.0) ml[k] = 0.0;
+      end
+    end
+  endtask
+
+  task automatic search(input logic [BITS-1:0] search_key, input bit bad);
+    realtime launch;
+    launch = $realtime;
+    compare(search_key);
+
+    #(T_CLK_SL);
+    if ($realtime < restored_at) bad = 1;  // lines still precharging
+    fall(0.0, 1);
+    fall(T_SAE, 0);
+    if (hold_broken && last_edge == launch) bad = 1;
+
+    // SENSE AND OUTPUT LATCH
+    for (int k = 0; k < ENTRIES; k++) begin
+      if (bad || (unknown[k] && missing[k] == 0)) decision[k] = 1'bx;
+      else decision[k] = (ml[k] - rml > V_OFFSET) ? 1'b1 : 1'b0;
+    end
+    fork
+      #(T_OUT_MATCH) for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'b1) match[k] = 1'b1;
+      #(T_OUT_MISS) for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'b0) match[k] = 1'b0;
+      #(T_OUT_MATCH > T_OUT_MISS ? T_OUT_MATCH : T_OUT_MISS)
+        for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'bx) match[k] = 1'bx;
+    join_none
+
+    // PRECHARGE
+    restored_at = $realtime + T_SAE_PRE + T_PRE;
+    #(T_SAE_PRE + T_PRE);
+    rml = VDD;
+    for (int k = 0; k < ENTRIES; k++) ml[k] = VDD;
+  endtask
+
+  // WRITE
+  // qa = wcare & ~wdata, qb = wcare & wdata at the end of the word-line pulse.
+  // An unknown address may have written any entry.
+  task automatic write(input logic [3:0] entry, input logic [BITS-1:0] data,
+                       input logic [BITS-1:0] care, input bit bad, input logic with_search);
+    realtime launch;
+    launch = $realtime;
+    #(T_WRITE);
+    if (hold_broken && last_edge == launch) bad = 1;
+    for (int k = 0; k < ENTRIES; k++) begin
+      if ($isunknown(entry) || bad) begin
+        if ($isunknown(entry) ? 1'b1 : entry == k) begin
+          qa[k] = 'x;
+          qb[k] = 'x;
+        end
+      end else if (entry == k) begin
+        qa[k] = care & ~data;
+        qb[k] = care & data;
+      end
+    end
+    if (with_search !== 1'b0) match = 'x;
+  endtask
+
+  // CYCLE
+  task automatic cycle();
+    bit bad;
+    logic se_now, we_now;
+    logic [3:0] addr_now;
+    logic [BITS-1:0] key_now, data_now, care_now;
+    bad = ($realtime - last_change < T_SETUP);
+    se_now = se;
+    we_now = we;
+    addr_now = addr;
+    key_now = key;
+    data_now = wdata;
+    care_now = wcare;
+    last_edge = $realtime;
+    hold_broken = 0;
+    if (we_now === 1'b1) write(addr_now, data_now, care_now, bad, se_now);
+    else if (we_now !== 1'b0) write(addr_now, 'x, 'x, 1'b1, 1'bx);  // may have written, search dropped
+    else if (se_now === 1'b1) search(key_now, bad);
+    else if (se_now !== 1'b0) begin
+      #(T_CLK_SL);
+      match = 'x;
+    end
+  endtask
+
+  always @(posedge clk) fork cycle(); join_none
+
+endmodule

@@ -1,0 +1,112 @@
+`timescale 1ns/1ps
+// Search-time testbench of the model: the search bench's sequence on entry 15.
+module tcam16x16_search_tb #(
+  parameter real VDD         = 1.8,
+  parameter real T_CLK_SL    = 0.361,
+  parameter real I_MISS      = 222e-6,
+  parameter real C_ML        = 41.3e-15,
+  parameter real C_RML       = 63.1e-15,
+  parameter real V_TRIP      = 0.833,
+  parameter real T_SAE       = 0.122,
+  parameter real T_OUT_MATCH = 0.368,
+  parameter real T_OUT_MISS  = 0.349,
+  parameter real T_SAE_PRE   = 0.668,
+  parameter real T_PRE       = 0.560,
+  parameter real T_WL_ON     = 0.646,
+  parameter real T_WRITE     = 1.657
+);
+
+  localparam real PERIOD = 5.0;
+  localparam real OUTPUT_DELAY = 1.0;  // inputs change this long after an edge
+
+  logic clk = 0;
+  logic se = 0, we = 0;
+  logic [3:0] addr = 0;
+  logic [15:0] key = 0, wdata = 0, wcare = 0;
+  logic [15:0] match;
+
+  tcam16x16 #(
+    .VDD(VDD), .T_CLK_SL(T_CLK_SL), .I_MISS(I_MISS), .C_ML(C_ML), .C_RML(C_RML),
+    .V_TRIP(V_TRIP), .T_SAE(T_SAE), .T_OUT_MATCH(T_OUT_MATCH), .T_OUT_MISS(T_OUT_MISS),
+    .T_SAE_PRE(T_SAE_PRE), .T_PRE(T_PRE), .T_WL_ON(T_WL_ON), .T_WRITE(T_WRITE)
+  ) dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // REFERENCE ARRAY
+  logic [15:0] ref_data [0:15];
+  logic [15:0] ref_care [0:15];
+
+  function automatic logic [15:0] expected(input logic [15:0] search_key);
+    for (int k = 0; k < 16; k++)
+      expected[k] = ((ref_data[k] ^ search_key) & ref_care[k]) == 0;
+  endfunction
+
+  // OPERATIONS: write every entry, entry 15 last, then a one-bit miss at
+  // bit 0 of entry 15, a full match and the miss again, as in the
+  // transistor bench. The next operation's inputs change 1 ns after an edge.
+  localparam int OPS = 19;
+  bit          is_search [0:OPS-1];
+  logic [15:0] op_word   [0:OPS-1];
+  logic [15:0] op_care   [0:OPS-1];
+
+  int errors = 0;
+  int unknown = 0;
+  real worst = 0;
+  realtime launch;
+  realtime match15_changed = -1;
+
+  always @(match[15]) match15_changed = $realtime;
+
+  task automatic apply(input int op);
+    if (op >= OPS) begin
+      se = 0; we = 0;
+    end else if (is_search[op]) begin
+      se = 1; we = 0; key = op_word[op];
+    end else begin
+      se = 0; we = 1; addr = op[3:0]; wdata = op_word[op]; wcare = op_care[op];
+      ref_data[op] = op_word[op];
+      ref_care[op] = op_care[op];
+    end
+  endtask
+
+  initial begin
+    logic [15:0] want;
+    real delay;
+    for (int k = 0; k < 16; k++) begin
+      is_search[k] = 0;
+      op_word[k] = 16'ha5c3 ^ (k * 16'h1111);
+      op_care[k] = k == 15 ? 16'hffff : (16'hfff0 | k[3:0]);
+    end
+    for (int k = 16; k < OPS; k++) begin
+      is_search[k] = 1;
+      op_word[k] = op_word[15] ^ (k == 17 ? 16'h0000 : 16'h0001);
+    end
+
+    #(OUTPUT_DELAY);
+    apply(0);
+    for (int op = 0; op < OPS; op++) begin
+      @(posedge clk);
+      launch = $realtime;
+      want = is_search[op] ? expected(op_word[op]) : 'x;
+      #(OUTPUT_DELAY);
+      apply(op + 1);
+      #(4.8 - OUTPUT_DELAY);
+      if (is_search[op]) begin
+        delay = match15_changed - launch;
+        if ($isunknown(match)) unknown++;
+        else if (match !== want) errors++;
+        if (match15_changed < launch) errors++;
+        else if (delay > worst) worst = delay;
+        $display("search %h at %0.1f ns: match %h, expected %h, entry 15 after %0.4f ns",
+                 op_word[op], launch, match, want, match15_changed < launch ? -1.0 : delay);
+      end
+    end
+
+    $display("model_search_ns = %0.6f", worst);
+    $display("model_errors = %0d", errors);
+    $display("model_unknown = %0d", unknown);
+    $finish;
+  end
+
+endmodule
