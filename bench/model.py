@@ -162,17 +162,19 @@ def control_deck(header, netlist, lines):
     drivers, and 16 sense-amplifier tails on sae_n, two of them real sense
     amplifiers with their output latches (one deciding a full match, one a
     one-bit miss, each from the other output state). trip rises with the
-    edge time that the lines deck measured. Cycle 1 searches, cycle 2
-    writes entry 0."""
+    edge time that the lines deck measured, and the sense inputs fall as the
+    lines did there. Cycle 1 searches, cycle 2 writes entry 0."""
     vdd = lines["vdd_v"]
-    slope = lines["v_trip_fraction_per_ns"]
-    # inputs of the two real sense amplifiers, at their levels at sae
-    sae_guess_ns = 0.15
-    rml_at_sae = max(0.0, lines["v_trip_v"] - slope * vdd * sae_guess_ns)
-    ml_miss_at_sae = max(0.0, vdd - vdd / 2 / lines["sl_to_ml_half_ns"]
-                         * (lines["rsl_to_trip_ns"] + sae_guess_ns))
     trip_on = 1.04 + 0.3 + lines["rsl_to_trip_ns"]
     trip_rise = lines["trip_rise_ns"] / 0.8
+    # The two real sense amplifiers see the lines as the lines deck found
+    # them, falling from vdd at their own slopes and timed so that the replica
+    # crosses its trip level as trip crosses half swing.
+    trip_mid = trip_on + trip_rise / 2
+    start = trip_mid - lines["rsl_to_trip_ns"]
+    rml_empty = start + vdd / ((vdd - lines["v_trip_v"]) / lines["rsl_to_trip_ns"])
+    ml_empty = start + lines["sl_to_ml_half_ns"] * 2
+    release = trip_on + 1.5
     ctrl_ports = (["vdd", "0", "clk", "se", "we"] + [f"addr{i}" for i in range(4)]
                   + [f"key{b}" for b in range(BITS)] + [f"wdata{b}" for b in range(BITS)]
                   + [f"wcare{b}" for b in range(BITS)]
@@ -230,9 +232,13 @@ def control_deck(header, netlist, lines):
             pfet("xload_tail", "vdd", "sae_n", "vdd", 2, ENTRIES - 2),
             nfet("xload_reset", "0", "sae_n", "0", 0.42, 0.15, 4 * (ENTRIES - 2)),
             wire("sae_n", "sae_n"),
-            f"vmlm mlm_drive 0 {vdd:.4f}", "rmlm mlm_drive mlm 200",
-            f"vmlx mlx_drive 0 {ml_miss_at_sae:.4f}", "rmlx mlx_drive mlx 200",
-            f"vrml rml_drive 0 {rml_at_sae:.4f}", "rrml rml_drive rmls 200"]
+            "vmlm mlm_drive 0 {vdd}", "rmlm mlm_drive mlm 200",
+            f"vmlx mlx_drive 0 pwl(0 {{vdd}} {start:.4f}n {{vdd}} {ml_empty:.4f}n 0 "
+            f"{release:.4f}n 0 {release + 0.3:.4f}n {{vdd}})",
+            "rmlx mlx_drive mlx 200",
+            f"vrml rml_drive 0 pwl(0 {{vdd}} {start:.4f}n {{vdd}} {rml_empty:.4f}n 0 "
+            f"{release:.4f}n 0 {release + 0.3:.4f}n {{vdd}})",
+            "rrml rml_drive rmls 200"]
     for line in ("mlm", "mlx"):
         out.append(nfet(f"xload_{line}", line, "0", "0", COMPARE_W, COMPARE_L, 4 * BITS, DATA_DRAIN))
         out.append(wire(line, "ml"))
@@ -294,7 +300,7 @@ def parse(text, names):
             raise ModelError(f"{name} is not a number: {number}") from None
         if value != value or value in (float("inf"), float("-inf")):
             raise ModelError(f"{name} is not finite: {number}")
-        if name in values:
+        if name[4:] in values:
             raise ModelError(f"{name} printed twice")
         values[name[4:]] = value
     for name in names:
@@ -323,7 +329,6 @@ def lines_figures(values):
         "c_ml_ff": c_ml * 1e15,
         "c_rml_ff": c_rml * 1e15,
         "precharge_ns": max(values["precharge_ml_ns"], values["precharge_rml_ns"]),
-        "v_trip_fraction_per_ns": (vdd - values["v_trip_v"]) / vdd / values["rsl_to_trip_ns"],
     })
     return out
 

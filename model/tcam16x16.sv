@@ -99,6 +99,7 @@ module tcam16x16 #(
       elapsed += dt;
       rml = rml - rml_slope * dt;
       if (to_trip && rml < V_TRIP + 1e-9) rml = V_TRIP;
+      if (rml < 0.0) rml = 0.0;
       for (int k = 0; k < ENTRIES; k++) begin
         ml[k] = ml[k] - missing[k] * I_MISS / C_ML * 1e-9 * dt;
         if (ml[k] < 0.0) ml[k] = 0.0;
@@ -119,7 +120,8 @@ module tcam16x16 #(
 
     // SENSE AND OUTPUT LATCH
     for (int k = 0; k < ENTRIES; k++) begin
-      if (bad || (unknown[k] && missing[k] == 0)) decision[k] = 1'bx;
+      // two lines that both ran down to vss leave the latch undecided
+      if (bad || (unknown[k] && missing[k] == 0) || ml[k] - rml == V_OFFSET) decision[k] = 1'bx;
       else decision[k] = (ml[k] - rml > V_OFFSET) ? 1'b1 : 1'b0;
     end
     fork
