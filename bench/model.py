@@ -72,7 +72,8 @@ def lines_deck(header, netlist):
     """Three words on shared search lines, all driven from one eval edge:
     a one-bit miss on a free match line, the same word on a line held at vdd
     (its current is the one-bit miss current), and an all-bit miss whose
-    line is then precharged. The core's replica runs beside them, its search
+    line is then precharged. Evaluation lasts 3.5 ns, so that a slow block
+    still trips inside it. The core's replica runs beside them, its search
     line driven by the replica's driver from the same eval, with the other
     15 sense amplifiers on rml and the sae driver's first stage on trip."""
     half = "{vdd/2}"
@@ -81,10 +82,10 @@ def lines_deck(header, netlist):
            f".include {ROOT}/spice/tcam_word.spice", "",
            "* SUPPLY, EVAL AND PRECHARGE",
            "vvdd vdd 0 {vdd}",
-           f"veval eval_drive 0 pwl(0 0 1.0n 0 {1 + EDGE_PS / 1000:.3f}n {{vdd}} 3.0n {{vdd}} 3.08n 0)",
+           f"veval eval_drive 0 pwl(0 0 1.0n 0 {1 + EDGE_PS / 1000:.3f}n {{vdd}} 4.5n {{vdd}} 4.58n 0)",
            f"reval eval_drive eval {SOURCE_OHM}", wire("eval", "eval"),
            "* pre_n rises before eval and falls after it, as from the control",
-           "vpre pre_drive 0 pwl(0 0 0.7n 0 0.78n {vdd} 3.1n {vdd} 3.18n 0)",
+           "vpre pre_drive 0 pwl(0 0 0.7n 0 0.78n {vdd} 4.6n {vdd} 4.68n 0)",
            f"rpre pre_drive pre_n {SOURCE_OHM}", wire("pre_n", "pre_n"),
            "vkey key_drive 0 0", f"rkey key_drive key {SOURCE_OHM}",
            "vbl bl 0 {vdd}", "vsae sae_off 0 {vdd}", "vmlr ml_rest 0 {vdd}", "",
@@ -120,7 +121,7 @@ def lines_deck(header, netlist):
     ic += stored("xwz", "1" * BITS)
     ic += ["v(mla)={vdd}", "v(mlz)={vdd}", "v(mlc)={vdd}", "v(rml)={vdd}"]
     out.append(wrap(ic, ".ic"))
-    out += [".csparam vdd_cs={vdd}", ".tran 10p 5.5n", "",
+    out += [".csparam vdd_cs={vdd}", ".tran 10p 7n", "",
             ".control", "set num_threads=1",
             "save v(slb0) v(rsl) v(mla) v(mlz) v(rml) v(trip) v(pre_n) i(vhold)", "run",
             "let half = vdd_cs/2",
@@ -371,7 +372,8 @@ MODEL_LINE = re.compile(r"^model_(\w+)\s*=\s*(\S+)\s*$")
 
 
 def model_figures(text):
-    """The model testbench's report: its search time and its wrong outputs."""
+    """The model testbench's report: its search time, and its wrong and
+    unknown outputs, which void the search time."""
     values = {}
     for line in text.splitlines():
         found = MODEL_LINE.match(line.strip())
@@ -384,10 +386,11 @@ def model_figures(text):
     for name in ("search_ns", "errors", "unknown"):
         if name not in values:
             raise ModelError(f"the model testbench printed no model_{name}")
-    if values["errors"] != 0 or values["unknown"] != 0:
-        raise ModelError(f"the model searched wrongly: {values['errors']:g} wrong and "
-                         f"{values['unknown']:g} unknown outputs")
-    if not values["search_ns"] > 0:
+    for name in ("errors", "unknown"):
+        if values[name] < 0 or values[name] != int(values[name]):
+            raise ModelError(f"model_{name} is not a count: {values[name]}")
+    values["wrong_outputs"] = values["errors"] + values["unknown"]
+    if values["wrong_outputs"] == 0 and not values["search_ns"] > 0:
         raise ModelError(f"model search time is not positive: {values['search_ns']}")
     return values
 
@@ -469,8 +472,11 @@ def main(argv):
         (folder / "parameters.txt").write_text(
             "".join(f"{name} = {value:.6g}\n" for name, value in params.items()))
         model = model_figures(simulate_model(params, folder))
-        figures = {"search_ns": model["search_ns"]}
-        if corner == "tt":
+        # A search time is only printed for a model that searched right.
+        figures = {"wrong_outputs": model["wrong_outputs"]}
+        if model["wrong_outputs"] == 0:
+            figures["search_ns"] = model["search_ns"]
+        if corner == "tt" and "search_ns" in figures:
             text = ngspice(search_deck(header, netlist), folder, "search")
             transistor = measure.search_figures(measure.parse(text))["time_ns"]
             figures["transistor_search_ns"] = transistor

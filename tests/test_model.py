@@ -88,10 +88,16 @@ def test_error_in_both_orders():
 
 def test_model_report():
     report = "model_search_ns = 1.401\nmodel_errors = 0\nmodel_unknown = 0\n"
-    assert model.model_figures(report)["search_ns"] == pytest.approx(1.401)
-    for broken in (report.replace("model_errors = 0", "model_errors = 2"),
-                   report.replace("model_unknown = 0\n", ""),
-                   report.replace("1.401", "1.4o1")):
+    figures = model.model_figures(report)
+    assert figures["search_ns"] == pytest.approx(1.401)
+    assert figures["wrong_outputs"] == 0
+    wrong = model.model_figures(report.replace("model_errors = 0", "model_errors = 2")
+                                .replace("model_unknown = 0", "model_unknown = 3"))
+    assert wrong["wrong_outputs"] == 5
+    for broken in (report.replace("model_unknown = 0\n", ""),
+                   report.replace("1.401", "1.4o1"),
+                   report.replace("model_errors = 0", "model_errors = 0.5"),
+                   report.replace("1.401", "0")):
         with pytest.raises(model.ModelError):
             model.model_figures(broken)
 
