@@ -83,6 +83,12 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MarchError(f"{tool} is not on PATH")
+
+    # Icarus 12 aborts in the model's forked processes.
+    version = re.search(r"version (\d+)", subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout)
+    if not version or int(version.group(1)) < 13:
+        raise MarchError("the bench needs Icarus Verilog 13 or later")
+
     for source in set(MARCH_SOURCES + RESET_SOURCES):
         if not (ROOT / source).is_file():
             raise MarchError(f"{source} is missing")
