@@ -11,7 +11,8 @@ export POST_CTS_TCL = $(TCAM_ROOT)/flow/post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 
 # CORNERS
-# slow is the macro's ss corner (1.62 V, -40 C); fast is the kit's fastest view
+# The slow view is the kit's nearest to the macro's ss corner (1.62 V, -40 C).
+# The fast view has the shortest clock-to-output of the kit's 1.95 V views.
 export KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -76,7 +76,7 @@ def summary(metrics, flow_time):
         wall, user, system = (float(word) for word in flow_time.split()[-3:])
     except (ValueError, KeyError, TypeError) as error:
         raise FlowError(f"flow summary unreadable: {error!r}") from None
-    return (f"flow: {cells} cells without fill, {area:.0f} um^2 of cells in a core of {core:.0f} um^2, "
+    return (f"flow: {cells} cells (taps, no fill), {area:.0f} um^2 of cells in a core of {core:.0f} um^2, "
             f"{wall:.0f} s wall, {user + system:.0f} s CPU")
 
 

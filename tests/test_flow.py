@@ -49,7 +49,7 @@ def test_known_answer(tmp_path, capsys):
     results.main(make_run(tmp_path))
     lines = capsys.readouterr().out.splitlines()
     assert lines[-3:] == ["violations = 8", "slack_slow_ns = -1.1838", "slack_fast_ns = 0.0469"]
-    assert "425 cells" in lines[0] and "core of 6277 um^2" in lines[0]
+    assert "425 cells (taps, no fill)" in lines[0] and "core of 6277 um^2" in lines[0]
     assert "90 s wall, 117 s CPU" in lines[0]
 
 
