@@ -23,6 +23,12 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **Extraction took most of the energy margin.** The first extracted core raised energy at tt from 38.12 to 39.67 fJ/bit, against 40, because each slice's `ml`, `dp`, `dn`, outputs and tail gained about 10 fF of wiring (the quad's crossings are longer than a side-by-side pair's). Halving the output latch's last two stages (it toggles in every missing row of the energy count) brought it to 38.98 fJ/bit for 8 ps of search time at ss.
 - **The replica got slower.** The replica row's `rml` buses add about 10 fF, and the slice's wiring slows the latch: search at ss went from 2.02 ns on the schematic to 2.26 ns extracted, still inside 3 ns. The one-bit-miss margin at ss grew from 275 to 312 mV because `rml` falls later.
 
+## Model
+
+- **The first cut of the model read 1.400 ns against 1.450 ns at tt.** The block decks held the two real sense amplifiers' inputs at fixed levels guessed for `sae`, 0.15 ns after the trip. They now fall as the lines deck found the lines falling, timed so that the replica crosses its trip level as `trip` crosses half swing. The model then read 1.379 ns at tt (4.9 % under the transistor slice) and 2.148 ns at ss (`model` bench, one corner each, extracted core in every block deck).
+- **The minimum search-line driver tripped after the lines deck's evaluation had ended.** Its slow `rsl` put the trip at 1.37 ns after `rsl`, past the 2 ns that `eval` was held high, so `trip` never reached 90 % and the deck failed. Evaluation now lasts 3.5 ns. With the fault planted, the model reads 3.139 ns at ss against 3.0 ns, and the transistor slice 3.26 ns.
+- **A late `sae` runs the model's lines down to `vss`.** With the `sae` driver's pull-down at minimum width, `trip` to `sae_n` takes 0.62 ns at ss instead of 0.17 ns. The transistor slice still decides right, in 3.10 ns, because a compare stack's current falls away as its line approaches `vss`. The model's lines fall at a constant current, so the replica and a missing line both reach 0 V before `sae` and the model leaves the latch undecided. The model bench counts such outputs (`wrong_outputs`), which fail the project's row model_function, and prints no search time for that corner. We kept the linear discharge, because in the design as built the replica is still 0.3 V or more above `vss` at `sae` at every corner (the offset bench's levels from `search`).
+
 ## Control
 
 - **Input latches stopped following their inputs.** A long-channel static keeper (0.42/1.0 um) beat the minimum pass gate. The keeper is now a clocked feedback inverter, on only while the latch is closed.
