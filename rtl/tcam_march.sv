@@ -66,6 +66,16 @@ module tcam_march (
 
   // SEQUENCE AND MACRO PINS
   // A write and its search take two cycles, because se with we makes match unknown.
+  // The sequence moves on only in the search slot, so its flags and next values
+  // are worked out in the write slot before it and registered. This splits the
+  // element-to-element path, which misses setup at the slow corner in one cycle.
+  logic       at_last_entry;
+  logic       at_last_pass;
+  logic [3:0] stepped_entry;
+  logic [3:0] restart_entry;      // first entry of the next pass
+  logic [3:0] following_element;
+  logic [3:0] following_entry;    // first entry of the next element
+
   logic       sent_valid;    // search on the pins
   logic [3:0] sent_element;
   logic [3:0] sent_entry;
@@ -79,6 +89,12 @@ module tcam_march (
       entry <= 4'd0;
       x_bit <= 4'd0;
       search_slot <= 1'b0;
+      at_last_entry <= 1'b0;
+      at_last_pass <= 1'b0;
+      stepped_entry <= 4'd0;
+      restart_entry <= 4'd0;
+      following_element <= INIT_ZERO;
+      following_entry <= 4'd0;
       se <= 1'b0;
       we <= 1'b0;
       addr <= 4'd0;
@@ -105,6 +121,13 @@ module tcam_march (
           addr <= entry;
           wdata <= word;
           wcare <= ~x_mask;
+
+          at_last_entry <= last_entry;
+          at_last_pass <= last_pass;
+          stepped_entry <= descending ? entry - 4'd1 : entry + 4'd1;
+          restart_entry <= descending ? 4'd15 : 4'd0;
+          following_element <= next_element;
+          following_entry <= next_descending ? 4'd15 : 4'd0;
         end else begin
           if (element != INIT_ZERO) begin
             se <= 1'b1;
@@ -114,15 +137,15 @@ module tcam_march (
             sent_entry <= entry;
           end
 
-          if (!last_entry)
-            entry <= descending ? entry - 4'd1 : entry + 4'd1;
-          else if (!last_pass) begin
+          if (!at_last_entry)
+            entry <= stepped_entry;
+          else if (!at_last_pass) begin
             x_bit <= x_bit + 4'd1;
-            entry <= descending ? 4'd15 : 4'd0;
+            entry <= restart_entry;
           end else begin
-            element <= next_element;
+            element <= following_element;
             x_bit <= 4'd0;
-            entry <= next_descending ? 4'd15 : 4'd0;
+            entry <= following_entry;
           end
         end
         search_slot <= !search_slot;
@@ -132,9 +155,9 @@ module tcam_march (
 
   // EXPECTED MATCH VECTOR
   // The search issued at edge n reaches the macro at edge n+1 through the
-  // pin delay, and its match is checked at edge n+2. Every key misses the
-  // words left by the element before, so the vector depends on the element
-  // and the entry alone.
+  // pin delay, and its match is captured at edge n+2 and checked at edge n+3.
+  // Every key misses the words left by the element before, so the vector
+  // depends on the element and the entry alone.
   logic [15:0] upward;
   logic [15:0] downward;
   logic [15:0] parity;
@@ -155,6 +178,25 @@ module tcam_march (
     endcase
   end
 
+  // CAPTURE
+  // match arrives 3.0 ns after the edge, so it goes straight into a register
+  // and is compared in the next cycle against the vector registered with it.
+  logic        check_valid;
+  logic [15:0] check_match;
+  logic [15:0] check_expected;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      check_valid <= 1'b0;
+      check_match <= 16'h0000;
+      check_expected <= 16'h0000;
+    end else begin
+      check_valid <= taken_valid;
+      check_match <= match;
+      check_expected <= expected;
+    end
+  end
+
   // COMPARE
   // The failing branch is the default, so an unknown match bit fails the
   // check in simulation instead of passing it.
@@ -164,10 +206,10 @@ module tcam_march (
 
   always_comb begin
     agree = 1'b0;
-    if (match == expected)
+    if (check_match == check_expected)
       agree = 1'b1;
 
-    difference = match ^ expected;
+    difference = check_match ^ check_expected;
     first_difference = 4'd0;
     for (int i = 15; i >= 0; i--)
       if (difference[i])
@@ -181,10 +223,10 @@ module tcam_march (
       pass <= 1'b0;
       fail_entry <= 4'd0;
     end else if (!done) begin
-      if (taken_valid && !agree) begin
+      if (check_valid && !agree) begin
         done <= 1'b1;
         fail_entry <= first_difference;
-      end else if (element == FINISH && !sent_valid && !taken_valid) begin
+      end else if (element == FINISH && !sent_valid && !taken_valid && !check_valid) begin
         done <= 1'b1;
         pass <= 1'b1;
       end
