@@ -7,7 +7,7 @@ run that now covers it. S1 and S2 came from a second reading of the plan and
 the specification, also without simulation, and were then run on the slice.
 D1 to D5 came from a reading of the drawn-core, model and logic plan, also
 without simulation. The rows after them are cases found while the core was
-drawn and the corners were closed.
+drawn, the corners were closed and the model and the self-test were built.
 
 .. list-table::
    :header-rows: 1
@@ -129,11 +129,12 @@ drawn and the corners were closed.
      - medium
      - The first planted circuit fault was the search-line driver left at
        minimum size (search time 3.07 ns at ss). Once the replica's dummy
-       pairs took the cell's junctions it gave 2.98 ns at ss and fails no
-       row; it stays planted and listed in ``signoff/pending``. The caught
-       circuit fault is the write driver's swapped bit lines.
-     - ``[[fault]]`` minimum_search_line_driver (listed miss) and
-       swapped_write_bit_lines, fails spec:function_typical
+       pairs took the cell's junctions it gave 2.98 ns at ss on the
+       schematic core, and 3.26 ns with the core extracted. The write
+       driver's swapped bit lines are a second circuit fault.
+     - ``[[fault]]`` minimum_search_line_driver, fails spec:search_time
+       (and, in the model, spec:model_search_time); swapped_write_bit_lines,
+       fails spec:function_typical
    * - F2
      - R4's stack-order slip (search device on ``ml``, data device on
        ``vss``), planted in a copy, gave no false miss in ``leakage`` at ff:
@@ -189,10 +190,14 @@ drawn and the corners were closed.
      - A dead word line planted in the model leaves its entry at X, so a
        correct self-test reports pass or an unknown entry.
      - medium
-     - Planted defects will leave known values. The model and the march
-       logic are not built yet.
-     - none yet; ``signoff/pending`` lists the model, the march logic and
-       their rows
+     - A planted defect sits in a testbench wrapper around the model's
+       pins and leaves known values: a dead word line drops the entry's
+       writes and keeps a stale all-0 word. The self-test takes its
+       failing branch on an unknown ``match``, and an X on ``pass``,
+       ``done`` or ``fail_entry`` counts as a wrong report.
+     - ``march`` (rows march and march_reset): the clean model and 16
+       defect runs at entries 0, 3, 10 and 15; ``[[fault]]``
+       march_skips_last_entry, fails spec:march
    * - D5
      - The crossing of passives against transistors is run nowhere, and
        the kit's R and C corners act on nothing in the macro, which has no
@@ -258,3 +263,27 @@ drawn and the corners were closed.
      - The output latch's last stages are halved (38.98 fJ/bit), after the
        sense tail went from 4 to 2 um before the core was drawn.
      - row energy
+   * - M1
+     - The model's timing comes from block decks with fixed sense inputs.
+       At tt it read 1.400 ns against 1.450 ns on the transistor slice,
+       and no figure showed that a slow ``sae`` edge (the driver's
+       pull-down at minimum width, 3.10 ns at ss on transistors) reaches
+       the model.
+     - medium
+     - The block decks drive the two real sense amplifiers with the line
+       slopes that the lines deck measured, timed to the trip. The model
+       counts its wrong and unknown outputs. Under the slow ``sae`` its
+       constant-current lines both reach ``vss`` before ``sae``, so it
+       reports the latch undecided where the transistors still resolve.
+     - rows model_agreement (tt), model_function and model_search_time (every
+       corner); ``[[fault]]`` minimum_sae_pull_down, fails spec:search_time
+       and spec:model_function
+   * - T1
+     - The self-test's flow missed setup at the slow corner by 1.565 ns:
+       ``match`` arrives 3.0 ns after the edge and went through the compare
+       and the first-failing-entry encoder in the same cycle.
+     - high
+     - ``match`` and the expected vector are registered as they arrive and
+       compared a cycle later, and the sequencer's next-state flags are
+       registered in the write slot, which comes before every step.
+     - rows flow_slack_slow, flow_slack_fast and flow_violations
