@@ -119,6 +119,8 @@ def energy_figures(values):
         "control_fj": costliest("ctrl"),
         "search_lines_fj": costliest("sl"),
         "replica_fj": costliest("rep"),
+        "write_drivers_fj": costliest("wr"),
+        "cells_fj": cells,
     }
 
 

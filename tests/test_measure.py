@@ -122,6 +122,17 @@ def test_energy_counts_the_periphery_once_and_scales_the_cells():
     assert measure.energy_figures(values)["fj_per_bit"] == pytest.approx((1024 + 256) / 256)
 
 
+def test_energy_parts_add_up_to_the_search():
+    values = energy_values(ctrl_match=1000, sl_miss_all=2000, rep_match=400, wr_miss_one=2,
+                           cell_miss_one=62, crit_miss_all=300, crit_match=100)
+    figures = measure.energy_figures(values)
+    assert figures["cells_fj"] == pytest.approx(512)
+    assert figures["write_drivers_fj"] == pytest.approx(2)
+    parts = ("control_fj", "search_lines_fj", "replica_fj", "write_drivers_fj", "cells_fj")
+    whole = sum(figures[name] for name in parts) + 15 * figures["row_miss_fj"] + figures["row_match_fj"]
+    assert whole == pytest.approx(figures["pj_per_search"] * 1000)
+
+
 @pytest.mark.parametrize("first, second", [(300, 500), (500, 300)])
 def test_energy_takes_the_costliest_periphery_search_in_both_orders(first, second):
     values = energy_values(ctrl_miss_one=first, ctrl_match=second)
