@@ -4,12 +4,12 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := function pattern search leakage energy discriminate offset
 
-.PHONY: all setup netlists benches layout crossings demo test signoff pending $(BENCHES) clean
+.PHONY: all setup netlists benches layout crossings plots timing demo test signoff pending $(BENCHES) clean
 
 all: netlists benches
 
 setup:
-	$(PYTHON) -m pip install --quiet pytest klayout
+	$(PYTHON) -m pip install --quiet pytest klayout matplotlib
 
 # NETLISTS AND BENCHES
 netlists:
@@ -25,6 +25,14 @@ layout:
 # CROSSINGS OUTSIDE THE LOCKED CORNERS AND MISMATCH RECORDS (outside CI)
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# DATASHEET PLOTS: search waveform at ss, offset histogram and energy split at tt (one core)
+plots: all layout
+	$(PYTHON) tools/plots.py
+
+# WRITE TIMING FOR THE DATASHEET: the leakage bench at every corner, rerun with the write nodes
+timing: all layout
+	$(PYTHON) tools/plots.py timing
 
 # ONE BENCH AT ONE CORNER (make search CORNER=ss)
 $(BENCHES): all layout
