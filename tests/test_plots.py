@@ -75,9 +75,10 @@ def test_write_timing_known_answer():
 def test_wave_output_runs_in_ngspice(tmp_path):
     deck = (CASES / "plots_deck.sp").read_text()
     assert plots.deck_vdd(deck) == pytest.approx(1.8)
-    (tmp_path / "run.sp").write_text(plots.with_wave_output(deck, ("a", "b"), "waves.txt"))
+    (tmp_path / "run.sp").write_text(plots.with_wave_output(deck, ("a", "b"), "waves.txt", ['echo "late = $&t_b"']))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0
+    assert plots.log_value(done.stdout, "late") > 1.04e-9
     times, waves = plots.read_waves(tmp_path / "waves.txt", ("a", "b"))
     # 80 ps edge from 1 ns, so the source is at half supply at 1.04 ns
     assert plots.crossing(times, waves["a"], 0.9, True) == pytest.approx(1.04e-9, abs=2e-12)
@@ -85,7 +86,8 @@ def test_wave_output_runs_in_ngspice(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["* no run\n.control\nset num_threads=1\n.endc\n",
-                                  "* two runs\n.control\nrun\nrun\n.endc\n"])
+                                  "* two runs\n.control\nrun\nrun\n.endc\n",
+                                  "* no end\n.control\nrun\n.end\n"])
 def test_deck_without_exactly_one_run_raises(text):
     with pytest.raises(plots.FigureError):
         plots.with_wave_output(text, ("a",), "waves.txt")
@@ -96,6 +98,43 @@ def test_deck_with_two_supplies_or_none_raises():
         plots.deck_vdd((CASES / "plots_deck_two_supplies.sp").read_text())
     with pytest.raises(plots.FigureError):
         plots.deck_vdd("* no supply\n.end\n")
+
+
+def input_deck(sources=None):
+    pins = ["se", "we"] + [f"addr{bit}" for bit in range(4)]
+    pins += [f"{bus}{bit}" for bus in ("key", "wdata", "wcare") for bit in range(16)]
+    lines = ["input sources", "vclk clk_drive 0 pulse(0 {vdd} 1.0n 80p 80p 2.420n 5.0n 9)"]
+    for pin in pins[:sources]:
+        lines.append(f"v{pin} {pin}_drive 0 pwl(0.000n 0 1.500n 0 1.580n {{vdd}})")
+        lines.append(f"r{pin} {pin}_drive {pin} 500")
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def test_inputs_moved_known_answer():
+    moved = plots.inputs_moved(input_deck(), 4.2)
+    assert "vkey7 key7_drive 0 pwl(0.000n 0 5.700n 0 5.780n {vdd})" in moved.splitlines()
+    assert "vclk clk_drive 0 pulse(0 {vdd} 1.0n 80p 80p 2.420n 5.0n 9)" in moved.splitlines()
+    assert moved.count("5.700n") == plots.INPUT_SOURCES
+
+
+@pytest.mark.parametrize("deck", [input_deck(53), input_deck().replace("1.500n 0 1.580n", "1.500ns 0 1.580n", 1),
+                                  input_deck().replace("1.580n {vdd})", "1.580n)", 1)])
+def test_inputs_moved_missing_or_garbled_source_raises(deck):
+    with pytest.raises(plots.FigureError):
+        plots.inputs_moved(deck, 4.2)
+
+
+def test_setup_check_known_answer():
+    times, waves = plots.read_waves(CASES / "plots_setup_waves.txt", plots.SETUP_WAVES)
+    errors, setup = plots.setup_check("setup_errors = 2\n", times, waves, 1.62)
+    assert errors == 2
+    assert setup == pytest.approx(0.35, abs=1e-9)
+
+
+def test_setup_check_without_its_count_raises():
+    times, waves = plots.read_waves(CASES / "plots_setup_waves.txt", plots.SETUP_WAVES)
+    with pytest.raises(plots.FigureError):
+        plots.setup_check("false_misses = 0\n", times, waves, 1.62)
 
 
 # OFFSET SAMPLES

@@ -53,6 +53,16 @@ ENERGY_PARTS = (
 WRITE_EDGE_NS = 31.0
 WRITE_WAVES = ("clk", "xs.xctrl.hold", "xs.wl15", "xs.xword15.xcell0.qa")
 
+# Every bench changes its inputs 0.5 ns after an edge. The setup rerun moves
+# those changes 4.2 ns later, so they start 0.3 ns before the next edge.
+PERIOD_NS = 5.0
+INPUT_DELAY_NS = 0.5
+SETUP_NS = 0.3
+INPUT_SOURCES = 2 + 4 + 3 * 16
+INPUT_SOURCE = re.compile(r"^(v(?:se|we|addr\d+|key\d+|wdata\d+|wcare\d+)\s+\S+\s+0\s+pwl\()([^)]*)(\)\s*)$")
+SETUP_EDGE_NS = 16.0  # a write, its we rising before the edge
+SETUP_WAVES = ("clk", "we")
+
 
 # SIGNOFF RUNS
 
@@ -99,16 +109,44 @@ def deck_vdd(deck):
 
 # WAVEFORMS FROM A RERUN
 
-def with_wave_output(deck, vectors, name):
-    """The deck with the vectors saved and written to a text file right after its one run command."""
+def with_wave_output(deck, vectors, name, tail=()):
+    """The deck with the vectors saved and written to a text file right after its one run command,
+    and the tail lines at the end of its control section."""
     lines = deck.splitlines()
     runs = [index for index, line in enumerate(lines) if line.strip().lower() == "run"]
-    if len(runs) != 1:
-        raise FigureError(f"the deck has {len(runs)} run commands, not one")
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(runs) != 1 or len(ends) != 1 or ends[0] < runs[0]:
+        raise FigureError(f"the deck has {len(runs)} run commands and {len(ends)} control ends, not one of each")
     probes = " ".join(f"v({vector})" for vector in vectors)
-    at = runs[0]
+    at, end = runs[0], ends[0]
     added = ["set wr_singlescale", "set wr_vecnames", f"wrdata {name} {probes}"]
-    return "\n".join(lines[:at] + [f"save {probes}", lines[at]] + added + lines[at + 1:]) + "\n"
+    return "\n".join(lines[:at] + [f"save {probes}", lines[at]] + added + lines[at + 1:end] + list(tail)
+                     + lines[end:]) + "\n"
+
+
+def inputs_moved(deck, shift_ns):
+    """The deck with every change of every input pin moved shift_ns later; the level at time zero stays."""
+    moved = 0
+    lines = []
+    for line in deck.splitlines():
+        found = INPUT_SOURCE.match(line)
+        if found:
+            words = found[2].split()
+            if len(words) % 2 or not words:
+                raise FigureError(f"unreadable input source: {line}")
+            points = []
+            for index in range(0, len(words), 2):
+                moment = words[index]
+                if not moment.endswith("n"):
+                    raise FigureError(f"input time {moment} is not in ns: {line}")
+                value = number(moment[:-1], f"input time in {line}")
+                points += [f"{value + shift_ns if value > 0 else value:.3f}n", words[index + 1]]
+            line = found[1] + " ".join(points) + found[3]
+            moved += 1
+        lines.append(line)
+    if moved != INPUT_SOURCES:
+        raise FigureError(f"{moved} input sources in the deck, not {INPUT_SOURCES}")
+    return "\n".join(lines) + "\n"
 
 
 def read_waves(path, vectors, least_rows=100):
@@ -143,7 +181,7 @@ def read_waves(path, vectors, least_rows=100):
     return times, waves
 
 
-def rerun(folder, spiceinit, vectors):
+def rerun(folder, spiceinit, vectors, edit=None, tail=()):
     """Reruns a run folder's deck in a scratch folder, writing the vectors out; the scratch folder is removed."""
     for needed in (folder / "run.sp", folder / "cells.spice", spiceinit):
         if not needed.is_file():
@@ -153,7 +191,9 @@ def rerun(folder, spiceinit, vectors):
         shutil.copy(folder / "cells.spice", scratch / "cells.spice")
         shutil.copy(spiceinit, scratch / ".spiceinit")
         deck = (folder / "run.sp").read_text()
-        (scratch / "run.sp").write_text(with_wave_output(deck, vectors, "waves.txt"))
+        if edit:
+            deck = edit(deck)
+        (scratch / "run.sp").write_text(with_wave_output(deck, vectors, "waves.txt", tail))
         print(f"$ ngspice -b run.sp  (copy of {folder.relative_to(ROOT)} with wrdata)", flush=True)
         try:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=scratch, stdout=subprocess.PIPE,
@@ -292,8 +332,10 @@ def offset_figures(values, sigma_signoff):
 
 def plot_offset(values, mean, sigma, png):
     figure, axis = plt.subplots(figsize=(6.0, 3.6))
-    reach = max(45.0, 5 * math.ceil(max(abs(value) for value in values) / 5 + 1))
-    bins = [edge * 5.0 for edge in range(int(-reach / 5), int(reach / 5) + 1)]
+    # The bench steps ml by 2 mV a decision, so the bins take two steps each to avoid beats.
+    width = 4.0
+    reach = width * max(11, math.ceil(max(abs(value) for value in values) / width) + 1)
+    bins = [edge * width for edge in range(-round(reach / width), round(reach / width) + 1)]
     axis.hist(values, bins=bins, color="#7a9cc6", edgecolor="black", lw=0.5)
     axis.axvline(mean, color="black", lw=1)
     for side in (-1, 1):
@@ -388,17 +430,34 @@ def write_timing(times, waves, vdd, edge_ns):
             "wl_pulse_ns": (fall - rise) * 1e9, "cell_flip_ns": (flip - rise) * 1e9}
 
 
+def setup_check(log, times, waves, vdd):
+    """Wrong outputs of the setup rerun, and how long before the edge its we input crossed half supply, in ns."""
+    errors = log_value(log, "setup_errors", "the setup rerun")
+    half = vdd / 2
+    edge = crossing(times, waves["clk"], half, True, (SETUP_EDGE_NS - 0.5) * 1e-9)
+    arrival = crossing(times, waves["we"], half, True, (SETUP_EDGE_NS - 1.0) * 1e-9)
+    return errors, (edge - arrival) * 1e9
+
+
 def make_timing(corners):
     rows = []
     for corner in corners:
         spec = signoff_sim("leakage", corner)
         folder = spec / "leakage" / corner
-        _, times, waves, vdd = rerun(folder, spec.parent / "spice" / ".spiceinit", WRITE_WAVES)
-        rows.append((corner, write_timing(times, waves, vdd, WRITE_EDGE_NS)))
-    print("corner  latches closed  wl15 rises  wl15 pulse  cell flips after wl15 (ns)")
+        spiceinit = spec.parent / "spice" / ".spiceinit"
+        _, times, waves, vdd = rerun(folder, spiceinit, WRITE_WAVES)
+        figures = write_timing(times, waves, vdd, WRITE_EDGE_NS)
+        shift = PERIOD_NS - INPUT_DELAY_NS - SETUP_NS
+        log, times, waves, vdd = rerun(folder, spiceinit, SETUP_WAVES, lambda deck: inputs_moved(deck, shift),
+                                       ['echo "setup_errors = $&errors"'])
+        figures["setup_errors"], figures["setup_ns"] = setup_check(log, times, waves, vdd)
+        rows.append((corner, figures))
+        print(f"{corner}: analysis {analysis_seconds(spec):.1f} s in the signoff run", flush=True)
+    print("corner  latches closed  wl15 rises  wl15 pulse  cell flips   we before edge  wrong outputs (ns, ns from the edge or from wl15)")
     for corner, figures in rows:
         print(f"{corner:6s}  {figures['latch_closed_ns']:14.3f}  {figures['wl_rise_ns']:10.3f}  "
-              f"{figures['wl_pulse_ns']:10.3f}  {figures['cell_flip_ns']:10.3f}")
+              f"{figures['wl_pulse_ns']:10.3f}  {figures['cell_flip_ns']:10.3f}  {figures['setup_ns']:14.3f}  "
+              f"{figures['setup_errors']:13.0f}")
 
 
 # OUTPUT
