@@ -49,9 +49,9 @@ ENERGY_PARTS = (
 )
 
 # The leakage bench rewrites entry 15 at 16 ns and writes it all don't care at
-# 31 ns, which takes bit 0 from 0 (qa high) to X (qa low).
+# 31 ns, which takes bit 0 from 1 (qb high) to X (qb low).
 WRITE_EDGE_NS = 31.0
-WRITE_WAVES = ("clk", "xs.xctrl.hold", "xs.wl15", "xs.xword15.xcell0.qa")
+WRITE_WAVES = ("clk", "xs.xctrl.hold", "xs.wl15", "xs.xword15.xcell0.qb")
 
 # Every bench changes its inputs 0.5 ns after an edge. The setup rerun moves
 # those changes 4.2 ns later, so they start 0.3 ns before the next edge.
@@ -423,7 +423,7 @@ def write_timing(times, waves, vdd, edge_ns):
     closed = crossing(times, waves["xs.xctrl.hold"], half, True, edge)
     rise = crossing(times, waves["xs.wl15"], half, True, edge)
     fall = crossing(times, waves["xs.wl15"], half, False, rise)
-    flip = crossing(times, waves["xs.xword15.xcell0.qa"], half, False, edge)
+    flip = crossing(times, waves["xs.xword15.xcell0.qb"], half, False, edge)
     if not edge < rise < flip:
         raise FigureError("the cell flipped before its word line rose")
     return {"latch_closed_ns": (closed - edge) * 1e9, "wl_rise_ns": (rise - edge) * 1e9,
