@@ -29,7 +29,6 @@ import measure  # noqa: E402
 SOURCE_OHM = 500
 EDGE_PS = 80
 RESTORED_MV = 20  # a line counts as precharged within this of vdd
-LINE = re.compile(r"^(raw_\w+)\s*=\s*(\S+)\s*$")
 SIMULATION_LIMIT_S = 1800
 
 
@@ -287,23 +286,12 @@ CONTROL_NAMES = ("clk_to_sl_ns", "trip_to_sae_ns", "sae_to_match_ns", "sae_to_mi
 
 
 def parse(text, names):
-    values = {}
-    for line in text.splitlines():
-        found = LINE.match(line.strip())
-        if not found:
-            if line.strip().startswith("raw_"):
-                raise ModelError(f"unreadable line: {line.strip()}")
-            continue
-        name, number = found.groups()
-        try:
-            value = float(number)
-        except ValueError:
-            raise ModelError(f"{name} is not a number: {number}") from None
-        if value != value or value in (float("inf"), float("-inf")):
-            raise ModelError(f"{name} is not finite: {number}")
-        if name[4:] in values:
-            raise ModelError(f"{name} printed twice")
-        values[name[4:]] = value
+    """The raw_ values of a block deck's log, without their prefix; every
+    name of names must be there."""
+    try:
+        values = {name[4:]: value for name, value in measure.parse(text).items()}
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
     for name in names:
         if name not in values:
             raise ModelError(f"missing raw_{name}")
