@@ -134,7 +134,8 @@ drawn, the corners were closed and the model and the self-test were built.
        driver's swapped bit lines are a second circuit fault.
      - ``[[fault]]`` minimum_search_line_driver, fails spec:search_time
        (and, in the model, spec:model_search_time); swapped_write_bit_lines,
-       fails spec:function_typical
+       fails spec:no_false_miss (and function_typical, 48 wrong outputs at
+       tt, in the CI run of 1375b03)
    * - F2
      - R4's stack-order slip (search device on ``ml``, data device on
        ``vss``), planted in a copy, gave no false miss in ``leakage`` at ff:
@@ -276,8 +277,10 @@ drawn, the corners were closed and the model and the self-test were built.
        constant-current lines both reach ``vss`` before ``sae``, so it
        reports the latch undecided where the transistors still resolve.
      - rows model_agreement (tt), model_function and model_search_time (every
-       corner); ``[[fault]]`` minimum_sae_pull_down, fails spec:search_time
-       and spec:model_function
+       corner); ``[[fault]]`` minimum_sae_pull_down_in_the_model, fails
+       spec:model_function. The same patch failed spec:search_time (3.10 ns
+       at ss) in the CI run of 1375b03, and that entry was then left out of
+       CI for its time.
    * - T1
      - The self-test's flow missed setup at the slow corner by 1.565 ns:
        ``match`` arrives 3.0 ns after the edge and went through the compare

@@ -4,7 +4,7 @@
 
 Each entry has a NOR match line, precharged high and sensed by a StrongARM latch against one replica match line. The replica discharges at half the current of a one-bit miss and also fires the 16 latches, so the decision tracks process, supply and temperature without a delay line. Every block is on transistors. The sense core of the critical entry (`tcam_sense`: its latch, its match-line precharge and the whole replica) is drawn and simulated from its extraction, and the other blocks are hand-written schematics.
 
-The real-number model, the march self-test and its flow are not built yet, so their rows are marked **open** where they belong.
+The macro comes with a real-number SystemVerilog model of the whole array (`model/tcam16x16.sv`), whose timing comes from block simulations at each corner, and with a synthesisable march self-test (`rtl/tcam_march.sv`) that has been taken through the PDK's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -81,7 +81,7 @@ An entry matches when none of its 16 bits misses, so an entry of all X matches e
 
 ### Write
 
-A cycle with `we` high writes `wdata` and `wcare` into entry `addr`, whether `se` is high or not. The entry's word line pulses for a self-timed width while the write drivers drive all four bit lines of every column. The search lines stay low and the match lines stay precharged, so `match` keeps its last value.
+A cycle with `we` high writes `wdata` and `wcare` into entry `addr`, whether `se` is high or not. The entry's word line pulses for a self-timed width while the write drivers drive all four bit lines of every column. The search lines stay low and the match lines stay precharged, so `match` keeps its last value. A cycle with both `se` and `we` high drops its search. The model flags such a cycle by setting `match` to X, because a search was asked for and none was made.
 
 ### Power-up
 
@@ -122,9 +122,9 @@ The waveform is the `search` bench at ss from R2: a one-bit miss at entry 15's b
 | margin at `sae`, one-bit miss (mV) | 543 | 312 | 679 | 253 | 615 |
 | precharge restore, `ml15` and `rml` within 20 mV of `vdd`, from `pre_n` (ns) | 0.688 | 0.996 | 0.547 | 0.920 | 0.761 |
 | the same from the clock edge (ns) | 2.429 | 3.530 | 1.906 | 2.972 | 3.002 |
-| model's search time (ns) | **open** | **open** | **open** | **open** | **open** |
+| model's search time (ns) | 1.379 | 2.148 | 1.028 | 1.804 | 1.765 |
 
-The model's search time is held to 3 ns at every corner by a row of the project's own once the model is built.
+The model's search time comes from R1 and is held to 3 ns at every corner by a row of the project's own (model_search_time). It is 3.7 to 5.2 % under the slice's at every corner.
 
 ### Write
 
@@ -154,7 +154,8 @@ Each figure says where it comes from:
 
 - slice, extracted core: the simulated slice (the critical entry 15 and the critical column, bit 0, on transistors, the rest as kit-device loads), in which `tcam_sense` is the netlist that Magic extracted from the drawn core with its wiring capacitance and no wire resistance, and every other block is the schematic with junction areas and estimated wire loads. signoff labels these rows "met on the schematic", as most of the slice is schematic.
 - core, extracted: the drawn core alone, extracted, with its output latch as load.
-- model: the real-number model. No figure comes from it yet.
+- model: the real-number model in Icarus, with its parameters from the block simulations of the `model` bench at the same corner (the drawn core extracted in every block deck).
+- self-test: the march self-test RTL on the model in Icarus, and its routed layout from the stock flow.
 
 The margin is the limit less the figure, or the figure less the limit for a lower bound.
 
@@ -176,12 +177,14 @@ The margin is the limit less the figure, or the figure less the limit for a lowe
 | systematic_offset: offset without mismatch | tt | ±5 mV | -1.01 mV | 3.99 mV | core, extracted | R1 |
 | | ss | ±5 mV | -0.55 mV | 4.45 mV | core, extracted | R1 |
 | | ff | ±5 mV | -1.01 mV | 3.99 mV | core, extracted | R1 |
-| model_agreement: model's search time against the transistor slice | tt | 10 % | **open** | **open** | model and slice | **open** |
-| march: failing checks of the self-checking march bench | tt | 0 | **open** | **open** | model | **open** |
-| march_reset: unknown outputs after reset | tt | 0 | **open** | **open** | self-test in Icarus | **open** |
-| flow_violations: routing and DRC violations of the self-test's stock flow | once | 0 | **open** | **open** | flow | **open** |
-| flow_slack_slow: worst slack at the slow corner, 5 % derate | once | 0 ns at least | **open** | **open** | flow | **open** |
-| flow_slack_fast: worst slack at the fast corner, 5 % derate | once | 0 ns at least | **open** | **open** | flow | **open** |
+| model_agreement: model's search time against the transistor slice | tt | 10 % | 4.90 % (model 1.379 ns, slice 1.450 ns) | 5.10 % | model, and slice with extracted core | R1 |
+| model_search_time (the project's own): the model's search time | tt, ss, ff, sf, fs | 3.0 ns | 1.379, 2.148, 1.028, 1.804, 1.765 ns | 0.852 ns at ss | model | R1 |
+| model_function (the project's own): wrong or unknown outputs of the model's search testbench | tt, ss, ff, sf, fs | 0 | 0 at each | met | model | R1 |
+| march: wrong reports of the self-test, clean and with 16 planted defects | once | 0 | 0 | met | self-test on the model | R1 |
+| march_reset: unknown outputs of the self-test after reset | once | 0 | 0 in 1634 samples | met | self-test in Icarus | R1 |
+| flow_violations: routing DRC and antenna violations of the self-test's stock flow | once | 0 | 0 | met | self-test, routed | R1 |
+| flow_slack_slow: worst setup or hold slack at the slow corner, 5 % derate | once | 0 ns at least | 0.107 ns (hold of `match` into its capture register) | 0.107 ns | self-test, routed, extracted parasitics | R1 |
+| flow_slack_fast: worst setup or hold slack at the fast corner, 5 % derate | once | 0 ns at least | 0.057 ns (hold of `we` at the macro's pin) | 0.057 ns | self-test, routed, extracted parasitics | R1 |
 
 no_false_miss is bound at ff only, and R3 also gave no false miss at tt, ss, sf and fs. systematic_offset is a row of the project's own on the core (`signoff/tcam_sense.toml`), run at tt, ss and ff. Its bench holds `rml` at the level that `search` shows at `sae` for each corner (0.59, 0.32 and 0.79 V) and ramps `ml` across it.
 
@@ -198,6 +201,67 @@ One search at tt uses 9.98 pJ, or 38.98 fJ per bit (R2, the same as R1). Each su
 The histogram is of the 100 fixed-seed mismatch samples of the `offset` bench at tt from R2, on the extracted core. Each sample ramps `ml` slowly across `rml` held at 0.59 V, its level at `sae`, and takes the input at which the decision flips.
 
 In R2 the 100 samples have a mean of -0.51 mV and a sigma of 14.04 mV, from -27.0 to +35.0 mV. R1 gave the same sigma and mean. The bench steps `ml` by 2 mV a decision and takes the flip between two steps, so each sample is known to about 1 mV and the histogram's 4 mV bins hold two steps each.
+
+## Model
+
+`model/tcam16x16.sv` is a real-number model of the whole array behind the macro's pins, for the chip's simulations. It stores each bit in the two cells of the circuit (`qa`, `qb`) and times a search by the circuit's equations:
+
+- the search lines rise `T_CLK_SL` after the clock edge;
+- each match line, precharged to `vdd`, then falls at n `I_MISS` / `C_ML` (n is the number of its missing bits) and stops at `vss`;
+- the replica falls at (`I_MISS` / 2) / `C_RML`, and `sae` follows `T_SAE` after it reaches `V_TRIP`;
+- at `sae` each latch compares its line with the replica (offset `V_OFFSET`, 0 by default), and `match` follows after `T_OUT_MATCH` or `T_OUT_MISS`;
+- precharge starts `T_SAE_PRE` after `sae` and takes `T_PRE`;
+- a write stores its word `T_WRITE` after the edge, at the end of the word-line pulse.
+
+The parameters come from the `model` bench, which simulates two block decks at the corner being judged, with the drawn core extracted. The lines deck holds three words on search lines driven by 16 drivers from one `eval` edge: a one-bit miss on a free line, the same word on a line held at `vdd` (its current, averaged from the search line's half swing until the free line reaches `vdd`/2, is `I_MISS`) and an all-bit miss that is then precharged. The core's replica runs beside them with 15 more sense inputs on `rml`. `C_ML` and `C_RML` are the capacitances that give the simulated falls at the measured current. The control deck holds `tcam_ctrl` with its real loads, 17 search-line drivers, 16 word-line and 16 write drivers, and 16 tails on `sae_n`, two of them real sense amplifiers with output latches into 10 fF. The module's defaults are the tt figures.
+
+| parameter (R1) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| `T_CLK_SL` (ns) | 0.361 | 0.520 | 0.287 | 0.465 | 0.436 |
+| `I_MISS` (uA) | 221.9 | 137.2 | 334.0 | 185.0 | 132.7 |
+| `C_ML` (fF) | 41.3 | 40.4 | 50.0 | 38.5 | 42.5 |
+| `C_RML` (fF) | 63.1 | 56.0 | 69.6 | 52.4 | 67.7 |
+| `V_TRIP` (V) | 0.833 | 0.523 | 1.046 | 0.478 | 0.908 |
+| `T_SAE` (ns) | 0.122 | 0.172 | 0.098 | 0.140 | 0.173 |
+| `T_OUT_MATCH` (ns) | 0.336 | 0.518 | 0.245 | 0.450 | 0.429 |
+| `T_OUT_MISS` (ns) | 0.347 | 0.560 | 0.254 | 0.552 | 0.410 |
+| `T_SAE_PRE` (ns) | 0.668 | 0.917 | 0.546 | 0.761 | 0.887 |
+| `T_PRE` (ns) | 0.560 | 0.835 | 0.445 | 0.803 | 0.587 |
+| `T_WRITE` (ns) | 1.657 | 2.388 | 1.304 | 2.193 | 2.058 |
+
+The model makes X where the circuit's result is not known, on the outputs that it reaches:
+
+| cause | result |
+|---|---|
+| an input changes less than 0.3 ns before or 0.5 ns after the edge | that cycle's `match`, or the written entry, is X |
+| an unknown key bit | X on each entry that cares about the bit and misses nowhere else |
+| an unknown `se`, or `se` and `we` high together | `match` is X |
+| an unknown `we`, `addr`, `wdata` or `wcare` in a write | the entries or bits it may have written are X |
+| a cell with `qa` = `qb` = 1 | X on its entry, unless another bit misses |
+| a search that starts before the precharge has ended | `match` is X |
+| both lines run down to `vss` before `sae` | X on that entry |
+
+The lines fall at a constant current, where a compare stack's current falls away near `vss`. With the `sae` driver's pull-down planted at minimum width, `sae` comes 0.62 ns after the trip at ss, the model's lines both reach `vss` first and it gives X, while the transistor slice still decides right in 3.10 ns.
+
+## Self-test
+
+`rtl/tcam_march.sv` is a synthesisable march self-test that drives the macro's pins and checks the whole match vector after every search.
+
+| port | direction | description |
+|---|---|---|
+| `clk` | in | the macro's clock |
+| `rst_n` | in | asynchronous reset, active low |
+| `se`, `we`, `addr[3:0]`, `key[15:0]`, `wdata[15:0]`, `wcare[15:0]` | out | to the macro's pins |
+| `match[15:0]` | in | from the macro |
+| `done` | out | the test has ended |
+| `pass` | out | with `done`, no failure was found |
+| `fail_entry[3:0]` | out | with `done` and not `pass`, the first failing entry |
+
+Each entry is written in one cycle and searched in the next. The march elements are all 0 written upward, all 1 upward, all 0 downward, the checkerboard and its inverse upward, each entry's own address word upward, and a walking X over 0 upward and over 1 downward. `match` is registered as it arrives and compared with the expected vector a cycle later. A clean run takes 1,220 cycles.
+
+Its testbench runs the self-test on the model, clean and with one planted defect at a time (a stuck match, a stuck miss and a dead word line at entries 0, 3, 10 and 15, and a cell that cannot store X at four places), and a reset test. In R1 every report was right and no output was unknown after reset.
+
+The PDK's stock OpenROAD flow takes the self-test alone on sky130hd at the 5 ns clock, with a slow view (ss, -40 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) and a 5 % derate. The macro's pins set the port delays: the outputs to the macro must be steady from 0.3 ns before to 0.5 ns after the edge, and `match` arrives at most 3.0 ns after it. In R1 the routed block had 926 cells with taps and 7,789 um² of cells in a core of 14,589 um², no routing or antenna violation, and a worst slack of 0.107 ns at the slow view and 0.057 ns at the fast view, timed with its extracted parasitics one view at a time. The flow took 188 s of wall time and 241 s of CPU on 2 cores. Its own `make lvs` is not run, and its GDS is not checked for DRC.
 
 ## Layout
 
