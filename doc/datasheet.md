@@ -261,7 +261,7 @@ Each entry is written in one cycle and searched in the next. The march elements 
 
 Its testbench runs the self-test on the model, clean and with one planted defect at a time (a stuck match, a stuck miss and a dead word line at entries 0, 3, 10 and 15, and a cell that cannot store X at four places), and a reset test. In R1 every report was right and no output was unknown after reset.
 
-The PDK's stock OpenROAD flow takes the self-test alone on sky130hd at the 5 ns clock, with a slow view (ss, -40 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) and a 5 % derate. The macro's pins set the port delays: the outputs to the macro must be steady from 0.3 ns before to 0.5 ns after the edge, and `match` arrives at most 3.0 ns after it. In R1 the routed block had 926 cells with taps and 7,789 um² of cells in a core of 14,589 um², no routing or antenna violation, and a worst slack of 0.107 ns at the slow view and 0.057 ns at the fast view, timed with its extracted parasitics one view at a time. The flow took 188 s of wall time and 241 s of CPU on 2 cores. Its own `make lvs` is not run, and its GDS is not checked for DRC.
+The PDK's stock OpenROAD flow takes the self-test alone on sky130hd at the 5 ns clock, with a slow view (ss, -40 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) and a 5 % derate. The macro's pins set the port delays: the outputs to the macro must be steady from 0.3 ns before to 0.5 ns after the edge, and `match` arrives at most 3.0 ns after it. In R1 the routed block had 926 cells with taps and 7,789 um² of cells in a core of 14,589 um², no routing or antenna violation, and a worst slack of 0.107 ns at the slow view and 0.057 ns at the fast view, timed with its extracted parasitics one view at a time. The flow took 209 s of wall time and 265 s of CPU on 2 cores. Its own `make lvs` is not run, and its GDS is not checked for DRC.
 
 ## Layout
 
@@ -273,8 +273,8 @@ The drawn core `tcam_sense` is 8.45 um by 29.51 um (249.36 um²). It passed DRC 
 
 | run | command | commit | what it gave |
 |---|---|---|---|
-| R1 | `.ci/run` on a fresh clone with an empty HOME on 8 cores, which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` | 1e432ae | every figure of the electrical table, and the search stage times |
+| R1 | `.ci/run` on a fresh clone with an empty HOME on 8 cores, which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` | e1c3eb7 | every figure of the electrical table, the search stage times, the model's parameters and the self-test's flow |
 | R2 | `make plots`: `signoff sim signoff/tcam.toml search --corner ss`, `offset --corner tt --samples 100` and `energy --corner tt`, each on one core, and a rerun of the search deck that writes its waveform | 0ccb454 | the three plots, search time at ss, offset sigma and energy |
 | R3 | `make timing`: `signoff sim signoff/tcam.toml leakage --corner C` at each corner on one core, then two reruns of its deck, one that writes the write nodes and one with every input change 0.3 ns before the edge | 0ccb454 | input latch closing, write timing and the setup check |
 
-The circuits, benches and layout of R2 and R3 are those of 1e432ae. The commits between the two change the README and the figures that the energy bench prints (it now also prints the cells and the write drivers), and add the plot and timing script. No run has been made on a model yet.
+The circuits, benches and layout of R1, R2 and R3 are those of 1e432ae, and the CI run of 1e432ae gave the same slice and core figures as R1. Between 1e432ae and e1c3eb7 no circuit, slice deck or layout changed. The commits add the model, the self-test, its flow and the plot and timing script, and two figures that the energy bench prints (the cells and the write drivers).
