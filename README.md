@@ -180,7 +180,7 @@ The additions came in near their budget: 7.0 CPU minutes for `model`, 11.0 for t
 
 - The benches that were there before took 40 to 50 % more CPU than in the run of 1e432ae, with no change to their circuits or decks (`pattern` 55.8 against 37.1 CPU minutes). The first whole run of this work, of 1375b03, gave 47.1 for `pattern`, a spec group of 1,215 s and 1,893 s in all.
 - signoff starts the benches in the order of the rows, so the five `pattern` runs (about 12 minutes each) began only after the 200 mismatch samples of `discriminate` and `offset`, 11 minutes into the run, and ended the spec group.
-- The faults run after the spec group, each rerunning its row one or two corners at a time. The minimum search-line driver's rerun of `search` at five corners, in three waves, lasted the whole 10.8 minutes of the faults.
+- The faults run after the spec group, all at once but each as its own `signoff run` with one job, so each fault's corners run one after another. The minimum search-line driver's rerun of `search` at five corners (648 s) set the faults' 650 s.
 - After the run of 1375b03, the swapped write bit lines were aimed at no_false_miss (one `leakage` run at ff, 1.6 CPU minutes, instead of `function` at tt), and the minimum sae pull-down's rerun of `search` at five corners (9.8 CPU minutes) was left out. It had failed search_time at ss with 3.10 ns in that run.
 - The flow is not what breaks the aim: it took 209 s of wall time, beside the `pattern` runs.
 

@@ -50,7 +50,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **The counting benches were typed out one measure at a time.** `pattern.sp` alone was 5,338 lines. Each deck now reads every output in one control-language loop over a table of read times and expected words. ngspice refuses to index a vector of one value, so the generator requires at least two read cycles.
 - **`discriminate` carried the write path.** Its two decisions never write, so it now runs on `tcam_slice_search`, the slice without write and word-line drivers (word lines held at `vss`), In the CI run of commit 24cc20f (fresh clone, 8 cores, extracted core) its 100 samples at ss took 32.2 CPU minutes of ngspice analysis, 19 s a sample. The 42 s of a sample with the write path (above) was timed on the schematic before the core was drawn, so the two are not of the same circuit, and what the smaller slice saves alone was not measured.
 
-- **CI went over its 30 minutes again once the model, the self-test and their faults were in.** The first whole run of this work (1375b03) took 1,893 s: the spec group 1,215 s and the six faults 637 s, which signoff runs after the spec group, each rerunning its row one or two corners at a time. The swapped write bit lines were then aimed at no_false_miss (one `leakage` run at ff) instead of `function` at tt, and the minimum sae pull-down's rerun of `search` at five corners was left out, since the minimum search-line driver already fails search_time there. The next run (e1c3eb7) still took 2,058 s: every old bench took more CPU than in the run before (`pattern` 55.8 CPU minutes against 47.1 and, a session earlier, 37.1, with the same circuit and deck), and the minimum search-line driver's own rerun of `search` lasted the faults' whole 10.8 minutes. A shorter `pattern` deck (its 68 cycles take about 12 minutes a corner, and signoff starts its five runs only after the 200 mismatch samples) is the change left to try; it stays in `signoff/pending` as ci_time.
+- **CI went over its 30 minutes again once the model, the self-test and their faults were in.** The first whole run of this work (1375b03) took 1,893 s: the spec group 1,215 s and the six faults 637 s, which signoff runs after the spec group, all at once but each with one job, so that a fault's corners run one after another. The swapped write bit lines were then aimed at no_false_miss (one `leakage` run at ff) instead of `function` at tt, and the minimum sae pull-down's rerun of `search` at five corners was left out, since the minimum search-line driver already fails search_time there. The next run (e1c3eb7) still took 2,058 s: every old bench took more CPU than in the run before (`pattern` 55.8 CPU minutes against 47.1 and, a session earlier, 37.1, with the same circuit and deck), and the minimum search-line driver's rerun of `search` at five corners, one after another, took 648 of the faults' 650 s. A shorter `pattern` deck (its 68 cycles take about 12 minutes a corner, and signoff starts its five runs only after the 200 mismatch samples) is the change left to try; it stays in `signoff/pending` as ci_time.
 
 ## Energy
 
