@@ -186,6 +186,7 @@ CROSSINGS = [
     ("tt_85c", "tt at 85 C", "tt", (("temp", 85),)),
 ]
 WIRE_LOADS = (0.85, 1.15)
+RML_WIRES = (0.7, 1.3)  # the replica is a timer, so its wiring is crossed alone
 OFFSET_CORNERS = ("ss", "ff")
 
 
@@ -194,6 +195,8 @@ def cases(levels):
               for name, crossing, corner, at in CROSSINGS for bench in ("search", "leakage", "function")]
     single += [Case(f"{corner}_wire{load:g}_{bench}", f"{corner}, wire load x{load:g}", bench, corner, (("wire_load", load),))
                for corner in ("ss", "ff") for load in WIRE_LOADS for bench in ("search", "leakage")]
+    single += [Case(f"ss_rml{scale:g}_search", f"ss, replica wiring x{scale:g}", "search", "ss", (("rml_wire", scale),))
+               for scale in RML_WIRES]
     mismatch = [Case("sf_discriminate", "sf mismatch", "discriminate", "sf", samples=SAMPLES)]
     mismatch += [Case(f"{corner}_offset", f"{corner} mismatch, rml at {vrml:g} V", "offset", corner, (("vrml", vrml),), SAMPLES)
                  for corner, vrml in levels.items()]

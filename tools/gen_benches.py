@@ -273,7 +273,8 @@ def deck(title, sequence, start, body_lines, control_lines, split=False, max_ste
     parts = [f"TCAM slice: {title}", HEADER,
              ".include ../spice/tcam_word.spice", ".include ../spice/tcam_slice.spice"]
     parts.append("")
-    parts += ["* WIRE ESTIMATES, SCALED BY THE PASSIVES CROSSING", ".param wire_load=1", ""]
+    parts += ["* WIRE ESTIMATES, SCALED BY THE PASSIVES CROSSING, AND THE REPLICA'S WIRING ALONE",
+              ".param wire_load=1", ".param rml_wire=1", ""]
     parts += ["* SUPPLY AND PINS"]
     if split:
         for name in ("vctrl", "vsl", "vrep", "vcrit", "voth", "vcell", "vwr"):
