@@ -1,0 +1,109 @@
+"""The drawn core's sense slice against the schematic blocks that serve the
+other 15 entries, and the route load typed into the slice against the core's
+extraction."""
+
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import gen_netlists  # noqa: E402
+
+DEVICE_KEYS = ("w", "l", "ad", "as", "pd", "ps")
+
+
+def subcircuits(text):
+    """{name: [device lines]} of every .subckt in a netlist, + lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = []
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            found[name].append(words)
+    return found
+
+
+def devices(lines):
+    """Sorted kit devices as (drain, gate, source, body, model, sizes)."""
+    result = []
+    for words in lines:
+        if len(words) < 6 or not words[5].startswith("sky130_fd_pr__"):
+            raise ValueError(f"not a kit device: {' '.join(words)}")
+        sizes = dict(word.split("=", 1) for word in words[6:])
+        missing = [key for key in DEVICE_KEYS if key not in sizes]
+        if missing:
+            raise ValueError(f"{words[0]} lacks {', '.join(missing)}")
+        result.append((*words[1:6], tuple(float(sizes[key]) for key in DEVICE_KEYS)))
+    return sorted(result)
+
+
+def blocks():
+    found = {}
+    for name in ("tcam_sense", "tcam_sa", "tcam_mlpre"):
+        found.update(subcircuits((ROOT / "spice" / f"{name}.spice").read_text()))
+    return found
+
+
+def test_sense_slice_keeps_the_devices_of_tcam_sa_and_tcam_mlpre():
+    found = blocks()
+    slice_devices = devices(found["tcam_sense_slice"])
+    served = devices(found["tcam_sa"] + found["tcam_mlpre"])
+    assert len(slice_devices) == 13  # 11 of the latch, 2 of the precharge
+    assert slice_devices == served
+
+
+def test_a_changed_width_is_seen():
+    found = blocks()
+    changed = [list(words) for words in found["tcam_sa"]]
+    changed[0] = [word.replace("w=2", "w=2.5") if word.startswith("w=") else word for word in changed[0]]
+    assert devices(changed + found["tcam_mlpre"]) != devices(found["tcam_sense_slice"])
+
+
+def test_a_device_without_junctions_is_refused():
+    with pytest.raises(ValueError):
+        devices([["xm1", "ml", "pre_n", "vdd", "vdd", "sky130_fd_pr__pfet_01v8", "w=1.26", "l=0.15"]])
+
+
+def net_capacitance(text, net):
+    """Sum of the capacitors on net in a C-only extracted netlist (F)."""
+    total, count = 0.0, 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("c") and net in words[1:3]:
+            total += float(words[3])
+            count += 1
+    if count == 0:
+        raise ValueError(f"no capacitor on {net}")
+    return total
+
+
+def test_net_capacitance_known_answer():
+    text = "Cw0 ml rml 1e-15\nCw1 vss ml 0.5e-15\nCw2 rml vss 3e-15\nX0 ml a b c nfet w=1\n"
+    assert net_capacitance(text, "ml") == pytest.approx(1.5e-15)
+    with pytest.raises(ValueError):
+        net_capacitance(text, "sae_n")
+
+
+def test_route_load_matches_the_extracted_core(tmp_path):
+    """ROUTE_FF stands for the ml route of a drawn entry; the drawn core's own
+    ml net must still carry it, within 5 %."""
+    gds = ROOT / "build" / "gds" / "tcam_sense.gds"
+    if shutil.which("signoff") is None or not gds.exists():
+        pytest.fail("needs signoff and build/gds/tcam_sense.gds (make layout)")
+    subprocess.run(["signoff", "extract", "signoff/tcam_sense.toml", "tcam_sense"], cwd=ROOT,
+                   check=True, capture_output=True)
+    text = (ROOT / "build" / "extracted" / "tcam_sense.spice").read_text()
+    extracted_ff = net_capacitance(text, "ml") * 1e15
+    assert extracted_ff == pytest.approx(gen_netlists.ROUTE_FF, rel=0.05)
