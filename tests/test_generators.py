@@ -91,7 +91,7 @@ def tran_of(name):
     return lines[0].split()
 
 
-@pytest.mark.parametrize("name", ["search", "discriminate", "energy"])
+@pytest.mark.parametrize("name", ["search", "energy"])
 def test_timed_benches_step_at_the_print_step(name):
     fields = [f for f in tran_of(name) if f != "uic"]
     assert fields[1] == "20p" and len(fields) == 3  # no larger maximum step
@@ -110,10 +110,19 @@ def test_only_discriminate_starts_without_an_operating_point_and_checks_its_star
         assert f"v(xs.xctrl.{net})={{vdd}}" in text
 
 
-@pytest.mark.parametrize("name", ["function", "pattern", "leakage"])
+@pytest.mark.parametrize("name", ["function", "pattern", "leakage", "discriminate"])
 def test_counting_benches_step_at_most_50_ps(name):
-    fields = tran_of(name)
+    fields = [f for f in tran_of(name) if f != "uic"]
     assert fields[1] == "20p" and fields[3:] == ["0", "50p"]
+
+
+@pytest.mark.parametrize("name, top", [("search", "tcam_slice_search"), ("discriminate", "tcam_slice_search"),
+                                       ("function", "tcam_slice"), ("pattern", "tcam_slice"),
+                                       ("leakage", "tcam_slice"), ("energy", "tcam_slice")])
+def test_benches_without_writes_take_the_search_only_slice(name, top):
+    text = (ROOT / "bench" / f"{name}.sp").read_text()
+    instance = re.search(r"^xs .*?(\S+)$", re.sub(r"\n\+", " ", text), re.M)
+    assert instance and instance.group(1) == top
 
 
 # OUTPUT CHECKS, RUN IN NGSPICE ON IDEAL LEVELS

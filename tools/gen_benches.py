@@ -364,6 +364,9 @@ def rotate(column):
     return [{"0": "1", "1": "X", "X": "0", "B": "0"}[value] for value in column]
 
 
+WRITTEN_ENTRIES = (0, 3, 5, 10, 12)  # addresses 0000, 0011, 0101, 1010, 1100
+
+
 def function_bench():
     column = list("01X10X01X10X01X")
     column[3] = "B"  # never written, reads as a miss
@@ -381,7 +384,10 @@ def function_bench():
     sequence.write(CRITICAL, pattern, "power-up recovery, not read; write entry 15 with se also set", se=1)
     sequence.cycles[-1]["recovery"] = True
     sequence.search(key, "second cycle, first valid search")
+    # Every address bit is written at both levels, and entry 15 by the recovery write.
     for entry, value in enumerate(rotate(column)):
+        if entry not in WRITTEN_ENTRIES:
+            continue
         filler = "1" if entry % 2 else "0"
         sequence.write(entry, filler * 15 + value, f"write entry {entry}")
     sequence.search(flip(key, 4), "miss at bit 4")
@@ -480,11 +486,13 @@ def precharge_measures(name, edge):
 
 
 def search_bench():
+    """On the search-only slice: at tt it printed the same figures as the whole
+    slice in 0.67 of the time."""
     sequence, start = resolving_search()
     control = checks(sequence) + ["let raw_decision_errors = errors"]
     control += print_figures(["raw_decision_errors"]) + decision_measures(sequence)
     return deck("search, clock to match of a one-bit miss and a full match at the critical cell",
-                sequence, start, cycle_table(sequence), control)
+                sequence, start, cycle_table(sequence), control, top="tcam_slice_search")
 
 
 def margin_measures(sequence):
@@ -507,7 +515,10 @@ def discriminate_bench():
     inside CI's time. The transient starts from the .ic values without an
     operating point (uic), which took 40 % of a sample's time at ss; the
     outputs are checked at their start values before the first edge. The
-    slice has no write path, which plays no part in either decision."""
+    slice has no write path, which plays no part in either decision. Its
+    figure is a count, so it steps at most 50 ps as the counting benches do:
+    at ss without mismatch the one-bit miss's margin moved from 397.9 to
+    391.5 mV and the run took 0.54 of the time."""
     array = column_array()
     key = key_of(P_CRITICAL)
     start_match = [not hit for hit in array.matches(key)]
@@ -518,8 +529,8 @@ def discriminate_bench():
     control = checks(sequence) + start_checks(start_match)
     control += print_figures(["start_errors", "errors"]) + margin_measures(sequence)
     return deck("discriminate, a full match and a one-bit miss on 16 sense amplifiers",
-                sequence, start, cycle_table(sequence), control, from_ic=True,
-                top="tcam_slice_search")
+                sequence, start, cycle_table(sequence), control, max_step=COUNT_MAX_STEP,
+                from_ic=True, top="tcam_slice_search")
 
 
 def leakage_bench():
@@ -568,15 +579,20 @@ def energy_bench():
 
 
 def pattern_bench():
-    """Four words, each position stored as 0, 1 and X. For every word a
-    one-bit miss at each care position alternates with a full match whose
-    key differs at one X position."""
+    """Two words of 0, 1 and X bits, each position a care bit in one and X in
+    the other. For every word a one-bit miss at each care position alternates
+    with a full match whose key differs at one X position, so every position
+    takes a miss and a full match with the key moved there. Each position's
+    miss is on one of its two compare stacks: the complements of both words,
+    which missed the other stacks too, doubled the run and were dropped.
+    Bit 0 stores 0 here, so its stored-1 stack is left to the benches that
+    miss at the critical cell (search, discriminate, leakage)."""
     array = column_array()
     start_match = [True] * ENTRIES
     sequence = Sequence(array, start_match)
     odd_care = "".join("X" if position % 2 == 0 else "01"[(position // 2) % 2] for position in range(BITS))
     even_care = "".join("X" if position % 2 else "10"[(position // 2) % 2] for position in range(BITS))
-    words = [odd_care, even_care, complement(odd_care), complement(even_care)]
+    words = [odd_care, complement(even_care)]
     for stored in words:
         text = stored[::-1]  # MSB first
         sequence.write(CRITICAL, text, f"write entry 15 = {text}")

@@ -133,11 +133,12 @@ def wire_caps(nets, kind):
     return [f"cw_{net} {net} vss {{{WIRE_FF[kind]}e-15*wire_load}}" for net in nets]
 
 
-def common_wires():
+def common_wires(write=True):
     out = ["", "* WIRE ESTIMATES"]
     out += wire_caps([f"sl{b}" for b in range(BITS)] + [f"slb{b}" for b in range(BITS)] + ["rsl"], "sl")
     out += wire_caps([f"{n}{b}" for b in range(BITS) for n in ("bla", "blab", "blb", "blbb")], "bl")
-    out += wire_caps([f"wl{e}" for e in range(ENTRIES)], "wl")
+    if write:
+        out += wire_caps([f"wl{e}" for e in range(ENTRIES)], "wl")
     out += wire_caps([f"ml{e}" for e in range(ENTRIES)], "ml")
     out.append(f"cw_rml rml vss {{{WIRE_FF['rml']}e-15*wire_load*rml_wire}}")
     out += wire_caps(["sae_n"], "sae_n")
@@ -157,7 +158,7 @@ def nfet(name, d, g, s, w, l, m, drain=None):
             f"ad={drain_area:.4g} as={area:.4g} pd={drain_perim:.4g} ps={perim:.4g} m={m}")
 
 
-def slice_loads(cell_vdd):
+def slice_loads(cell_vdd, write=True):
     """Kit devices of the cell's own sizes stand for the cells that are not
     simulated. Off data devices keep their sources at vss, which slightly
     overstates match-line leakage."""
@@ -175,7 +176,10 @@ def slice_loads(cell_vdd):
     for entry in range(ENTRIES):
         if entry == CRITICAL_ENTRY:
             continue
-        out.append(nfet(f"xload_wl{entry}", "vss", f"wl{entry}", "vss", ACCESS_W, ACCESS_L, 4 * (BITS - 1)))
+        # Without the word-line drivers the search-only slice holds no word line,
+        # and a floating one would leave no operating point.
+        if write:
+            out.append(nfet(f"xload_wl{entry}", "vss", f"wl{entry}", "vss", ACCESS_W, ACCESS_L, 4 * (BITS - 1)))
         out.append(nfet(f"xload_ml{entry}", f"ml{entry}", "vss", "vss", COMPARE_W, COMPARE_L,
                         4 * (BITS - 1), DATA_DRAIN))
     return out
@@ -210,8 +214,8 @@ def slice_netlist():
         out += periphery(vdd, write)
         out += sense_rows(vdd)
         out += slice_cells(vdd["cell"], write)
-        out += slice_loads(vdd["cell"])
-        out += common_wires()
+        out += slice_loads(vdd["cell"], write)
+        out += common_wires(write)
         out.append(f".ends {name}\n")
     return "\n".join(out)
 
