@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := function pattern search leakage energy discriminate offset
 
-.PHONY: all setup netlists benches layout crossings plots timing demo test signoff pending $(BENCHES) clean
+.PHONY: all setup netlists benches layout crossings plots timing integration memory demo test signoff pending $(BENCHES) clean
 
 all: netlists benches
 
@@ -33,6 +33,14 @@ plots: all layout
 # WRITE TIMING FOR THE DATASHEET: the leakage bench at every corner, rerun with the write nodes
 timing: all layout
 	$(PYTHON) tools/plots.py timing
+
+# INTEGRATION TABLES OF THE DATASHEET AND THE PIN TIMING DIAGRAM (three runs at once)
+integration: all layout
+	$(PYTHON) tools/integration.py
+
+# PEAK MEMORY OF ONE RUN OF EACH BENCH, WHICH SETS CI'S JOB COUNT (four runs at once)
+memory: all layout
+	$(PYTHON) tools/memory.py record --cores 4
 
 # ONE BENCH AT ONE CORNER (make search CORNER=ss)
 $(BENCHES): all layout

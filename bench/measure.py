@@ -5,6 +5,8 @@ stage times, and the search energy scaled to the whole array.
 
     python3 bench/measure.py search [LOG]
     python3 bench/measure.py energy [LOG]
+    python3 bench/measure.py integration [LOG]
+    python3 bench/measure.py pins [LOG]
 
 LOG defaults to $SIGNOFF_DIR/run.log. Any missing or unreadable value is an
 error, never a zero."""
@@ -67,6 +69,10 @@ def search_figures(values):
     for decision, time in times.items():
         if time <= 0:
             raise MeasureError(f"search time of {decision} is not positive: {time}")
+    firsts = {d: need(values, f"raw_first_{d}_ns") for d in DECISIONS}
+    for decision, first in firsts.items():
+        if not 0 < first <= times[decision]:
+            raise MeasureError(f"first change of {decision} at {first} ns is not within its search time")
     misses = [need(values, f"raw_margin_{d}_mv") for d in DECISIONS if d != "match"]
     restore = {line: need(values, f"raw_pre_{line}_ns") for line in PRECHARGE}
     back = {line: need(values, f"raw_back_{line}_ns") for line in PRECHARGE}
@@ -78,6 +84,7 @@ def search_figures(values):
         "time_ns": max(times.values()),
         "time_match_ns": times["match"],
         "time_miss_ns": max(times["miss_a"], times["miss_b"]),
+        "earliest_ns": min(firsts.values()),
         "margin_match_mv": need(values, "raw_margin_match_mv"),
         "margin_miss_mv": min(misses),
         "clk_to_sl_ns": max(need(values, f"raw_sl_{d}_ns") for d in DECISIONS),
@@ -124,7 +131,46 @@ def energy_figures(values):
     }
 
 
-FIGURES = {"search": search_figures, "energy": energy_figures}
+SUPPLIES = ("ctrl", "sl", "rep", "crit", "oth", "cell", "wr")
+PINS = ("clk", "se", "we", "addr0", "key0", "wdata0", "wcare0")
+
+
+def integration_figures(values):
+    """Energy of a write cycle (every cell of entry 15 flips) and of an idle
+    cycle, and the static current of the whole array. Every block of the
+    periphery and every sense row is in the slice, so those classes count
+    once; the idle cells count as 256 over the 31 simulated."""
+    if need(values, "raw_decision_errors") != 0:
+        raise MeasureError("an output was wrong, so the cycles are not a write and an idle")
+    cell_scale = ENTRIES * BITS / SLICE_CELLS
+    write = {s: need(values, f"raw_e_{s}_write_fj") for s in SUPPLIES}
+    idle = {s: need(values, f"raw_e_{s}_idle_fj") for s in SUPPLIES}
+    leak = {s: need(values, f"raw_leak_{s}_ua") for s in SUPPLIES}
+    idle["cell"] *= cell_scale
+    leak["cell"] *= cell_scale
+    figures = {"write_pj": sum(write.values()) / 1000, "idle_pj": sum(idle.values()) / 1000,
+               "leakage_ua": sum(leak.values())}
+    for name, value in figures.items():
+        if value <= 0:
+            raise MeasureError(f"{name} is not positive: {value}")
+    figures.update({f"leakage_{s}_ua": leak[s] for s in SUPPLIES})
+    return figures
+
+
+def pins_figures(values):
+    """Input capacitance of each pin, the larger of its rising and falling
+    charge over the swing."""
+    figures = {}
+    for pin in PINS:
+        charges = [need(values, f"raw_cap_{pin}_{edge}_ff") for edge in ("rise", "fall")]
+        if not all(0 < charge < 1000 for charge in charges):
+            raise MeasureError(f"capacitance of {pin} out of range: {charges} fF")
+        figures[f"cap_{pin}_ff"] = max(charges)
+    return figures
+
+
+FIGURES = {"search": search_figures, "energy": energy_figures, "integration": integration_figures,
+           "pins": pins_figures}
 
 
 def main(argv):

@@ -38,6 +38,7 @@ def test_search_picks_the_slower_decision_in_any_order(slow):
     values = search_values()
     for decision in ("miss_a", "match", "miss_b"):
         values[f"raw_time_{decision}_ns"] = 1.0
+        values[f"raw_first_{decision}_ns"] = 0.8
     values[f"raw_time_{slow}_ns"] = 2.5
     assert measure.search_figures(values)["time_ns"] == pytest.approx(2.5)
 
@@ -48,6 +49,31 @@ def test_search_picks_the_smaller_miss_margin_in_both_orders(low, high):
     values[f"raw_margin_{low}_mv"] = 120
     values[f"raw_margin_{high}_mv"] = 480
     assert measure.search_figures(values)["margin_miss_mv"] == pytest.approx(120)
+
+
+def test_earliest_change_known_answer():
+    assert measure.search_figures(search_values())["earliest_ns"] == pytest.approx(1.18)
+
+
+@pytest.mark.parametrize("early", ["miss_a", "match", "miss_b"])
+def test_earliest_change_picks_the_first_decision_in_any_order(early):
+    values = search_values()
+    for decision in ("miss_a", "match", "miss_b"):
+        values[f"raw_first_{decision}_ns"] = 1.3
+    values[f"raw_first_{early}_ns"] = 0.9
+    assert measure.search_figures(values)["earliest_ns"] == pytest.approx(0.9)
+
+
+# missing, after the decision's own search time (a late edge caught), or before the clock
+@pytest.mark.parametrize("value", [None, 1.9, -0.2])
+def test_earliest_change_fails_when_missing_or_out_of_order(value):
+    values = search_values()
+    if value is None:
+        del values["raw_first_match_ns"]
+    else:
+        values["raw_first_match_ns"] = value
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(values)
 
 
 def test_precharge_known_answer():

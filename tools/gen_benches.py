@@ -137,13 +137,13 @@ def edge_ns(index):
     return FIRST_EDGE_NS + PERIOD_NS * index
 
 
-def pwl(levels):
-    """PWL points for a signal that takes levels[k] from INPUT_DELAY_NS after
-    edge k-1 to INPUT_DELAY_NS after edge k (level 0 from time zero)."""
+def pwl(levels, delay=INPUT_DELAY_NS):
+    """PWL points for a signal that takes levels[k] from delay after edge k-1
+    to delay after edge k (level 0 from time zero)."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            start = edge_ns(index - 1) + INPUT_DELAY_NS
+            start = edge_ns(index - 1) + delay
             points.append((start, levels[index - 1]))
             points.append((start + EDGE_PS / 1000, levels[index]))
     return " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in points)
@@ -268,13 +268,14 @@ def checks(sequence):
 
 
 def deck(title, sequence, start, body_lines, control_lines, split=False, max_step=None,
-         from_ic=False, top="tcam_slice"):
-    stop = edge_ns(len(sequence.cycles)) + 0.2
+         from_ic=False, top="tcam_slice", input_delay=INPUT_DELAY_NS, tail_ns=0.2, saves=()):
+    stop = edge_ns(len(sequence.cycles)) + tail_ns
     parts = [f"TCAM slice: {title}", HEADER,
              ".include ../spice/tcam_word.spice", ".include ../spice/tcam_slice.spice"]
     parts.append("")
     parts += ["* WIRE ESTIMATES, SCALED BY THE PASSIVES CROSSING, AND THE REPLICA'S WIRING ALONE",
               ".param wire_load=1", ".param rml_wire=1", ""]
+    parts += ["* LOAD ON EACH MATCH OUTPUT", ".param match_load=10f", ""]
     parts += ["* SUPPLY AND PINS"]
     if split:
         for name in ("vctrl", "vsl", "vrep", "vcrit", "voth", "vcell", "vwr"):
@@ -284,14 +285,14 @@ def deck(title, sequence, start, body_lines, control_lines, split=False, max_ste
     parts.append(slice_instance(split, top))
     parts.append(clock_source(len(sequence.cycles) + 1))
     for name in pin_names():
-        parts.append(f"v{name} {name}_drive 0 pwl({pwl(input_levels(sequence, name))})")
+        parts.append(f"v{name} {name}_drive 0 pwl({pwl(input_levels(sequence, name), input_delay)})")
         parts.append(f"r{name} {name}_drive {name} {SOURCE_OHM}")
     for entry in range(ENTRIES):
-        parts.append(f"cmatch{entry} match{entry} 0 10f")
+        parts.append(f"cmatch{entry} match{entry} 0 {{match_load}}")
     parts += ["", "* START STATE", start, ""]
     parts += body_lines
     parts += [".csparam vdd_cs={vdd}", tran_line(stop, max_step, from_ic), "", ".control",
-              "set num_threads=1", "save " + " ".join(save_list(sequence, body_lines, split)), "run",
+              "set num_threads=1", "save " + " ".join(save_list(sequence, body_lines, split) + list(saves)), "run",
               "let half = vdd_cs/2"]
     parts += control_lines
     parts += ["* CPU TIME OF THE RUN", "rusage time", ".endc", ".end", ""]
@@ -458,12 +459,31 @@ def decision_measures(sequence):
             f"let raw_sae_{name}_ns = sae_{name}*1e9 - {edge}",
         ]
         lines.append(f"let raw_margin_{name}_mv = {margin}")
+        lines += earliest_change(sequence, index, name)
         lines += print_figures([f"raw_time_{name}_ns", f"raw_sl_{name}_ns", f"raw_trip_{name}_ns",
+                                f"raw_first_{name}_ns",
                                 f"raw_rml_{name}_v",
                                 f"raw_sae_{name}_ns", f"raw_margin_{name}_mv"])
     lines.append("let restored = vdd_cs - 0.02")
     for index, name in PRECHARGE_CASES.items():
         lines += precharge_measures(name, edge_ns(index))
+    return lines
+
+
+def earliest_change(sequence, index, name):
+    """Clock edge to the first match output that changes in the decision of
+    cycle index, at half swing: the hold that a capture register sees."""
+    cycle = sequence.cycles[index]
+    changing = [entry for entry in range(ENTRIES) if cycle["expect"][entry] != cycle["previous"][entry]]
+    assert changing
+    edge = edge_ns(index)
+    lines = [f"let firsts_{name} = vector({len(changing)})"]
+    for slot, entry in enumerate(changing):
+        word = "rise" if cycle["expect"][entry] else "fall"
+        lines += [f"meas tran c_{name}_{entry} trig v(clk) val=half rise={index + 1} "
+                  f"targ v(match{entry}) val=half {word}=1 td={edge}n",
+                  f"let firsts_{name}[{slot}] = c_{name}_{entry}"]
+    lines.append(f"let raw_first_{name}_ns = vecmin(firsts_{name})*1e9")
     return lines
 
 
@@ -578,6 +598,93 @@ def energy_bench():
                 cycle_table(sequence), control, split=True)
 
 
+# INTEGRATION BENCHES (make integration, outside CI)
+
+# The clock stops after the last edge, and the static current is read once the
+# floating bit lines have settled (at 5 ns after a write, 31 cells still read
+# a negative current).
+LEAKAGE_TAIL_NS = 40
+LEAKAGE_WINDOW_NS = (30, 40)
+
+
+def integration_bench():
+    """Write and idle energy on split supplies, and the static current at
+    the end of an idle cycle. The write flips every cell of entry 15."""
+    array = column_array()
+    key = key_of(P_CRITICAL)
+    start_match = [not hit for hit in array.matches(flip(key, 0))]
+    sequence = Sequence(array, start_match)
+    sequence.search(flip(key, 0), "one-bit miss")
+    sequence.search(key, "full match")
+    sequence.write(CRITICAL, complement(P_CRITICAL), "write entry 15, every cell flips")
+    sequence.idle("idle")
+    sequence.idle("idle, then the clock stops and the static current is read")
+    start = start_state(column_array(), start_match, phase=0, lines_low=False)
+    control = checks(sequence) + ["let raw_decision_errors = errors"]
+    control += print_figures(["raw_decision_errors"])
+    for index, name in ((2, "write"), (3, "idle")):
+        begin, end = edge_ns(index), edge_ns(index + 1)
+        for supply in ENERGY_CLASSES:
+            control.append(f"meas tran q_{supply}_{name} integ i(vv{supply}) from={begin}n to={end}n")
+            control.append(f"let raw_e_{supply}_{name}_fj = -q_{supply}_{name}*vdd_cs*1e15")
+            control += print_figures([f"raw_e_{supply}_{name}_fj"])
+    first, last = (edge_ns(len(sequence.cycles)) + t for t in LEAKAGE_WINDOW_NS)
+    for supply in ENERGY_CLASSES:
+        control.append(f"meas tran a_{supply} avg i(vv{supply}) from={first:.3f}n to={last:.3f}n")
+        control.append(f"let raw_leak_{supply}_ua = -a_{supply}*1e6")
+        control += print_figures([f"raw_leak_{supply}_ua"])
+    return deck("integration, write and idle energy and static current on split supplies", sequence, start,
+                cycle_table(sequence), control, split=True, tail_ns=LEAKAGE_TAIL_NS)
+
+
+PIN_CASES = ("se", "we", "addr0", "key0", "wdata0", "wcare0")
+PIN_DELAY_NS = 3.0  # inputs move in the idle half of the cycle, with the input latches open
+PIN_WINDOW_NS = 1.5
+
+
+def pins_bench():
+    """Charge drawn through each input's source resistance on a rising and a
+    falling edge, with the input latches open, and the clock's on its own
+    edges of an idle cycle. A rise of se or we makes the next cycle a search
+    or a write, which moves no input."""
+    array = column_array()
+    sequence = Sequence(array, [True] * ENTRIES)
+    sequence.idle("idle")
+    windows = {}
+    for pin in PIN_CASES:
+        for level, edge_word in ((1, "rise"), (0, "fall")):
+            index = len(sequence.cycles)
+            windows[(pin, edge_word)] = edge_ns(index - 1) + PIN_DELAY_NS
+            if pin in ("se", "we"):
+                kind = ("search" if pin == "se" else "write") if level else "idle"
+                sequence._cycle(kind, f"{pin} {edge_word}s", **{pin: level})
+            else:
+                bus, bit = pin[:-1], int(pin[-1])
+                value = sequence.inputs[bus]
+                if bus == "addr":
+                    changed = (value & ~1) | level
+                else:
+                    changed = value[:bit] + str(level) + value[bit + 1:]
+                sequence._cycle("idle", f"{pin} {edge_word}s", **{bus: changed})
+            sequence.cycles[-1]["expect"] = list(sequence.match)
+    sequence.idle("idle, the clock's edges")
+    clock_edge = edge_ns(len(sequence.cycles) - 1)
+    start = start_state(column_array(), sequence.match, phase=0, lines_low=False)
+    control = ["* CHARGE THROUGH EACH INPUT'S SOURCE"]
+    for (pin, edge_word), at in windows.items():
+        control += [f"meas tran q_{pin}_{edge_word} integ i(v{pin}) from={at - 0.05:.3f}n "
+                    f"to={at + PIN_WINDOW_NS:.3f}n",
+                    f"let raw_cap_{pin}_{edge_word}_ff = abs(q_{pin}_{edge_word})/vdd_cs*1e15"]
+        control += print_figures([f"raw_cap_{pin}_{edge_word}_ff"])
+    for edge_word, at in (("rise", clock_edge), ("fall", clock_edge + PERIOD_NS / 2)):
+        control += [f"meas tran q_clk_{edge_word} integ i(vclk) from={at - 0.05:.3f}n to={at + 0.6:.3f}n",
+                    f"let raw_cap_clk_{edge_word}_ff = abs(q_clk_{edge_word})/vdd_cs*1e15"]
+        control += print_figures([f"raw_cap_clk_{edge_word}_ff"])
+    saves = [f"i(v{pin})" for pin in PIN_CASES + ("clk",)]
+    return deck("pins, input capacitance as charge over swing", sequence, start, cycle_table(sequence),
+                control, max_step=COUNT_MAX_STEP, input_delay=PIN_DELAY_NS, saves=saves)
+
+
 def pattern_bench():
     """Two words of 0, 1 and X bits, each position a care bit in one and X in
     the other. For every word a one-bit miss at each care position alternates
@@ -623,7 +730,8 @@ def main():
 
 
 BENCHES = {"function": function_bench, "search": search_bench, "discriminate": discriminate_bench,
-           "leakage": leakage_bench, "energy": energy_bench, "pattern": pattern_bench}
+           "leakage": leakage_bench, "energy": energy_bench, "pattern": pattern_bench,
+           "integration": integration_bench, "pins": pins_bench}
 
 if __name__ == "__main__":
     main()
