@@ -331,23 +331,27 @@ def offset_figures(values, sigma_signoff):
 
 
 def plot_offset(values, mean, sigma, png):
+    """The limit is on the spread, not on any one sample, so it is drawn as
+    the normal curve of a 20 mV sigma about the samples' mean, beside the
+    curve of the measured sigma."""
     figure, axis = plt.subplots(figsize=(6.0, 3.6))
-    # The bench steps ml by 2 mV a decision, so the bins take two steps each to avoid beats.
     width = 4.0
-    reach = width * max(11, math.ceil(max(abs(value) for value in values) / width) + 1)
-    bins = [edge * width for edge in range(-round(reach / width), round(reach / width) + 1)]
+    reach = width * max(15, math.ceil(max(abs(value - mean) for value in values) / width) + 1)
+    low = width * math.floor((mean - reach) / width)
+    bins = [low + edge * width for edge in range(round(2 * reach / width) + 2)]
     axis.hist(values, bins=bins, color="#7a9cc6", edgecolor="black", lw=0.5)
     axis.axvline(mean, color="black", lw=1)
-    for side in (-1, 1):
-        axis.axvline(mean + side * sigma, color="tab:blue", ls="--", lw=1,
-                     label=f"mean ± sigma ({sigma:.2f} mV)" if side > 0 else None)
-        axis.axvline(side * OFFSET_LIMIT_MV, color="tab:red", ls=":", lw=1.2,
-                     label=f"± {OFFSET_LIMIT_MV:g} mV (sigma limit)" if side > 0 else None)
-    axis.set_xlim(-reach, reach)
+    grid = [mean - reach + step * reach / 100 for step in range(201)]
+    for spread, style, label in ((sigma, "tab:blue", f"normal, measured sigma {sigma:.2f} mV"),
+                                 (OFFSET_LIMIT_MV, "tab:red", f"normal, sigma {OFFSET_LIMIT_MV:g} mV (the limit)")):
+        curve = [len(values) * width / (spread * math.sqrt(2 * math.pi))
+                 * math.exp(-0.5 * ((x - mean) / spread) ** 2) for x in grid]
+        axis.plot(grid, curve, color=style, lw=1.2, ls="-" if spread == sigma else ":", label=label)
+    axis.set_xlim(mean - reach, mean + reach)
     axis.set_xlabel("input-referred offset (mV)")
     axis.set_ylabel("samples")
-    axis.set_title(f"Sense-amplifier offset, {len(values)} mismatch samples at tt, extracted core, "
-                   f"mean {mean:.2f} mV", fontsize=9)
+    axis.set_title(f"Offset, {len(values)} mismatch samples at tt (extracted core), mean {mean:.2f} mV",
+                   fontsize=9)
     axis.legend(fontsize=8, loc="upper left")
     axis.grid(lw=0.3, axis="y")
     save(figure, png)
