@@ -12,17 +12,47 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 MARCH_SOURCES = ["tb/tcam_march_tb.sv", "tb/tcam_defect.sv", "model/tcam16x16.sv", "rtl/tcam_march.sv"]
 RESET_SOURCES = ["tb/tcam_march_reset_tb.sv", "model/tcam16x16.sv", "rtl/tcam_march.sv"]
 
-# DEFECT RUNS: kind, entry, bit of the cell that cannot store X
-POSITIONS = (0, 3, 10, 15)
-CELLS = ((0, 0), (3, 13), (10, 6), (15, 15))
-RUNS = ([("none", 0, 0)]
-        + [(kind, entry, 0) for kind in ("stuck_match", "stuck_miss", "dead_word") for entry in POSITIONS]
-        + [("no_x_cell", entry, bit) for entry, bit in CELLS])
+STACKS = 512   # 16 entries x 16 bits x 2 compare stacks
 
-RUN_LINE = re.compile(r"^march_run defect=(\w+) entry=(\d+) bit=(\d+) done=([01xz]) pass=([01xz]) "
-                      r"fail_entry=([01xz]{4}) cycles=(\d+)$")
-RESET_LINE = re.compile(r"^march_reset samples=(\d+) unknown=(\d+) done=([01xz]) pass=([01xz]) "
-                        r"fail_entry=([01xz]{4}) cycles=(\d+)$")
+# DEFECT RUNS
+# Each run is a defect, its entry and bit, the capture mode with the clock's
+# high phase (ns), and the report it must give: None for a pass, else the
+# failing entry, the multiple-fail flag, the element and the bit. At speed the
+# high phase is the search_time limit, with no capture path in the bench.
+NORMAL = ("normal", 2.5)
+AT_SPEED = ("at_speed", 3.0)
+
+
+def failing(entry, multiple, element, bit=0):
+    return {"entry": entry, "multiple": multiple, "element": element, "bit": bit}
+
+
+RUNS = ([("none", 0, 0, NORMAL, None), ("none", 0, 0, AT_SPEED, None)]
+        + [("stuck_match", entry, 0, NORMAL, failing(entry, 0, "FLIP_ONES" if entry == 0 else "ONES_UP"))
+           for entry in (0, 3, 10, 15)]
+        + [("stuck_miss", entry, 0, NORMAL, failing(entry, 0, "ONES_UP")) for entry in (0, 3, 10, 15)]
+        + [("dead_word", entry, 0, NORMAL, failing(entry, 0, "FLIP_ONES" if entry == 0 else "ONES_UP"))
+           for entry in (0, 3, 10, 15)]
+        + [("no_x_cell", entry, bit, NORMAL, failing(entry, 0, "WALK_ZERO_UP", bit))
+           for entry, bit in ((0, 0), (3, 13), (10, 6), (15, 15))]
+        + [("weak_one", entry, bit, NORMAL, failing(entry, 0, "FLIP_ONES", bit))
+           for entry, bit in ((15, 0), (0, 15), (7, 8))]
+        + [("weak_zero", entry, bit, NORMAL, failing(entry, 0, "FLIP_ZEROS", bit))
+           for entry, bit in ((0, 0), (15, 15))]
+        + [("key_stuck_one", 0, bit, NORMAL, failing(0, 1, "FLIP_ONES", bit)) for bit in (0, 9)]
+        + [("key_stuck_zero", 0, bit, NORMAL, failing(0, 0, "ONES_UP")) for bit in (0, 9)]
+        + [("x_first", entry, 0, mode, failing(entry, 0, "ONES_UP"))
+           for entry, mode in ((9, NORMAL), (15, NORMAL), (9, AT_SPEED))]
+        + [("late_match", 0, 0, NORMAL, None), ("late_match", 0, 0, AT_SPEED, failing(0, 1, "ONES_UP"))])
+
+RUN_LINE = re.compile(r"^march_run defect=(\w+) entry=(\d+) bit=(\d+) mode=(\w+) high=(\d+\.\d+) "
+                      r"done=([01xz]) pass=([01xz]) fail_entry=([01xz]{4}) fail_multiple=([01xz]) "
+                      r"fail_element=([01xz]{4}) fail_bit=([01xz]{4}) cycles=(\d+) stacks=(\d+) "
+                      r"latest_match=(\d+\.\d+)$")
+RESET_LINE = re.compile(r"^march_reset mode=(\w+) samples=(\d+) unknown=(\d+) done=([01xz]) pass=([01xz]) "
+                        r"fail_entry=([01xz]{4}) fail_multiple=([01xz]) fail_element=([01xz]{4}) "
+                        r"fail_bit=([01xz]{4}) cycles=(\d+)$")
+ELEMENT_LINE = re.compile(r"^\s*localparam logic \[3:0\] (\w+)\s*=\s*4'd(\d+);", re.MULTILINE)
 SIMULATOR_ERROR = re.compile(r"error|march_error|sorry", re.IGNORECASE)
 
 
@@ -43,29 +73,56 @@ def only_line(text, prefix, pattern):
     return found.groups()
 
 
-def parse_run(text, defect, entry, bit):
-    """The report of one defect run and whether it is wrong."""
-    name, line_entry, line_bit, done, passed, fail_entry, cycles = only_line(text, "march_run", RUN_LINE)
-    if (name, int(line_entry), int(line_bit)) != (defect, entry, bit):
-        raise MarchError(f"run of {defect} at entry {entry} bit {bit} reports {name} at entry {line_entry} "
-                         f"bit {line_bit}")
+def elements(rtl_text):
+    """The self-test's march elements by name, from its RTL."""
+    table = {name: int(number) for name, number in ELEMENT_LINE.findall(rtl_text)}
+    if not table:
+        raise MarchError("no march elements in the self-test's RTL")
+    if len(set(table.values())) != len(table):
+        raise MarchError("two march elements share a number in the self-test's RTL")
+    return table
 
-    wrong = done != "1" or passed not in "01" or not set(fail_entry) <= {"0", "1"}
+
+def known(*fields):
+    return all(set(field) <= {"0", "1"} for field in fields)
+
+
+def parse_run(text, defect, entry, bit, mode, high, expected, element_numbers):
+    """The report of one defect run and whether it is wrong."""
+    (name, line_entry, line_bit, line_mode, line_high, done, passed, fail_entry, multiple, element,
+     fail_bit, cycles, stacks, latest) = only_line(text, "march_run", RUN_LINE)
+    if (name, int(line_entry), int(line_bit), line_mode) != (defect, entry, bit, mode) \
+            or abs(float(line_high) - high) > 1e-6:
+        raise MarchError(f"run of {defect} at entry {entry} bit {bit} in {mode} mode with a {high} ns high "
+                         f"phase reports {name} at entry {line_entry} bit {line_bit} in {line_mode} mode with "
+                         f"{line_high} ns")
+
+    wrong = done != "1" or not known(passed, fail_entry, multiple, element, fail_bit)
     if not wrong:
-        if defect == "none":
+        if expected is None:
             wrong = passed != "1"
         else:
-            wrong = passed != "0" or int(fail_entry, 2) != entry
-    return {"done": done, "pass": passed, "fail_entry": fail_entry, "cycles": int(cycles), "wrong": wrong}
+            if expected["element"] not in element_numbers:
+                raise MarchError(f"no march element {expected['element']} in the self-test")
+            wrong = (passed != "0" or int(fail_entry, 2) != expected["entry"]
+                     or int(multiple) != expected["multiple"]
+                     or int(element, 2) != element_numbers[expected["element"]]
+                     or int(fail_bit, 2) != expected["bit"])
+    return {"done": done, "pass": passed, "fail_entry": fail_entry, "fail_multiple": multiple,
+            "fail_element": element, "fail_bit": fail_bit, "cycles": int(cycles), "stacks": int(stacks),
+            "latest_match_ns": float(latest), "wrong": wrong}
 
 
-def parse_reset(text):
+def parse_reset(text, mode):
     """Unknown outputs of the reset test, and whether the run after the second reset is wrong."""
-    samples, unknown, done, passed, fail_entry, cycles = only_line(text, "march_reset", RESET_LINE)
+    (line_mode, samples, unknown, done, passed, fail_entry, multiple, element, fail_bit,
+     cycles) = only_line(text, "march_reset", RESET_LINE)
+    if line_mode != mode:
+        raise MarchError(f"reset test in {mode} mode reports {line_mode} mode")
     if int(samples) == 0:
         raise MarchError("the reset test took no sample")
     return {"samples": int(samples), "unknown": int(unknown), "cycles": int(cycles),
-            "wrong": done != "1" or passed != "1" or not set(fail_entry) <= {"0", "1"}}
+            "wrong": done != "1" or passed != "1" or not known(fail_entry, multiple, element, fail_bit)}
 
 
 def run(command):
@@ -102,24 +159,43 @@ def main():
     run(["iverilog", "-g2012", "-o", march_image] + MARCH_SOURCES)
     run(["iverilog", "-g2012", "-o", reset_image] + RESET_SOURCES)
 
+    element_numbers = elements((ROOT / "rtl" / "tcam_march.sv").read_text())
+
     # MARCH ON THE CLEAN MODEL AND ON EACH DEFECT
     failures = 0
-    for defect, entry, bit in RUNS:
-        output = run(["vvp", "-n", march_image, f"+defect={defect}", f"+entry={entry}", f"+bit={bit}"])
-        report = parse_run(output, defect, entry, bit)
+    stacks = None
+    for defect, entry, bit, (mode, high), expected in RUNS:
+        output = run(["vvp", "-n", march_image, f"+defect={defect}", f"+entry={entry}", f"+bit={bit}",
+                      f"+mode={mode}", f"+high={high}"])
+        report = parse_run(output, defect, entry, bit, mode, high, expected, element_numbers)
         failures += report["wrong"]
-        print(f"run {defect} entry {entry} bit {bit}: done {report['done']} pass {report['pass']} "
-              f"fail_entry {report['fail_entry']} after {report['cycles']} cycles, "
-              f"{'wrong' if report['wrong'] else 'right'}")
+        if defect == "none" and mode == "normal":
+            stacks = report["stacks"]
+            cycles = report["cycles"]
+        print(f"run {defect} entry {entry} bit {bit} {mode} (high {high:.1f} ns): done {report['done']} "
+              f"pass {report['pass']} fail_entry {report['fail_entry']} multiple {report['fail_multiple']} "
+              f"element {report['fail_element']} bit {report['fail_bit']} after {report['cycles']} cycles, "
+              f"latest match {report['latest_match_ns']:.3f} ns, {'wrong' if report['wrong'] else 'right'}")
+
+    # ONE-BIT MISS OF EVERY COMPARE STACK
+    if stacks is None:
+        raise MarchError("no clean run in normal mode")
+    failures += stacks != STACKS
+    print(f"clean march: {cycles} cycles, {stacks} of {STACKS} compare stacks given a one-bit miss")
 
     # RESET TEST
-    reset = parse_reset(run(["vvp", "-n", reset_image]))
-    failures += reset["wrong"]
-    print(f"reset test: {reset['unknown']} unknown outputs in {reset['samples']} samples, "
-          f"report after the second reset {'wrong' if reset['wrong'] else 'right'}")
+    unknown = 0
+    for mode in ("normal", "at_speed"):
+        reset = parse_reset(run(["vvp", "-n", reset_image, f"+mode={mode}"]), mode)
+        failures += reset["wrong"]
+        unknown += reset["unknown"]
+        print(f"reset test {mode}: {reset['unknown']} unknown outputs in {reset['samples']} samples, "
+              f"report after the second reset {'wrong' if reset['wrong'] else 'right'}")
 
     print(f"failures = {failures}")
-    print(f"unknown_outputs = {reset['unknown']}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"stacks_covered = {stacks}")
+    print(f"march_cycles = {cycles}")
 
 
 if __name__ == "__main__":

@@ -1,47 +1,174 @@
 `timescale 1ns/1ps
-// Model of the macro with one planted defect at the pins of one entry.
+// Model of the macro with one planted defect at the pins of one entry or column.
 module tcam_defect (
   input  logic        clk, se, we,
   input  logic [3:0]  addr,
   input  logic [15:0] key, wdata, wcare,
   output logic [15:0] match,
 
-  input  logic [2:0]  kind,
+  input  logic [3:0]  kind,
   input  logic [3:0]  entry,
   input  logic [3:0]  cell_bit
 );
 
   // DEFECT KINDS
-  localparam logic [2:0] NONE        = 3'd0;
-  localparam logic [2:0] STUCK_MATCH = 3'd1;
-  localparam logic [2:0] STUCK_MISS  = 3'd2;
-  localparam logic [2:0] NO_X_CELL   = 3'd3;  // cell that cannot store X
-  localparam logic [2:0] DEAD_WORD   = 3'd4;  // dead word line
+  localparam logic [3:0] NONE           = 4'd0;
+  localparam logic [3:0] STUCK_MATCH    = 4'd1;
+  localparam logic [3:0] STUCK_MISS     = 4'd2;
+  localparam logic [3:0] NO_X_CELL      = 4'd3;   // cell that cannot store X
+  localparam logic [3:0] DEAD_WORD      = 4'd4;   // dead word line
+  localparam logic [3:0] WEAK_ONE       = 4'd5;   // stored-1 stack at a quarter current
+  localparam logic [3:0] WEAK_ZERO      = 4'd6;   // stored-0 stack at a quarter current
+  localparam logic [3:0] KEY_STUCK_ONE  = 4'd7;   // search line of a column
+  localparam logic [3:0] KEY_STUCK_ZERO = 4'd8;
+  localparam logic [3:0] X_FIRST        = 4'd9;   // match unknown after the first search
+  localparam logic [3:0] LATE_MATCH     = 4'd10;  // every match changes 3.3 ns after the edge
+
+  localparam real WEAK_SHARE = 0.25;   // of a one-bit miss's current
+  localparam real LATE_NS = 3.3;
 
   logic        model_we;
+  logic [3:0]  model_addr;
+  logic [15:0] model_key;
+  logic [15:0] model_wdata;
   logic [15:0] model_wcare;
   logic [15:0] model_match;
   logic [15:0] entry_mask;
+  logic [15:0] bit_mask;
 
   assign entry_mask = 16'h0001 << entry;
+  assign bit_mask = 16'h0001 << cell_bit;
 
-  // A write to the defective entry keeps care set on the bad cell, so that cell
-  // stores wdata where X was asked for.
-  assign model_we = (kind == DEAD_WORD && addr == entry) ? 1'b0 : we;
-  assign model_wcare = (kind == NO_X_CELL && addr == entry) ? wcare | (16'h0001 << cell_bit) : wcare;
+  // STALE WORD OF A DEAD WORD LINE
+  // The word line of the entry is dead from the start, and the entry holds an
+  // all-0 word (every cell reads as X) written before it died. That word is
+  // written through the model's own pins at the first edge, before the
+  // self-test leaves reset, and held past the model's hold window.
+  logic preset = 1'b0;
 
-  assign match = (kind == STUCK_MATCH) ? model_match | entry_mask :
-                 (kind == STUCK_MISS)  ? model_match & ~entry_mask : model_match;
+  initial begin
+    #0.01;
+    if (kind == DEAD_WORD) begin
+      preset = 1'b1;
+      @(posedge clk);
+      #1.0 preset = 1'b0;
+    end
+  end
+
+  // PINS OF THE MODEL
+  // A write to the entry with the cell that cannot store X keeps care set on
+  // that cell, so it stores wdata where X was asked for.
+  always_comb begin
+    model_we = we;
+    model_addr = addr;
+    model_wdata = wdata;
+    model_wcare = wcare;
+    model_key = key;
+
+    if (kind == DEAD_WORD && addr == entry) model_we = 1'b0;
+    if (kind == NO_X_CELL && addr == entry) model_wcare = wcare | bit_mask;
+    if (kind == KEY_STUCK_ONE) model_key = key | bit_mask;
+    if (kind == KEY_STUCK_ZERO) model_key = key & ~bit_mask;
+
+    if (preset) begin
+      model_we = 1'b1;
+      model_addr = entry;
+      model_wdata = 16'h0000;
+      model_wcare = 16'h0000;
+    end
+  end
 
   tcam16x16 dut (
     .clk   (clk),
     .se    (se),
     .we    (model_we),
-    .addr  (addr),
-    .key   (key),
-    .wdata (wdata),
+    .addr  (model_addr),
+    .key   (model_key),
+    .wdata (model_wdata),
     .wcare (model_wcare),
     .match (model_match)
   );
+
+  // TIMING FROM THE MODEL'S PARAMETERS
+  // The replica falls at half a one-bit miss's current and the latches decide
+  // T_SAE after it trips. A weak stack alone on a line falls at WEAK_SHARE of
+  // that current, and is read against the replica at the decision.
+  real rml_slope;      // V per ns
+  real weak_slope;
+  real decide_ns;      // search lines to the decision
+  real match_ns;       // clock edge to match
+  real weak_margin;    // ml - rml at the decision, weak stack alone
+
+  initial begin
+    rml_slope = dut.I_MISS / 2.0 / dut.C_RML * 1e-9;
+    weak_slope = WEAK_SHARE * dut.I_MISS / dut.C_ML * 1e-9;
+    decide_ns = (dut.VDD - dut.V_TRIP) / rml_slope + dut.T_SAE;
+    match_ns = dut.T_CLK_SL + decide_ns + dut.T_OUT_MATCH;
+    weak_margin = (dut.VDD - weak_slope * decide_ns) - (dut.VDD - rml_slope * decide_ns);
+    if (dut.VDD - weak_slope * decide_ns < 0.0)
+      weak_margin = -(dut.VDD - rml_slope * decide_ns);
+  end
+
+  // WEAK STACK
+  // The wrapper keeps the defective entry's word as written through the pins.
+  // On a search in which the weak stack is the entry's only missing bit, the
+  // entry is decided here from the margin above instead of by the model.
+  logic [15:0] stored_a = 'x;   // stored 0
+  logic [15:0] stored_b = 'x;   // stored 1
+  logic        weak_alone;
+  logic        weak_active = 1'b0;
+  logic        weak_value = 1'b0;
+
+  always @(posedge clk) begin
+    logic [15:0] misses;
+    logic        weak_hit;
+    if (model_we === 1'b1 && model_addr === entry) begin
+      stored_a = model_wcare & ~model_wdata;
+      stored_b = model_wcare & model_wdata;
+    end else if (model_we === 1'b0 && se === 1'b1) begin
+      misses = (stored_a & model_key) | (stored_b & ~model_key);
+      weak_hit = (kind == WEAK_ONE) ? (stored_b[cell_bit] === 1'b1 && model_key[cell_bit] === 1'b0)
+                                    : (stored_a[cell_bit] === 1'b1 && model_key[cell_bit] === 1'b1);
+      weak_alone = (kind == WEAK_ONE || kind == WEAK_ZERO) && weak_hit
+                   && !$isunknown(misses) && (misses & ~bit_mask) == 16'h0000;
+      fork
+        begin : decide
+          logic alone;
+          alone = weak_alone;
+          #(match_ns);
+          weak_active = alone;
+          weak_value = (weak_margin > dut.V_OFFSET);
+        end
+      join_none
+    end
+  end
+
+  // LATE MATCH
+  // A transport delay, so that no change of match is swallowed.
+  logic [15:0] late_match = 'x;
+
+  always @(model_match)
+    late_match <= #(LATE_NS - match_ns) model_match;
+
+  // UNKNOWN MATCH AFTER THE FIRST SEARCH
+  // The entry's match is X from the first search to the second.
+  int searches = 0;
+
+  always @(posedge clk)
+    if (model_we === 1'b0 && se === 1'b1) searches++;
+
+  // OUTPUT
+  // One expression, so that match has no zero-width glitch.
+  logic [15:0] unknown_entry;
+  logic [15:0] weak_entry;
+
+  assign unknown_entry = entry_mask & 16'bx;
+  assign weak_entry = weak_value ? entry_mask : 16'h0000;
+
+  assign match = (kind == STUCK_MATCH) ? model_match | entry_mask :
+                 (kind == STUCK_MISS) ? model_match & ~entry_mask :
+                 ((kind == WEAK_ONE || kind == WEAK_ZERO) && weak_active) ? (model_match & ~entry_mask) | weak_entry :
+                 (kind == X_FIRST && searches == 1) ? (model_match & ~entry_mask) | unknown_entry :
+                 (kind == LATE_MATCH) ? late_match : model_match;
 
 endmodule

@@ -10,8 +10,10 @@ module tcam_march_reset_tb;
   logic        se, we;
   logic [3:0]  addr;
   logic [15:0] key, wdata, wcare, match;
-  logic        done, pass;
-  logic [3:0]  fail_entry;
+  logic        at_speed = 1'b0;
+  logic        done, pass, fail_multiple;
+  logic [3:0]  fail_entry, fail_element, fail_bit;
+  string       mode = "normal";
 
   logic        pin_se, pin_we;
   logic [3:0]  pin_addr;
@@ -26,8 +28,8 @@ module tcam_march_reset_tb;
 
   // DUT, PIN DELAY AND MACRO
   tcam_march march (
-    .clk, .rst_n, .se, .we, .addr, .key, .wdata, .wcare, .match,
-    .done, .pass, .fail_entry
+    .clk, .rst_n, .at_speed, .se, .we, .addr, .key, .wdata, .wcare, .match,
+    .done, .pass, .fail_entry, .fail_multiple, .fail_element, .fail_bit
   );
 
   assign #1.0 pin_se = se;
@@ -50,7 +52,20 @@ module tcam_march_reset_tb;
       samples++;
       unknown += $isunknown(se) + $isunknown(we) + $isunknown(addr) + $isunknown(key)
                + $isunknown(wdata) + $isunknown(wcare) + $isunknown(done) + $isunknown(pass)
-               + $isunknown(fail_entry);
+               + $isunknown(fail_entry) + $isunknown(fail_multiple) + $isunknown(fail_element)
+               + $isunknown(fail_bit);
+    end
+  end
+
+  // MODE FROM THE COMMAND LINE
+  // At speed the clock keeps its 50 % duty cycle here: the test is of reset.
+  initial begin
+    void'($value$plusargs("mode=%s", mode));
+    if (mode == "normal") at_speed = 1'b0;
+    else if (mode == "at_speed") at_speed = 1'b1;
+    else begin
+      $display("march_error unknown mode %0s", mode);
+      $finish;
     end
   end
 
@@ -72,8 +87,10 @@ module tcam_march_reset_tb;
     end
     repeat (8) @(negedge clk);
 
-    $display("march_reset samples=%0d unknown=%0d done=%b pass=%b fail_entry=%b cycles=%0d",
-             samples, unknown, done, pass, fail_entry, cycles);
+    $display("march_reset mode=%0s samples=%0d unknown=%0d done=%b pass=%b fail_entry=%b ",
+             mode, samples, unknown, done, pass, fail_entry,
+             "fail_multiple=%b fail_element=%b fail_bit=%b cycles=%0d",
+             fail_multiple, fail_element, fail_bit, cycles);
     $finish;
   end
 
