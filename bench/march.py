@@ -19,6 +19,7 @@ STACKS = 512   # 16 entries x 16 bits x 2 compare stacks
 # high phase (ns), and the report it must give: None for a pass, else the
 # failing entry, the multiple-fail flag, the element and the bit. At speed the
 # high phase is the search_time limit, with no capture path in the bench.
+# A stack at half current is decided right, so the march must pass it.
 NORMAL = ("normal", 2.5)
 AT_SPEED = ("at_speed", 3.0)
 
@@ -39,6 +40,7 @@ RUNS = ([("none", 0, 0, NORMAL, None), ("none", 0, 0, AT_SPEED, None)]
            for entry, bit in ((15, 0), (0, 15), (7, 8))]
         + [("weak_zero", entry, bit, NORMAL, failing(entry, 0, "FLIP_ZEROS", bit))
            for entry, bit in ((0, 0), (15, 15))]
+        + [("half_one", 15, 0, NORMAL, None), ("half_one", 15, 0, AT_SPEED, None)]
         + [("key_stuck_one", 0, bit, NORMAL, failing(0, 1, "FLIP_ONES", bit)) for bit in (0, 9)]
         + [("key_stuck_zero", 0, bit, NORMAL, failing(0, 0, "ONES_UP")) for bit in (0, 9)]
         + [("x_first", entry, 0, mode, failing(entry, 0, "ONES_UP"))

@@ -1,8 +1,24 @@
 current_design tcam_march
 
+# MODES
+# normal: match is captured at the next rising edge, 50 % duty cycle.
+# at_speed: match is captured on the falling edge, 3.5 ns after the rising one.
+# The flow itself builds and repairs one merged mode, at_speed with the mode
+# pin left free, which holds every path of both. Sign-off timing reads this
+# file once for each mode, with tcam_mode set before it.
+if {![info exists ::tcam_mode]} {
+  set ::tcam_mode merged
+}
+switch -- $::tcam_mode {
+  normal   { set high_phase 2.5 }
+  at_speed { set high_phase 3.5 }
+  merged   { set high_phase 3.5 }
+  default  { error "unknown mode $::tcam_mode" }
+}
+
 # CLOCK
 # The macro's bench clock, one search or one write a cycle
-create_clock -name clk -period 5.0 [get_ports clk]
+create_clock -name clk -period 5.0 -waveform [list 0.0 $high_phase] [get_ports clk]
 
 # 5% on every cell and net, early and late
 set_timing_derate -early 0.95
@@ -23,10 +39,22 @@ set_output_delay -clock clk -min -0.5 $macro_inputs
 set_input_delay -clock clk -max 3.0 [get_ports {match[*]}]
 set_input_delay -clock clk -min 0.5 [get_ports {match[*]}]
 
-# RESET AND REPORTS
+# RESET, MODE AND REPORTS
 # 1.0 ns each is left to the chip's reset and status logic outside the block
-set_input_delay -clock clk 1.0 [get_ports rst_n]
-set_output_delay -clock clk 1.0 [get_ports {done pass fail_entry[*]}]
+set_input_delay -clock clk 1.0 [get_ports {rst_n at_speed}]
+set_output_delay -clock clk 1.0 [get_ports {done pass fail_entry[*] fail_multiple fail_element[*] fail_bit[*]}]
+
+# MODE PIN
+# The falling-edge capture of match is used only at speed.
+switch -- $::tcam_mode {
+  normal {
+    set_case_analysis 0 [get_ports at_speed]
+    set_false_path -from [get_ports {match[*]}] -fall_to [get_clocks clk]
+  }
+  at_speed {
+    set_case_analysis 1 [get_ports at_speed]
+  }
+}
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]

@@ -45,24 +45,44 @@ def antenna_violations(check_log):
 
 # TIMING
 
-def worst_slack(sta_log):
+MODES = ("normal", "at_speed")
+VIEWS = ("slow", "fast")
+
+
+def worst_slack(sta_log, mode):
     problems = re.findall(r"^(?:Warning|Error)\b.*$", sta_log, re.MULTILINE)
     if problems:
         raise FlowError(f"the timing session reported: {problems[0]}")
+    logged_mode = single(r"^MODE (\S+)$", sta_log, "mode")
+    if logged_mode != mode:
+        raise FlowError(f"the {mode} timing session was run in {logged_mode} mode")
     missing = int(single(r"^unannotated loaded drivers (\d+)$", sta_log, "parasitic annotation"))
     if missing:
         raise FlowError(f"{missing} loaded drivers have no parasitics")
     slacks = []
     for label, check in (("SETUP", "max"), ("HOLD", "min")):
         text = single(rf"^{label}\nworst slack {check} (\S+)$", sta_log, f"{label.lower()} slack")
-        try:
-            value = float(text)
-        except ValueError:
-            raise FlowError(f"{label.lower()} slack is not a number: {text}") from None
-        if not math.isfinite(value):
-            raise FlowError(f"{label.lower()} slack is {text}: no constrained path")
-        slacks.append(value)
+        slacks.append(number(text, f"{label.lower()} slack"))
+
+    # The falling-edge capture is timed at speed and a false path in normal mode.
+    falling = single(r"^FALLING CAPTURE (none|slack \S+)$", sta_log, "falling-edge capture")
+    if mode == "normal" and falling != "none":
+        raise FlowError(f"the falling-edge capture is timed in normal mode ({falling})")
+    if mode == "at_speed":
+        if falling == "none":
+            raise FlowError("the falling-edge capture is not timed at speed")
+        number(falling.split()[1], "falling-edge capture slack")
     return min(slacks)
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FlowError(f"{what} is not a number: {text}") from None
+    if not math.isfinite(value):
+        raise FlowError(f"{what} is {text}: no constrained path")
+    return value
 
 
 # SUMMARY
@@ -85,12 +105,15 @@ def main(run):
     violations = route_violations(read(orfs / "logs" / DESIGN / "5_2_route.log"),
                                   read(orfs / "reports" / DESIGN / "5_route_drc.rpt"))
     violations += antenna_violations(read(run / "final_antennas.log"))
-    slow = worst_slack(read(run / "sta_slow.log"))
-    fast = worst_slack(read(run / "sta_fast.log"))
+    slacks = {(mode, view): worst_slack(read(run / f"sta_{mode}_{view}.log"), mode)
+              for view in VIEWS for mode in MODES}
     print(summary(read(orfs / "logs" / DESIGN / "6_report.json"), read(run / "flow_time.txt")))
     print(f"violations = {violations}")
-    print(f"slack_slow_ns = {slow:.4f}")
-    print(f"slack_fast_ns = {fast:.4f}")
+    for view in VIEWS:
+        print(f"slack_{view}_ns = {min(slacks[mode, view] for mode in MODES):.4f}")
+    for view in VIEWS:
+        for mode in MODES:
+            print(f"slack_{view}_{mode}_ns = {slacks[mode, view]:.4f}")
 
 
 if __name__ == "__main__":

@@ -35,13 +35,15 @@ results=$WORK_HOME/results/sky130hd/tcam_march/base
 (cd "$run" && openroad -no_init -no_splash -exit -threads 2 \
     -log "$run/final_antennas.log" "$root/flow/antennas.tcl" > /dev/null)
 
-# One corner a session, each with its own view from config.mk
+# One mode and one corner a session, each corner with its own view from config.mk
 for corner in slow fast; do
   name=${corner^^}_LIB_FILES
   lib=$(cd "$run" && make --no-print-directory -f "$FLOW_HOME/Makefile" "print-$name" | sed -n "s/^$name: //p")
   [ -f "$lib" ] || { echo "flow: no $corner Liberty view ($lib)" >&2; exit 1; }
-  (cd "$run" && STA_LIB=$lib STA_RESULTS=$results \
-      sta -no_init -no_splash -exit "$root/flow/sta.tcl" > "$run/sta_$corner.log" 2>&1)
+  for mode in normal at_speed; do
+    (cd "$run" && STA_LIB=$lib STA_RESULTS=$results STA_MODE=$mode \
+        sta -no_init -no_splash -exit "$root/flow/sta.tcl" > "$run/sta_${mode}_$corner.log" 2>&1)
+  done
 done
 
 python3 "$root/flow/results.py" "$run"

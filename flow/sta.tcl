@@ -4,8 +4,10 @@ link_design tcam_march
 read_spef $::env(STA_RESULTS)/6_final.spef
 
 set ::clock_tree_built 1
+set ::tcam_mode $::env(STA_MODE)
 read_sdc $::env(TCAM_ROOT)/flow/constraint.sdc
 check_setup -verbose
+puts "MODE $::tcam_mode"
 
 # PARASITICS
 # Drivers left open by synthesis (a half adder's unused sum) and the tree's
@@ -41,3 +43,13 @@ puts "SETUP"
 report_worst_slack -max -digits 4
 puts "HOLD"
 report_worst_slack -min -digits 4
+
+# FALLING-EDGE CAPTURE
+# Timed at speed and a false path in normal mode, so its paths must be there
+# in the one and absent in the other.
+set falling [find_timing_paths -path_delay max -fall_to [get_clocks clk] -group_path_count 1]
+if {[llength $falling] == 0} {
+  puts "FALLING CAPTURE none"
+} else {
+  puts "FALLING CAPTURE slack [format %.4f [get_property [lindex $falling 0] slack]]"
+}

@@ -218,10 +218,14 @@ module tcam_march (
   // CAPTURE
   // match arrives 3.0 ns after the rising edge. In normal mode it goes straight
   // into a register at the next rising edge. At speed it is taken on the
-  // falling edge, so the high phase set by the tester bounds the search time.
+  // falling edge, so the high phase set by the tester bounds the search time,
+  // and moved to a register of its own at the next rising edge. The mode is
+  // chosen after both registers, because a mux between the falling and the
+  // rising edge leaves too little of the 1.5 ns low phase at the slow corner.
   logic [15:0] falling_match;
   logic        check_valid;
   logic [15:0] check_match;
+  logic [15:0] check_falling;
   logic [15:0] check_expected;
   logic [3:0]  check_element;
   logic [3:0]  check_bit;
@@ -233,12 +237,14 @@ module tcam_march (
     if (!rst_n) begin
       check_valid <= 1'b0;
       check_match <= 16'h0000;
+      check_falling <= 16'h0000;
       check_expected <= 16'h0000;
       check_element <= INIT_ZERO;
       check_bit <= 4'd0;
     end else begin
       check_valid <= taken_valid;
-      check_match <= at_speed ? falling_match : match;
+      check_match <= match;
+      check_falling <= falling_match;
       check_expected <= expected;
       check_element <= taken_element;
       check_bit <= taken_bit;
@@ -248,6 +254,7 @@ module tcam_march (
   // COMPARE
   // An entry fails unless its difference is surely 0, so an unknown match bit
   // fails that entry in simulation instead of passing it or naming entry 0.
+  logic [15:0] captured;
   logic [15:0] difference;
   logic [15:0] failed;
   logic        agree;
@@ -255,7 +262,8 @@ module tcam_march (
   logic [3:0]  lowest;
 
   always_comb begin
-    difference = check_match ^ check_expected;
+    captured = at_speed ? check_falling : check_match;
+    difference = captured ^ check_expected;
     for (int i = 0; i < 16; i++)
       failed[i] = (difference[i] !== 1'b0);
 

@@ -23,8 +23,10 @@ module tcam_defect (
   localparam logic [3:0] KEY_STUCK_ZERO = 4'd8;
   localparam logic [3:0] X_FIRST        = 4'd9;   // match unknown after the first search
   localparam logic [3:0] LATE_MATCH     = 4'd10;  // every match changes 3.3 ns after the edge
+  localparam logic [3:0] HALF_ONE       = 4'd11;  // stored-1 stack at half current, not a defect
 
   localparam real WEAK_SHARE = 0.25;   // of a one-bit miss's current
+  localparam real HALF_SHARE = 0.5;
   localparam real LATE_NS = 3.3;
 
   logic        model_we;
@@ -91,17 +93,25 @@ module tcam_defect (
 
   // TIMING FROM THE MODEL'S PARAMETERS
   // The replica falls at half a one-bit miss's current and the latches decide
-  // T_SAE after it trips. A weak stack alone on a line falls at WEAK_SHARE of
-  // that current, and is read against the replica at the decision.
+  // T_SAE after it trips. A weak stack alone on a line falls at its share of
+  // that current, and is read against the replica at the decision. A stack at
+  // half current falls as fast as the replica on a smaller line, so it is
+  // still read as a miss.
+  logic        weak_kind;
+  logic        stored_one;
   real rml_slope;      // V per ns
   real weak_slope;
   real decide_ns;      // search lines to the decision
   real match_ns;       // clock edge to match
   real weak_margin;    // ml - rml at the decision, weak stack alone
 
+  assign weak_kind = (kind == WEAK_ONE || kind == WEAK_ZERO || kind == HALF_ONE);
+  assign stored_one = (kind == WEAK_ONE || kind == HALF_ONE);
+
   initial begin
+    #0.01;
     rml_slope = dut.I_MISS / 2.0 / dut.C_RML * 1e-9;
-    weak_slope = WEAK_SHARE * dut.I_MISS / dut.C_ML * 1e-9;
+    weak_slope = (kind == HALF_ONE ? HALF_SHARE : WEAK_SHARE) * dut.I_MISS / dut.C_ML * 1e-9;
     decide_ns = (dut.VDD - dut.V_TRIP) / rml_slope + dut.T_SAE;
     match_ns = dut.T_CLK_SL + decide_ns + dut.T_OUT_MATCH;
     weak_margin = (dut.VDD - weak_slope * decide_ns) - (dut.VDD - rml_slope * decide_ns);
@@ -127,9 +137,9 @@ module tcam_defect (
       stored_b = model_wcare & model_wdata;
     end else if (model_we === 1'b0 && se === 1'b1) begin
       misses = (stored_a & model_key) | (stored_b & ~model_key);
-      weak_hit = (kind == WEAK_ONE) ? (stored_b[cell_bit] === 1'b1 && model_key[cell_bit] === 1'b0)
+      weak_hit = stored_one ? (stored_b[cell_bit] === 1'b1 && model_key[cell_bit] === 1'b0)
                                     : (stored_a[cell_bit] === 1'b1 && model_key[cell_bit] === 1'b1);
-      weak_alone = (kind == WEAK_ONE || kind == WEAK_ZERO) && weak_hit
+      weak_alone = weak_kind && weak_hit
                    && !$isunknown(misses) && (misses & ~bit_mask) == 16'h0000;
       fork
         begin : decide
@@ -167,7 +177,7 @@ module tcam_defect (
 
   assign match = (kind == STUCK_MATCH) ? model_match | entry_mask :
                  (kind == STUCK_MISS) ? model_match & ~entry_mask :
-                 ((kind == WEAK_ONE || kind == WEAK_ZERO) && weak_active) ? (model_match & ~entry_mask) | weak_entry :
+                 (weak_kind && weak_active) ? (model_match & ~entry_mask) | weak_entry :
                  (kind == X_FIRST && searches == 1) ? (model_match & ~entry_mask) | unknown_entry :
                  (kind == LATE_MATCH) ? late_match : model_match;
 

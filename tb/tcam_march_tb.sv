@@ -78,6 +78,7 @@ module tcam_march_tb;
     else if (defect == "key_stuck_zero") kind = 4'd8;
     else if (defect == "x_first") kind = 4'd9;
     else if (defect == "late_match") kind = 4'd10;
+    else if (defect == "half_one") kind = 4'd11;
     else begin
       $display("march_error unknown defect %0s", defect);
       $finish;
