@@ -28,13 +28,15 @@ module tcam_march_tb;
   int          cycles = 0;
 
   // CLOCK
-  // Rising edges at 2.5 ns and every period after, whatever the high phase.
+  // Rising edges at 2.5 ns and every period after, whatever the high phase,
+  // which is read from the command line before the first edge.
   initial begin
-    #0.001;
+    #(PERIOD / 2.0);
     forever begin
-      #(PERIOD / 2.0 - 0.001) clk = 1'b1;
-      #(high) clk = 1'b0;
-      #(PERIOD / 2.0 - high + 0.001);
+      clk = 1'b1;
+      #(high);
+      clk = 1'b0;
+      #(PERIOD - high);
     end
   end
 

@@ -230,6 +230,7 @@ def test_runs_hold_the_planted_cases():
     runs = {(defect, entry, bit, mode[0]): expected for defect, entry, bit, mode, expected in march.RUNS}
     assert runs[("weak_one", 15, 0, "normal")] == march.failing(15, 0, "FLIP_ONES", 0)
     assert runs[("late_match", 0, 0, "normal")] is None
+    assert runs[("half_one", 15, 0, "normal")] is None
     assert runs[("late_match", 0, 0, "at_speed")]["multiple"] == 1
     assert any(defect == "key_stuck_one" and expected["multiple"] == 1 for defect, _, _, _, expected in march.RUNS)
     assert any(defect == "x_first" and expected["entry"] != 0 for defect, _, _, _, expected in march.RUNS)
