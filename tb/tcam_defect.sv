@@ -95,8 +95,8 @@ module tcam_defect (
   // The replica falls at half a one-bit miss's current and the latches decide
   // T_SAE after it trips. A weak stack alone on a line falls at its share of
   // that current, and is read against the replica at the decision. A stack at
-  // half current falls as fast as the replica on a smaller line, so it is
-  // still read as a miss.
+  // half current draws the replica's own current from a smaller line, so it
+  // falls faster than the replica and is still read as a miss.
   logic        weak_kind;
   logic        stored_one;
   real rml_slope;      // V per ns
@@ -138,7 +138,7 @@ module tcam_defect (
     end else if (model_we === 1'b0 && se === 1'b1) begin
       misses = (stored_a & model_key) | (stored_b & ~model_key);
       weak_hit = stored_one ? (stored_b[cell_bit] === 1'b1 && model_key[cell_bit] === 1'b0)
-                                    : (stored_a[cell_bit] === 1'b1 && model_key[cell_bit] === 1'b1);
+                            : (stored_a[cell_bit] === 1'b1 && model_key[cell_bit] === 1'b1);
       weak_alone = weak_kind && weak_hit
                    && !$isunknown(misses) && (misses & ~bit_mask) == 16'h0000;
       fork
