@@ -8,6 +8,9 @@ the specification, also without simulation, and were then run on the slice.
 D1 to D5 came from a reading of the drawn-core, model and logic plan, also
 without simulation. The rows after them are cases found while the core was
 drawn, the corners were closed and the model and the self-test were built.
+C1 to C4, V1 to V5 and I1 to I3 came from a review of the landed macro with
+scratch copies of its benches, and B1 and B5 from a reading of the plan for
+the work beyond the specification, without simulation.
 
 .. list-table::
    :header-rows: 1
@@ -290,3 +293,95 @@ drawn, the corners were closed and the model and the self-test were built.
        compared a cycle later, and the sequencer's next-state flags are
        registered in the write slot, which comes before every step.
      - rows flow_slack_slow, flow_slack_fast and flow_violations
+   * - C1
+     - The other 15 sense amplifiers are schematic, so ``rml`` lacked the
+       input routes that 15 drawn entries add (about 33 fF against 73 fF).
+       A scratch copy of the search bench with them read 2.628 ns at ss
+       against 2.265 ns.
+     - high
+     - Until the sense column is drawn, ``rml`` carries 15 routes of
+       2.22 fF and every other ``ml`` one, the sum of the ``ml`` net's
+       capacitors in the core's extraction (the ``rml`` route is its
+       matched mirror image). Every row was signed again with them. A test
+       keeps ``tcam_sense_slice`` equal to ``tcam_sa`` and ``tcam_mlpre``
+       device for device, and another holds the typed 2.22 fF to the
+       extraction within 5 %.
+     - ``search`` at every corner (rows search_time, told_apart and every
+       other slice row); ``tests/test_sense_devices.py``
+   * - C3
+     - The replica is a timer, and the wire-load crossing scaled its wiring
+       together with the match lines', never alone.
+     - medium
+     - A deck parameter ``rml_wire`` scales the replica's wire estimate
+       and its 15 routes alone. At ss (extracted core) search read
+       2.472 ns at x0.7 and 2.788 ns at x1.3, and the precharge 1.031 ns at
+       x1.3, over the plan's 1.0 ns (budget_precharge in
+       ``signoff/pending``).
+     - ``make crossings`` (ss, ``rml_wire`` 0.7 and 1.3); the two runs by
+       hand recorded in the README
+   * - V1
+     - No search gave bit 0 a one-bit miss, nor entry 15's stored-1 stacks
+       or entry 0's stored-0 stacks: 62 of 512 compare stacks untested,
+       the critical one among them.
+     - high
+     - Flipped-bit elements after the all-1 and all-0 elements, each
+       flipped search after a matching one. The testbench counts from the
+       pins the stacks given a one-bit miss, and a count under 512 is a
+       failure.
+     - ``march`` (512 of 512; a quarter-current stack at entry 15 bit 0
+       and at four other places, each reported at its entry, element and
+       bit); row march
+   * - V2
+     - The self-test captured ``match`` at the next rising edge, so a macro
+       answering at 3.1 or 4.4 ns passed it.
+     - high
+     - An ``at_speed`` pin captures ``match`` on the falling edge, so the
+       tester's high phase bounds the search time.
+     - ``march`` (a late ``match`` at 3.311 ns passes in normal mode and
+       fails at speed with a 3.0 ns high phase); flow rows in both modes
+   * - V4
+     - An X on ``match`` named entry 0 as failing, and a column fault or a
+       late output was reported as one entry.
+     - medium
+     - Each entry's difference is compared with ``!== 1'b0``; the report
+       adds ``fail_multiple``, ``fail_element`` and ``fail_bit``.
+     - ``march`` with an X on ``match`` after the first search, and one
+       column's search line stuck at 1 and at 0
+   * - B1
+     - A falling-edge capture timed in the flow's single 50 % mode needs
+       ``match`` at 2.5 ns against its 3.0 ns input delay, and a stack at
+       half current decides right at every corner, so a march row built on
+       it fails on a correct self-test.
+     - high
+     - Each mode is timed alone: at speed with a 3.5 ns high phase, and in
+       normal mode with the falling capture a false path. The falling
+       capture has its own rising-edge register before the mode is chosen.
+       The weak stack is planted at a quarter current; a half-current stack
+       must pass, and the datasheet lists it as not testable.
+     - flow rows (worse of both modes, each mode's slack printed);
+       ``march`` (``half_one`` passes in both modes)
+   * - I1
+     - ``make demo`` was killed twice by the kernel on a loaded machine:
+       one slice run holds about 2.4 GB, and signoff prints only "exit code
+       -9".
+     - medium
+     - ``bench/peak_memory.csv`` (``make memory``) records each bench's
+       peak, and ``.ci/run`` sets signoff's job count from it so that the
+       runs at once stay within 20 GB. The README states both.
+     - ``.ci/run`` (prints the job count); ``tests/test_memory.py``
+   * - I2
+     - No earliest ``match`` change, pin capacitance, load table, write,
+       idle or static power, or table of views, so an integrator could not
+       close hold at the capture register or budget power.
+     - medium
+     - ``make integration`` runs one bench for each figure and rewrites the
+       datasheet's integration section and its pin timing diagram.
+     - ``make integration`` (``tools/integration.py``,
+       ``bench/integration.toml``); ``tests/test_integration.py``
+   * - I3
+     - The offset histogram drew the 20 mV sigma limit on the per-sample
+       axis, so about 19 samples seemed to break it.
+     - low
+     - The limit is drawn as the normal curve of a 20 mV sigma about the
+       mean, beside the measured sigma's curve.
+     - ``make plots``

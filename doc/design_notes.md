@@ -23,6 +23,8 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **Extraction took most of the energy margin.** The first extracted core raised energy at tt from 38.12 to 39.67 fJ/bit, against 40, because each slice's `ml`, `dp`, `dn`, outputs and tail gained about 10 fF of wiring (the quad's crossings are longer than a side-by-side pair's). Halving the output latch's last two stages (it toggles in every missing row of the energy count) brought it to 38.98 fJ/bit for 8 ps of search time at ss.
 - **The replica got slower.** The replica row's `rml` buses add about 10 fF, and the slice's wiring slows the latch: search at ss went from 2.02 ns on the schematic to 2.26 ns extracted, still inside 3 ns. The one-bit-miss margin at ss grew from 275 to 312 mV because `rml` falls later.
 
+- **The slice lacked the routes of 15 drawn entries.** With the other 15 sense amplifiers schematic, `rml` carried none of their input routes. Each is 2.22 fF in the core's extraction (the sum of the `ml` net's capacitors, and the `rml` route is its matched mirror image), so `rml` gained 33 fF and each other `ml` 2.22 fF. Search at ss went from 2.265 to 2.631 ns and at tt from 1.450 to 1.680 ns, and the one-bit-miss margin at ss from 312 to 398 mV, because `rml` falls later (`search`, extracted core). Energy at tt rose from 38.98 to 39.32 fJ/bit, all of it in the replica (0.45 to 0.53 pJ): the other rows' routes repeat in the critical row, which already carries its own. The routes are plain capacitors to `vss`; their coupling to `rml` and `sae_n`, 0.30 and 0.36 fF each in the extraction, is left to the drawn sense column.
+
 ## Model
 
 - **The first cut of the model read 1.400 ns against 1.450 ns at tt.** The block decks held the two real sense amplifiers' inputs at fixed levels guessed for `sae`, 0.15 ns after the trip. They now fall as the lines deck found the lines falling, timed so that the replica crosses its trip level as `trip` crosses half swing. The model then read 1.379 ns at tt (4.9 % under the transistor slice) and 2.148 ns at ss (`model` bench, one corner each, extracted core in every block deck).
@@ -51,6 +53,10 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **`discriminate` carried the write path.** Its two decisions never write, so it now runs on `tcam_slice_search`, the slice without write and word-line drivers (word lines held at `vss`), In the CI run of commit 24cc20f (fresh clone, 8 cores, extracted core) its 100 samples at ss took 32.2 CPU minutes of ngspice analysis, 19 s a sample. The 42 s of a sample with the write path (above) was timed on the schematic before the core was drawn, so the two are not of the same circuit, and what the smaller slice saves alone was not measured.
 
 - **CI went over its 30 minutes again once the model, the self-test and their faults were in.** The first whole run of this work (1375b03) took 1,893 s: the spec group 1,215 s and the six faults 637 s, which signoff runs after the spec group, all at once but each with one job, so that a fault's corners run one after another. The swapped write bit lines were then aimed at no_false_miss (one `leakage` run at ff) instead of `function` at tt, and the minimum sae pull-down's rerun of `search` at five corners was left out, since the minimum search-line driver already fails search_time there. The next run (e1c3eb7) still took 2,058 s: every old bench took more CPU than in the run before (`pattern` 55.8 CPU minutes against 47.1 and, a session earlier, 37.1, with the same circuit and deck), and the minimum search-line driver's rerun of `search` at five corners, one after another, took 648 of the faults' 650 s. A shorter `pattern` deck (its 68 cycles take about 12 minutes a corner, and signoff starts its five runs only after the 200 mismatch samples) is the change left to try; it stays in `signoff/pending` as ci_time.
+
+- **The search-only slice had no operating point.** Moving `search` onto `tcam_slice_search` left the word lines of the loads and their wire estimates on nets that nothing drove, and the operating point failed (a singular matrix at `wl0`), so the transient began from a wrong state and 52 outputs were wrong. `discriminate` had not shown it because it starts with `uic`. The search-only slice now has no word-line nets at all. On it, `search` at tt printed every figure as on the whole slice, in 44.8 s of analysis against 66.8 s.
+- **CI time on a smaller machine.** A fresh clone took 47 minutes and 282 CPU minutes on a review machine, so a 2-core machine would miss CI's 120 minutes. `pattern` now writes two words, each position a care bit in one and X in the other (34 cycles against 68, 174 s at tt against about 670 s a corner in the last CI run); each position misses on one of its two stacks there, and bit 0's other stack is missed by the search, discriminate and leakage benches. `function` writes five column entries (0, 3, 5, 10, 12, so every address bit is written at both levels) instead of 15. `discriminate` steps at most 50 ps, as the other counting benches do: without mismatch at ss its one-bit-miss margin moved from 397.9 to 391.5 mV and it took 9.3 s of analysis against 17.3 s. `search` runs on the search-only slice. The job count comes from the recorded peak memory of each bench (`bench/peak_memory.csv`).
+- **A static current read 5 ns after a write was negative.** The integration deck first read the static current at the end of an idle cycle, 10 ns after a write, and the 31 cells' supply read -0.02 uA at tt while the floating bit lines settled. The clock now stops after the last edge and the current is read 30 to 40 ns later.
 
 ## Energy
 
