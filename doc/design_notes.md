@@ -31,6 +31,11 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **The minimum search-line driver tripped after the lines deck's evaluation had ended.** Its slow `rsl` put the trip at 1.37 ns after `rsl`, past the 2 ns that `eval` was held high, so `trip` never reached 90 % and the deck failed. Evaluation now lasts 3.5 ns. With the fault planted, the model reads 3.139 ns at ss against 3.0 ns, and the transistor slice 3.26 ns.
 - **A late `sae` runs the model's lines down to `vss`.** With the `sae` driver's pull-down at minimum width, `trip` to `sae_n` takes 0.62 ns at ss instead of 0.17 ns. The transistor slice still decides right, in 3.10 ns, because a compare stack's current falls away as its line approaches `vss`. The model's lines fall at a constant current, so the replica and a missing line both reach 0 V before `sae` and the model leaves the latch undecided. The model bench counts such outputs (`wrong_outputs`), which fail the project's row model_function, and prints no search time for that corner. We kept the linear discharge, because in the design as built the replica is still 0.3 V or more above `vss` at `sae` at every corner (the offset bench's levels from `search`).
 
+## Self-test
+
+- **The at-speed capture through a mux missed setup at the slow view by 0.211 ns.** The falling-edge capture of `match` went through a `mux2_4` into the compare register within the 1.5 ns low phase (clock to output 0.62 ns, mux 0.63 ns, setup 0.36 ns and 0.15 ns of inverted-clock latency). The falling capture is now moved into a register of its own at the next rising edge, and the mode is chosen in the compare, a rising-to-rising path. The worst slack became +0.077 ns at the slow view (`bash flow/run.sh`).
+- **The dead-word-line defect wrote the model's internal storage.** It broke as soon as the model's internals changed. The stale all-0 word is now written through the model's own pins during reset, and the entry's later writes are dropped.
+
 ## Control
 
 - **Input latches stopped following their inputs.** A long-channel static keeper (0.42/1.0 um) beat the minimum pass gate. The keeper is now a clocked feedback inverter, on only while the latch is closed.
