@@ -251,17 +251,33 @@ The lines fall at a constant current, where a compare stack's current falls away
 |---|---|---|
 | `clk` | in | the macro's clock |
 | `rst_n` | in | asynchronous reset, active low |
+| `at_speed` | in | 1 captures `match` on the falling edge of `clk`, 0 at the next rising edge |
 | `se`, `we`, `addr[3:0]`, `key[15:0]`, `wdata[15:0]`, `wcare[15:0]` | out | to the macro's pins |
 | `match[15:0]` | in | from the macro |
 | `done` | out | the test has ended |
 | `pass` | out | with `done`, no failure was found |
-| `fail_entry[3:0]` | out | with `done` and not `pass`, the first failing entry |
+| `fail_entry[3:0]` | out | with `done` and not `pass`, the lowest entry whose output differed or was unknown |
+| `fail_multiple` | out | two or more entries failed in that search |
+| `fail_element[3:0]` | out | the march element of the failure, 0 to 9 in the order below |
+| `fail_bit[3:0]` | out | the flipped or walking X bit of the failing search, else 0 |
 
-Each entry is written in one cycle and searched in the next. The march elements are all 0 written upward, all 1 upward, all 0 downward, the checkerboard and its inverse upward, each entry's own address word upward, and a walking X over 0 upward and over 1 downward. `match` is registered as it arrives and compared with the expected vector a cycle later. A clean run takes 1,220 cycles.
+Each entry is written in one cycle and searched in the next. The march elements are all 0 written upward, all 1 upward, each bit of all 1 flipped in turn, all 0 downward, each bit of all 0 flipped in turn, the checkerboard and its inverse upward, each entry's own address word upward, and a walking X over 0 upward and over 1 downward. In the flipped-bit elements every flipped search follows a search that every entry matches, so each of the 512 compare stacks is given a one-bit miss and every decision is a transition of `match`. `match` is registered as it arrives and compared with the expected vector a cycle later, and an entry fails when its difference is not 0, so an unknown output fails too. A clean run takes 1,284 cycles.
 
-Its testbench runs the self-test on the model, clean and with one planted defect at a time (a stuck match, a stuck miss and a dead word line at entries 0, 3, 10 and 15, and a cell that cannot store X at four places), and a reset test. In R1 every report was right and no output was unknown after reset.
+With `at_speed` high, `match` is captured on the falling edge of `clk`, so a tester can set the high phase to the search time and screen a slow replica, `sae` driver or output path. The falling capture is moved into a register of its own at the next rising edge before the mode is chosen.
 
-The PDK's stock OpenROAD flow takes the self-test alone on sky130hd at the 5 ns clock, with a slow view (ss, -40 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) and a 5 % derate. The macro's pins set the port delays: the outputs to the macro must be steady from 0.3 ns before to 0.5 ns after the edge, and `match` arrives at most 3.0 ns after it. In R1 the routed block had 926 cells with taps and 7,789 um² of cells in a core of 14,589 um², no routing or antenna violation, and a worst slack of 0.107 ns at the slow view and 0.057 ns at the fast view, timed with its extracted parasitics one view at a time. The flow took 209 s of wall time and 265 s of CPU on 2 cores. Its own `make lvs` is not run, and its GDS is not checked for DRC.
+A compare stack that draws half of a one-bit miss's current is not detected. It draws the replica's own current from a line lighter than the replica, so its line still falls faster than the replica's and is decided right at every corner (the model reads it 618 mV under `rml` at the decision at tt). No march can tell it from a good stack. A stack at a quarter of a one-bit miss's current reads as a match (279 mV over `rml` at tt) and fails the march at its entry and bit.
+
+Its testbench runs the self-test on the model, clean in both modes and with one planted defect at a time, and a reset test in both modes that counts every unknown output:
+
+- a stuck match, a stuck miss and a dead word line at entries 0, 3, 10 and 15, and a cell that cannot store X at four places;
+- a quarter-current stack at five places (entry 15 bit 0 stored 1 among them), and a half-current stack, which must pass, in both modes;
+- one column's search line stuck at 1 and at 0, in columns 0 and 9;
+- an X on `match` after the first search;
+- a late `match`, changing 3.311 ns after the edge, which must pass in normal mode and fail at speed with a 3.0 ns high phase (the search_time limit, with no capture path in the bench).
+
+Every report was right, 512 of 512 stacks were given a one-bit miss and no output was unknown after reset (`python3 bench/march.py` at 701a620 to b4b532e, on the model with its tt parameters).
+
+The PDK's stock OpenROAD flow takes the self-test alone on sky130hd at the 5 ns clock, with a slow view (ss, -40 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) and a 5 % derate. The macro's pins set the port delays: the outputs to the macro must be steady from 0.3 ns before to 0.5 ns after the edge, and `match` arrives at most 3.0 ns after it. Each mode is timed on its own with case analysis on `at_speed`: normal mode at a 50 % duty cycle with the falling capture a false path, and at-speed mode with a 3.5 ns high phase. The flow builds and repairs the block in a merged mode that holds the paths of both. In a run of `bash flow/run.sh` at dfda585 the routed block had 1,236 cells with taps and 10,767 um² of cells in a core of 20,104 um², no routing or antenna violation, and a worst slack of 0.077 ns at the slow view and 0.075 ns at the fast view in both modes (a hold of `match` into its register), with the falling capture at +0.483 ns and +0.567 ns. The flow took 152 s of wall time and 216 s of CPU on 2 cores. Its own `make lvs` is not run, and its GDS is not checked for DRC.
 
 ## Layout
 
