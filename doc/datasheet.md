@@ -279,6 +279,20 @@ Every report was right, 512 of 512 stacks were given a one-bit miss and no outpu
 
 The PDK's stock OpenROAD flow takes the self-test alone on sky130hd at the 5 ns clock, with a slow view (ss, -40 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) and a 5 % derate. The macro's pins set the port delays: the outputs to the macro must be steady from 0.3 ns before to 0.5 ns after the edge, and `match` arrives at most 3.0 ns after it. Each mode is timed on its own with case analysis on `at_speed`: normal mode at a 50 % duty cycle with the falling capture a false path, and at-speed mode with a 3.5 ns high phase. The flow builds and repairs the block in a merged mode that holds the paths of both. In a run of `bash flow/run.sh` at dfda585 the routed block had 1,236 cells with taps and 10,767 um² of cells in a core of 20,104 um², no routing or antenna violation, and a worst slack of 0.077 ns at the slow view and 0.075 ns at the fast view in both modes (a hold of `match` into its register), with the falling capture at +0.483 ns and +0.567 ns. The flow took 152 s of wall time and 216 s of CPU on 2 cores. Its own `make lvs` is not run, and its GDS is not checked for DRC.
 
+## Views
+
+| view | file | what it is |
+|---|---|---|
+| schematic netlists | `spice/tcam_*.spice` | one hand-written subcircuit a block, on the PDK's `nfet_01v8` and `pfet_01v8`, with junction areas |
+| array netlist | `spice/tcam16x16.spice` | the whole 16 x 16 macro behind its pins, typed out by `tools/gen_netlists.py` from the blocks; estimated wire loads, and the 15 undrawn sense amplifiers' input routes as capacitors |
+| simulated slice | `spice/tcam_slice.spice` | the critical word and column with the rest as loads (`tcam_slice`), and the same without the write path (`tcam_slice_search`); generated, used by every bench |
+| drawn core | `layout/tcam_sense.py` | writes `build/gds/tcam_sense.gds` (not shipped in the repository); `signoff extract signoff/tcam_sense.toml tcam_sense` gives its C-only extracted netlist |
+| real-number model | `model/tcam16x16.sv` | SystemVerilog model of the whole array behind the macro's pins, timed per corner by the `model` bench |
+| self-test | `rtl/tcam_march.sv` | synthesisable march self-test with its testbenches in `tb/` |
+| self-test flow | `flow/` | the PDK's stock OpenROAD flow on sky130hd, with the SDC of both modes |
+
+There is no LEF, Liberty or abstract view of the macro yet, and no GDS of anything but the sense core.
+
 ## Layout
 
 ![tcam_sense layout](tcam_sense_layout.png)
