@@ -16,6 +16,7 @@ LAYERS = {
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
+    "met1_pin": (68, 16), "met2_pin": (69, 16), "met3_pin": (70, 16),
 }
 
 # RULES (um)
@@ -26,6 +27,11 @@ CONTACT = 0.17         # licon and mcon
 END = 0.125            # diffusion beyond the centre of an end contact
 ENDCAP = 0.13
 WIRE = 0.14            # met1 and met2 signal width
+GRID = 0.005           # manufacturing grid, for labels and pins
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
 
 
 class Core:
@@ -44,8 +50,11 @@ class Core:
     def centred(self, layer, x, y, width, height):
         self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
-    def label(self, layer, text, x, y):
-        self.labels.append((layer, text, x, y))
+    def pin(self, metal, text, x, y, width, height):
+        """A port: its label and a pin shape of the same metal, both on the grid."""
+        x, y = snap(x), snap(y)
+        self.labels.append((f"{metal}_label", text, x, y))
+        self.centred(f"{metal}_pin", x, y, snap(width), snap(height))
 
     # WIRES AND CUTS
     def wire(self, tag, layer, x1, y1, x2, y2, width=WIRE):
@@ -286,14 +295,15 @@ def draw_replica(core, y0):
     core.mcon(-0.7, r1 + 0.21)
     core.mcon(-0.7, r0 + 0.5)
     core.wire(None, "met1", -0.7, r1 + 0.21, -0.7, r0 + 0.5)
-    core.label("met1_label", "trip", -0.7, (r1 + r0) / 2)
-    core.label("met1_label", "rsl", 2.85, pads)
+    core.pin("met1", "trip", -0.7, (r1 + r0) / 2, WIRE, 0.3)
+    core.pin("met1", "rsl", 2.85, pads, 0.23, 0.23)
     core.wire(None, "met1", 2.85, pads, 2.85, pads - 0.25, 0.23)
     return {"r0": r0, "spine": spine, "rails": rails, "stack_vddr": (2.25, pads)}
 
 
 # ISLAND ROWS
 QUAD_PITCH = 2.38                    # lower to upper row of the input quad
+EDGE = 4.1                           # outer edge of the taps and of the output pins
 
 
 def draw_island(core, tree, replica_info):
@@ -306,7 +316,7 @@ def draw_island(core, tree, replica_info):
              [(-1.75, 0.42), (-1.05, 0.5), (-0.35, 0.42), (0.35, 0.42), (1.05, 0.5), (1.75, 0.42)])
     rail = y_n + 1.0
     core.tap("p", -4.1, 4.1, rail)
-    core.label("met1_label", "vss", -3.0, rail)
+    core.pin("met1", "vss", -3.0, rail, 0.3, 0.3)
     for x in (-1.4, 0.0, 1.4):
         core.box("li", x - 0.085, y_n + 0.1, x + 0.085, rail)
 
@@ -352,12 +362,12 @@ def draw_island(core, tree, replica_info):
         core.via1(0.0, y)
         core.via2(0.0, y)
     core.wire(None, "met3", 0.0, sae_top, 0.0, sae_bottom, 0.3)
-    core.label("met3_label", "sae_n", 0.0, (sae_top + sae_bottom) / 2)
+    core.pin("met3", "sae_n", 0.0, (sae_top + sae_bottom) / 2, 0.3, 0.6)
 
     # VDD RAIL: n-well tap under met1
     vdd = sae_bottom - 0.45
     core.tap("n", -2.3, 2.3, vdd)
-    core.label("met1_label", "vdd", -2.0, vdd)
+    core.pin("met1", "vdd", -2.0, vdd, 0.3, 0.3)
     for x in (-0.7, 0.7):
         core.mcon(x, y_tail + 0.25)
         core.wire(None, "met1", x, y_tail + 0.25, x, vdd)
@@ -380,10 +390,10 @@ def draw_island(core, tree, replica_info):
     core.box("li", -1.35, pre_top - 0.165, 1.35, pre_top + 0.165)
     core.mcon(-1.0, pre_top, vertical=False)
     core.wire(None, "met1", -1.2, pre_top, -0.8, pre_top, 0.23)
-    core.label("met1_label", "pre_n", -1.0, pre_top)
+    core.pin("met1", "pre_n", -1.0, pre_top, 0.4, 0.23)
     vddr = (pre_top + pre_bottom) / 2
     core.box("met1", -1.6, vddr - 0.15, 2.4, vddr + 0.15)
-    core.label("met1_label", "vddr", -1.2, vddr)
+    core.pin("met1", "vddr", -1.2, vddr, 0.3, 0.3)
     for x in (0.3, 1.7):
         core.mcon(x, y_pre + 0.6)
         core.wire(None, "met1", x, y_pre + 0.6, x, vddr)
@@ -402,7 +412,9 @@ def route_outputs(core, at, spine):
     """outn and outp: a drain column between the rows, then a met2 bar to the far gate.
 
     The two bars cross the axis on neighbouring tracks. A vss shield above the upper
-    track and below the lower one gives both bars the same neighbours."""
+    track and below the lower one gives both bars the same neighbours. The vss
+    shields and spines enclose the bars on met2, so each output leaves on met3 from
+    its drain to its own edge of the core, where its pin is."""
     y_n, y_lp = at["nrow"].y, at["lp"].y
     shield_top = y_n - 0.275 - 0.42
     upper = shield_top - 0.4
@@ -419,7 +431,9 @@ def route_outputs(core, at, spine):
         core.gate_contact(gate, track)
         core.mcon(gate, track, net)
         core.via1(gate, track, net)
-        core.label("met2_label", net, (drain + gate) / 2, track)
+        core.via2(drain, track, net, flat=True)
+        core.wire(net, "met3", drain, track, sign * (EDGE - 0.15), track, 0.3)
+        core.pin("met3", net, sign * (EDGE - 0.3), track, 0.3, 0.3)
     for y in (shield_top, shield_bottom):
         core.wire(None, "met2", spine, y, -spine, y)
 
@@ -479,7 +493,7 @@ def route_inputs(core, at):
         core.mcon(far, track, net)
         core.via1(far, track, net)
         core.wire(net, "met2", column, track, far, track)
-        core.label("met3_label", net, column, (pads + contact) / 2)
+        core.pin("met3", net, column, (pads + contact) / 2, 0.3, 0.6)
     core.wire(None, "met2", -3.9, lower_track - 0.4, 3.9, lower_track - 0.4)
 
 
@@ -528,16 +542,64 @@ def check_symmetry(core, tree):
     return not failed
 
 
+def check_pins(core, edge_pins):
+    """Every label sits on the grid over a pin shape of its own metal, inside that
+    metal, and the pins in edge_pins lie at the core's left or right edge."""
+    failed = []
+    bbox = core.top.dbbox()
+    grid = round(GRID * 1000)
+    for layer, text, x, y in core.labels:
+        metal = layer.replace("_label", "")
+        point = db.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001).to_itype(0.001)
+        pins = core.regions[f"{metal}_pin"].merged()
+        under = [pin for pin in pins.each() if pin.bbox().contains(point.center())]
+        if round(x * 1000) % grid or round(y * 1000) % grid:
+            failed.append(f"{text} label off the {GRID * 1000:g} nm grid")
+        if not under:
+            failed.append(f"{text} label has no {metal} pin shape under it")
+        elif not (db.Region(under[0]) - core.regions[metal].merged()).is_empty():
+            failed.append(f"{text} pin shape is not all on {metal}")
+        if text in edge_pins and under:
+            box = under[0].bbox().to_dtype(0.001)
+            if min(box.left - bbox.left, bbox.right - box.right) > 0.5:
+                failed.append(f"{text} pin is not at the core's edge")
+    names = " ".join(sorted({text for layer, text, x, y in core.labels}))
+    print(f"pins on grid with pin shapes: {names}" if not failed else "pin check: " + ", ".join(failed))
+    return not failed
+
+
 # RENDERING
-def render(path):
+def render(path, bbox):
+    """The layout at its own aspect, with axes in um and the core's size in the title."""
+    import tempfile
+
     import klayout.lay as lay
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.image as image
+    import matplotlib.pyplot as plot
+
+    height = 700
+    width = round(height * bbox.width() / bbox.height())
     view = lay.LayoutView()
     view.load_layout(GDS)
     view.load_layer_props(LYP)
     view.max_hier()
-    view.zoom_fit()
+    view.zoom_box(bbox)
+    with tempfile.TemporaryDirectory() as folder:
+        raw = os.path.join(folder, "layout.png")
+        view.save_image(raw, width, height)
+        picture = image.imread(raw)
+    figure, axis = plot.subplots(figsize=(3.4, 8.0), dpi=100)
+    axis.imshow(picture, extent=(bbox.left, bbox.right, bbox.bottom, bbox.top), interpolation="nearest")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.set_title(f"tcam_sense, drawn core\n{bbox.width():.2f} um x {bbox.height():.2f} um, "
+                   f"{bbox.width() * bbox.height():.1f} um²", fontsize=9)
+    figure.tight_layout()
     os.makedirs(os.path.dirname(path), exist_ok=True)
-    view.save_image(path, 640, 900)
+    figure.savefig(path)
+    plot.close(figure)
 
 
 def main():
@@ -579,8 +641,9 @@ def main():
     print(f"tcam_sense: {bbox.width():.2f} um x {bbox.height():.2f} um")
     symmetric = check_symmetry(core, tree)
     matched = check_matched_routes(core, [("ml", "rml"), ("dp", "dn"), ("outp", "outn")])
-    render(PNG)
-    return 0 if symmetric and matched else 1
+    pinned = check_pins(core, ("outp", "outn"))
+    render(PNG, bbox)
+    return 0 if symmetric and matched and pinned else 1
 
 
 if __name__ == "__main__":
