@@ -1,0 +1,7 @@
+* tt
+.param MC_MM_SWITCH=0
+.option seed=1
+.temp 27
+.param vdd=1.8
+.param vrml=0.5
+.include "spice/tcam_outlat.spice"
