@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """The model bench: characterises the blocks on the search path at the
 corner being judged, writes the real-number model's parameters, runs the
-model's search in Icarus and prints its search time. At tt it also runs the
-transistor slice's search and prints the model's error against it.
+model's search in Icarus and prints its search time. At tt and ss it also
+runs the transistor slice's search and prints the model's error against it,
+case by case, with the stage times of both.
 
     python3 bench/model.py            run by signoff, in $SIGNOFF_DIR
-    python3 bench/model.py --figures LINES CONTROL [SEARCH]
-                                      figures from saved logs (tests)
+    python3 bench/model.py --figures LINES CONTROL
+                                      parameters from saved logs
 
 Every block deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn
 core is simulated extracted. A failed simulation or a missing value exits
@@ -23,12 +24,14 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 from gen_netlists import (ACCESS_L, ACCESS_W, BITS, COMPARE_L, COMPARE_W,  # noqa: E402
-                          DATA_DRAIN, ENTRIES, WIRE_FF, nfet, wrap)
+                          DATA_DRAIN, ENTRIES, ROUTE_FF, WIRE_FF, nfet, wrap)
 import measure  # noqa: E402
 
 SOURCE_OHM = 500
 EDGE_PS = 80
 RESTORED_MV = 20  # a line counts as precharged within this of vdd
+# The kit load devices have their bodies on vss, which must be ground here.
+GROUND_TIE = "vvss vss 0 0"
 SIMULATION_LIMIT_S = 1800
 
 
@@ -48,10 +51,17 @@ def wire(net, kind):
     return f"cw_{net} {net} 0 {WIRE_FF[kind]}f"
 
 
-def word(name, ml):
+def route(name, net):
+    """The input route of a sense amplifier that is not drawn yet, as in the
+    slice; the replica's routes scale with its wiring."""
+    scale = "*rml_wire" if net == "rml" else ""
+    return f"croute_{name} {net} 0 {{{ROUTE_FF}e-15{scale}}}"
+
+
+def word(name, ml, bitline="bl"):
     nets = ["vdd", "0", "0", ml]
     for bit in range(BITS):
-        nets += ["bl", "bl", "bl", "bl", f"sl{bit}", f"slb{bit}"]
+        nets += [bitline] * 4 + [f"sl{bit}", f"slb{bit}"]
     return wrap(nets + ["tcam_word"], name)
 
 
@@ -68,113 +78,73 @@ def stored(instance, bits):
 
 
 def lines_deck(header, netlist):
-    """Three words on shared search lines, all driven from one eval edge:
-    a one-bit miss on a free match line, the same word on a line held at vdd
-    (its current is the one-bit miss current), and an all-bit miss whose
-    line is then precharged. Evaluation lasts 3.5 ns, so that a slow block
-    still trips inside it. The core's replica runs beside them, its search
-    line driven by the replica's driver from the same eval, with the other
-    15 sense amplifiers on rml and the sae driver's first stage on trip."""
-    half = "{vdd/2}"
-    out = ["TCAM model: match line and replica at one corner",
+    """Two words on shared search lines, both driven from one eval edge: a
+    one-bit miss on a free match line, and the same word on a line held at
+    vdd, whose current is the one-bit miss current."""
+    out = ["TCAM model: match lines at one corner",
            f".include {header}", f".include {netlist}",
            f".include {ROOT}/spice/tcam_word.spice", "",
            "* SUPPLY, EVAL AND PRECHARGE",
-           "vvdd vdd 0 {vdd}",
-           f"veval eval_drive 0 pwl(0 0 1.0n 0 {1 + EDGE_PS / 1000:.3f}n {{vdd}} 4.5n {{vdd}} 4.58n 0)",
+           "vvdd vdd 0 {vdd}", GROUND_TIE,
+           f"veval eval_drive 0 pwl(0 0 1.0n 0 {1 + EDGE_PS / 1000:.3f}n {{vdd}})",
            f"reval eval_drive eval {SOURCE_OHM}", wire("eval", "eval"),
-           "* pre_n rises before eval and falls after it, as from the control",
-           "vpre pre_drive 0 pwl(0 0 0.7n 0 0.78n {vdd} 4.6n {vdd} 4.68n 0)",
+           "* pre_n rises before eval, as from the control",
+           "vpre pre_drive 0 pwl(0 0 0.7n 0 0.78n {vdd})",
            f"rpre pre_drive pre_n {SOURCE_OHM}", wire("pre_n", "pre_n"),
            "vkey key_drive 0 0", f"rkey key_drive key {SOURCE_OHM}",
            "vbl bl 0 {vdd}", "vsae sae_off 0 {vdd}", "vmlr ml_rest 0 {vdd}", "",
            "* SEARCH-LINE DRIVERS, KEY ALL 0 SO EVERY SLB RISES"]
     for bit in range(BITS):
         out.append(f"xsl{bit} vdd 0 key eval sl{bit} slb{bit} tcam_sldrv")
-    out.append("xslr vdd 0 vdd eval rsl rslb tcam_sldrv")
-    out += ["", "* COLUMN LOADS: 16 CELLS A LINE, 3 OF THEM REAL"]
+    out += ["* the replica's driver loads eval as in the macro",
+            "xslr vdd 0 vdd eval rsl rslb tcam_sldrv",
+            nfet("xload_rsl", "0", "rsl", "0", COMPARE_W, COMPARE_L, 2 * ENTRIES), wire("rsl", "sl"),
+            "", "* COLUMN LOADS: 16 CELLS A LINE, 2 OF THEM REAL"]
     for bit in range(BITS):
         for line in (f"sl{bit}", f"slb{bit}"):
-            out.append(nfet(f"xload_{line}", "0", line, "0", COMPARE_W, COMPARE_L, 2 * (ENTRIES - 3)))
+            out.append(nfet(f"xload_{line}", "0", line, "0", COMPARE_W, COMPARE_L, 2 * (ENTRIES - 2)))
             out.append(wire(line, "sl"))
-    out.append(nfet("xload_rsl", "0", "rsl", "0", COMPARE_W, COMPARE_L, 2 * ENTRIES - 1))
-    out.append(wire("rsl", "sl"))
     out += ["", "* WORDS",
-            word("xwa", "mla"), word("xwh", "mlh"), word("xwz", "mlz"),
+            word("xwa", "mla"), word("xwh", "mlh"),
             "vhold mlh 0 {vdd}",
             "xprea vdd pre_n mla tcam_mlpre", "xsaa vdd 0 sae_off mla ml_rest outpa outna tcam_sa",
-            wire("mla", "ml"),
-            "xprez vdd pre_n mlz tcam_mlpre", "xsaz vdd 0 sae_off mlz ml_rest outpz outnz tcam_sa",
-            wire("mlz", "ml"), "",
-            "* REPLICA: THE CORE, ITS ENTRY'S LINE AS A LOAD, 15 MORE SENSE INPUTS ON RML",
-            "xcore vdd vdd 0 pre_n rsl sae_off mlc rml outpc outnc trip tcam_sense",
-            nfet("xload_mlc", "mlc", "0", "0", COMPARE_W, COMPARE_L, 4 * BITS, DATA_DRAIN),
-            wire("mlc", "ml")]
-    for entry in range(ENTRIES - 1):
-        out.append(f"xsar{entry} vdd 0 sae_off ml_rest rml outpr{entry} outnr{entry} tcam_sa")
-    out += [wire("rml", "rml"),
-            "* the sae driver's first stage",
-            nfet("xload_trip_n", "0", "trip", "0", 1.0, 0.15, 1),
-            pfet("xload_trip_p", "vdd", "trip", "vdd", 0.42, 1), ""]
+            wire("mla", "ml"), route("mla", "mla"), ""]
     ic = stored("xwa", "1" + "0" * (BITS - 1)) + stored("xwh", "1" + "0" * (BITS - 1))
-    ic += stored("xwz", "1" * BITS)
-    ic += ["v(mla)={vdd}", "v(mlz)={vdd}", "v(mlc)={vdd}", "v(rml)={vdd}"]
-    out.append(wrap(ic, ".ic"))
-    out += [".csparam vdd_cs={vdd}", ".tran 10p 7n", "",
+    out.append(wrap(ic + ["v(mla)={vdd}"], ".ic"))
+    out += [".csparam vdd_cs={vdd}", ".tran 10p 3n", "",
             ".control", "set num_threads=1",
-            "save v(slb0) v(rsl) v(mla) v(mlz) v(rml) v(trip) v(pre_n) i(vhold)", "run",
+            "save v(slb0) v(mla) i(vhold)", "run",
             "let half = vdd_cs/2",
-            "let restored = vdd_cs - " + f"{RESTORED_MV / 1000}",
             "meas tran t_sl when v(slb0)=half rise=1",
-            "meas tran t_rsl when v(rsl)=half rise=1",
             "meas tran t_ml when v(mla)=half fall=1",
             "meas tran i_held avg i(vhold) from=t_sl to=t_ml",
-            "meas tran t_trip when v(trip)=half rise=1",
-            "meas tran v_trip find v(rml) at=t_trip",
-            "let lo = 0.1*vdd_cs",
-            "let hi = 0.9*vdd_cs",
-            "meas tran t_trip_lo when v(trip)=lo rise=1",
-            "meas tran t_trip_hi when v(trip)=hi rise=1",
-            "meas tran t_pre when v(pre_n)=half fall=1",
-            "meas tran t_mlz_back when v(mlz)=restored rise=1 td=t_pre",
-            "meas tran t_rml_back when v(rml)=restored rise=1 td=t_pre",
             "let raw_vdd_v = vdd_cs",
             "let raw_sl_to_ml_half_ns = (t_ml - t_sl)*1e9",
-            "let raw_i_miss_ua = -i_held*1e6",
-            "let raw_rsl_to_trip_ns = (t_trip - t_rsl)*1e9",
-            "let raw_v_trip_v = v_trip",
-            "let raw_trip_rise_ns = (t_trip_hi - t_trip_lo)*1e9",
-            "let raw_precharge_ml_ns = (t_mlz_back - t_pre)*1e9",
-            "let raw_precharge_rml_ns = (t_rml_back - t_pre)*1e9"]
-    for name in ("vdd_v", "sl_to_ml_half_ns", "i_miss_ua", "rsl_to_trip_ns", "v_trip_v",
-                 "trip_rise_ns", "precharge_ml_ns", "precharge_rml_ns"):
+            "let raw_i_miss_ua = -i_held*1e6"]
+    for name in LINES_NAMES:
         out.append(f'echo "raw_{name} = $&raw_{name}"')
     out += ["rusage time", ".endc", ".end", ""]
-    del half
     return "\n".join(out)
 
 
-# CONTROL DECK: control, search-line drivers, sae driver, sense and output
+# CONTROL DECK: the search path from clk to match, with the real replica
 
-def control_deck(header, netlist, lines):
-    """The control block with its real loads: 17 search-line drivers on full
-    column loads, the precharge gates, 16 word-line drivers and 16 write
-    drivers, and 16 sense-amplifier tails on sae_n, two of them real sense
-    amplifiers with their output latches (one deciding a full match, one a
-    one-bit miss, each from the other output state). trip rises with the
-    edge time that the lines deck measured, and the sense inputs fall as the
-    lines did there. Cycle 1 searches, cycle 2 writes entry 0."""
-    vdd = lines["vdd_v"]
-    trip_on = 1.04 + 0.3 + lines["rsl_to_trip_ns"]
-    trip_rise = lines["trip_rise_ns"] / 0.8
-    # The two real sense amplifiers see the lines as the lines deck found
-    # them, falling from vdd at their own slopes and timed so that the replica
-    # crosses its trip level as trip crosses half swing.
-    trip_mid = trip_on + trip_rise / 2
-    start = trip_mid - lines["rsl_to_trip_ns"]
-    rml_empty = start + vdd / ((vdd - lines["v_trip_v"]) / lines["rsl_to_trip_ns"])
-    ml_empty = start + lines["sl_to_ml_half_ns"] * 2
-    release = trip_on + 1.5
+def sense_row(name, ml, sae_n="sae_n"):
+    """A sense amplifier on ml against rml, its output latch into 10 fF."""
+    return [f"xsa{name} vdd 0 {sae_n} {ml} rml outp{name} outn{name} tcam_sa",
+            f"xout{name} vdd 0 outp{name} outn{name} match{name} tcam_outlat",
+            f"cmatch{name} match{name} 0 10f"]
+
+
+def control_deck(header, netlist):
+    """The control block with the search path that it drives, as in the
+    slice: 17 search-line drivers on full column loads, the core with its
+    replica on a column-loaded replica search line, 15 more entries' lines
+    with their precharge, sense amplifier, output latch and input routes,
+    and 16 word-line and 16 write drivers. The core's entry has one real cell
+    at bit 0 (stored 1) and the other 15 as loads, so it misses in cycle 1
+    (key 0) and matches in cycle 3 (key bit 0 at 1); cycle 2 writes entry 0.
+    Its output latch starts from the other state in each search."""
     ctrl_ports = (["vdd", "0", "clk", "se", "we"] + [f"addr{i}" for i in range(4)]
                   + [f"key{b}" for b in range(BITS)] + [f"wdata{b}" for b in range(BITS)]
                   + [f"wcare{b}" for b in range(BITS)]
@@ -182,38 +152,36 @@ def control_deck(header, netlist, lines):
                   + [f"addrl{i}" for i in range(4)] + [f"addrn{i}" for i in range(4)]
                   + [f"keyl{b}" for b in range(BITS)] + [f"wdatal{b}" for b in range(BITS)]
                   + [f"wcarel{b}" for b in range(BITS)] + ["tcam_ctrl"])
-    out = ["TCAM model: control, drivers, sae and output at one corner",
-           f".include {header}", f".include {netlist}", "",
+    out = ["TCAM model: control, search lines, replica, sense and output at one corner",
+           f".include {header}", f".include {netlist}",
+           f".include {ROOT}/spice/tcam_word.spice", ".param rml_wire=1", "",
            "* SUPPLY AND PINS",
-           "vvdd vdd 0 {vdd}",
+           "vvdd vdd 0 {vdd}", GROUND_TIE,
            wrap(ctrl_ports, "xctrl"),
            f"vclk clk_drive 0 pulse(0 {{vdd}} 1.0n {EDGE_PS}p {EDGE_PS}p 2.420n 5.0n 3)",
            f"rclk clk_drive clk {SOURCE_OHM}",
-           "* search at the first edge, write entry 0 at the second",
-           "vse se_drive 0 pwl(0 {vdd} 5.5n {vdd} 5.58n 0)",
+           "* search at the first edge, write entry 0 at the second, search again at the third",
+           "vse se_drive 0 pwl(0 {vdd} 5.5n {vdd} 5.58n 0 6.5n 0 6.58n {vdd})",
            f"rse se_drive se {SOURCE_OHM}",
-           "vwe we_drive 0 pwl(0 0 5.5n 0 5.58n {vdd})",
+           "vwe we_drive 0 pwl(0 0 5.5n 0 5.58n {vdd} 6.5n {vdd} 6.58n 0)",
            f"rwe we_drive we {SOURCE_OHM}",
+           "vkey0 key0_drive 0 pwl(0 0 6.5n 0 6.58n {vdd})",
+           f"rkey0 key0_drive key0 {SOURCE_OHM}",
            "vzero zero_drive 0 0"]
-    pins = ([f"addr{i}" for i in range(4)] + [f"key{b}" for b in range(BITS)]
+    pins = ([f"addr{i}" for i in range(4)] + [f"key{b}" for b in range(1, BITS)]
             + [f"wdata{b}" for b in range(BITS)] + [f"wcare{b}" for b in range(BITS)])
     out += [f"r{pin} zero_drive {pin} {SOURCE_OHM}" for pin in pins]
-    out += ["* trip from the replica's measured edge",
-            f"vtrip trip_drive 0 pwl(0 0 {trip_on:.4f}n 0 {trip_on + trip_rise:.4f}n {{vdd}} "
-            f"{trip_on + 1.5:.4f}n {{vdd}} {trip_on + 1.7:.4f}n 0)",
-            f"rtrip trip_drive trip {SOURCE_OHM}", "",
-            "* SEARCH-LINE DRIVERS ON FULL COLUMN LOADS"]
+    out += ["", "* SEARCH-LINE DRIVERS ON FULL COLUMN LOADS"]
     for bit in range(BITS):
         out.append(f"xsl{bit} vdd 0 keyl{bit} eval sl{bit} slb{bit} tcam_sldrv")
         for line in (f"sl{bit}", f"slb{bit}"):
-            out.append(nfet(f"xload_{line}", "0", line, "0", COMPARE_W, COMPARE_L, 2 * ENTRIES))
+            real = 2 if bit == 0 else 1
+            out.append(nfet(f"xload_{line}", "0", line, "0", COMPARE_W, COMPARE_L, 2 * (ENTRIES - real)))
             out.append(wire(line, "sl"))
     out += ["xslr vdd 0 vdd eval rsl rslb tcam_sldrv",
-            nfet("xload_rsl", "0", "rsl", "0", COMPARE_W, COMPARE_L, 2 * ENTRIES),
-            wire("rsl", "sl"), wire("eval", "eval"), "",
-            "* PRECHARGE GATES: 15 ENTRIES AND THE CORE'S SIX",
-            pfet("xload_pre", "vdd", "pre_n", "vdd", 1.26, 2 * (ENTRIES - 1) + 6),
-            wire("pre_n", "pre_n"), "",
+            "* a full column on the replica search line, less the replica's own finger",
+            nfet("xload_rsl", "0", "rsl", "0", COMPARE_W, COMPARE_L, 2 * ENTRIES - 1),
+            wire("rsl", "sl"), wire("eval", "eval"), wire("pre_n", "pre_n"), "",
             "* WORD-LINE AND WRITE DRIVERS"]
     for entry in range(ENTRIES):
         address = [f"addrl{i}" if entry >> i & 1 else f"addrn{i}" for i in range(4)]
@@ -228,50 +196,65 @@ def control_deck(header, netlist, lines):
             out.append(wire(line, "bl"))
     out += [wire("wpulse", "wpulse"), wire("wen", "wen"), wire("wen_n", "wen")]
     out += [wire(f"addr{kind}{i}", "addr") for kind in ("l", "n") for i in range(4)]
-    out += ["", "* SAE_N: 14 TAILS AS LOADS AND TWO REAL SENSE AMPLIFIERS",
-            pfet("xload_tail", "vdd", "sae_n", "vdd", 2, ENTRIES - 2),
-            nfet("xload_reset", "0", "sae_n", "0", 0.42, 0.15, 4 * (ENTRIES - 2)),
-            wire("sae_n", "sae_n"),
-            "vmlm mlm_drive 0 {vdd}", "rmlm mlm_drive mlm 200",
-            f"vmlx mlx_drive 0 pwl(0 {{vdd}} {start:.4f}n {{vdd}} {ml_empty:.4f}n 0 "
-            f"{release:.4f}n 0 {release + 0.3:.4f}n {{vdd}})",
-            "rmlx mlx_drive mlx 200",
-            f"vrml rml_drive 0 pwl(0 {{vdd}} {start:.4f}n {{vdd}} {rml_empty:.4f}n 0 "
-            f"{release:.4f}n 0 {release + 0.3:.4f}n {{vdd}})",
-            "rrml rml_drive rmls 200"]
-    for line in ("mlm", "mlx"):
-        out.append(nfet(f"xload_{line}", line, "0", "0", COMPARE_W, COMPARE_L, 4 * BITS, DATA_DRAIN))
-        out.append(wire(line, "ml"))
-    out += [wire("rmls", "rml"),
-            "xsam vdd 0 sae_n mlm rmls outpm outnm tcam_sa",
-            "xoutm vdd 0 outpm outnm matchm tcam_outlat", "cmatchm matchm 0 10f",
-            "xsax vdd 0 sae_n mlx rmls outpx outnx tcam_sa",
-            "xoutx vdd 0 outpx outnx matchx tcam_outlat", "cmatchx matchx 0 10f", "",
-            wrap(["v(xoutm.q)=0", "v(xoutm.qn)={vdd}", "v(xoutx.q)={vdd}", "v(xoutx.qn)=0",
-                  "v(xctrl.phase)=0", "v(xctrl.phase_n)={vdd}"], ".ic"),
-            ".csparam vdd_cs={vdd}", ".tran 10p 10.5n", "",
+    out += ["", "* CORE AND ITS ENTRY: ONE REAL CELL AT BIT 0, THE OTHER 15 AS LOADS",
+            "xcore vdd vdd 0 pre_n rsl sae_n mlc rml outpc outnc trip tcam_sense",
+            "xcell vdd 0 0 vdd vdd vdd vdd sl0 slb0 mlc tcam_cell",
+            nfet("xload_mlc", "mlc", "0", "0", COMPARE_W, COMPARE_L, 4 * (BITS - 1), DATA_DRAIN),
+            wire("mlc", "ml"),
+            "xoutc vdd 0 outpc outnc matchc tcam_outlat", "cmatchc matchc 0 10f", "",
+            "* THE 15 OTHER ENTRIES ON RML: ENTRY 0 A WORD THAT MISSES IN EVERY BIT, WHOSE",
+            "* PRECHARGE IS THE SLOWER, AND 14 PRECHARGED LINES THAT NO STACK DISCHARGES",
+            word("xword0", "ml0", bitline="vdd")]
+    for entry in range(ENTRIES - 1):
+        out.append(f"xpre{entry} vdd pre_n ml{entry} tcam_mlpre")
+        if entry > 0:
+            out.append(nfet(f"xload_ml{entry}", f"ml{entry}", "0", "0", COMPARE_W, COMPARE_L, 4 * BITS,
+                            DATA_DRAIN))
+        out += [wire(f"ml{entry}", "ml"), route(f"ml{entry}", f"ml{entry}")]
+        out += sense_row(str(entry), f"ml{entry}")
+        out.append(route(f"rml{entry}", "rml"))
+    out += [f"cw_rml rml 0 {{{WIRE_FF['rml']}e-15*rml_wire}}", wire("sae_n", "sae_n"), "",
+            wrap(["v(xoutc.q)={vdd}", "v(xoutc.qn)=0", "v(xctrl.phase)=0", "v(xctrl.phase_n)={vdd}",
+                  "v(xcell.qa)=0", "v(xcell.qan)={vdd}", "v(xcell.qb)={vdd}", "v(xcell.qbn)=0",
+                  "v(mlc)={vdd}", "v(ml0)={vdd}", "v(rml)={vdd}"] + stored("xword0", "1" * BITS), ".ic"),
+            ".csparam vdd_cs={vdd}", ".tran 10p 15.5n", "",
             ".control", "set num_threads=1",
-            "save v(clk) v(slb0) v(trip) v(sae_n) v(pre_n) v(matchm) v(matchx) v(wl0)", "run",
+            "save v(clk) v(sl0) v(slb0) v(rml) v(mlc) v(ml0) v(trip) v(sae_n) v(pre_n) v(matchc) v(wl0)",
+            "run",
             "let half = vdd_cs/2",
+            "let restored = vdd_cs - " + f"{RESTORED_MV / 1000}",
             "meas tran t_clk1 when v(clk)=half rise=1",
             "meas tran t_clk2 when v(clk)=half rise=2",
+            "meas tran t_clk3 when v(clk)=half rise=3",
             "meas tran t_sl when v(slb0)=half rise=1",
+            "meas tran t_sl3 when v(sl0)=half rise=1 td=t_clk3",
             "meas tran t_trip when v(trip)=half rise=1",
+            "meas tran t_trip3 when v(trip)=half rise=1 td=t_clk3",
+            "meas tran v_trip find v(rml) at=t_trip",
             "meas tran t_sae when v(sae_n)=half fall=1",
-            "meas tran t_match when v(matchm)=half rise=1",
-            "meas tran t_miss when v(matchx)=half fall=1",
+            "meas tran t_sae3 when v(sae_n)=half fall=1 td=t_clk3",
+            "meas tran t_miss when v(matchc)=half fall=1",
+            "meas tran t_match when v(matchc)=half rise=1 td=t_clk3",
             "meas tran t_pre when v(pre_n)=half fall=1 td=t_sae",
-            "meas tran t_wl_on when v(wl0)=half rise=1 td=t_clk2",
+            "meas tran t_rml_back when v(rml)=restored rise=1 td=t_pre",
+            "meas tran t_mlc_back when v(mlc)=restored rise=1 td=t_pre",
+            "meas tran t_ml0_back when v(ml0)=restored rise=1 td=t_pre",
             "meas tran t_wl_off when v(wl0)=half fall=1 td=t_clk2",
             "let raw_clk_to_sl_ns = (t_sl - t_clk1)*1e9",
+            "let raw_clk_to_sl_match_ns = (t_sl3 - t_clk3)*1e9",
+            "let raw_sl_to_trip_ns = (t_trip - t_sl)*1e9",
+            "let raw_sl_to_trip_match_ns = (t_trip3 - t_sl3)*1e9",
+            "let raw_v_trip_v = v_trip",
             "let raw_trip_to_sae_ns = (t_sae - t_trip)*1e9",
-            "let raw_sae_to_match_ns = (t_match - t_sae)*1e9",
+            "let raw_trip_to_sae_match_ns = (t_sae3 - t_trip3)*1e9",
             "let raw_sae_to_miss_ns = (t_miss - t_sae)*1e9",
+            "let raw_sae_to_match_ns = (t_match - t_sae3)*1e9",
             "let raw_sae_to_precharge_ns = (t_pre - t_sae)*1e9",
-            "let raw_clk_to_wl_on_ns = (t_wl_on - t_clk2)*1e9",
+            "let raw_precharge_rml_ns = (t_rml_back - t_pre)*1e9",
+            "let raw_precharge_mlc_ns = (t_mlc_back - t_pre)*1e9",
+            "let raw_precharge_ml0_ns = (t_ml0_back - t_pre)*1e9",
             "let raw_clk_to_wl_off_ns = (t_wl_off - t_clk2)*1e9"]
-    for name in ("clk_to_sl_ns", "trip_to_sae_ns", "sae_to_match_ns", "sae_to_miss_ns",
-                 "sae_to_precharge_ns", "clk_to_wl_on_ns", "clk_to_wl_off_ns"):
+    for name in CONTROL_NAMES:
         out.append(f'echo "raw_{name} = $&raw_{name}"')
     out += ["rusage time", ".endc", ".end", ""]
     return "\n".join(out)
@@ -279,10 +262,11 @@ def control_deck(header, netlist, lines):
 
 # FIGURES
 
-LINES_NAMES = ("vdd_v", "sl_to_ml_half_ns", "i_miss_ua", "rsl_to_trip_ns", "v_trip_v",
-               "trip_rise_ns", "precharge_ml_ns", "precharge_rml_ns")
-CONTROL_NAMES = ("clk_to_sl_ns", "trip_to_sae_ns", "sae_to_match_ns", "sae_to_miss_ns",
-                 "sae_to_precharge_ns", "clk_to_wl_on_ns", "clk_to_wl_off_ns")
+LINES_NAMES = ("vdd_v", "sl_to_ml_half_ns", "i_miss_ua")
+CONTROL_NAMES = ("clk_to_sl_ns", "clk_to_sl_match_ns", "sl_to_trip_ns", "sl_to_trip_match_ns",
+                 "v_trip_v", "trip_to_sae_ns", "trip_to_sae_match_ns", "sae_to_miss_ns",
+                 "sae_to_match_ns", "sae_to_precharge_ns", "precharge_mlc_ns", "precharge_ml0_ns",
+                 "precharge_rml_ns", "clk_to_wl_off_ns")
 
 
 def parse(text, names):
@@ -299,53 +283,54 @@ def parse(text, names):
 
 
 def lines_figures(values):
-    """Match-line and replica parameters. The capacitances are those that
-    give the simulated fall with the measured current: a match line's from
-    its one-bit miss falling to vdd/2, the replica's from falling to the
-    trip level at half a one-bit miss's current."""
-    vdd = values["vdd_v"]
-    for name in ("sl_to_ml_half_ns", "i_miss_ua", "rsl_to_trip_ns", "trip_rise_ns",
-                 "precharge_ml_ns", "precharge_rml_ns"):
+    """Match-line parameters. The capacitance is the one that gives the
+    simulated fall of a one-bit miss to vdd/2 at the measured current."""
+    for name in LINES_NAMES:
         if values[name] <= 0:
             raise ModelError(f"{name} is not positive: {values[name]}")
-    if not 0 < values["v_trip_v"] < vdd:
-        raise ModelError(f"trip level {values['v_trip_v']} V is outside the supply")
     i_miss = values["i_miss_ua"] * 1e-6
-    c_ml = i_miss * values["sl_to_ml_half_ns"] * 1e-9 / (vdd / 2)
-    c_rml = i_miss / 2 * values["rsl_to_trip_ns"] * 1e-9 / (vdd - values["v_trip_v"])
     out = dict(values)
-    out.update({
-        "c_ml_ff": c_ml * 1e15,
-        "c_rml_ff": c_rml * 1e15,
-        "precharge_ns": max(values["precharge_ml_ns"], values["precharge_rml_ns"]),
-    })
+    out["c_ml_ff"] = i_miss * values["sl_to_ml_half_ns"] * 1e-9 / (values["vdd_v"] / 2) * 1e15
     return out
 
 
-def control_figures(values):
+def control_figures(values, lines):
+    """Stage times of the search path, each the slower of the two searches,
+    the slowest precharge of the core's line, the all-bit miss's line and
+    the replica, and the replica's capacitance: the one that gives, at half
+    the one-bit miss current of the lines deck, the simulated time from the
+    far column's search line to the trip, which is where the model starts
+    and ends the replica's fall."""
     for name in CONTROL_NAMES:
         if values[name] <= 0:
             raise ModelError(f"{name} is not positive: {values[name]}")
-    if values["clk_to_wl_off_ns"] <= values["clk_to_wl_on_ns"]:
-        raise ModelError("the word line falls before it rises")
-    return dict(values)
+    vdd = lines["vdd_v"]
+    if not values["v_trip_v"] < vdd:
+        raise ModelError(f"trip level {values['v_trip_v']} V is outside the supply")
+    out = dict(values)
+    out["clk_to_sl_slower_ns"] = max(values["clk_to_sl_ns"], values["clk_to_sl_match_ns"])
+    out["sl_to_trip_slower_ns"] = max(values["sl_to_trip_ns"], values["sl_to_trip_match_ns"])
+    out["trip_to_sae_slower_ns"] = max(values["trip_to_sae_ns"], values["trip_to_sae_match_ns"])
+    out["c_rml_ff"] = (lines["i_miss_ua"] * 1e-6 / 2 * out["sl_to_trip_slower_ns"] * 1e-9
+                       / (vdd - values["v_trip_v"]) * 1e15)
+    out["precharge_ns"] = max(values[f"precharge_{line}_ns"] for line in ("mlc", "ml0", "rml"))
+    return out
 
 
 def parameters(lines, control):
     """The model's parameters, in the model's own units (V, A, F, ns)."""
     return {
         "VDD": lines["vdd_v"],
-        "T_CLK_SL": control["clk_to_sl_ns"],
+        "T_CLK_SL": control["clk_to_sl_slower_ns"],
         "I_MISS": lines["i_miss_ua"] * 1e-6,
         "C_ML": lines["c_ml_ff"] * 1e-15,
-        "C_RML": lines["c_rml_ff"] * 1e-15,
-        "V_TRIP": lines["v_trip_v"],
-        "T_SAE": control["trip_to_sae_ns"],
+        "C_RML": control["c_rml_ff"] * 1e-15,
+        "V_TRIP": control["v_trip_v"],
+        "T_SAE": control["trip_to_sae_slower_ns"],
         "T_OUT_MATCH": control["sae_to_match_ns"],
         "T_OUT_MISS": control["sae_to_miss_ns"],
         "T_SAE_PRE": control["sae_to_precharge_ns"],
-        "T_PRE": lines["precharge_ns"],
-        "T_WL_ON": control["clk_to_wl_on_ns"],
+        "T_PRE": control["precharge_ns"],
         "T_WRITE": control["clk_to_wl_off_ns"],
     }
 
@@ -354,6 +339,88 @@ def error_pct(model_ns, transistor_ns):
     if transistor_ns <= 0 or model_ns <= 0:
         raise ModelError(f"search times must be positive: model {model_ns}, transistors {transistor_ns}")
     return abs(model_ns - transistor_ns) / transistor_ns * 100
+
+
+# AGREEMENT WITH THE SLICE, CASE BY CASE
+
+# the search bench's cases, each with its clock edge and the start of the
+# clock source's edge (ns), from which that deck gives its trip and sae times
+CASES = ("miss_a", "match", "miss_b")
+SLICE_EDGES = {"miss_a": 1, "match": 2, "miss_b": 3}
+SLICE_EDGE_NS = {"miss_a": 1.0, "match": 6.0, "miss_b": 11.0}
+SLICE_CORNERS = ("tt", "ss")
+STAGES = ("sl", "trip", "sae", "time")
+
+
+def slice_cases(values):
+    """Each case of the slice's search: its stage times from the clock pin's
+    half-swing crossing, as the model's are. A wrong decision or a missing
+    value fails."""
+    measure.search_figures(values)
+    cases = {}
+    for case in CASES:
+        clock = measure.need(values, f"raw_clk_{case}_ns")
+        if not 0 <= clock < 0.5:
+            raise ModelError(f"the clock pin crosses half swing {clock} ns after its source's edge")
+        cases[case] = {
+            "sl": measure.need(values, f"raw_sl_{case}_ns"),
+            "trip": measure.need(values, f"raw_trip_{case}_ns") - clock,
+            "sae": measure.need(values, f"raw_sae_{case}_ns") - clock,
+            "time": measure.need(values, f"raw_time_{case}_ns"),
+            "margin": measure.need(values, f"raw_margin_{case}_mv"),
+        }
+    return check_cases(cases, "slice")
+
+
+def model_cases(values):
+    cases = {}
+    for case in CASES:
+        cases[case] = {}
+        for stage in STAGES + ("margin",):
+            name = f"{stage}_{case}_{'mv' if stage == 'margin' else 'ns'}"
+            if name not in values:
+                raise ModelError(f"the model testbench printed no model_{name}")
+            cases[case][stage] = values[name]
+    return check_cases(cases, "model")
+
+
+def check_cases(cases, source):
+    for case, times in cases.items():
+        order = [times[stage] for stage in STAGES]
+        if not 0 < order[0] < order[1] < order[2] < order[3]:
+            raise ModelError(f"the {source}'s {case} stages are not in order: "
+                             + ", ".join(f"{stage} {times[stage]}" for stage in STAGES))
+    return cases
+
+
+def agreement(model, transistor):
+    """The model's error against the slice in each case, the match against
+    the match and each one-bit miss against the same miss, and the larger
+    error as the figure."""
+    errors = {case: error_pct(model[case]["time"], transistor[case]["time"]) for case in CASES}
+    return {
+        "search_error_match_pct": errors["match"],
+        "search_error_miss_pct": max(errors["miss_a"], errors["miss_b"]),
+        "search_error_pct": max(errors.values()),
+    }
+
+
+def stage_table(model, transistor):
+    """The slower of the cases at each stage, the output stage of each
+    decision and the smaller margin of each at sae, for the model and for
+    the slice."""
+    out = {}
+    for source, cases in (("model", model), ("transistor", transistor)):
+        for stage, label in (("sl", "clk_to_sl"), ("trip", "clk_to_trip"), ("sae", "clk_to_sae")):
+            out[f"{source}_{label}_ns"] = max(cases[case][stage] for case in CASES)
+        out[f"{source}_sae_to_match_ns"] = cases["match"]["time"] - cases["match"]["sae"]
+        out[f"{source}_sae_to_miss_ns"] = max(cases[case]["time"] - cases[case]["sae"]
+                                              for case in ("miss_a", "miss_b"))
+        out[f"{source}_time_match_ns"] = cases["match"]["time"]
+        out[f"{source}_time_miss_ns"] = max(cases[case]["time"] for case in ("miss_a", "miss_b"))
+        out[f"{source}_margin_match_mv"] = cases["match"]["margin"]
+        out[f"{source}_margin_miss_mv"] = min(cases[case]["margin"] for case in ("miss_a", "miss_b"))
+    return out
 
 
 MODEL_LINE = re.compile(r"^model_(\w+)\s*=\s*(\S+)\s*$")
@@ -367,6 +434,8 @@ def model_figures(text):
         found = MODEL_LINE.match(line.strip())
         if found:
             name, number = found.groups()
+            if name in values:
+                raise ModelError(f"model_{name} printed twice")
             try:
                 values[name] = float(number)
             except ValueError:
@@ -409,10 +478,21 @@ def ngspice(deck_text, folder, name):
 
 
 def search_deck(header, netlist):
-    """The search bench's own deck on the transistor slice."""
+    """The search bench's own deck on the transistor slice, with the clock's
+    half-swing crossings printed too: the deck gives its trip and sae times
+    from the clock source's edge, and the model's stages start at the
+    clock pin's crossing."""
     body = (ROOT / "bench" / "search.sp").read_text()
     body = body.replace(".include ../spice/", f".include {ROOT}/spice/")
     title, rest = body.split("\n", 1)
+    crossings = []
+    for case, edge in SLICE_EDGES.items():
+        crossings += [f"meas tran clk_{case} when v(clk)=half rise={edge}",
+                      f"let raw_clk_{case}_ns = clk_{case}*1e9 - {SLICE_EDGE_NS[case]}",
+                      f'echo "raw_clk_{case}_ns = $&raw_clk_{case}_ns"']
+    if rest.count("\nrusage time\n") != 1:
+        raise ModelError("the search deck has no single rusage line to print the clock crossings before")
+    rest = rest.replace("\nrusage time\n", "\n" + "\n".join(crossings) + "\nrusage time\n")
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 
@@ -427,12 +507,12 @@ def simulate_model(params, folder):
 
 def main(argv):
     if len(argv) >= 2 and argv[1] == "--figures":
-        if len(argv) not in (4, 5):
+        if len(argv) != 4:
             print(__doc__, file=sys.stderr)
             return 2
         try:
             lines = lines_figures(parse(pathlib.Path(argv[2]).read_text(), LINES_NAMES))
-            control = control_figures(parse(pathlib.Path(argv[3]).read_text(), CONTROL_NAMES))
+            control = control_figures(parse(pathlib.Path(argv[3]).read_text(), CONTROL_NAMES), lines)
             for name, value in parameters(lines, control).items():
                 print(f"{name} = {value:.6g}")
         except (OSError, ModelError) as error:
@@ -454,8 +534,8 @@ def main(argv):
     folder = pathlib.Path(folder)
     try:
         lines = lines_figures(parse(ngspice(lines_deck(header, netlist), folder, "lines"), LINES_NAMES))
-        control = control_figures(parse(ngspice(control_deck(header, netlist, lines), folder, "control"),
-                                        CONTROL_NAMES))
+        control = control_figures(parse(ngspice(control_deck(header, netlist), folder, "control"),
+                                        CONTROL_NAMES), lines)
         params = parameters(lines, control)
         (folder / "parameters.txt").write_text(
             "".join(f"{name} = {value:.6g}\n" for name, value in params.items()))
@@ -464,17 +544,22 @@ def main(argv):
         figures = {"wrong_outputs": model["wrong_outputs"]}
         if model["wrong_outputs"] == 0:
             figures["search_ns"] = model["search_ns"]
-        if corner == "tt" and "search_ns" in figures:
-            text = ngspice(search_deck(header, netlist), folder, "search")
-            transistor = measure.search_figures(measure.parse(text))["time_ns"]
-            figures["transistor_search_ns"] = transistor
-            figures["search_error_pct"] = error_pct(model["search_ns"], transistor)
+        if corner in SLICE_CORNERS and "search_ns" in figures:
+            values = measure.parse(ngspice(search_deck(header, netlist), folder, "search"))
+            transistor = slice_cases(values)
+            modelled = model_cases(model)
+            # The locked row reads the figure at tt; the slow corner's has a name of its own.
+            suffix = "" if corner == "tt" else f"_{corner}"
+            for name, value in agreement(modelled, transistor).items():
+                figures[name.replace("_pct", f"{suffix}_pct")] = value
+            figures.update(stage_table(modelled, transistor))
+            figures["transistor_precharge_ns"] = measure.search_figures(values)["precharge_ns"]
     except (OSError, ModelError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name in ("i_miss_ua", "c_ml_ff", "c_rml_ff", "v_trip_v", "precharge_ns"):
+    for name in ("i_miss_ua", "c_ml_ff"):
         print(f"{name} = {lines[name]:.6g}")
-    for name in CONTROL_NAMES:
+    for name in ("c_rml_ff", "precharge_ns") + CONTROL_NAMES:
         print(f"{name} = {control[name]:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -3,21 +3,26 @@
 module tcam16x16 #(
   // Defaults are the tt figures of the model bench: block simulations with the core extracted.
   parameter real VDD         = 1.8,
-  parameter real T_CLK_SL    = 0.361,    // clk to search lines at the far word (ns)
-  parameter real I_MISS      = 222e-6,   // one missing bit's compare stacks on a full line (A)
-  parameter real C_ML        = 41.3e-15, // match line (F)
-  parameter real C_RML       = 63.1e-15, // replica match line (F)
-  parameter real V_TRIP      = 0.833,    // rml where the trip inverter crosses half swing (V)
-  parameter real T_SAE       = 0.122,    // trip to sae_n (ns)
-  parameter real T_OUT_MATCH = 0.336,    // sae_n to match rising (ns)
-  parameter real T_OUT_MISS  = 0.347,    // sae_n to match falling (ns)
-  parameter real T_SAE_PRE   = 0.668,    // sae_n to the precharge turning on (ns)
-  parameter real T_PRE       = 0.560,    // precharge to within 20 mV of vdd (ns)
-  parameter real T_WL_ON     = 0.646,    // clk to word line rising (ns)
-  parameter real T_WRITE     = 1.657,    // clk to word line falling, the cells hold the new word (ns)
+  parameter real T_CLK_SL    = 0.360,    // clk to search lines at the far word (ns)
+  parameter real I_MISS      = 229e-6,   // one missing bit's compare stacks on a full line (A)
+  parameter real C_ML        = 44.3e-15, // match line (F)
+  parameter real C_RML       = 90.1e-15, // replica match line, timed from the far search line (F)
+  parameter real V_TRIP      = 0.862,    // rml where the trip inverter crosses half swing (V)
+  parameter real T_SAE       = 0.126,    // trip to sae_n (ns)
+  parameter real T_OUT_MATCH = 0.459,    // sae_n to match rising (ns)
+  parameter real T_OUT_MISS  = 0.401,    // sae_n to match falling (ns)
+  parameter real T_SAE_PRE   = 0.676,    // sae_n to the precharge turning on (ns)
+  parameter real T_PRE       = 0.696,    // precharge to within 20 mV of vdd (ns)
+  parameter real T_WRITE     = 1.656,    // clk to word line falling, the cells hold the new word (ns)
   parameter real V_OFFSET    = 0.0,      // sense-amplifier offset, ml against rml (V)
+  // Setup and hold are typed from the macro's timing table, not taken per corner: 0.3 ns is
+  // the setup rerun of every input at every corner, and 0.5 ns the hold that every bench keeps
+  // (the input latches close 0.16 to 0.27 ns after the edge).
   parameter real T_SETUP     = 0.3,      // inputs stable before the rising edge (ns)
-  parameter real T_HOLD      = 0.5,      // and after it, until the input latches close (ns)
+  parameter real T_HOLD      = 0.5,      // and after it (ns)
+  // A zero-delay chip simulation changes inputs at the edge itself, so it turns the setup and
+  // hold check off here or with +tcam_no_timing_check.
+  parameter bit  TIMING_CHECKS = 1,
   parameter real STEP        = 0.005     // time step of the falling lines (ns)
 ) (
   input  logic        clk,
@@ -46,8 +51,15 @@ module tcam16x16 #(
   realtime last_edge;
   realtime last_change;
   bit      hold_broken;
+  bit      checking;
+
+  // STAGE TIMES AND LINES AT SAE OF THE LAST SEARCH, for the testbenches
+  realtime sl_at, trip_at, sae_at;
+  real ml_at_sae [0:ENTRIES-1];
+  real rml_at_sae;
 
   initial begin
+    checking = TIMING_CHECKS && !$test$plusargs("tcam_no_timing_check");
     match = 'x;
     rml = VDD;
     for (int k = 0; k < ENTRIES; k++) ml[k] = VDD;
@@ -59,7 +71,7 @@ module tcam16x16 #(
 
   always @(se, we, addr, key, wdata, wcare) begin
     last_change = $realtime;
-    if ($realtime - last_edge < T_HOLD) hold_broken = 1;
+    if (checking && $realtime - last_edge < T_HOLD) hold_broken = 1;
   end
 
   // COMPARE
@@ -113,9 +125,14 @@ module tcam16x16 #(
     compare(search_key);
 
     #(T_CLK_SL);
+    sl_at = $realtime;
     if ($realtime < restored_at) bad = 1;  // lines still precharging
     fall(0.0, 1);
+    trip_at = $realtime;
     fall(T_SAE, 0);
+    sae_at = $realtime;
+    rml_at_sae = rml;
+    for (int k = 0; k < ENTRIES; k++) ml_at_sae[k] = ml[k];
     if (hold_broken && last_edge == launch) bad = 1;
 
     // SENSE AND OUTPUT LATCH
@@ -162,18 +179,12 @@ module tcam16x16 #(
   endtask
 
   // CYCLE
-  task automatic cycle();
+  // The inputs are taken at the edge itself, before any nonblocking update of the same edge.
+  task automatic cycle(input logic se_now, input logic we_now, input logic [3:0] addr_now,
+                       input logic [BITS-1:0] key_now, input logic [BITS-1:0] data_now,
+                       input logic [BITS-1:0] care_now);
     bit bad;
-    logic se_now, we_now;
-    logic [3:0] addr_now;
-    logic [BITS-1:0] key_now, data_now, care_now;
-    bad = ($realtime - last_change < T_SETUP);
-    se_now = se;
-    we_now = we;
-    addr_now = addr;
-    key_now = key;
-    data_now = wdata;
-    care_now = wcare;
+    bad = checking && ($realtime - last_change < T_SETUP);
     last_edge = $realtime;
     hold_broken = 0;
     if (we_now === 1'b1) write(addr_now, data_now, care_now, bad, se_now);
@@ -185,6 +196,30 @@ module tcam16x16 #(
     end
   endtask
 
-  always @(posedge clk) fork cycle(); join_none
+  logic se_at_edge, we_at_edge;
+  logic [3:0] addr_at_edge;
+  logic [BITS-1:0] key_at_edge, data_at_edge, care_at_edge;
+
+  always @(posedge clk) begin
+    se_at_edge = se;
+    we_at_edge = we;
+    addr_at_edge = addr;
+    key_at_edge = key;
+    data_at_edge = wdata;
+    care_at_edge = wcare;
+    fork cycle(se_at_edge, we_at_edge, addr_at_edge, key_at_edge, data_at_edge, care_at_edge); join_none
+  end
+
+`ifdef TCAM_SPECIFY_CHECKS
+  // For simulators that run timing checks; Icarus parses these and never runs them.
+  specify
+    $setuphold(posedge clk, se, T_SETUP, T_HOLD);
+    $setuphold(posedge clk, we, T_SETUP, T_HOLD);
+    $setuphold(posedge clk, addr, T_SETUP, T_HOLD);
+    $setuphold(posedge clk, key, T_SETUP, T_HOLD);
+    $setuphold(posedge clk, wdata, T_SETUP, T_HOLD);
+    $setuphold(posedge clk, wcare, T_SETUP, T_HOLD);
+  endspecify
+`endif
 
 endmodule

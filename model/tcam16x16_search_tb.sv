@@ -2,18 +2,17 @@
 // Search-time testbench of the model: the search bench's sequence on entry 15.
 module tcam16x16_search_tb #(
   parameter real VDD         = 1.8,
-  parameter real T_CLK_SL    = 0.361,
-  parameter real I_MISS      = 222e-6,
-  parameter real C_ML        = 41.3e-15,
-  parameter real C_RML       = 63.1e-15,
-  parameter real V_TRIP      = 0.833,
-  parameter real T_SAE       = 0.122,
-  parameter real T_OUT_MATCH = 0.368,
-  parameter real T_OUT_MISS  = 0.349,
-  parameter real T_SAE_PRE   = 0.668,
-  parameter real T_PRE       = 0.560,
-  parameter real T_WL_ON     = 0.646,
-  parameter real T_WRITE     = 1.657
+  parameter real T_CLK_SL    = 0.360,
+  parameter real I_MISS      = 229e-6,
+  parameter real C_ML        = 44.3e-15,
+  parameter real C_RML       = 90.1e-15,
+  parameter real V_TRIP      = 0.862,
+  parameter real T_SAE       = 0.126,
+  parameter real T_OUT_MATCH = 0.459,
+  parameter real T_OUT_MISS  = 0.401,
+  parameter real T_SAE_PRE   = 0.676,
+  parameter real T_PRE       = 0.696,
+  parameter real T_WRITE     = 1.656
 );
 
   localparam real PERIOD = 5.0;
@@ -28,7 +27,7 @@ module tcam16x16_search_tb #(
   tcam16x16 #(
     .VDD(VDD), .T_CLK_SL(T_CLK_SL), .I_MISS(I_MISS), .C_ML(C_ML), .C_RML(C_RML),
     .V_TRIP(V_TRIP), .T_SAE(T_SAE), .T_OUT_MATCH(T_OUT_MATCH), .T_OUT_MISS(T_OUT_MISS),
-    .T_SAE_PRE(T_SAE_PRE), .T_PRE(T_PRE), .T_WL_ON(T_WL_ON), .T_WRITE(T_WRITE)
+    .T_SAE_PRE(T_SAE_PRE), .T_PRE(T_PRE), .T_WRITE(T_WRITE)
   ) dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
@@ -57,6 +56,10 @@ module tcam16x16_search_tb #(
   realtime match15_changed = -1;
 
   always @(match[15]) match15_changed = $realtime;
+
+  function automatic string case_name(input int op);
+    return op == 17 ? "match" : op == 16 ? "miss_a" : "miss_b";
+  endfunction
 
   task automatic apply(input int op);
     if (op >= OPS) begin
@@ -100,6 +103,12 @@ module tcam16x16_search_tb #(
         else if (delay > worst) worst = delay;
         $display("search %h at %0.1f ns: match %h, expected %h, entry 15 after %0.4f ns",
                  op_word[op], launch, match, want, match15_changed < launch ? -1.0 : delay);
+        $display("model_time_%s_ns = %0.6f", case_name(op), match15_changed < launch ? -1.0 : delay);
+        $display("model_sl_%s_ns = %0.6f", case_name(op), dut.sl_at - launch);
+        $display("model_trip_%s_ns = %0.6f", case_name(op), dut.trip_at - launch);
+        $display("model_sae_%s_ns = %0.6f", case_name(op), dut.sae_at - launch);
+        $display("model_margin_%s_mv = %0.3f", case_name(op),
+                 (op == 17 ? 1e3 : -1e3) * (dut.ml_at_sae[15] - dut.rml_at_sae));
       end
     end
 

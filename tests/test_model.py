@@ -1,4 +1,5 @@
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -9,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "bench"))
 
+import measure  # noqa: E402
 import model  # noqa: E402
 
 
@@ -20,30 +22,54 @@ def control_case():
     return model.parse((CASES / "model_control.log").read_text(), model.CONTROL_NAMES)
 
 
+def search_case(name="model_search.log"):
+    return measure.parse((CASES / name).read_text())
+
+
+def report_case():
+    return model.model_figures((CASES / "model_report.log").read_text())
+
+
 # FIGURES FROM THE BLOCK DECKS
 
 def test_match_line_and_replica_capacitance():
     lines = model.lines_figures(lines_case())
-    # 200 uA for 0.2 ns over 0.9 V, and 100 uA for 0.5 ns over 1.0 V
+    control = model.control_figures(control_case(), lines)
+    # 200 uA for 0.2 ns over 0.9 V, and 100 uA for the slower 0.5 ns over 1.0 V
     assert lines["c_ml_ff"] == pytest.approx(44.444, rel=1e-4)
-    assert lines["c_rml_ff"] == pytest.approx(50.0, rel=1e-4)
-    assert lines["precharge_ns"] == pytest.approx(0.6)
+    assert control["c_rml_ff"] == pytest.approx(50.0, rel=1e-4)
+    assert control["precharge_ns"] == pytest.approx(0.6)
 
 
-def test_precharge_is_the_slower_line_in_both_orders():
-    values = lines_case()
-    values["precharge_ml_ns"], values["precharge_rml_ns"] = 0.6, 0.55
-    assert model.lines_figures(values)["precharge_ns"] == pytest.approx(0.6)
+def test_slower_search_and_precharge_in_both_orders():
+    lines = model.lines_figures(lines_case())
+    values = control_case()
+    values["sl_to_trip_ns"], values["sl_to_trip_match_ns"] = 0.45, 0.5
+    values["trip_to_sae_ns"], values["trip_to_sae_match_ns"] = 0.13, 0.12
+    values["clk_to_sl_ns"], values["clk_to_sl_match_ns"] = 0.35, 0.36
+    values["precharge_rml_ns"] = 0.5
+    control = model.control_figures(values, lines)
+    assert control["c_rml_ff"] == pytest.approx(50.0, rel=1e-4)
+    assert control["trip_to_sae_slower_ns"] == pytest.approx(0.13)
+    assert control["clk_to_sl_slower_ns"] == pytest.approx(0.36)
+    assert control["precharge_ns"] == pytest.approx(0.58)
+    values["precharge_ml0_ns"] = 0.62
+    assert model.control_figures(values, lines)["precharge_ns"] == pytest.approx(0.62)
 
 
 def test_parameters_in_model_units():
-    params = model.parameters(model.lines_figures(lines_case()), model.control_figures(control_case()))
+    lines = model.lines_figures(lines_case())
+    params = model.parameters(lines, model.control_figures(control_case(), lines))
     assert params["I_MISS"] == pytest.approx(200e-6)
     assert params["C_ML"] == pytest.approx(44.444e-15, rel=1e-4)
+    assert params["C_RML"] == pytest.approx(50e-15, rel=1e-4)
+    assert params["V_TRIP"] == pytest.approx(0.8)
     assert params["T_CLK_SL"] == pytest.approx(0.36)
+    assert params["T_SAE"] == pytest.approx(0.13)
     assert params["T_OUT_MATCH"] == pytest.approx(0.37)
     assert params["T_OUT_MISS"] == pytest.approx(0.35)
     assert params["T_WRITE"] == pytest.approx(1.66)
+    assert "T_WL_ON" not in params
 
 
 @pytest.mark.parametrize("name", ["model_lines_missing.log", "model_lines_garbled.log"])
@@ -53,16 +79,16 @@ def test_missing_or_garbled_value_fails(name):
 
 
 def test_value_printed_twice_fails():
-    text = (CASES / "model_lines.log").read_text() + "raw_v_trip_v = 0.9\n"
+    text = (CASES / "model_control.log").read_text() + "raw_v_trip_v = 0.9\n"
     with pytest.raises(model.ModelError):
-        model.parse(text, model.LINES_NAMES)
+        model.parse(text, model.CONTROL_NAMES)
 
 
 def test_trip_level_outside_the_supply_fails():
-    values = lines_case()
+    values = control_case()
     values["v_trip_v"] = 1.9
     with pytest.raises(model.ModelError):
-        model.lines_figures(values)
+        model.control_figures(values, model.lines_figures(lines_case()))
 
 
 def test_failed_measure_fails():
@@ -70,20 +96,10 @@ def test_failed_measure_fails():
     values["sl_to_ml_half_ns"] = -0.2
     with pytest.raises(model.ModelError):
         model.lines_figures(values)
-
-
-def test_word_line_falling_before_rising_fails():
     values = control_case()
-    values["clk_to_wl_off_ns"] = 0.5
+    values["sae_to_match_ns"] = -1.0
     with pytest.raises(model.ModelError):
-        model.control_figures(values)
-
-
-def test_error_in_both_orders():
-    assert model.error_pct(1.40, 1.45) == pytest.approx(3.4483, rel=1e-4)
-    assert model.error_pct(1.45, 1.40) == pytest.approx(3.5714, rel=1e-4)
-    with pytest.raises(model.ModelError):
-        model.error_pct(1.4, 0.0)
+        model.control_figures(values, model.lines_figures(lines_case()))
 
 
 def test_model_report():
@@ -97,34 +113,221 @@ def test_model_report():
     for broken in (report.replace("model_unknown = 0\n", ""),
                    report.replace("1.401", "1.4o1"),
                    report.replace("model_errors = 0", "model_errors = 0.5"),
-                   report.replace("1.401", "0")):
+                   report.replace("1.401", "0"),
+                   report + "model_search_ns = 1.5\n"):
         with pytest.raises(model.ModelError):
             model.model_figures(broken)
 
 
+# AGREEMENT, CASE BY CASE
+
+def test_error_in_both_orders():
+    assert model.error_pct(1.40, 1.45) == pytest.approx(3.4483, rel=1e-4)
+    assert model.error_pct(1.45, 1.40) == pytest.approx(3.5714, rel=1e-4)
+    with pytest.raises(model.ModelError):
+        model.error_pct(1.4, 0.0)
+
+
+def test_slice_stages_start_at_the_clock_pin():
+    cases = model.slice_cases(search_case())
+    assert cases["miss_a"]["trip"] == pytest.approx(1.10)
+    assert cases["match"]["sae"] == pytest.approx(1.25)
+    assert cases["match"]["sl"] == pytest.approx(0.37)
+    assert cases["miss_b"]["time"] == pytest.approx(1.60)
+
+
+def test_agreement_case_by_case():
+    figures = model.agreement(model.model_cases(report_case()), model.slice_cases(search_case()))
+    assert figures["search_error_match_pct"] == pytest.approx(0.8235, rel=1e-3)
+    # the miss after the match is the worse miss: 1.63 against 1.60
+    assert figures["search_error_miss_pct"] == pytest.approx(1.875, rel=1e-3)
+    assert figures["search_error_pct"] == pytest.approx(1.875, rel=1e-3)
+
+
+def test_agreement_pairs_match_with_match_and_miss_with_miss():
+    # Slower case against slower case would read 2.35 %; case by case the match is 4.71 % off.
+    model_times = {"miss_a": 1.66, "match": 1.62, "miss_b": 1.66}
+    slice_times = {"miss_a": 1.62, "match": 1.70, "miss_b": 1.62}
+    modelled = {case: {"time": time} for case, time in model_times.items()}
+    transistor = {case: {"time": time} for case, time in slice_times.items()}
+    figures = model.agreement(modelled, transistor)
+    assert figures["search_error_match_pct"] == pytest.approx(4.706, rel=1e-3)
+    assert figures["search_error_miss_pct"] == pytest.approx(2.469, rel=1e-3)
+    assert figures["search_error_pct"] == pytest.approx(4.706, rel=1e-3)
+    swapped = model.agreement({"miss_a": {"time": 1.62}, "match": {"time": 1.66}, "miss_b": {"time": 1.62}},
+                              {"miss_a": {"time": 1.70}, "match": {"time": 1.62}, "miss_b": {"time": 1.70}})
+    assert swapped["search_error_miss_pct"] == pytest.approx(4.706, rel=1e-3)
+    assert swapped["search_error_pct"] == pytest.approx(4.706, rel=1e-3)
+
+
+def test_worse_miss_in_both_orders():
+    modelled = {"miss_a": {"time": 1.60}, "match": {"time": 1.70}, "miss_b": {"time": 1.60}}
+    first = model.agreement(modelled, {"miss_a": {"time": 1.50}, "match": {"time": 1.70},
+                                       "miss_b": {"time": 1.60}})
+    second = model.agreement(modelled, {"miss_a": {"time": 1.60}, "match": {"time": 1.70},
+                                        "miss_b": {"time": 1.50}})
+    assert first["search_error_miss_pct"] == pytest.approx(6.667, rel=1e-3)
+    assert second["search_error_miss_pct"] == pytest.approx(6.667, rel=1e-3)
+
+
+def test_stage_table():
+    table = model.stage_table(model.model_cases(report_case()), model.slice_cases(search_case()))
+    assert table["transistor_clk_to_sl_ns"] == pytest.approx(0.37)
+    assert table["transistor_clk_to_trip_ns"] == pytest.approx(1.12)
+    assert table["transistor_clk_to_sae_ns"] == pytest.approx(1.25)
+    assert table["transistor_sae_to_match_ns"] == pytest.approx(0.45)
+    assert table["transistor_sae_to_miss_ns"] == pytest.approx(0.39)
+    assert table["model_clk_to_trip_ns"] == pytest.approx(1.102)
+    assert table["model_sae_to_match_ns"] == pytest.approx(0.458)
+    assert table["model_sae_to_miss_ns"] == pytest.approx(0.402)
+    assert table["model_time_miss_ns"] == pytest.approx(1.63)
+    assert table["model_margin_match_mv"] == pytest.approx(1181.612)
+    assert table["model_margin_miss_mv"] == pytest.approx(610.0)
+    assert table["transistor_margin_miss_mv"] == pytest.approx(676)
+
+
+def test_smaller_miss_margin_in_both_orders():
+    for first, second in ((610.0, 650.0), (650.0, 610.0)):
+        cases = model.model_cases(report_case())
+        cases["miss_a"]["margin"], cases["miss_b"]["margin"] = first, second
+        table = model.stage_table(cases, model.slice_cases(search_case()))
+        assert table["model_margin_miss_mv"] == pytest.approx(610.0)
+
+
+@pytest.mark.parametrize("name", ["model_search_missing.log", "model_search_garbled.log"])
+def test_missing_or_garbled_slice_value_fails(name):
+    with pytest.raises((model.ModelError, measure.MeasureError)):
+        model.slice_cases(search_case(name))
+
+
+def test_slice_wrong_decision_or_stages_out_of_order_fail():
+    values = search_case()
+    values["raw_decision_errors"] = 1
+    with pytest.raises(measure.MeasureError):
+        model.slice_cases(values)
+    values = search_case()
+    values["raw_sae_match_ns"] = 1.0  # before the trip
+    with pytest.raises(model.ModelError):
+        model.slice_cases(values)
+
+
+def test_model_case_missing_fails():
+    report = (CASES / "model_report.log").read_text().replace("model_sae_match_ns = 1.228000\n", "")
+    with pytest.raises(model.ModelError):
+        model.model_cases(model.model_figures(report))
+
+
+def test_search_deck_prints_the_clock_crossings():
+    deck = model.search_deck("header.spice", "cells.spice")
+    assert deck.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
+    for case, edge in model.SLICE_EDGES.items():
+        assert f"meas tran clk_{case} when v(clk)=half rise={edge}" in deck
+    assert deck.index("raw_clk_miss_b_ns") < deck.index("rusage time")
+
+
+def test_replica_decks_carry_the_route_loads():
+    control = model.control_deck("header.spice", "cells.spice")
+    routes = [line for line in control.splitlines() if line.startswith("croute_rml")]
+    assert len(routes) == 15
+    assert all(line.endswith(f"{{{model.ROUTE_FF}e-15*rml_wire}}") for line in routes)
+    assert ".param rml_wire=1" in control
+    lines = model.lines_deck("header.spice", "cells.spice")
+    assert "croute_mla mla 0" in lines and "rml" not in lines
+
+
+def test_load_bodies_are_on_ground():
+    for deck in (model.lines_deck("h", "n"), model.control_deck("h", "n")):
+        assert " vss sky130_fd_pr__nfet_01v8 " in deck
+        assert "vvss vss 0 0" in deck.splitlines()
+
+
 # THE MODEL IN ICARUS
 
-def icarus(tmp_path, sources, overrides=()):
+def icarus(tmp_path, sources, overrides=(), plusargs=()):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not on PATH")
     binary = tmp_path / "sim.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), *overrides, *map(str, sources)],
                    check=True, capture_output=True, text=True)
-    result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(binary), *plusargs], check=True, capture_output=True,
+                            text=True)
     return result.stdout
+
+
+def counts(report, prefix, names):
+    values = {}
+    for name in names:
+        found = re.search(rf"^{prefix}{name} = (\d+)$", report, re.MULTILINE)
+        assert found, f"no {prefix}{name} in the report:\n{report}"
+        values[name] = int(found.group(1))
+    return values
+
+
+MODEL = ROOT / "model" / "tcam16x16.sv"
+UNKNOWN_TB = ROOT / "tests" / "sv" / "tcam16x16_unknown_tb.sv"
+ZERO_DELAY_TB = ROOT / "tests" / "sv" / "tcam16x16_zero_delay_tb.sv"
 
 
 def test_model_search_time_is_its_equation(tmp_path):
     params = {"T_CLK_SL": 0.4, "I_MISS": 200e-6, "C_ML": 40e-15, "C_RML": 60e-15, "V_TRIP": 0.8,
               "T_SAE": 0.15, "T_OUT_MATCH": 0.35, "T_OUT_MISS": 0.30}
     overrides = [f"-Ptcam16x16_search_tb.{name}={value}" for name, value in params.items()]
-    report = icarus(tmp_path, [ROOT / "model" / "tcam16x16.sv", ROOT / "model" / "tcam16x16_search_tb.sv"],
-                    overrides)
+    report = icarus(tmp_path, [MODEL, ROOT / "model" / "tcam16x16_search_tb.sv"], overrides)
     figures = model.model_figures(report)
     # replica from 1.8 V to 0.8 V at 100 uA into 60 fF takes 0.6 ns; the full match is the slower output
     assert figures["search_ns"] == pytest.approx(0.4 + 0.6 + 0.15 + 0.35, abs=0.002)
+    cases = model.model_cases(figures)
+    assert cases["match"]["time"] == pytest.approx(1.50, abs=0.002)
+    for case in ("miss_a", "miss_b"):
+        assert cases[case]["time"] == pytest.approx(1.45, abs=0.002)
+        assert cases[case]["sl"] == pytest.approx(0.4, abs=0.002)
+        assert cases[case]["trip"] == pytest.approx(1.0, abs=0.002)
+        assert cases[case]["sae"] == pytest.approx(1.15, abs=0.002)
 
 
-def test_model_gives_unknown_where_it_must(tmp_path):
-    report = icarus(tmp_path, [ROOT / "model" / "tcam16x16.sv", ROOT / "tests" / "sv" / "tcam16x16_unknown_tb.sv"])
-    assert "unknown_failures = 0" in report, report
+@pytest.mark.parametrize("overrides, plusargs, checking", [
+    ((), (), 1),
+    (("-Ptcam16x16_unknown_tb.TIMING_CHECKS=0",), (), 0),
+    ((), ("+tcam_no_timing_check",), 0),
+], ids=["check on", "parameter off", "plusarg off"])
+def test_model_gives_unknown_where_it_must(tmp_path, overrides, plusargs, checking):
+    # With the check off, the inputs changed inside the setup and hold windows are taken as
+    # they stood at the edge; every other unknown stays.
+    report = icarus(tmp_path, [MODEL, UNKNOWN_TB], overrides, plusargs)
+    values = counts(report, "", ["timing_checks", "unknown_failures"])
+    assert values == {"timing_checks": checking, "unknown_failures": 0}, report
+
+
+@pytest.mark.parametrize("overrides, plusargs", [
+    (("-Ptcam16x16_zero_delay_tb.TIMING_CHECKS=0",), ()),
+    ((), ("+tcam_no_timing_check",)),
+], ids=["parameter off", "plusarg off"])
+def test_zero_delay_writes_and_searches_with_the_check_off(tmp_path, overrides, plusargs):
+    report = icarus(tmp_path, [MODEL, ZERO_DELAY_TB], overrides, plusargs)
+    values = counts(report, "zero_delay_", ["searches", "errors", "unknown"])
+    assert values == {"searches": 224, "errors": 0, "unknown": 0}, report
+
+
+def test_zero_delay_breaks_the_hold_check_when_it_is_on(tmp_path):
+    report = icarus(tmp_path, [MODEL, ZERO_DELAY_TB])
+    values = counts(report, "zero_delay_", ["searches", "errors", "unknown"])
+    assert values == {"searches": 224, "errors": 0, "unknown": 224}, report
+
+
+def test_zero_delay_bench_sees_a_wrong_write(tmp_path):
+    # a copy of the model that stores the complement of every written bit
+    source = MODEL.read_text()
+    broken = source.replace("qa[k] = care & ~data;", "qa[k] = care & data;").replace(
+        "qb[k] = care & data;", "qb[k] = care & ~data;", 1)
+    assert broken != source
+    copy = tmp_path / "tcam16x16.sv"
+    copy.write_text(broken)
+    report = icarus(tmp_path, [copy, ZERO_DELAY_TB], ("-Ptcam16x16_zero_delay_tb.TIMING_CHECKS=0",))
+    values = counts(report, "zero_delay_", ["searches", "errors", "unknown"])
+    assert values["errors"] > 100 and values["unknown"] == 0, report
+
+
+def test_specify_checks_compile_under_their_define(tmp_path):
+    report = icarus(tmp_path, [MODEL, ROOT / "model" / "tcam16x16_search_tb.sv"],
+                    ("-DTCAM_SPECIFY_CHECKS", "-gspecify"))
+    assert model.model_figures(report)["wrong_outputs"] == 0

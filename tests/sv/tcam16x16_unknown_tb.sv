@@ -1,6 +1,8 @@
 `timescale 1ns/1ps
 // Unknown inputs, the illegal cell state and broken timing give X where they reach an output.
-module tcam16x16_unknown_tb;
+module tcam16x16_unknown_tb #(
+  parameter bit TIMING_CHECKS = 1
+);
 
   logic clk = 0;
   logic se = 0, we = 0;
@@ -8,7 +10,11 @@ module tcam16x16_unknown_tb;
   logic [15:0] key = 0, wdata = 0, wcare = 0;
   logic [15:0] match;
 
-  tcam16x16 dut (.*);
+  tcam16x16 #(.TIMING_CHECKS(TIMING_CHECKS)) dut (.*);
+
+  // broken setup or hold gives X only while the model checks timing
+  bit checking;
+  initial checking = TIMING_CHECKS && !$test$plusargs("tcam_no_timing_check");
 
   always #2.5 clk = ~clk;
 
@@ -76,9 +82,22 @@ module tcam16x16_unknown_tb;
     key = 16'h0002;
     se = 0;
     #4.6;
-    check("key changed 0.2 ns after the edge", 16'hxxxx);
+    check("key changed 0.2 ns after the edge", checking ? 16'hxxxx : 16'h0010);
     @(posedge clk);
     #1.0;
+
+    // KEY CHANGED INSIDE THE SETUP WINDOW
+    @(posedge clk);
+    #4.9;
+    se = 1; key = 16'h000d;
+    @(posedge clk);
+    #1.0;
+    se = 0;
+    #3.8;
+    check("key changed 0.1 ns before the edge", checking ? 16'hxxxx : 16'h2000);
+    @(posedge clk);
+    #1.0;
+
 
     // UNKNOWN SEARCH ENABLE
     operate(1, 0, 'x, 16'h0004, 'x, 'x);
@@ -86,6 +105,20 @@ module tcam16x16_unknown_tb;
     operate(1'bx, 0, 'x, 16'h0004, 'x, 'x);
     check("unknown search enable", 16'hxxxx);
 
+    // A WRITE WHOSE DATA CHANGES INSIDE THE HOLD WINDOW
+    we = 1; addr = 4'd11; wdata = 16'h000b; wcare = 16'hffff;
+    @(posedge clk);
+    #0.3;
+    wdata = 16'h0000;
+    we = 0;
+    #4.5;
+    @(posedge clk);
+    #1.0;
+    operate(1, 0, 'x, 16'h000b, 'x, 'x);
+    check("entry 11 written with its data changed 0.3 ns after the edge",
+          checking ? 16'b0000_x000_0000_0000 : 16'h0800);
+
+    $display("timing_checks = %0d", checking);
     $display("unknown_failures = %0d", failures);
     $finish;
   end
