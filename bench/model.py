@@ -39,13 +39,7 @@ class ModelError(Exception):
     pass
 
 
-# LINES DECK: one entry's match line and the replica
-
-def pfet(name, d, g, s, w, m):
-    area, perim = w * 0.29, 2 * (w + 0.29)
-    return (f"{name} {d} {g} {s} vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 "
-            f"ad={area:.4g} as={area:.4g} pd={perim:.4g} ps={perim:.4g} m={m}")
-
+# LINES DECK: a one-bit miss's line and its current
 
 def wire(net, kind):
     return f"cw_{net} {net} 0 {WIRE_FF[kind]}f"
@@ -92,6 +86,7 @@ def lines_deck(header, netlist):
            "vpre pre_drive 0 pwl(0 0 0.7n 0 0.78n {vdd})",
            f"rpre pre_drive pre_n {SOURCE_OHM}", wire("pre_n", "pre_n"),
            "vkey key_drive 0 0", f"rkey key_drive key {SOURCE_OHM}",
+           "* the free line's sense amplifier is a load only, its other input at vdd",
            "vbl bl 0 {vdd}", "vsae sae_off 0 {vdd}", "vmlr ml_rest 0 {vdd}", "",
            "* SEARCH-LINE DRIVERS, KEY ALL 0 SO EVERY SLB RISES"]
     for bit in range(BITS):
