@@ -44,14 +44,14 @@ def test_jobs_from_the_largest_run():
 
 
 def test_jobs_take_the_larger_peak_in_either_order():
-    low_first = {("tcam", "a"): 1000.0, ("tcam", "b"): 4000.0, ("tcam_sense", "offset"): 100.0}
-    high_first = {("tcam", "a"): 4000.0, ("tcam", "b"): 1000.0, ("tcam_sense", "offset"): 100.0}
+    low_first = {("tcam", "a"): 1000.0, ("tcam", "b"): 4000.0, ("tcam_sense", "offset_pair"): 100.0}
+    high_first = {("tcam", "a"): 4000.0, ("tcam", "b"): 1000.0, ("tcam_sense", "offset_pair"): 100.0}
     assert memory.jobs(low_first, 16) == memory.jobs(high_first, 16) == 4
 
 
 def test_a_run_larger_than_the_budget_fails():
     with pytest.raises(memory.MemoryRecordError):
-        memory.jobs({("tcam", "a"): 25000.0, ("tcam_sense", "offset"): 100.0}, 8)
+        memory.jobs({("tcam", "a"): 25000.0, ("tcam_sense", "offset_pair"): 100.0}, 8)
 
 
 def test_missing_or_garbled_record_fails():
