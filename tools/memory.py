@@ -47,9 +47,23 @@ def measure(config, bench):
         command = ["/usr/bin/time", "-v", "-o", str(report), "signoff", "sim", f"signoff/{config}.toml",
                    bench, "--corner", "tt", "--samples", "0", "-j", "1", "--out", str(pathlib.Path(folder) / "run")]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
+        if not completed(result.returncode, result.stdout):
             raise MemoryRecordError(f"{' '.join(command[4:])} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
         return peak_mb(report.read_text())
+
+
+ROW = re.compile(r"^row \S+, (met|missed)\b", re.M)
+ANY_ROW = re.compile(r"^row ", re.M)
+
+
+def completed(returncode, output):
+    """Whether a signoff sim run simulated to the end: exit 0, or exit 1 where
+    every row it printed was measured (met or missed; the memory is the same).
+    A row not measured, a crash or a killed run is no record."""
+    if returncode == 0:
+        return True
+    rows = ANY_ROW.findall(output)
+    return returncode == 1 and bool(rows) and len(ROW.findall(output)) == len(rows)
 
 
 def record(cores):
