@@ -1,6 +1,9 @@
 `timescale 1ns/1ps
 // Testbench of the march self-test on the model, with at most one planted defect.
-module tcam_march_tb;
+module tcam_march_tb #(
+  // The self-test's clock-to-output and wiring to the macro (ns); 0 for a zero-delay run
+  parameter real PIN_DELAY = 1.0
+);
 
   localparam int CYCLE_LIMIT = 3000;
   localparam real PERIOD = 5.0;
@@ -47,13 +50,13 @@ module tcam_march_tb;
   );
 
   // The self-test's clock-to-output and the wiring to the macro, which keep
-  // the pins steady through the macro's 0.5 ns hold window.
-  assign #1.0 pin_se = se;
-  assign #1.0 pin_we = we;
-  assign #1.0 pin_addr = addr;
-  assign #1.0 pin_key = key;
-  assign #1.0 pin_wdata = wdata;
-  assign #1.0 pin_wcare = wcare;
+  // the pins steady through the macro's 0.5 ns hold window at the default delay.
+  assign #(PIN_DELAY) pin_se = se;
+  assign #(PIN_DELAY) pin_we = we;
+  assign #(PIN_DELAY) pin_addr = addr;
+  assign #(PIN_DELAY) pin_key = key;
+  assign #(PIN_DELAY) pin_wdata = wdata;
+  assign #(PIN_DELAY) pin_wcare = wcare;
 
   tcam_defect macro (
     .clk, .se(pin_se), .we(pin_we), .addr(pin_addr), .key(pin_key),

@@ -235,3 +235,27 @@ def test_runs_hold_the_planted_cases():
     assert any(defect == "key_stuck_one" and expected["multiple"] == 1 for defect, _, _, _, expected in march.RUNS)
     assert any(defect == "x_first" and expected["entry"] != 0 for defect, _, _, _, expected in march.RUNS)
     assert march.AT_SPEED[1] <= 3.0
+
+
+# ZERO-DELAY RUN
+# A chip simulation without delays changes the macro's pins at the clock edge
+# itself. With the model's setup and hold check off, the march passes there; with
+# it on, every access breaks the hold and the march cannot pass.
+
+def zero_delay_march(tmp_path, plusargs):
+    image = tmp_path / "march.vvp"
+    march.run(["iverilog", "-g2012", "-Ptcam_march_tb.PIN_DELAY=0", "-o", str(image)] + march.MARCH_SOURCES)
+    output = march.run(["vvp", "-n", str(image), "+defect=none", "+entry=0", "+bit=0", "+mode=normal",
+                        "+high=2.5"] + plusargs)
+    elements = march.elements((ROOT / "rtl" / "tcam_march.sv").read_text())
+    return march.parse_run(output, "none", 0, 0, "normal", 2.5, None, elements)
+
+
+def test_march_at_zero_delay_passes_with_the_check_off(tmp_path):
+    report = zero_delay_march(tmp_path, ["+tcam_no_timing_check"])
+    assert not report["wrong"] and report["pass"] == "1" and report["stacks"] == march.STACKS, report
+
+
+def test_march_at_zero_delay_does_not_pass_with_the_check_on(tmp_path):
+    report = zero_delay_march(tmp_path, [])
+    assert report["pass"] != "1", report

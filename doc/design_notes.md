@@ -25,11 +25,16 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 
 - **The slice lacked the routes of 15 drawn entries.** With the other 15 sense amplifiers schematic, `rml` carried none of their input routes. Each is 2.22 fF in the core's extraction (the sum of the `ml` net's capacitors, and the `rml` route is its matched mirror image), so `rml` gained 33 fF and each other `ml` 2.22 fF. Search at ss went from 2.265 to 2.631 ns and at tt from 1.450 to 1.680 ns, and the one-bit-miss margin at ss from 312 to 398 mV, because `rml` falls later (`search`, extracted core). Energy at tt rose from 38.98 to 39.32 fJ/bit, all of it in the replica (0.45 to 0.53 pJ): the other rows' routes repeat in the critical row, which already carries its own. The routes are plain capacitors to `vss`; their coupling to `rml` and `sae_n`, 0.30 and 0.36 fF each in the extraction, is left to the drawn sense column.
 
+- **In the macro's conditions the core's systematic offset is over its 5 mV.** The offset bench now releases both lines before `sae` through kit transmission gates, loads `ml` with a stored word and puts all 16 latches on `rml`. There the latch flips with `ml` about 94 mV above `rml` at release (schematic core, tt), because 16 latches kick `rml` up and one kicks `ml`. The extracted core needs +3.5 to +8.4 mV more than its schematic: +6.40 at tt, +6.90 at ss, +7.45 at ff, +8.36 at sf and +3.49 mV at fs (`signoff sim signoff/tcam_sense.toml offset_pair` at each corner, commit 7187921). Scratch runs at tt on the extracted netlist, each with one group of its capacitors kept and the rest removed, read: none 94.08 mV (the devices' junctions, +0.5 against the schematic), `ml` and `rml` only 86.9 (the replica's 10.15 fF of wiring lowers it), `outp` and `outn` only 102.1, `dp` and `dn` only 100.6, `sae_n` only 98.1 and the tail only 95.6. The halves' capacitances differ by 0.002 fF at most, so this is not a mismatch between them: the latch's own wiring makes it decide later, while its 15 schematic neighbours have already kicked `rml`. With the neighbours loaded by the core's extracted `outp`, `outn`, `dp`, `dn` and tail capacitances (a scratch copy of `tcam_sa`), the extracted core read 83.90 mV, 9.7 mV under the schematic core beside bare neighbours and 4.9 mV over it beside loaded ones. The met3 routes that take `outp` and `outn` to the core's edges added 0.54 fF to each output (extraction of 1e15256 against 8e79fb2). Left to try: a met3 access to the outputs above their drains instead of routes to the edges, a shield between `sae_n` and the line columns on met3 (0.36 fF to each line), and the drawn sense column. The row stays in `signoff/pending`.
+
 ## Model
 
 - **The first cut of the model read 1.400 ns against 1.450 ns at tt.** The block decks held the two real sense amplifiers' inputs at fixed levels guessed for `sae`, 0.15 ns after the trip. They now fall as the lines deck found the lines falling, timed so that the replica crosses its trip level as `trip` crosses half swing. The model then read 1.379 ns at tt (4.9 % under the transistor slice) and 2.148 ns at ss (`model` bench, one corner each, extracted core in every block deck).
 - **The minimum search-line driver tripped after the lines deck's evaluation had ended.** Its slow `rsl` put the trip at 1.37 ns after `rsl`, past the 2 ns that `eval` was held high, so `trip` never reached 90 % and the deck failed. Evaluation now lasts 3.5 ns. With the fault planted, the model reads 3.139 ns at ss against 3.0 ns, and the transistor slice 3.26 ns.
 - **A late `sae` runs the model's lines down to `vss`.** With the `sae` driver's pull-down at minimum width, `trip` to `sae_n` takes 0.62 ns at ss instead of 0.17 ns. The transistor slice still decides right, in 3.10 ns, because a compare stack's current falls away as its line approaches `vss`. The model's lines fall at a constant current, so the replica and a missing line both reach 0 V before `sae` and the model leaves the latch undecided. The model bench counts such outputs (`wrong_outputs`), which fail the project's row model_function, and prints no search time for that corner. We kept the linear discharge, because in the design as built the replica is still 0.3 V or more above `vss` at `sae` at every corner (the offset bench's levels from `search`).
+
+- **Agreement taken case by case showed where the model was fast.** Set against the slice's own case, the model's full match was 5.7 % fast and its one-bit miss 3.0 % at tt. The control deck had driven `rml` from a source, so `sae` to `match` came out about 20 % fast against the real replica (the record of commit 2c3c32a, not rerun here). The control deck now holds the core with its replica on the real replica search line, the 15 other entries' sense inputs and input routes on `rml`, and the sense amplifiers and output latches, so the trip, `sae` and the sense inputs are the circuit's own. Each stage of the model now lies within 10 ps of the slice's at tt (clock to `sl` 0.360 against 0.360 ns, to trip 1.100 against 1.091, to `sae` 1.226 against 1.217, `sae` to `match` 0.469 against 0.474 ns), and the larger case error is 0.91 % at tt and 0.88 % at ss (`signoff sim signoff/tcam.toml model` at tt and at ss, commit 7187921). `T_WL_ON` was measured and never used, and is gone.
+- **A zero-delay chip simulation broke the hold check on every access.** Inputs that change at the clock edge itself broke the 0.5 ns hold, and `match` went X. `TIMING_CHECKS = 0` or `+tcam_no_timing_check` turns the procedural setup and hold check off. The model also takes its inputs at the edge, before any nonblocking update of the same edge, so that a zero-delay testbench that drives them from the same clock reads the values of the cycle before.
 
 ## Self-test
 
