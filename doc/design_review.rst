@@ -308,6 +308,25 @@ the work beyond the specification, without simulation.
        extraction within 5 %.
      - ``search`` at every corner (rows search_time, told_apart and every
        other slice row); ``tests/test_sense_devices.py``
+   * - C2
+     - The offset bench held both lines through 200 ohm with an all-X
+       ``ml`` load and one latch. In the macro both lines float at
+       ``sae``, ``ml`` carries a stored word and 16 latches kick ``rml``
+       up, so the 5 mV systematic row bounded a condition the macro never
+       has.
+     - high
+     - ``bench/offset.sp`` releases both lines before ``sae`` through kit
+       transmission gates, loads ``ml`` with a stored word and puts all 16
+       latches on ``rml`` with their output-latch inputs and routes, fired
+       by the ``sae`` driver's last stages; it finds the flip by bisection.
+       offset_sigma read 13.99 mV over 100 samples at tt. The core's row
+       is now the extracted core less its schematic at tt, ss, ff, sf and
+       fs (``bench/offset_pair.py``): +6.40, +6.90, +7.45, +8.36 and
+       +3.49 mV, over 5 mV at four corners, so systematic_offset is in
+       ``signoff/pending`` with the cause found (design notes, Drawn core).
+     - ``offset`` (row offset_sigma, 100 samples at tt);
+       ``offset_pair`` in ``signoff/tcam_sense.toml`` (row
+       systematic_offset, five corners); ``tests/test_offset_pair.py``
    * - C3
      - The replica is a timer, and the wire-load crossing scaled its wiring
        together with the match lines', never alone.
@@ -319,6 +338,16 @@ the work beyond the specification, without simulation.
        ``signoff/pending``).
      - ``make crossings`` (ss, ``rml_wire`` 0.7 and 1.3); the two runs by
        hand recorded in the README
+   * - C4
+     - The core's ports were labels without pin shapes, the ``trip`` label
+       was off the 5 nm grid, and ``outp`` and ``outn`` were enclosed by
+       ``vss`` met2.
+     - medium
+     - Every port label has a pin shape on its metal and lies on the grid;
+       ``outp`` and ``outn`` leave on met3 to their own edges of the core.
+       The layout script checks both and exits non-zero otherwise.
+     - ``make layout`` (its pin check); DRC and LVS of
+       ``signoff/tcam_sense.toml``
    * - V1
      - No search gave bit 0 a one-bit miss, nor entry 15's stored-1 stacks
        or entry 0's stored-0 stacks: 62 of 512 compare stacks untested,
@@ -339,6 +368,19 @@ the work beyond the specification, without simulation.
        tester's high phase bounds the search time.
      - ``march`` (a late ``match`` at 3.311 ns passes in normal mode and
        fails at speed with a 3.0 ns high phase); flow rows in both modes
+   * - V3
+     - Model agreement set the model's miss (1.379 ns) against the slice's
+       full match (1.450 ns); case by case the match was 5.7 % fast and the
+       miss 3.0 %.
+     - medium
+     - Agreement is taken case by case at tt and ss and the larger error
+       is the figure. The control deck holds the real replica, sense row
+       and output latch. The model's stages are printed beside the
+       slice's. ``T_WL_ON`` is removed; setup and hold are typed from the
+       timing table and say so.
+     - ``model`` (row model_agreement at tt, and
+       ``search_error_ss_pct`` at ss: 0.91 % and 0.88 % at 7187921);
+       ``tests/test_model.py``
    * - V4
      - An X on ``match`` named entry 0 as failing, and a column fault or a
        late output was reported as one entry.
@@ -347,6 +389,15 @@ the work beyond the specification, without simulation.
        adds ``fail_multiple``, ``fail_element`` and ``fail_bit``.
      - ``march`` with an X on ``match`` after the first search, and one
        column's search line stuck at 1 and at 0
+   * - V5
+     - In a zero-delay chip simulation every access broke the model's
+       0.5 ns hold check and ``match`` went X; nothing turned it off.
+     - medium
+     - ``TIMING_CHECKS = 0`` or ``+tcam_no_timing_check`` turns the
+       procedural check off.
+     - ``tests/test_model.py`` (the unknown-input testbench with the check
+       on and off, a zero-delay write and search testbench);
+       ``tests/test_march.py`` (the march at zero delay)
    * - B1
      - A falling-edge capture timed in the flow's single 50 % mode needs
        ``match`` at 2.5 ns against its 3.0 ns input delay, and a stack at
@@ -360,6 +411,15 @@ the work beyond the specification, without simulation.
        must pass, and the datasheet lists it as not testable.
      - flow rows (worse of both modes, each mode's slack printed);
        ``march`` (``half_one`` passes in both modes)
+   * - B5
+     - Icarus ignores ``$setuphold``, so a check moved into a ``specify``
+       block would drop the X that the unknown-input testbench expects.
+     - medium
+     - The procedural check stays, with its off switch; a ``specify``
+       block with ``$setuphold`` is compiled only under
+       ``TCAM_SPECIFY_CHECKS``.
+     - ``tests/test_model.py`` (check on and off; the ``specify`` block
+       compiles under its define)
    * - I1
      - ``make demo`` was killed twice by the kernel on a loaded machine:
        one slice run holds about 2.4 GB, and signoff prints only "exit code
