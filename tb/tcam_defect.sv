@@ -24,9 +24,12 @@ module tcam_defect (
   localparam logic [3:0] X_FIRST        = 4'd9;   // match unknown after the first search
   localparam logic [3:0] LATE_MATCH     = 4'd10;  // every match changes 3.3 ns after the edge
   localparam logic [3:0] HALF_ONE       = 4'd11;  // stored-1 stack at half current, not a defect
+  localparam logic [3:0] FAINT_ONE      = 4'd12;  // stored-1 stack at an eighth of the current
+  localparam logic [3:0] FAINT_ZERO     = 4'd13;  // stored-0 stack at an eighth of the current
 
   localparam real WEAK_SHARE = 0.25;   // of a one-bit miss's current
   localparam real HALF_SHARE = 0.5;
+  localparam real FAINT_SHARE = 0.125;
   localparam real LATE_NS = 3.3;
 
   logic        model_we;
@@ -97,6 +100,9 @@ module tcam_defect (
   // that current, and is read against the replica at the decision. A stack at
   // half current draws the replica's own current from a smaller line, so it
   // falls faster than the replica and is still read as a miss.
+  // With the tt parameters a line falls at the replica's rate when its stack
+  // draws C_ML / (2 C_RML) of a one-bit miss's current, about a quarter, so a
+  // stack at a quarter current is read about at the replica's own level.
   logic        weak_kind;
   logic        stored_one;
   real rml_slope;      // V per ns
@@ -105,13 +111,16 @@ module tcam_defect (
   real match_ns;       // clock edge to match
   real weak_margin;    // ml - rml at the decision, weak stack alone
 
-  assign weak_kind = (kind == WEAK_ONE || kind == WEAK_ZERO || kind == HALF_ONE);
-  assign stored_one = (kind == WEAK_ONE || kind == HALF_ONE);
+  assign weak_kind = (kind == WEAK_ONE || kind == WEAK_ZERO || kind == HALF_ONE
+                      || kind == FAINT_ONE || kind == FAINT_ZERO);
+  assign stored_one = (kind == WEAK_ONE || kind == HALF_ONE || kind == FAINT_ONE);
 
   initial begin
     #0.01;
     rml_slope = dut.I_MISS / 2.0 / dut.C_RML * 1e-9;
-    weak_slope = (kind == HALF_ONE ? HALF_SHARE : WEAK_SHARE) * dut.I_MISS / dut.C_ML * 1e-9;
+    weak_slope = (kind == HALF_ONE ? HALF_SHARE :
+                  (kind == FAINT_ONE || kind == FAINT_ZERO) ? FAINT_SHARE : WEAK_SHARE)
+                 * dut.I_MISS / dut.C_ML * 1e-9;
     decide_ns = (dut.VDD - dut.V_TRIP) / rml_slope + dut.T_SAE;
     match_ns = dut.T_CLK_SL + decide_ns + dut.T_OUT_MATCH;
     weak_margin = (dut.VDD - weak_slope * decide_ns) - (dut.VDD - rml_slope * decide_ns);

@@ -84,6 +84,8 @@ module tcam_march_tb #(
     else if (defect == "x_first") kind = 4'd9;
     else if (defect == "late_match") kind = 4'd10;
     else if (defect == "half_one") kind = 4'd11;
+    else if (defect == "faint_one") kind = 4'd12;
+    else if (defect == "faint_zero") kind = 4'd13;
     else begin
       $display("march_error unknown defect %0s", defect);
       $finish;

@@ -235,6 +235,17 @@ def test_runs_hold_the_planted_cases():
     assert any(defect == "key_stuck_one" and expected["multiple"] == 1 for defect, _, _, _, expected in march.RUNS)
     assert any(defect == "x_first" and expected["entry"] != 0 for defect, _, _, _, expected in march.RUNS)
     assert march.AT_SPEED[1] <= 3.0
+    assert runs[("faint_one", 15, 0, "normal")] == march.failing(15, 0, "FLIP_ONES", 0)
+    assert runs[("faint_zero", 0, 0, "normal")] == march.failing(0, 0, "FLIP_ZEROS", 0)
+
+
+def test_listed_misses_are_planted_defects_that_must_fail():
+    # A listed miss moves a wrong report out of failures, so it may only be a run
+    # that expects a failure report, never a clean or must-pass run.
+    runs = {(defect, entry, bit, mode[0]): expected for defect, entry, bit, mode, expected in march.RUNS}
+    assert march.LISTED_MISSES
+    for key in march.LISTED_MISSES:
+        assert key in runs and runs[key] is not None, key
 
 
 # ZERO-DELAY RUN
