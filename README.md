@@ -58,8 +58,8 @@ Where they come from: the simulated slice holds the critical word (entry 15) and
 | model_agreement: the model against the slice, case by case, the larger error | 10 % | 0.91 (miss 1.635 against 1.623 ns; match 1.695 against 1.690 ns) | 0.88, printed, not bound | | | | `model` |
 | model_search_time (the project's own): the model's search time | 3.0 ns | 1.695 | 2.652 | 1.236 | 2.144 | 2.166 | `model` |
 | model_function (the project's own): wrong or unknown outputs of the model's search testbench | 0 | 0 | 0 | 0 | 0 | 0 | `model` |
-| march: wrong reports of the self-test on the model, clean and with 36 planted defect runs, 5 listed misses apart | 0 | 0 (R5) | | | | | `march` |
-| march_reset: unknown outputs of the self-test after reset | 0 | 0 (R5) | | | | | `march` |
+| march: wrong reports of the self-test on the model, clean and in 36 runs with a planted defect or weak stack, 5 listed misses apart | 0 | 0 (R5) | | | | | `march` |
+| march_reset: unknown outputs of the self-test after reset | 0 | 0 in 1,698 samples in each mode (R5) | | | | | `march` |
 | flow_violations: routing and antenna violations of the self-test's flow | 0 | 0 | | | | | `flow` |
 | flow_slack_slow, flow_slack_fast: worst setup or hold slack, 5 % derate, worse of both modes | 0 ns at least | slow 0.077, fast 0.075 | | | | | `flow` |
 
@@ -145,7 +145,7 @@ One simulation of the slice holds about 2.4 GB (the search-only slice about 1.8 
 
 CI aims at 30 minutes of wall time on 8 cores and 180 CPU minutes, so that a machine with 2 cores still lands work inside CI's 120 minutes.
 
-R5: `.ci/run` on a fresh clone of R5_COMMIT with nothing beside it and an empty HOME took R5_WALL of wall time on 8 cores and R5_CPU CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it). Both configurations ran at once: `signoff/tcam.toml` on 7 jobs (the job count that `tools/memory.py` takes from `bench/peak_memory.csv`) ended R5_TCAM, and `signoff/tcam_sense.toml` on 2 jobs ended R5_SENSE, with the core's systematic offset and its layout fault in `signoff/pending`; then R5_TESTS tests passed. The lock check is N/A in such a clone, as it compares with `../shared/lock` only where that exists. R1, of f9b704c with the same circuits and decks, took 23 minutes 17 s and 122.2 CPU minutes up to the end of the sign-off (it stopped there, before the tests).
+R5: `.ci/run` on a fresh clone of c2312ad with nothing beside it and an empty HOME took 1,374 s (22 minutes 54 s) of wall time on 8 cores and 116.0 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it). Both configurations ran at once: `signoff/tcam.toml` on 7 jobs (the job count that `tools/memory.py` takes from `bench/peak_memory.csv`) ended SIGNOFF PASS (16 of 16 spec items; 5 of 5 planted faults caught, the march element that skips entry 15 with 11 wrong reports), and `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF OPEN, with the core's systematic offset and its layout fault in `signoff/pending`; then 350 tests passed. The lock check is N/A in such a clone, as it compares with `../shared/lock` only where that exists. R1, of f9b704c with the same circuits and decks, took 23 minutes 17 s and 122.2 CPU minutes up to the end of the sign-off (it stopped there, before the tests). Both aims are met in R5, so ci_time is no longer in `signoff/pending`. On 2 cores the same 116 CPU minutes would take about an hour at best (an estimate, not run).
 
 The job count is set so that the runs at once stay within 20 GB of the 24 GB machine: the largest slice bench holds 2,379 MB at its peak and the core's 640 MB (`make memory`, one nominal run of each bench at tt on one job, at 6f89c7d), so (20,000 - 2 x 640) / 2,379 gives 7 jobs beside the core's 2.
 
@@ -176,7 +176,7 @@ What brought CI from the 47 minutes and 282 CPU minutes that a review machine me
 - Only `tcam_sense` is drawn. The other blocks, the array and its lines are schematic with estimated wire loads, and the 15 other sense amplifiers' input routes are typed capacitors to `vss`; no resistance is extracted anywhere.
 - The crossings and mismatch records are on the schematic core before the routes were added, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings. The model and the self-test were not run at the crossings. The replica-wiring crossing (`rml_wire` x0.7 and x1.3 at ss) was run by hand on the extracted core, not through `make crossings`.
 - Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (1.237 ns at ss against 0.60 ns), the 34 fJ/bit energy budget (39.42), the 1.0 ns precharge at ss with the replica's wiring x1.3 (1.031 ns), and the 300 mV aim for the one-bit-miss margin in the crossings and mismatch records made before the routes were added. At the five corners in R1 the smallest one-bit-miss margin is 341 mV at sf, and in 100 samples at ss 366 mV.
-- Planted faults in R1: the minimum search-line driver fails search_time at ss (3.624 ns against 3.0 ns) and, in the model, model_search_time at ss (3.669 ns); the swapped write bit lines fail no_false_miss at ff (2 false misses); the minimum sae pull-down fails model_function (4 wrong or unknown outputs at ss, and at one more corner). The march element that skips entry 15 and the layout fault were not judged in R1, as their rows failed without them; R5 judges the first (section CI time).
+- Planted faults in R1: the minimum search-line driver fails search_time at ss (3.624 ns against 3.0 ns) and, in the model, model_search_time at ss (3.669 ns); the swapped write bit lines fail no_false_miss at ff (2 false misses); the minimum sae pull-down fails model_function (4 wrong or unknown outputs at ss, and at one more corner). The march element that skips entry 15 and the layout fault were not judged in R1, as their rows failed without them; in R5 the first was caught with 11 wrong reports of the march (section CI time).
 - The model's lines fall at a constant current. Under the minimum sae pull-down it leaves the latch undecided where the transistor slice still decides; the model's offset is a parameter (0 by default), not a mismatch draw, and it leaves out the 16 latches' kick on `rml`.
 - The self-test's flow is judged by its own timing and route checks; its GDS is not checked for DRC, and the flow's own `make lvs` is not run. Only a 50 % clock duty cycle has been simulated. The 0.3 ns setup time is checked by `make timing`, not in CI, and was not rerun with the routes on `rml`.
 - `doc/energy_split.png`, `doc/offset_histogram.png` and the search waveform are remade by `make plots`; see the datasheet for the run of each.

@@ -188,7 +188,7 @@ The margin is the limit less the figure, or the figure less the limit for a lowe
 | model_search_time (the project's own): the model's search time | tt, ss, ff, sf, fs | 3.0 ns | 1.695, 2.652, 1.236, 2.144, 2.166 ns | 0.348 ns at ss | model | R1 |
 | model_function (the project's own): wrong or unknown outputs of the model's search testbench | tt, ss, ff, sf, fs | 0 | 0 at each | met | model | R1 |
 | march: wrong reports of the self-test, clean and with its planted defects, listed misses apart | once | 0 | 0, with 5 listed misses (below) | met | self-test on the model | R5 |
-| march_reset: unknown outputs of the self-test after reset | once | 0 | 0 in R5_RESET samples | met | self-test in Icarus | R5 |
+| march_reset: unknown outputs of the self-test after reset | once | 0 | 0 in 1,698 samples in each mode | met | self-test in Icarus | R5 |
 | flow_violations: routing DRC and antenna violations of the self-test's stock flow | once | 0 | 0 | met | self-test, routed | R1 |
 | flow_slack_slow: worst setup or hold slack at the slow corner, 5 % derate, worse of both modes | once | 0 ns at least | 0.077 ns (hold of `match` into its capture register) | 0.077 ns | self-test, routed, extracted parasitics | R1 |
 | flow_slack_fast: worst setup or hold slack at the fast corner, 5 % derate, worse of both modes | once | 0 ns at least | 0.075 ns | 0.075 ns | self-test, routed, extracted parasitics | R1 |
@@ -355,6 +355,6 @@ The drawn core `tcam_sense` is 8.45 um by 29.51 um (249.36 um²). In R1 it passe
 | R2 | `make plots`: `signoff sim signoff/tcam.toml search --corner ss`, `offset --corner tt --samples 100` and `energy --corner tt`, each on one core, and a rerun of the search deck that writes its waveform | f9b704c | the three plots, search time at ss, offset sigma and energy |
 | R3 | `make timing`: `signoff sim signoff/tcam.toml leakage --corner C` at each corner on one core, then two reruns of its deck, one that writes the write nodes and one with every input change 0.3 ns before the edge | 0ccb454 | input latch closing, write timing and the setup check, before the routes were put on `rml`; not rerun since |
 | R4 | `make integration`: the runs named in the integration table | 0e1555c | the integration table and the pin timing diagram |
-| R5 | `.ci/run` as R1 | R5_COMMIT | the march rows, CI's time, and the same slice, core and model figures as R1 |
+| R5 | `.ci/run` as R1 | c2312ad | the march rows, CI's time, and the same slice, core and model figures as R1 |
 
 R1, R2, R4 and R5 ran the same circuits, slice decks and layout (those of f9b704c); R3 ran those of 0ccb454, before the input routes of the 15 undrawn sense amplifiers were put on `rml`.
