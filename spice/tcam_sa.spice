@@ -24,4 +24,15 @@ xrp dp sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xrn dn sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrop outp sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xron outn sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* WIRING, TYPED FROM THE DRAWN CORE
+* Each cap is the sum of that net's capacitors in the C-only extraction of
+* tcam_sense (signoff extract, the layout of commit 6f73bbf), to vss, until the
+* sense column is drawn. Without them the 15 latches that stand for drawn ones
+* decided sooner than the drawn one and kicked rml before it: its offset in the
+* macro's conditions read 6.4 mV over the schematic's at tt with them bare.
+cw_outp outp vss 2.12f
+cw_outn outn vss 2.12f
+cw_dp dp vss 2.17f
+cw_dn dn vss 2.17f
+cw_tail tail vss 1.37f
 .ends tcam_sa

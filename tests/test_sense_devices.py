@@ -50,10 +50,24 @@ def devices(lines):
 
 
 def blocks():
+    """Each block's device lines; the typed wiring capacitors are left out."""
     found = {}
     for name in ("tcam_sense", "tcam_sa", "tcam_mlpre"):
         found.update(subcircuits((ROOT / "spice" / f"{name}.spice").read_text()))
-    return found
+    return {name: [words for words in lines if not words[0].lower().startswith("c")]
+            for name, lines in found.items()}
+
+
+def typed_wiring(name):
+    """{net: F} of the capacitors to vss in one block's subcircuit."""
+    lines = subcircuits((ROOT / "spice" / f"{name}.spice").read_text())[name]
+    caps = {}
+    for words in lines:
+        if words[0].lower().startswith("c"):
+            if words[2] != "vss" or not words[3].endswith("f"):
+                raise ValueError(f"not a typed wiring capacitor to vss in fF: {' '.join(words)}")
+            caps[words[1]] = float(words[3][:-1]) * 1e-15
+    return caps
 
 
 def test_sense_slice_keeps_the_devices_of_tcam_sa_and_tcam_mlpre():
@@ -96,14 +110,36 @@ def test_net_capacitance_known_answer():
         net_capacitance(text, "sae_n")
 
 
-def test_route_load_matches_the_extracted_core(tmp_path):
-    """ROUTE_FF stands for the ml route of a drawn entry; the drawn core's own
-    ml net must still carry it, within 5 %."""
+def test_typed_wiring_known_answer():
+    caps = typed_wiring("tcam_sa")
+    assert set(caps) == {"outp", "outn", "dp", "dn", "tail"}
+    assert caps["tail"] == pytest.approx(1.37e-15)
+
+
+# tcam_sa's typed nets and their names in the extracted core
+EXTRACTED_NETS = {"outp": "outp", "outn": "outn", "dp": "xslice_dp", "dn": "xslice_dn", "tail": "xslice_tail"}
+
+
+def extracted_core():
     gds = ROOT / "build" / "gds" / "tcam_sense.gds"
     if shutil.which("signoff") is None or not gds.exists():
         pytest.fail("needs signoff and build/gds/tcam_sense.gds (make layout)")
     subprocess.run(["signoff", "extract", "signoff/tcam_sense.toml", "tcam_sense"], cwd=ROOT,
                    check=True, capture_output=True)
-    text = (ROOT / "build" / "extracted" / "tcam_sense.spice").read_text()
+    return (ROOT / "build" / "extracted" / "tcam_sense.spice").read_text()
+
+
+def test_typed_latch_wiring_matches_the_extracted_core():
+    """tcam_sa's wiring stands for that of the drawn latch, within 5 % on each net."""
+    text = extracted_core()
+    caps = typed_wiring("tcam_sa")
+    for net, extracted in EXTRACTED_NETS.items():
+        assert net_capacitance(text, extracted) == pytest.approx(caps[net], rel=0.05), net
+
+
+def test_route_load_matches_the_extracted_core(tmp_path):
+    """ROUTE_FF stands for the ml route of a drawn entry; the drawn core's own
+    ml net must still carry it, within 5 %."""
+    text = extracted_core()
     extracted_ff = net_capacitance(text, "ml") * 1e15
     assert extracted_ff == pytest.approx(gen_netlists.ROUTE_FF, rel=0.05)
