@@ -319,11 +319,13 @@ the work beyond the specification, without simulation.
        transmission gates, loads ``ml`` with a stored word and puts all 16
        latches on ``rml`` with their output-latch inputs and routes, fired
        by the ``sae`` driver's last stages; it finds the flip by bisection.
-       offset_sigma read 13.99 mV over 100 samples at tt. The core's row
-       is now the extracted core less its schematic at tt, ss, ff, sf and
-       fs (``bench/offset_pair.py``): +6.40, +6.90, +7.45, +8.36 and
-       +3.49 mV, over 5 mV at four corners, so systematic_offset is in
-       ``signoff/pending`` with the cause found (design notes, Drawn core).
+       The core's row is now the extracted core less its schematic at tt,
+       ss, ff, sf and fs (``bench/offset_pair.py``). With the 15 other
+       latches bare it read +3.5 to +8.4 mV, over 5 mV at four corners:
+       the drawn latch's wiring made it decide after its 15 schematic
+       neighbours had kicked ``rml``. ``tcam_sa`` now carries the drawn
+       latch's wiring, typed from the extraction, and the row reads +2.99
+       to +4.93 mV (design notes, Drawn core).
      - ``offset`` (row offset_sigma, 100 samples at tt);
        ``offset_pair`` in ``signoff/tcam_sense.toml`` (row
        systematic_offset, five corners); ``tests/test_offset_pair.py``
