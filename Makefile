@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := function pattern search leakage energy discriminate offset
 
-.PHONY: all setup netlists benches layout crossings plots timing integration memory demo test signoff pending $(BENCHES) clean
+.PHONY: all setup netlists benches layout crossings plots timing integration memory model-params demo test signoff pending $(BENCHES) clean
 
 all: netlists benches
 
@@ -41,6 +41,12 @@ integration: all layout
 # PEAK MEMORY OF ONE RUN OF EACH BENCH, WHICH SETS CI'S JOB COUNT (four runs at once)
 memory: all layout
 	$(PYTHON) tools/memory.py record --cores 4
+
+# THE MODEL'S PARAMETERS AT SS FOR THE MARCH BENCH'S SLOW-CORNER RUNS (tb/tcam16x16_params_ss.vh)
+model-params: all layout
+	$(SIGNOFF) sim $(CONFIG) model --corner ss -j 1 --out build/model_params
+	$(PYTHON) tools/model_params.py build/model_params/spec/model/ss/parameters.txt ss \
+		$$(git rev-parse --short HEAD) tb/tcam16x16_params_ss.vh
 
 # ONE BENCH AT ONE CORNER (make search CORNER=ss)
 $(BENCHES): all layout

@@ -56,9 +56,22 @@ RUNS = ([("none", 0, 0, NORMAL, None), ("none", 0, 0, AT_SPEED, None)]
 # in failures, and each in signoff/pending. With the 15 input routes on rml the
 # model's tt parameters put a quarter-current stack's line at the replica's own
 # rate (C_ML / (2 C_RML) = 0.246 of a one-bit miss's current), so it is decided
-# as a miss and the march reports a pass.
+# as a miss and the march reports a pass. SLOW_RUNS runs them again on the model
+# at ss, where they must be reported.
 LISTED_MISSES = {("weak_one", 15, 0, "normal"), ("weak_one", 0, 15, "normal"), ("weak_one", 7, 8, "normal"),
                  ("weak_zero", 0, 0, "normal"), ("weak_zero", 15, 15, "normal")}
+
+# SLOW-CORNER RUNS
+# The same march on the model with its parameters at ss (tb/tcam16x16_params_ss.vh,
+# make model-params): a tester screening at 1.62 V and -40 C. There a line falls
+# at the replica's rate at 0.268 of a one-bit miss's current, so each
+# quarter-current stack reads as a match and must be reported.
+SLOW_PARAMS = "tb/tcam16x16_params_ss.vh"
+SLOW_VDD = 1.62
+SLOW_RUNS = ([("none", 0, 0, NORMAL, None)]
+             + [(defect, entry, bit, mode, expected) for defect, entry, bit, mode, expected in RUNS
+                if (defect, entry, bit, mode[0]) in LISTED_MISSES])
+MODEL_LINE = re.compile(r"^march_model vdd=(\d+\.\d+) c_ml=(\S+) c_rml=(\S+)$")
 
 RUN_LINE = re.compile(r"^march_run defect=(\w+) entry=(\d+) bit=(\d+) mode=(\w+) high=(\d+\.\d+) "
                       r"done=([01xz]) pass=([01xz]) fail_entry=([01xz]{4}) fail_multiple=([01xz]) "
@@ -128,6 +141,12 @@ def parse_run(text, defect, entry, bit, mode, high, expected, element_numbers):
             "latest_match_ns": float(latest), "wrong": wrong}
 
 
+def model_vdd(text):
+    """The supply of the model that a run printed, which tells its parameter set."""
+    (vdd, _, _) = only_line(text, "march_model", MODEL_LINE)
+    return float(vdd)
+
+
 def parse_reset(text, mode):
     """Unknown outputs of the reset test, and whether the run after the second reset is wrong."""
     (line_mode, samples, unknown, done, passed, fail_entry, multiple, element, fail_bit,
@@ -161,7 +180,7 @@ def main():
     if not version or int(version.group(1)) < 13:
         raise MarchError("the bench needs Icarus Verilog 13 or later")
 
-    for source in set(MARCH_SOURCES + RESET_SOURCES):
+    for source in set(MARCH_SOURCES + RESET_SOURCES + [SLOW_PARAMS]):
         if not (ROOT / source).is_file():
             raise MarchError(f"{source} is missing")
 
@@ -173,6 +192,8 @@ def main():
     # COMPILE
     run(["iverilog", "-g2012", "-o", march_image] + MARCH_SOURCES)
     run(["iverilog", "-g2012", "-o", reset_image] + RESET_SOURCES)
+    slow_image = str(work / "march_ss.vvp")
+    run(["iverilog", "-g2012", f'-DTCAM_MODEL_PARAMS="{SLOW_PARAMS}"', "-o", slow_image] + MARCH_SOURCES)
 
     element_numbers = elements((ROOT / "rtl" / "tcam_march.sv").read_text())
 
@@ -183,6 +204,8 @@ def main():
     for defect, entry, bit, (mode, high), expected in RUNS:
         output = run(["vvp", "-n", march_image, f"+defect={defect}", f"+entry={entry}", f"+bit={bit}",
                       f"+mode={mode}", f"+high={high}"])
+        if model_vdd(output) == SLOW_VDD:
+            raise MarchError("the default image runs the model at the slow corner's supply")
         report = parse_run(output, defect, entry, bit, mode, high, expected, element_numbers)
         listed_miss = (defect, entry, bit, mode) in LISTED_MISSES
         if listed_miss:
@@ -197,6 +220,19 @@ def main():
               f"element {report['fail_element']} bit {report['fail_bit']} after {report['cycles']} cycles, "
               f"latest match {report['latest_match_ns']:.3f} ns, {'wrong' if report['wrong'] else 'right'}"
               f"{' (a listed miss)' if listed_miss else ''}")
+
+    # THE SAME RUNS ON THE MODEL AT SS
+    for defect, entry, bit, (mode, high), expected in SLOW_RUNS:
+        output = run(["vvp", "-n", slow_image, f"+defect={defect}", f"+entry={entry}", f"+bit={bit}",
+                      f"+mode={mode}", f"+high={high}"])
+        if abs(model_vdd(output) - SLOW_VDD) > 1e-6:
+            raise MarchError(f"the slow-corner image runs the model at {model_vdd(output)} V, not {SLOW_VDD} V")
+        report = parse_run(output, defect, entry, bit, mode, high, expected, element_numbers)
+        failures += report["wrong"]
+        print(f"run at ss {defect} entry {entry} bit {bit} {mode} (high {high:.1f} ns): done {report['done']} "
+              f"pass {report['pass']} fail_entry {report['fail_entry']} multiple {report['fail_multiple']} "
+              f"element {report['fail_element']} bit {report['fail_bit']} after {report['cycles']} cycles, "
+              f"latest match {report['latest_match_ns']:.3f} ns, {'wrong' if report['wrong'] else 'right'}")
 
     # ONE-BIT MISS OF EVERY COMPARE STACK
     if stacks is None:

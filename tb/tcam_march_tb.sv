@@ -64,6 +64,13 @@ module tcam_march_tb #(
     .kind, .entry, .cell_bit
   );
 
+  // The model's parameters at another corner, where the bench asks for them
+`ifdef TCAM_MODEL_PARAMS
+  `include `TCAM_MODEL_PARAMS
+`endif
+
+  initial $display("march_model vdd=%.3f c_ml=%.4e c_rml=%.4e", macro.dut.VDD, macro.dut.C_ML, macro.dut.C_RML);
+
   // DEFECT AND MODE FROM THE COMMAND LINE
   initial begin
     void'($value$plusargs("defect=%s", defect));

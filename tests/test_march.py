@@ -270,3 +270,33 @@ def test_march_at_zero_delay_passes_with_the_check_off(tmp_path):
 def test_march_at_zero_delay_does_not_pass_with_the_check_on(tmp_path):
     report = zero_delay_march(tmp_path, [])
     assert report["pass"] != "1", report
+
+
+# SLOW-CORNER RUNS
+
+def test_slow_runs_are_the_clean_run_and_the_listed_misses():
+    keys = [(defect, entry, bit, mode[0]) for defect, entry, bit, mode, _ in march.SLOW_RUNS]
+    assert keys[0] == ("none", 0, 0, "normal") and march.SLOW_RUNS[0][4] is None
+    assert set(keys[1:]) == march.LISTED_MISSES
+    assert all(expected is not None for *_, expected in march.SLOW_RUNS[1:])
+
+
+def test_model_line_known_answer_and_missing():
+    assert march.model_vdd("x\nmarch_model vdd=1.620 c_ml=4.3019e-14 c_rml=8.0155e-14\n") == pytest.approx(1.62)
+    with pytest.raises(march.MarchError):
+        march.model_vdd("march_run defect=none\n")
+    with pytest.raises(march.MarchError):
+        march.model_vdd("march_model vdd=1.62V c_ml=4e-14 c_rml=8e-14\n")
+
+
+def test_quarter_stack_is_reported_on_the_model_at_ss(tmp_path):
+    image = tmp_path / "march_ss.vvp"
+    march.run(["iverilog", "-g2012", f'-DTCAM_MODEL_PARAMS="{march.SLOW_PARAMS}"', "-o", str(image)]
+              + march.MARCH_SOURCES)
+    output = march.run(["vvp", "-n", str(image), "+defect=weak_one", "+entry=15", "+bit=0", "+mode=normal",
+                        "+high=2.5"])
+    assert march.model_vdd(output) == pytest.approx(march.SLOW_VDD)
+    elements = march.elements((ROOT / "rtl" / "tcam_march.sv").read_text())
+    report = march.parse_run(output, "weak_one", 15, 0, "normal", 2.5, march.failing(15, 0, "FLIP_ONES", 0),
+                             elements)
+    assert not report["wrong"], report
