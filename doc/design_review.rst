@@ -365,7 +365,8 @@ the work beyond the specification, without simulation.
        stacks at five places are listed misses: with the 15 routes on
        ``rml`` the model's tt parameters decide them right (a line at 0.246
        of the current falls at the replica's rate), and they stay in
-       ``signoff/pending``
+       ``signoff/pending``; on the model with its ss parameters each is
+       reported
    * - V2
      - The self-test captured ``match`` at the next rising edge, so a macro
        answering at 3.1 or 4.4 ns passed it.
@@ -385,7 +386,8 @@ the work beyond the specification, without simulation.
        slice's. ``T_WL_ON`` is removed; setup and hold are typed from the
        timing table and say so.
      - ``model`` (row model_agreement at tt, and
-       ``search_error_ss_pct`` at ss: 0.91 % and 0.88 % at 7187921);
+       ``search_error_ss_pct`` at ss: 0.98 % and 0.85 % in the CI run of
+       0cf1d95);
        ``tests/test_model.py``
    * - V4
      - An X on ``match`` named entry 0 as failing, and a column fault or a

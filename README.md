@@ -40,48 +40,48 @@ In the macro `vdd` and `vddr` are the same supply; they are separate pins of the
 
 ## Results
 
-The slice's, the core's and the model's figures below come from one run, R1: `.ci/run` on a fresh clone of commit f9b704c (empty HOME, 8 cores, nothing beside the clone), which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once. The slice's figures are read from that run's `build/signoff/tcam/spec/values.csv` and the benches' `post.log` and `run.log` files; the core's from `build/signoff/tcam_sense/spec/values.csv`. R1 ended SIGNOFF FAIL in both configurations and stopped before the tests: the march row read 5 (its quarter-current stacks, below) and the core's systematic offset was over its 5 mV, with neither yet in `signoff/pending`. The march figures are from R5, the CI run of a later commit (section CI time), in which the march bench lists those five runs as misses; R5 ran the same circuits, decks and layout as R1. The run names are those of the datasheet's Runs table.
+All figures below come from one run, R1: `.ci/run` on a fresh clone of commit 0cf1d95 (empty HOME, 8 cores, nothing beside the clone but a one-minute test run in its first minute), which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once; both ended SIGNOFF PASS and 352 tests passed. The slice's figures are read from that run's `build/signoff/tcam/spec/values.csv` and the benches' `post.log`, `run.log` and `command.log` files; the core's from `build/signoff/tcam_sense/spec/values.csv`. The run names are those of the datasheet's Runs table.
 
-Where they come from: the simulated slice holds the critical word (entry 15) and the critical column (bit 0) on transistors and the rest as kit-device loads. In every bench of that run, `tcam_sense` is the netlist that Magic extracted from the drawn core, with its wiring capacitance and no wire resistance (each run folder's `cells.spice` says "tcam_sense, extracted by Magic" above it). The other blocks are the schematic, with junction areas and estimated wire loads, and `rml` carries the input routes of the 15 undrawn sense amplifiers (2.22 fF each, the sum of the `ml` net's capacitors in the core's extraction) and each other `ml` its own. signoff's own table labels these rows "met on the schematic", as most of the slice is schematic. The core's systematic offset is on the extracted core against its schematic (signoff labels it "layout"). The model's figures come from the real-number model in Icarus, with its parameters from block simulations with the core extracted; the self-test's from its RTL on the model and from its routed layout.
+Where they come from: the simulated slice holds the critical word (entry 15) and the critical column (bit 0) on transistors and the rest as kit-device loads. In every bench of that run, `tcam_sense` is the netlist that Magic extracted from the drawn core, with its wiring capacitance and no wire resistance (each run folder's `cells.spice` says "tcam_sense, extracted by Magic" above it). The other blocks are the schematic, with junction areas and estimated wire loads. The 15 sense amplifiers that stand for drawn ones carry the drawn latch's wiring (`outp`, `outn`, `dp`, `dn` and tail), and `rml` their input routes (2.22 fF each) and each other `ml` its own, all typed from the core's extraction. signoff's own table labels these rows "met on the schematic", as most of the slice is schematic. The core's systematic offset is the extracted core against its schematic (signoff labels it "layout"). The model's figures come from the real-number model in Icarus, with its parameters from block simulations with the core extracted; the self-test's from its RTL on the model and from its routed layout.
 
 | row | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
 | function_typical, function: wrong outputs writing and searching a pattern | 0 | 0 | 0 | 0 | 0 | 0 | `function` |
 | pattern: wrong outputs, 0/1/X words, full match and a miss in each position | 0 | 0 | 0 | 0 | 0 | 0 | `pattern` |
-| search_time: clock edge to `match`, slower of full match and one-bit miss | 3.0 ns | 1.690 | 2.646 | 1.233 | 2.141 | 2.156 | `search` |
-| search_time_typical (stretch, gates nothing) | 2.0 ns | 1.690 | | | | | `search` |
+| search_time: clock edge to `match`, slower of full match and one-bit miss | 3.0 ns | 1.687 | 2.642 | 1.232 | 2.136 | 2.153 | `search` |
+| search_time_typical (stretch, gates nothing) | 2.0 ns | 1.687 | | | | | `search` |
 | no_false_miss: full-match and all don't-care entry after misses and writes | 0 | | | 0 | | | `leakage` |
 | energy: fJ per bit per search, 16 words with 15 missing | 40 | 39.42 | | | | | `energy` |
-| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest margin at `sae`: one-bit miss 366 mV, full match 1181 mV) | | | | `discriminate` |
-| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | 20 mV | 13.99 (100 samples, mean +100.0) | | | | | `offset` |
-| systematic_offset (the core's own row, `signoff/tcam_sense.toml`): extracted core less its schematic, no mismatch | ±5 mV | +6.40 | +6.90 | +7.45 | +8.36 | +3.49 | `offset_pair`, missed at four corners, in `signoff/pending` |
-| model_agreement: the model against the slice, case by case, the larger error | 10 % | 0.91 (miss 1.635 against 1.623 ns; match 1.695 against 1.690 ns) | 0.88, printed, not bound | | | | `model` |
-| model_search_time (the project's own): the model's search time | 3.0 ns | 1.695 | 2.652 | 1.236 | 2.144 | 2.166 | `model` |
+| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest margin at `sae`: one-bit miss 367 mV, full match 1178 mV) | | | | `discriminate` |
+| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | 20 mV | 13.88 (100 samples, mean +84.0) | | | | | `offset` |
+| systematic_offset (the core's own row, `signoff/tcam_sense.toml`): extracted core less its schematic, no mismatch | ±5 mV | +4.90 | +3.89 | +4.93 | +4.85 | +2.99 | `offset_pair` |
+| model_agreement: the model against the slice, case by case, the larger error | 10 % | 0.98 (miss 1.638 against 1.625 ns; match 1.695 against 1.687 ns) | 0.85, printed, not bound | | | | `model` |
+| model_search_time (the project's own): the model's search time | 3.0 ns | 1.695 | 2.648 | 1.237 | 2.142 | 2.166 | `model` |
 | model_function (the project's own): wrong or unknown outputs of the model's search testbench | 0 | 0 | 0 | 0 | 0 | 0 | `model` |
-| march: wrong reports of the self-test on the model, clean and in 36 runs with a planted defect or weak stack, 5 listed misses apart | 0 | 0 (R5) | | | | | `march` |
-| march_reset: unknown outputs of the self-test after reset | 0 | 0 in 1,698 samples in each mode (R5) | | | | | `march` |
+| march: wrong reports of the self-test on the model, clean and in 36 runs with a planted defect or weak stack, and 6 runs at ss, 5 listed misses apart | 0 | 0 | | | | | `march` |
+| march_reset: unknown outputs of the self-test after reset | 0 | 0 in 1,698 samples in each mode | | | | | `march` |
 | flow_violations: routing and antenna violations of the self-test's flow | 0 | 0 | | | | | `flow` |
 | flow_slack_slow, flow_slack_fast: worst setup or hold slack, 5 % derate, worse of both modes | 0 ns at least | slow 0.077, fast 0.075 | | | | | `flow` |
 
-Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C.
+Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C. systematic_offset is met by 0.07 mV at ff, 0.10 at tt and 0.15 at sf.
 
 The search bench's other figures in R1 (extracted core):
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| margin at `sae`, full match (mV) | 1131 | 1228 | 1115 | 1288 | 845 |
-| margin at `sae`, one-bit miss (mV) | 676 | 398 | 856 | 341 | 758 |
-| one-bit miss, clock edge to `match` (ns) | 1.623 | 2.580 | 1.195 | 2.126 | 2.023 |
-| earliest change of `match` after the edge (ns) | 1.557 | 2.434 | 1.152 | 1.970 | 1.954 |
+| margin at `sae`, full match (mV) | 1130 | 1227 | 1118 | 1287 | 846 |
+| margin at `sae`, one-bit miss (mV) | 678 | 399 | 854 | 342 | 759 |
+| one-bit miss, clock edge to `match` (ns) | 1.625 | 2.584 | 1.196 | 2.128 | 2.026 |
+| earliest change of `match` after the edge (ns) | 1.618 | 2.551 | 1.191 | 2.088 | 2.015 |
 | `clk` to search lines (ns) | 0.360 | 0.517 | 0.289 | 0.462 | 0.435 |
-| `clk` to replica trip (ns) | 1.136 | 1.753 | 0.847 | 1.370 | 1.420 |
-| `clk` to `sae` (ns) | 1.261 | 1.937 | 0.947 | 1.517 | 1.600 |
-| precharge restore, `ml15` and `rml` within 20 mV of vdd, from `pre_n` (ns) | 0.688 | 0.998 | 0.546 | 0.920 | 0.761 |
-| the same from the clock edge (ns) | 2.626 | 3.855 | 2.044 | 3.206 | 3.249 |
+| `clk` to replica trip (ns) | 1.138 | 1.755 | 0.848 | 1.372 | 1.423 |
+| `clk` to `sae` (ns) | 1.264 | 1.939 | 0.948 | 1.519 | 1.604 |
+| precharge restore, `ml15` and `rml` within 20 mV of vdd, from `pre_n` (ns) | 0.688 | 0.998 | 0.546 | 0.919 | 0.761 |
+| the same from the clock edge (ns) | 2.627 | 3.857 | 2.045 | 3.208 | 3.252 |
 
-The energy bench at tt splits one search of 10.09 pJ into 353 fJ for each missing row (116 fJ for the matching one), 2.39 pJ for the search lines and their drivers, 1.73 pJ for the control, 0.53 pJ for the replica, 25 fJ for the 256 cells and 0.09 fJ for the write drivers (R1; `doc/energy_split.png` is of an earlier run, below).
+The energy bench at tt splits one search of 10.09 pJ into 353 fJ for each missing row (116 fJ for the matching one), 2.39 pJ for the search lines and their drivers, 1.73 pJ for the control, 0.53 pJ for the replica, 25 fJ for the 256 cells and 0.09 fJ for the write drivers (`doc/energy_split.png`, R2).
 
-The flow rows are figures of the flow's own slow and fast views, so signoff files them under tt. In R1 the flow had 1,236 cells with taps and 10,767 um² of cells in a core of 20,104 um², and took 170 s of wall time and 242 s of CPU on 2 cores. The model's stages at tt lie within 10 ps of the slice's (clock to trip 1.100 against 1.091 ns, to `sae` 1.226 against 1.217 ns in the model bench's own run of the slice).
+The flow rows are figures of the flow's own slow and fast views, so signoff files them under tt. In R1 the flow had 1,236 cells with taps and 10,767 um² of cells in a core of 20,104 um², and took 157 s of wall time and 226 s of CPU on 2 cores. The model's stages at tt lie within 10 ps of the slice's (clock to trip 1.103 against 1.093 ns, to `sae` 1.229 against 1.219 ns in the model bench's own run of the slice).
 
 ## The drawn core
 
@@ -97,7 +97,7 @@ Placement is a B*-tree (as in "Towards Expert-Level Analog Physical Design: Larg
 | dp, dn | 10.955 each | 0.14 | met1, met2 | mcon 4, via1 2 |
 | outp, outn (to their met3 pins at the core's edges) | 7.275 each | 0.14, 0.3 | met1, met2, met3 | mcon 3, via1 2, via2 1 |
 
-Each port is a label with a pin shape under it on the metal it lies on, every label on the 5 nm grid. `outp` and `outn` leave their drains on met3 and end in 0.3 um met3 pins at the left (`outn`) and right (`outp`) edges of the core, 0.15 um inside it, so a route on met3 reaches them from outside; the other ports are met1 or met3 pins inside the core (`ml`, `rml` and `sae_n` on met3 columns, reached from above). In R1 `signoff/tcam_sense.toml` ended SIGNOFF FAIL: no violation in either DRC deck (KLayout and Magic; density and antenna rules are not run by it), 149 devices and 11 ports matched in LVS and 34.3 fF of wiring extracted, but the systematic offset was over its 5 mV at four corners (above). It is now in `signoff/pending`, and so is the planted layout fault (`tests/faults/outp_route_detour.patch`, the `outp` bar running past both its ends with the script's own route check removed): signoff judges that a fault on a row that fails without it can catch nothing. No end dummies are drawn: both DRC decks are clean without them. The offset bench (`bench/offset.sp`) measures the latch as the macro sees it: both lines are driven to a level through 200 ohm and kit transmission gates and released at 0.1 ns, and the `sae` driver's input falls at 0.3 ns; `ml` carries a stored word with every search line low, and all 16 latches sit on `rml` (15 of them `tcam_sa` with their precharge, a missing line, output-latch inputs and input routes), fired by the `sae` driver's last two stages. `rml` starts at each corner's level at `sae` in `search` (0.687 V at tt, 0.394 at ss, 0.889 at ff, 0.338 at sf, 0.788 at fs), and the flip in `ml` - `rml` as it stands when the `sae` driver's input falls is found by bisection in nine decisions, each read 1.2 ns later (2.4 ns below 1.7 V). The 16 latches kick `rml` up at `sae`, so the latch needs `ml` about 100 mV above the released `rml` to read a match (mean of the 100 samples at tt: +100.0 mV). `bench/offset_pair.py` runs the deck on the extracted core and on its schematic at each corner and prints the difference.
+Each port is a label with a pin shape under it on the metal it lies on, every label on the 5 nm grid. `outp` and `outn` leave their drains on met3 and end in 0.3 um met3 pins at the left (`outn`) and right (`outp`) edges of the core, 0.15 um inside it, so a route on met3 reaches them from outside; the other ports are met1 or met3 pins inside the core (`ml`, `rml` and `sae_n` on met3 columns, reached from above). In R1 `signoff/tcam_sense.toml` ended SIGNOFF PASS: no violation in either DRC deck (KLayout and Magic; density and antenna rules are not run by it), 149 devices and 11 ports matched in LVS, 34.3 fF of wiring extracted, and the systematic offset within its 5 mV at every corner (above). The planted layout fault (`tests/faults/outp_route_detour.patch`, the `outp` bar running past both its ends with the script's own route check removed) reads +10.4 to +22.5 mV and fails that row, so it is caught. No end dummies are drawn: both DRC decks are clean without them. The offset bench (`bench/offset.sp`) measures the latch as the macro sees it: both lines are driven to a level through 200 ohm and kit transmission gates and released at 0.1 ns, and the `sae` driver's input falls at 0.3 ns; `ml` carries a stored word with every search line low, and all 16 latches sit on `rml` (15 of them `tcam_sa` with their precharge, a missing line, output-latch inputs and input routes), fired by the `sae` driver's last two stages. `rml` starts at each corner's level at `sae` in `search` (0.687 V at tt, 0.394 at ss, 0.889 at ff, 0.338 at sf, 0.788 at fs), and the flip in `ml` - `rml` as it stands when the `sae` driver's input falls is found by bisection in nine decisions, each read 1.2 ns later (2.4 ns below 1.7 V). The 16 latches kick `rml` up at `sae`, so the latch needs `ml` about 80 to 100 mV above the released `rml` to read a match (mean of the 100 samples at tt: +84.0 mV). `bench/offset_pair.py` runs the deck on the extracted core and on its schematic at each corner and prints the difference; the 15 other latches are `tcam_sa` with the drawn latch's wiring in both runs, so only the core's own view changes.
 
 ## Crossings and mismatch records
 
@@ -109,7 +109,7 @@ The kit's R and C corners act on nothing in the macro. It uses no kit resistor o
 
 `model/tcam16x16.sv` has the macro's pins. Each match line and the replica are `real` voltages: precharged to `vdd`, a match line falls at n `I_MISS` / `C_ML` for its n missing bits and the replica at (`I_MISS` / 2) / `C_RML`. The latches decide `T_SAE` after the replica reaches `V_TRIP`, and `match` follows after the output latch's delay. The `model` bench (`bench/model.py`) simulates two block decks at the corner being judged through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the lines deck (one entry's match line on 16 search-line drivers) and the control deck (`tcam_ctrl` with its drivers, and the extracted core with its replica on the real replica search line, the 15 other entries' sense inputs and routes on `rml`, the sense amplifiers and the output latches). It writes the parameters, runs the model in Icarus and prints its search time. At tt and ss it also runs the search bench's own deck on the slice and sets the model against it case by case, full match against full match and one-bit miss against one-bit miss, with the stage times of both; the larger error is the figure (model_agreement at tt, `search_error_ss_pct` at ss). Unknown inputs, a write with a search, the illegal cell state and broken setup or hold give X where they reach `match` (`tests/sv/tcam16x16_unknown_tb.sv`). For a zero-delay chip simulation, where the inputs change at the clock edge itself, `TIMING_CHECKS = 0` or the plusarg `+tcam_no_timing_check` turns the setup and hold check off; the model takes its inputs at the edge before any nonblocking update of that edge. Under the define `TCAM_SPECIFY_CHECKS` a `specify` block with `$setuphold` is compiled for simulators that run timing checks (Icarus parses it and never runs it, so the procedural check stays).
 
-`rtl/tcam_march.sv` writes and searches all 0 and all 1, flips each bit in turn after each of them (every flipped search after a matching one, so that each compare stack of the 512 gets a one-bit miss and every decision is a change of `match`), both checkerboards, each entry's address word and a walking X over 0 and over 1. It checks the whole match vector a cycle after each search result arrives and reports `done`, `pass`, the lowest failing entry (an output that differs or is unknown, `!== 1'b0`), `fail_multiple`, and the element and bit of the failure. With `at_speed` high it captures `match` on the falling edge of its clock, so a tester's high phase bounds the search time. Its bench (`bench/march.py`) runs it in Icarus on the clean model and on models with one planted defect: a stuck match, a stuck miss, a dead word line (a stale all-0 word), a cell that cannot store X, a compare stack at a quarter of a one-bit miss's current (stored 1 and stored 0), a search-line column stuck at 1 and at 0, an X on `match` after the first search, a late `match` (3.311 ns, which must pass in normal mode and fail at speed with a 3.0 ns high phase) and a stack at half current, which decides right and must pass. It prints how many of the 512 stacks got a one-bit miss, and a reset test counts every unknown output. `flow/run.sh` takes the self-test through the stock ORFS flow on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views and a 5 % derate at 5 ns, and times the routed block with OpenSTA one view and one mode at a time: normal mode with the falling capture a false path, and at-speed mode with a 3.5 ns high phase, each with case analysis on `at_speed`. The flow's own `make lvs` is not run, and its GDS is not checked for DRC.
+`rtl/tcam_march.sv` writes and searches all 0 and all 1, flips each bit in turn after each of them (every flipped search after a matching one, so that each compare stack of the 512 gets a one-bit miss and every decision is a change of `match`), both checkerboards, each entry's address word and a walking X over 0 and over 1. It checks the whole match vector a cycle after each search result arrives and reports `done`, `pass`, the lowest failing entry (an output that differs or is unknown, `!== 1'b0`), `fail_multiple`, and the element and bit of the failure. With `at_speed` high it captures `match` on the falling edge of its clock, so a tester's high phase bounds the search time. Its bench (`bench/march.py`) runs it in Icarus on the clean model and on models with one planted defect: a stuck match, a stuck miss, a dead word line (a stale all-0 word), a cell that cannot store X, a compare stack at a quarter of a one-bit miss's current (stored 1 and stored 0), a search-line column stuck at 1 and at 0, an X on `match` after the first search, a late `match` (3.311 ns, which must pass in normal mode and fail at speed with a 3.0 ns high phase) and a stack at half current, which decides right and must pass. The clean march and the five quarter-current stacks run again on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, from `make model-params`), where each stack must be reported. It prints how many of the 512 stacks got a one-bit miss, and a reset test counts every unknown output. `flow/run.sh` takes the self-test through the stock ORFS flow on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views and a 5 % derate at 5 ns, and times the routed block with OpenSTA one view and one mode at a time: normal mode with the falling capture a false path, and at-speed mode with a 3.5 ns high phase, each with case analysis on `at_speed`. The flow's own `make lvs` is not run, and its GDS is not checked for DRC.
 
 ## Tools
 
@@ -127,7 +127,7 @@ make test
 
 One simulation of the slice holds about 2.4 GB (the search-only slice about 1.8 GB), and each bench's peak is recorded in `bench/peak_memory.csv` (`make memory`, which runs each bench once at tt under `/usr/bin/time -v`). `.ci/run` sets signoff's job count from that record, so that the runs at once stay within 20 GB of the 24 GB machine. Where memory runs out the kernel kills ngspice, and signoff reports only "exit code -9" for that run: run fewer jobs at once (`signoff run signoff/tcam.toml -j N`).
 
-`make demo` draws the core, runs the `function` and `search` benches at tt with the extracted core, then prints the match vector read after every cycle beside the expected one, and the search time (3 minutes 40 s on a fresh clone of 24cc20f with an empty HOME, on an otherwise idle machine; 0 of 20 read cycles wrong, search time 1.450 ns). `make layout` draws the core alone. `make BENCH CORNER=ss` runs one bench at one corner. `make crossings` remakes `doc/crossings.md` (30 minutes on 4 cores). `make plots` remakes the datasheet's plots from its own signoff runs on one core (20 minutes at 0ccb454), and `make timing` prints the input latches' closing time, the write timing and a 0.3 ns setup check at every corner (22 minutes on one core). `.ci/run` installs what it uses, checks that the generated netlists and benches match their generators, draws the core, runs `signoff run` on both configurations in `signoff/` at once, prints `signoff/pending` and runs the tests.
+`make demo` draws the core, runs the `function` and `search` benches at tt with the extracted core, then prints the match vector read after every cycle beside the expected one, and the search time (3 minutes 40 s on a fresh clone of 24cc20f with an empty HOME, on an otherwise idle machine; 0 of 20 read cycles wrong, search time 1.450 ns). `make layout` draws the core alone. `make BENCH CORNER=ss` runs one bench at one corner. `make crossings` remakes `doc/crossings.md` (30 minutes on 4 cores). `make plots` remakes the datasheet's plots from its own signoff runs on one core (20 minutes at 0ccb454), and `make timing` prints the input latches' closing time, the write timing and a 0.3 ns setup check at every corner (22 minutes on one core). `make integration` remakes the datasheet's integration tables and its pin timing diagram (4 minutes, three runs at once), `make memory` the record of each bench's peak memory that sets CI's job count, and `make model-params` the model's ss parameters for the march bench's slow-corner runs (`tb/tcam16x16_params_ss.vh`). `.ci/run` installs what it uses, checks that the generated netlists and benches match their generators, draws the core, runs `signoff run` on both configurations in `signoff/` at once, prints `signoff/pending` and runs the tests.
 
 | path | contents |
 |---|---|
@@ -145,38 +145,37 @@ One simulation of the slice holds about 2.4 GB (the search-only slice about 1.8 
 
 CI aims at 30 minutes of wall time on 8 cores and 180 CPU minutes, so that a machine with 2 cores still lands work inside CI's 120 minutes.
 
-R5: `.ci/run` on a fresh clone of c2312ad with nothing beside it and an empty HOME took 1,374 s (22 minutes 54 s) of wall time on 8 cores and 116.0 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it). Both configurations ran at once: `signoff/tcam.toml` on 7 jobs (the job count that `tools/memory.py` takes from `bench/peak_memory.csv`) ended SIGNOFF PASS (16 of 16 spec items; 5 of 5 planted faults caught, the march element that skips entry 15 with 11 wrong reports), and `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF OPEN, with the core's systematic offset and its layout fault in `signoff/pending`; then 350 tests passed. The lock check is N/A in such a clone, as it compares with `../shared/lock` only where that exists. R1, of f9b704c with the same circuits and decks, took 23 minutes 17 s and 122.2 CPU minutes up to the end of the sign-off (it stopped there, before the tests). Both aims are met in R5, so ci_time is no longer in `signoff/pending`. On 2 cores the same 116 CPU minutes would take about an hour at best (an estimate, not run).
+R1 (`.ci/run` on a fresh clone of 0cf1d95 with an empty HOME) took 1,412 s (23 minutes 32 s) of wall time on 8 cores and 117.7 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it). A one-minute run of the tests in the working tree overlapped its first minute. Both configurations ran at once: `signoff/tcam.toml` on 7 jobs (the job count that `tools/memory.py` takes from `bench/peak_memory.csv`) ended SIGNOFF PASS, 16 of 16 spec items and 5 of 5 planted faults caught, and `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF PASS with its layout fault caught; then 352 tests passed. The lock check is N/A in such a clone, as it compares with `../shared/lock` only where that exists. Two earlier runs of the same decks, of f9b704c and c2312ad (before the 15 latches carried the drawn one's wiring), took 23 minutes 17 s with 122.2 CPU minutes and 22 minutes 54 s with 116.0 CPU minutes. Both aims are met, so ci_time is no longer in `signoff/pending`. On 2 cores the same 118 CPU minutes would take about an hour at best (an estimate, not run).
 
 The job count is set so that the runs at once stay within 20 GB of the 24 GB machine: the largest slice bench holds 2,379 MB at its peak and the core's 640 MB (`make memory`, one nominal run of each bench at tt on one job, at 6f89c7d), so (20,000 - 2 x 640) / 2,379 gives 7 jobs beside the core's 2.
 
-CPU time per bench in R1, the sum of ngspice's own analysis time ("Total analysis time", printed at the end of every deck) over the run's logs. It leaves out each run's start-up and model load, Icarus, the flow, and signoff's Magic, netgen and KLayout steps. The flow took 170 s of wall time and 242 s of CPU (its own figure), and the march bench about 50 s.
+CPU time per bench in R1, the sum of ngspice's own analysis time ("Total analysis time", printed at the end of every deck) over the run's logs. It leaves out each run's start-up and model load, Icarus, the flow, and signoff's Magic, netgen and KLayout steps. The flow took 157 s of wall time and 226 s of CPU (its own figure), and the march bench about 50 s.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| `discriminate` | 100 samples at ss | 22.2 |
-| `pattern` | 5 corners | 18.1 |
-| `offset` | 100 samples at tt | 12.8 |
-| `model` under the minimum search-line driver fault | 5 corners, slice at tt and ss | 7.5 |
-| `model` (block decks, and the slice's search at tt and ss) | 5 corners | 7.1 |
-| `function` | 5 corners | 6.8 |
-| `search` | 5 corners | 6.3 |
-| `model` under the minimum sae pull-down fault | 5 corners | 6.2 |
+| `pattern` | 5 corners | 19.6 |
+| `discriminate` | 100 samples at ss | 18.8 |
+| `offset` | 100 samples at tt | 12.7 |
+| `model` under the minimum search-line driver fault | 5 corners, slice at tt and ss | 7.4 |
+| `function` | 5 corners | 7.4 |
+| `model` (block decks, and the slice's search at tt and ss) | 5 corners | 6.9 |
+| `model` under the minimum sae pull-down fault | 5 corners | 6.1 |
+| `search` | 5 corners | 5.7 |
 | `search` under the minimum search-line driver fault | 5 corners | 4.7 |
-| `offset_pair` on the core alone (`tcam_sense.toml`), and under the layout fault | 5 corners, two decks each | 4.2 |
+| `offset_pair` on the core alone (`tcam_sense.toml`), and under the layout fault | 5 corners, two decks each | 3.5 |
 | `leakage`, and under the swapped write bit lines fault | ff | 2.4 |
 | `energy` | tt | 1.0 |
-| total | | 99.3 |
+| total | | 96.2 |
 
 What brought CI from the 47 minutes and 282 CPU minutes that a review machine measured for e1c3eb7 down to this: `pattern` writes two words with each position a care bit in one and X in the other (34 cycles instead of 68); `function` writes five column entries instead of 15; `discriminate` steps at most 50 ps as the other counting benches do; `search` and `discriminate` run on the slice without its write path; and the job count comes from the recorded peak memory (design notes, Benches). No sample, corner, check or fault was dropped.
 
 ## What was not run or is not done
 
-- The core's systematic offset, the extracted core less its schematic in the offset bench's new conditions, is over its 5 mV at tt, ss, ff and sf (+6.40 to +8.36 mV; +3.49 at fs). Its row and the layout fault on it are in `signoff/pending`; the layout fault is not judged while the row fails. The cause found and the fixes left to try are in the design notes (Drawn core).
-- The march does not catch a compare stack at a quarter of a one-bit miss's current on the model with its tt parameters. With the 15 input routes on `rml` the model's replica line is 90.1 fF against 44.3 fF of match line at tt, so a line falls at the replica's own rate when its stack draws 0.246 of a one-bit miss's current, and a quarter-current stack is read as the miss it is. The march bench keeps its five quarter-current runs as listed misses (`listed_misses`, in `signoff/pending`), and catches a stack at an eighth of the current at the same places. With the parameters of ss, ff and sf (boundary 0.269 to 0.274 of the current) a quarter-current stack would be read as a match; with those of fs (0.239), not. The march bench runs on the tt parameters only.
-- Only `tcam_sense` is drawn. The other blocks, the array and its lines are schematic with estimated wire loads, and the 15 other sense amplifiers' input routes are typed capacitors to `vss`; no resistance is extracted anywhere.
-- The crossings and mismatch records are on the schematic core before the routes were added, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings. The model and the self-test were not run at the crossings. The replica-wiring crossing (`rml_wire` x0.7 and x1.3 at ss) was run by hand on the extracted core, not through `make crossings`.
-- Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (1.237 ns at ss against 0.60 ns), the 34 fJ/bit energy budget (39.42), the 1.0 ns precharge at ss with the replica's wiring x1.3 (1.031 ns), and the 300 mV aim for the one-bit-miss margin in the crossings and mismatch records made before the routes were added. At the five corners in R1 the smallest one-bit-miss margin is 341 mV at sf, and in 100 samples at ss 366 mV.
-- Planted faults in R1: the minimum search-line driver fails search_time at ss (3.624 ns against 3.0 ns) and, in the model, model_search_time at ss (3.669 ns); the swapped write bit lines fail no_false_miss at ff (2 false misses); the minimum sae pull-down fails model_function (4 wrong or unknown outputs at ss, and at one more corner). The march element that skips entry 15 and the layout fault were not judged in R1, as their rows failed without them; in R5 the first was caught with 11 wrong reports of the march (section CI time).
+- The core's systematic offset is within its 5 mV by 0.07 mV at ff, 0.10 at tt and 0.15 at sf. It holds because the 15 latches beside the core carry the drawn latch's wiring; with them bare it read +3.5 to +8.4 mV (design notes, Drawn core). The whole sense column drawn is not simulated.
+- The march does not catch a compare stack at a quarter of a one-bit miss's current on the model with its tt parameters. With the 15 input routes on `rml` the model's replica line is 90.5 fF against 44.3 fF of match line at tt (R1), so a line falls at the replica's own rate when its stack draws 0.245 of a one-bit miss's current, and a quarter-current stack is read as the miss it is. The march bench keeps its five quarter-current runs as listed misses (`listed_misses`, in `signoff/pending`), and catches a stack at an eighth of the current at the same places. With the parameters of ss, ff and sf (boundary 0.268 to 0.273 of the current) a quarter-current stack is read as a match; with those of fs (0.238), not. The bench runs the five quarter-current stacks again on the model at ss (`tb/tcam16x16_params_ss.vh`, from R1's model bench at ss through `make model-params`'s generator), and reports each there: the self-test screens it at 1.62 V and -40 C. The march bench runs on the model's defaults, the tt parameters of the model bench at c2312ad, which differ from R1's by at most 3.3 ps and 0.4 fF.
+- Only `tcam_sense` is drawn. The other blocks, the array and its lines are schematic with estimated wire loads, and the 15 other sense amplifiers' wiring and input routes are typed capacitors to `vss`; no resistance is extracted anywhere.
+- The crossings and mismatch records are on the schematic core before the routes and the typed latch wiring were added, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings. The model and the self-test were not run at the crossings. The replica-wiring crossing (`rml_wire` x0.7 and x1.3 at ss) was run by hand on the extracted core before the typed latch wiring, not through `make crossings`.
+- Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (1.239 ns at ss against 0.60 ns), the 34 fJ/bit energy budget (39.42), the 1.0 ns precharge at ss with the replica's wiring x1.3 (1.031 ns), and the 300 mV aim for the one-bit-miss margin in the crossings and mismatch records made before the routes were added. At the five corners in R1 the smallest one-bit-miss margin is 342 mV at sf, and in 100 samples at ss 367 mV.
+- Planted faults in R1: the minimum search-line driver fails search_time at ss (3.620 ns against 3.0 ns) and, in the model, model_search_time at ss (3.668 ns); the swapped write bit lines fail no_false_miss at ff (2 false misses); the minimum sae pull-down fails model_function (4 wrong or unknown outputs at ss, and at one more corner); the march element that skips entry 15 fails march (11 wrong reports); the layout fault fails the core's systematic_offset (+10.4 to +22.5 mV).
 - The model's lines fall at a constant current. Under the minimum sae pull-down it leaves the latch undecided where the transistor slice still decides; the model's offset is a parameter (0 by default), not a mismatch draw, and it leaves out the 16 latches' kick on `rml`.
 - The self-test's flow is judged by its own timing and route checks; its GDS is not checked for DRC, and the flow's own `make lvs` is not run. Only a 50 % clock duty cycle has been simulated. The 0.3 ns setup time is checked by `make timing`, not in CI, and was not rerun with the routes on `rml`.
-- `doc/energy_split.png`, `doc/offset_histogram.png` and the search waveform are remade by `make plots`; see the datasheet for the run of each.

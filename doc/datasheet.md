@@ -89,7 +89,7 @@ The phase latch can start in either state. In the search state the replica still
 
 ## Timing
 
-Times are from the rising edge of `clk` at half supply to the signal at half supply. Runs R1 to R5 are listed at the end of this sheet.
+Times are from the rising edge of `clk` at half supply to the signal at half supply. Runs R1 to R4 are listed at the end of this sheet.
 
 | parameter | value | shown by |
 |---|---|---|
@@ -110,25 +110,25 @@ In the setup rerun of R3 every input starts to change 0.3 ns before the edge, an
 
 ![Search at ss](search_ss.png)
 
-The waveform is the `search` bench at ss from R2: a one-bit miss at entry 15's bit 0, a full match and a one-bit miss again. `ml15` falls fast on a miss and stays high on a match, while `rml` falls at half a one-bit miss's rate and times `sae_n`. The figures below are from R1, on the slice with the extracted core and the 15 undrawn sense amplifiers' input routes on `rml`.
+The waveform is the `search` bench at ss from R2: a one-bit miss at entry 15's bit 0, a full match and a one-bit miss again. `ml15` falls fast on a miss and stays high on a match, while `rml` falls at half a one-bit miss's rate and times `sae_n`. The figures below are from R1, on the slice with the extracted core, the 15 undrawn sense amplifiers' input routes on `rml` and their latches' wiring typed from the core.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| search time, slower of a full match and a one-bit miss (ns) | 1.690 | 2.646 | 1.233 | 2.141 | 2.156 |
-| one-bit miss, `clk` to `match` (ns) | 1.623 | 2.580 | 1.195 | 2.126 | 2.023 |
-| earliest change of `match` after the edge (ns) | 1.557 | 2.434 | 1.152 | 1.970 | 1.954 |
+| search time, slower of a full match and a one-bit miss (ns) | 1.687 | 2.642 | 1.232 | 2.136 | 2.153 |
+| one-bit miss, `clk` to `match` (ns) | 1.625 | 2.584 | 1.196 | 2.128 | 2.026 |
+| earliest change of `match` after the edge (ns) | 1.618 | 2.551 | 1.191 | 2.088 | 2.015 |
 | `clk` to search lines (ns) | 0.360 | 0.517 | 0.289 | 0.462 | 0.435 |
-| `clk` to replica trip (ns) | 1.136 | 1.753 | 0.847 | 1.370 | 1.420 |
-| `clk` to `sae` (ns) | 1.261 | 1.937 | 0.947 | 1.517 | 1.600 |
-| margin at `sae`, full match (mV) | 1131 | 1228 | 1115 | 1288 | 845 |
-| margin at `sae`, one-bit miss (mV) | 676 | 398 | 856 | 341 | 758 |
-| precharge restore, `ml15` and `rml` within 20 mV of `vdd`, from `pre_n` (ns) | 0.688 | 0.998 | 0.546 | 0.920 | 0.761 |
-| the same from the clock edge (ns) | 2.626 | 3.855 | 2.044 | 3.206 | 3.249 |
-| model's search time (ns) | 1.695 | 2.652 | 1.236 | 2.144 | 2.166 |
+| `clk` to replica trip (ns) | 1.138 | 1.755 | 0.848 | 1.372 | 1.423 |
+| `clk` to `sae` (ns) | 1.264 | 1.939 | 0.948 | 1.519 | 1.604 |
+| margin at `sae`, full match (mV) | 1130 | 1227 | 1118 | 1287 | 846 |
+| margin at `sae`, one-bit miss (mV) | 678 | 399 | 854 | 342 | 759 |
+| precharge restore, `ml15` and `rml` within 20 mV of `vdd`, from `pre_n` (ns) | 0.688 | 0.998 | 0.546 | 0.919 | 0.761 |
+| the same from the clock edge (ns) | 2.627 | 3.857 | 2.045 | 3.208 | 3.252 |
+| model's search time (ns) | 1.695 | 2.648 | 1.237 | 2.142 | 2.166 |
 
-The model's search time comes from R1 and is held to 3 ns at every corner by a row of the project's own (model_search_time). Case by case against the slice's own search in the model bench, its larger error is 0.91 % at tt and 0.88 % at ss.
+The model's search time comes from R1 and is held to 3 ns at every corner by a row of the project's own (model_search_time). Case by case against the slice's own search in the model bench, its larger error is 0.98 % at tt and 0.85 % at ss.
 
-The replica's wiring, crossed alone at ss on the extracted core (`signoff sim signoff/tcam.toml search --corner ss --at rml_wire=0.7`, and `1.3`, by hand, not part of R1), gave a search time of 2.472 ns at x0.7 and 2.788 ns at x1.3, with the precharge at 1.031 ns at x1.3.
+The replica's wiring, crossed alone at ss on the extracted core (`signoff sim signoff/tcam.toml search --corner ss --at rml_wire=0.7`, and `1.3`, by hand at 7187921, before the latches' wiring was typed, not part of R1), gave a search time of 2.472 ns at x0.7 and 2.788 ns at x1.3, with the precharge at 1.031 ns at x1.3.
 
 ### Write
 
@@ -165,35 +165,35 @@ The margin is the limit less the figure, or the figure less the limit for a lowe
 
 | row | corner | limit | figure | margin | from | run |
 |---|---|---|---|---|---|---|
-| search_time: `clk` to `match`, slower of a full match and a one-bit miss | tt | 3.0 ns | 1.690 ns | 1.310 ns | slice, extracted core | R1 |
-| | ss | 3.0 ns | 2.646 ns | 0.354 ns | slice, extracted core | R1, R2 |
-| | ff | 3.0 ns | 1.233 ns | 1.767 ns | slice, extracted core | R1 |
-| | sf | 3.0 ns | 2.141 ns | 0.859 ns | slice, extracted core | R1 |
-| | fs | 3.0 ns | 2.156 ns | 0.844 ns | slice, extracted core | R1 |
-| search_time_typical (stretch, gates nothing) | tt | 2.0 ns | 1.690 ns | 0.310 ns | slice, extracted core | R1 |
+| search_time: `clk` to `match`, slower of a full match and a one-bit miss | tt | 3.0 ns | 1.687 ns | 1.313 ns | slice, extracted core | R1 |
+| | ss | 3.0 ns | 2.642 ns | 0.358 ns | slice, extracted core | R1, R2 |
+| | ff | 3.0 ns | 1.232 ns | 1.768 ns | slice, extracted core | R1 |
+| | sf | 3.0 ns | 2.136 ns | 0.864 ns | slice, extracted core | R1 |
+| | fs | 3.0 ns | 2.153 ns | 0.847 ns | slice, extracted core | R1 |
+| search_time_typical (stretch, gates nothing) | tt | 2.0 ns | 1.687 ns | 0.313 ns | slice, extracted core | R1 |
 | function_typical: wrong outputs writing and searching a pattern | tt | 0 | 0 | met | slice, extracted core | R1 |
 | function | tt, ss, ff, sf, fs | 0 | 0 at each | met | slice, extracted core | R1 |
 | pattern: wrong outputs, 0/1/X words, full match and a miss in each position | tt, ss, ff, sf, fs | 0 | 0 at each | met | slice, extracted core | R1 |
 | no_false_miss: full-match and all-X entry after misses and writes | ff | 0 | 0 | met | slice, extracted core | R1 |
 | energy: one search, 16 entries with 15 missing | tt | 40 fJ/bit | 39.42 fJ/bit | 0.58 fJ/bit | slice, extracted core | R1, R2 |
-| told_apart: wrong decisions between a full match and a one-bit miss | ss, 100 mismatch samples | 0 | 0 (smallest margin at `sae`: one-bit miss 366 mV, full match 1181 mV) | met | slice, extracted core | R1 |
-| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | tt, 100 mismatch samples | 20 mV | 13.99 mV (mean +100.0 mV) | 6.01 mV | slice's sense column, extracted core | R1, R2 |
-| systematic_offset: extracted core less its schematic, no mismatch | tt | ±5 mV | +6.40 mV | missed by 1.40 mV | core, extracted and schematic | R1 |
-| | ss | ±5 mV | +6.90 mV | missed by 1.90 mV | core, extracted and schematic | R1 |
-| | ff | ±5 mV | +7.45 mV | missed by 2.45 mV | core, extracted and schematic | R1 |
-| | sf | ±5 mV | +8.36 mV | missed by 3.36 mV | core, extracted and schematic | R1 |
-| | fs | ±5 mV | +3.49 mV | 1.51 mV | core, extracted and schematic | R1 |
-| model_agreement: the model against the slice, case by case, the larger error | tt | 10 % | 0.91 % (one-bit miss: model 1.635 ns, slice 1.623 ns; full match 1.695 against 1.690 ns) | 9.09 % | model, and slice with extracted core | R1 |
-| the same at ss (printed, not bound) | ss | | 0.88 % (one-bit miss: model 2.599 ns, slice 2.580 ns) | | model, and slice with extracted core | R1 |
-| model_search_time (the project's own): the model's search time | tt, ss, ff, sf, fs | 3.0 ns | 1.695, 2.652, 1.236, 2.144, 2.166 ns | 0.348 ns at ss | model | R1 |
+| told_apart: wrong decisions between a full match and a one-bit miss | ss, 100 mismatch samples | 0 | 0 (smallest margin at `sae`: one-bit miss 367 mV, full match 1178 mV) | met | slice, extracted core | R1 |
+| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | tt, 100 mismatch samples | 20 mV | 13.88 mV (mean +84.0 mV) | 6.12 mV | slice's sense column, extracted core | R1, R2 |
+| systematic_offset: extracted core less its schematic, no mismatch | tt | ±5 mV | +4.90 mV | 0.10 mV | core, extracted and schematic | R1 |
+| | ss | ±5 mV | +3.89 mV | 1.11 mV | core, extracted and schematic | R1 |
+| | ff | ±5 mV | +4.93 mV | 0.07 mV | core, extracted and schematic | R1 |
+| | sf | ±5 mV | +4.85 mV | 0.15 mV | core, extracted and schematic | R1 |
+| | fs | ±5 mV | +2.99 mV | 2.01 mV | core, extracted and schematic | R1 |
+| model_agreement: the model against the slice, case by case, the larger error | tt | 10 % | 0.98 % (one-bit miss: model 1.638 ns, slice 1.625 ns; full match 1.695 against 1.687 ns) | 9.02 % | model, and slice with extracted core | R1 |
+| the same at ss (printed, not bound) | ss | | 0.85 % (one-bit miss: model 2.602 ns, slice 2.584 ns) | | model, and slice with extracted core | R1 |
+| model_search_time (the project's own): the model's search time | tt, ss, ff, sf, fs | 3.0 ns | 1.695, 2.648, 1.237, 2.142, 2.166 ns | 0.352 ns at ss | model | R1 |
 | model_function (the project's own): wrong or unknown outputs of the model's search testbench | tt, ss, ff, sf, fs | 0 | 0 at each | met | model | R1 |
-| march: wrong reports of the self-test, clean and with its planted defects, listed misses apart | once | 0 | 0, with 5 listed misses (below) | met | self-test on the model | R5 |
-| march_reset: unknown outputs of the self-test after reset | once | 0 | 0 in 1,698 samples in each mode | met | self-test in Icarus | R5 |
+| march: wrong reports of the self-test, clean and with its planted defects, listed misses apart | once | 0 | 0, with 5 listed misses (below) | met | self-test on the model | R1 |
+| march_reset: unknown outputs of the self-test after reset | once | 0 | 0 in 1,698 samples in each mode | met | self-test in Icarus | R1 |
 | flow_violations: routing DRC and antenna violations of the self-test's stock flow | once | 0 | 0 | met | self-test, routed | R1 |
 | flow_slack_slow: worst setup or hold slack at the slow corner, 5 % derate, worse of both modes | once | 0 ns at least | 0.077 ns (hold of `match` into its capture register) | 0.077 ns | self-test, routed, extracted parasitics | R1 |
 | flow_slack_fast: worst setup or hold slack at the fast corner, 5 % derate, worse of both modes | once | 0 ns at least | 0.075 ns | 0.075 ns | self-test, routed, extracted parasitics | R1 |
 
-no_false_miss is bound at ff only, and R3 also gave no false miss at tt, ss, sf and fs (before the routes were put on `rml`). systematic_offset is a row of the project's own on the core (`signoff/tcam_sense.toml`), run at every corner; it is missed at four, and stays in `signoff/pending` (the design notes hold what was found). The offset bench releases both lines before `sae`, with `ml` loaded by a stored word and all 16 latches on `rml`, from the level that `search` shows at `sae` for each corner (0.687, 0.394, 0.889, 0.338 and 0.788 V at tt, ss, ff, sf and fs).
+no_false_miss is bound at ff only, and R3 also gave no false miss at tt, ss, sf and fs (before the routes were put on `rml`). systematic_offset is a row of the project's own on the core (`signoff/tcam_sense.toml`), run at every corner. The offset bench releases both lines before `sae`, with `ml` loaded by a stored word and all 16 latches on `rml`, from the level that `search` shows at `sae` for each corner (0.687, 0.394, 0.889, 0.338 and 0.788 V at tt, ss, ff, sf and fs, from the run of 1e15256). The 15 latches beside the core are `tcam_sa` with the drawn latch's wiring typed in, in both runs of the row, so that only the core's own view changes between them; with them bare the row read +3.5 to +8.4 mV (design notes, Drawn core).
 
 ### Energy
 
@@ -207,7 +207,7 @@ One search at tt uses 10.09 pJ, or 39.42 fJ per bit (R1 and R2). Each supply cla
 
 The histogram is of the 100 fixed-seed mismatch samples of the `offset` bench at tt from R2, on the extracted core. Each sample releases both lines before `sae`, with a stored word on `ml` and all 16 latches on `rml` from its level at `sae` (0.687 V), and finds by bisection the difference `ml` - `rml` at which the decision flips.
 
-In R2 the 100 samples have a mean of +100.0 mV and a sigma of 13.99 mV, from +65.7 to +139.5 mV; R1 gave the same. The mean is the kick of the 16 latches on `rml` at `sae` against the one on `ml`: a full match needs `ml` about 0.1 V above the released `rml`, which the precharged `ml` has at every corner (the full-match margins above). The bisection takes nine decisions over a 256 mV bracket, so each sample is known to 0.5 mV.
+In R2 the 100 samples have a mean of +84.0 mV and a sigma of 13.88 mV, from +50.1 to +122.9 mV; R1 gave the same. The mean is the kick of the 16 latches on `rml` at `sae` against the one on `ml`: a full match needs `ml` about 84 mV above the released `rml` at tt, which the precharged `ml` has at every corner (the full-match margins above). The bisection takes nine decisions over a 256 mV bracket, so each sample is known to 0.5 mV.
 
 ## Model
 
@@ -220,23 +220,23 @@ In R2 the 100 samples have a mean of +100.0 mV and a sigma of 13.99 mV, from +65
 - precharge starts `T_SAE_PRE` after `sae` and takes `T_PRE`;
 - a write stores its word `T_WRITE` after the edge, at the end of the word-line pulse.
 
-The parameters come from the `model` bench, which simulates two block decks at the corner being judged, with the drawn core extracted. The lines deck holds three words on search lines driven by 16 drivers from one `eval` edge: a one-bit miss on a free line, the same word on a line held at `vdd` (its current, averaged from the search line's half swing until the free line reaches `vdd`/2, is `I_MISS`) and an all-bit miss that is then precharged; `C_ML` is the capacitance that gives the simulated fall at that current. The control deck holds `tcam_ctrl` with its real loads, 17 search-line drivers, 16 word-line and 16 write drivers, and the extracted core with its replica on the real replica search line, 15 more sense amplifiers with their input routes on `rml`, and output latches into 10 fF, so the trip, `sae`, the output delays and the precharge are the circuit's own. `C_RML` is the capacitance that gives the control deck's time from the far search line to the trip at half a one-bit miss's current. The module's defaults are the tt figures. Setup (0.3 ns) and hold (0.5 ns) are typed from the timing table above, not taken per corner.
+The parameters come from the `model` bench, which simulates two block decks at the corner being judged, with the drawn core extracted. The lines deck holds three words on search lines driven by 16 drivers from one `eval` edge: a one-bit miss on a free line, the same word on a line held at `vdd` (its current, averaged from the search line's half swing until the free line reaches `vdd`/2, is `I_MISS`) and an all-bit miss that is then precharged; `C_ML` is the capacitance that gives the simulated fall at that current. The control deck holds `tcam_ctrl` with its real loads, 17 search-line drivers, 16 word-line and 16 write drivers, and the extracted core with its replica on the real replica search line, 15 more sense amplifiers with their input routes on `rml`, and output latches into 10 fF, so the trip, `sae`, the output delays and the precharge are the circuit's own. `C_RML` is the capacitance that gives the control deck's time from the far search line to the trip at half a one-bit miss's current. The module's defaults are the tt figures of the model bench at c2312ad, which differ from R1's by at most 3.3 ps and 0.4 fF. Setup (0.3 ns) and hold (0.5 ns) are typed from the timing table above, not taken per corner.
 
 | parameter (R1) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | `T_CLK_SL` (ns) | 0.360 | 0.519 | 0.287 | 0.464 | 0.436 |
 | `I_MISS` (uA) | 228.6 | 141.6 | 341.0 | 187.2 | 134.9 |
 | `C_ML` (fF) | 44.3 | 43.0 | 53.2 | 40.3 | 44.8 |
-| `C_RML` (fF) | 90.1 | 80.0 | 98.1 | 73.6 | 93.8 |
+| `C_RML` (fF) | 90.5 | 80.2 | 98.5 | 73.8 | 94.2 |
 | `V_TRIP` (V) | 0.862 | 0.558 | 1.071 | 0.515 | 0.933 |
-| `T_SAE` (ns) | 0.126 | 0.183 | 0.098 | 0.148 | 0.180 |
-| `T_OUT_MATCH` (ns) | 0.469 | 0.750 | 0.328 | 0.663 | 0.594 |
-| `T_OUT_MISS` (ns) | 0.409 | 0.697 | 0.292 | 0.656 | 0.468 |
+| `T_SAE` (ns) | 0.126 | 0.183 | 0.098 | 0.148 | 0.181 |
+| `T_OUT_MATCH` (ns) | 0.466 | 0.744 | 0.327 | 0.659 | 0.590 |
+| `T_OUT_MISS` (ns) | 0.409 | 0.698 | 0.291 | 0.657 | 0.468 |
 | `T_SAE_PRE` (ns) | 0.676 | 0.927 | 0.551 | 0.768 | 0.896 |
 | `T_PRE` (ns) | 0.696 | 1.003 | 0.553 | 0.928 | 0.768 |
 | `T_WRITE` (ns) | 1.656 | 2.388 | 1.304 | 2.193 | 2.058 |
 
-At tt and ss the bench also runs the search bench's deck on the slice and sets the model against it case by case. In R1 the model's stages at tt were clock to search lines 0.360 ns (slice 0.360), to trip 1.100 (1.091), to `sae` 1.226 (1.217), `sae` to a match 0.469 (0.474) and to a miss 0.409 (0.411); at ss 0.519 (0.517), 1.719 (1.709), 1.902 (1.893), 0.750 (0.754) and 0.697 (0.695) ns.
+At tt and ss the bench also runs the search bench's deck on the slice and sets the model against it case by case. In R1 the model's stages at tt were clock to search lines 0.360 ns (slice 0.360), to trip 1.103 (1.093), to `sae` 1.229 (1.219), `sae` to a match 0.466 (0.468) and to a miss 0.409 (0.411); at ss 0.519 (0.517), 1.721 (1.711), 1.904 (1.895), 0.744 (0.747) and 0.698 (0.697) ns.
 
 For a zero-delay chip simulation, where the inputs change at the clock edge itself, set the parameter `TIMING_CHECKS` to 0 or give the plusarg `+tcam_no_timing_check`: the setup and hold check is then off and the model takes its inputs as they stood at the edge, before any nonblocking update of that edge. With the check on, such a simulation breaks the hold on every access and `match` is X. Under the define `TCAM_SPECIFY_CHECKS` the model also has a `specify` block with `$setuphold` for simulators that run timing checks; Icarus parses it and never runs it.
 
@@ -276,19 +276,19 @@ Each entry is written in one cycle and searched in the next. The march elements 
 
 With `at_speed` high, `match` is captured on the falling edge of `clk`, so a tester can set the high phase to the search time and screen a slow replica, `sae` driver or output path. The falling capture is moved into a register of its own at the next rising edge before the mode is chosen.
 
-A compare stack that draws half of a one-bit miss's current is not detected. It draws the replica's own current from a line lighter than the replica, so its line still falls faster than the replica's and is decided right at every corner (the model reads it 702 mV under `rml` at the decision with its tt parameters). No march can tell it from a good stack. Nor, with the tt parameters, can a march see a stack at a quarter of the current: with the 15 input routes on `rml` a line falls at the replica's own rate when its stack draws `C_ML` / (2 `C_RML`) = 0.246 of a one-bit miss's current, so a quarter-current stack is read 20 mV under `rml`, as the miss it is. With the parameters of ss, ff and sf that fraction is 0.269 to 0.274, so there a quarter-current stack would read as a match and fail; at fs it is 0.239. A stack at an eighth of the current reads as a match (539 mV over `rml` at tt) and fails the march at its entry and bit.
+A compare stack that draws half of a one-bit miss's current is not detected. It draws the replica's own current from a line lighter than the replica, so its line still falls faster than the replica's and is decided right at every corner (the model reads it 702 mV under `rml` at the decision with its default tt parameters). No march can tell it from a good stack. Nor, with the tt parameters, can a march see a stack at a quarter of the current: with the 15 input routes on `rml` a line falls at the replica's own rate when its stack draws `C_ML` / (2 `C_RML`) = 0.246 of a one-bit miss's current with the model's defaults (0.245 with R1's tt parameters), so a quarter-current stack is read 20 mV under `rml`, as the miss it is. With R1's parameters of ss, ff and sf that fraction is 0.268 to 0.273, so there a quarter-current stack would read as a match and fail; at fs it is 0.238. A stack at an eighth of the current reads as a match (539 mV over `rml` at tt) and fails the march at its entry and bit. A tester that runs the self-test at 1.62 V and -40 C screens the quarter-current stack: the march bench runs the clean march and the five quarter-current stacks again on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, written by `make model-params` from the model bench at ss), and there each is reported at its entry, element and bit.
 
 Its testbench runs the self-test on the model, clean in both modes and with one planted defect at a time, and a reset test in both modes that counts every unknown output:
 
 - a stuck match, a stuck miss and a dead word line at entries 0, 3, 10 and 15, and a cell that cannot store X at four places;
-- a stack at an eighth of a one-bit miss's current at four places (entry 15 bit 0 stored 1 among them); a quarter-current stack at five places, which the march must report and with the tt parameters does not (the bench counts these five runs as listed misses, `listed_misses`, kept in `signoff/pending`); and a half-current stack, which must pass, in both modes;
+- a stack at an eighth of a one-bit miss's current at four places (entry 15 bit 0 stored 1 among them); a quarter-current stack at five places, which the march must report and with the tt parameters does not (the bench counts these five runs as listed misses, `listed_misses`, kept in `signoff/pending`), and which it reports with the ss parameters; and a half-current stack, which must pass, in both modes;
 - one column's search line stuck at 1 and at 0, in columns 0 and 9;
 - an X on `match` after the first search;
 - a late `match`, changing 3.311 ns after the edge, which must pass in normal mode and fail at speed with a 3.0 ns high phase (the search_time limit, with no capture path in the bench).
 
-In R5 every report but the five listed misses was right, 512 of 512 stacks were given a one-bit miss and no output was unknown after reset (`march` bench, on the model with its tt parameters). The bench also runs, in `tests/test_march.py`, the march at zero delay (the self-test's outputs reach the macro at the clock edge): it passes with the model's setup and hold check off and does not pass with it on.
+In R1 every report but the five listed misses was right, at ss too, 512 of 512 stacks were given a one-bit miss and no output was unknown after reset (`march` bench, on the model with its tt parameters). The bench also runs, in `tests/test_march.py`, the march at zero delay (the self-test's outputs reach the macro at the clock edge): it passes with the model's setup and hold check off and does not pass with it on.
 
-The PDK's stock OpenROAD flow takes the self-test alone on sky130hd at the 5 ns clock, with a slow view (ss, -40 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) and a 5 % derate. The macro's pins set the port delays: the outputs to the macro must be steady from 0.3 ns before to 0.5 ns after the edge, and `match` arrives at most 3.0 ns after it. Each mode is timed on its own with case analysis on `at_speed`: normal mode at a 50 % duty cycle with the falling capture a false path, and at-speed mode with a 3.5 ns high phase. The flow builds and repairs the block in a merged mode that holds the paths of both. In R1 the routed block had 1,236 cells with taps and 10,767 um² of cells in a core of 20,104 um², no routing or antenna violation, and a worst slack of 0.077 ns at the slow view and 0.075 ns at the fast view in both modes (a hold of `match` into its register); in a run of `bash flow/run.sh` at dfda585 the falling capture had +0.483 ns and +0.567 ns. The flow took 170 s of wall time and 242 s of CPU on 2 cores in R1. Its own `make lvs` is not run, and its GDS is not checked for DRC.
+The PDK's stock OpenROAD flow takes the self-test alone on sky130hd at the 5 ns clock, with a slow view (ss, -40 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) and a 5 % derate. The macro's pins set the port delays: the outputs to the macro must be steady from 0.3 ns before to 0.5 ns after the edge, and `match` arrives at most 3.0 ns after it. Each mode is timed on its own with case analysis on `at_speed`: normal mode at a 50 % duty cycle with the falling capture a false path, and at-speed mode with a 3.5 ns high phase. The flow builds and repairs the block in a merged mode that holds the paths of both. In R1 the routed block had 1,236 cells with taps and 10,767 um² of cells in a core of 20,104 um², no routing or antenna violation, and a worst slack of 0.077 ns at the slow view and 0.075 ns at the fast view in both modes (a hold of `match` into its register); in a run of `bash flow/run.sh` at dfda585 the falling capture had +0.483 ns and +0.567 ns. The flow took 157 s of wall time and 226 s of CPU on 2 cores in R1. Its own `make lvs` is not run, and its GDS is not checked for DRC.
 
 ## Integration
 
@@ -296,18 +296,18 @@ What a chip team needs to place the macro beside its own logic: the hold at the 
 
 <!-- integration: generated by tools/integration.py (make integration) -->
 
-Every figure below comes from `make integration` at commit 0e1555c, one `signoff sim` run each on the slice with the drawn core extracted and the other blocks schematic.
+Every figure below comes from `make integration` at commit 74fe9cb, one `signoff sim` run each on the slice with the drawn core extracted and the other blocks schematic.
 
 | figure | value | corner | run |
 |---|---|---|---|
-| earliest change of `match` after the rising edge, at half swing, into 10 fF (hold at a capture register) | 1.082 ns | ff, 1.98 V, -40 C | `signoff sim signoff/tcam.toml search --corner ff --at temp=-40` |
-| search time into 10 fF on every `match` | 2.646 ns | ss | `signoff sim signoff/tcam.toml search --corner ss` |
-| search time into 30 fF on every `match` | 2.738 ns | ss | `signoff sim signoff/tcam.toml search --corner ss --at match_load=30f` |
-| search time into 100 fF on every `match` | 3.055 ns | ss | `signoff sim signoff/tcam.toml search --corner ss --at match_load=100f` |
+| earliest change of `match` after the rising edge, at half swing, into 10 fF (hold at a capture register) | 1.129 ns | ff, 1.98 V, -40 C | `signoff sim signoff/tcam.toml search --corner ff --at temp=-40` |
+| search time into 10 fF on every `match` | 2.642 ns | ss | `signoff sim signoff/tcam.toml search --corner ss` |
+| search time into 30 fF on every `match` | 2.734 ns | ss | `signoff sim signoff/tcam.toml search --corner ss --at match_load=30f` |
+| search time into 100 fF on every `match` | 3.051 ns | ss | `signoff sim signoff/tcam.toml search --corner ss --at match_load=100f` |
 | energy of a write cycle (all 16 cells of the entry flip) | 3.76 pJ | tt | `signoff sim bench/integration.toml integration --corner tt` |
 | energy of an idle cycle (clock running, `se` and `we` low) | 0.40 pJ | tt | `signoff sim bench/integration.toml integration --corner tt` |
 | static supply current, clock low | 0.10 uA | tt | `signoff sim bench/integration.toml integration --corner tt` |
-| static supply current, clock low | 13.66 uA | ff, 1.98 V, 85 C | `signoff sim bench/integration.toml integration --corner ff` |
+| static supply current, clock low | 13.67 uA | ff, 1.98 V, 85 C | `signoff sim bench/integration.toml integration --corner ff` |
 
 Input capacitance is the charge drawn through the pin's source resistance over one edge, divided by the swing, the larger of the rising and the falling edge, with the input latches open (`signoff sim bench/integration.toml pins --corner tt`, tt). Each bus was measured on bit 0.
 
@@ -351,10 +351,9 @@ The drawn core `tcam_sense` is 8.45 um by 29.51 um (249.36 um²). In R1 it passe
 
 | run | command | commit | what it gave |
 |---|---|---|---|
-| R1 | `.ci/run` on a fresh clone with an empty HOME on 8 cores, which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once | f9b704c | every figure of the electrical table but the march rows, the search stage times, the model's parameters and the self-test's flow; it ended SIGNOFF FAIL before the tests (the march's quarter-current runs and the core's systematic offset, not yet listed) |
-| R2 | `make plots`: `signoff sim signoff/tcam.toml search --corner ss`, `offset --corner tt --samples 100` and `energy --corner tt`, each on one core, and a rerun of the search deck that writes its waveform | f9b704c | the three plots, search time at ss, offset sigma and energy |
+| R1 | `.ci/run` on a fresh clone with an empty HOME on 8 cores, which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once; both ended SIGNOFF PASS | 0cf1d95 | every figure of the electrical table, the search stage times, the model's parameters and the self-test's flow |
+| R2 | `make plots`: `signoff sim signoff/tcam.toml search --corner ss`, `offset --corner tt --samples 100` and `energy --corner tt`, each on one core, and a rerun of the search deck that writes its waveform | 74fe9cb | the three plots, search time at ss, offset sigma and energy |
 | R3 | `make timing`: `signoff sim signoff/tcam.toml leakage --corner C` at each corner on one core, then two reruns of its deck, one that writes the write nodes and one with every input change 0.3 ns before the edge | 0ccb454 | input latch closing, write timing and the setup check, before the routes were put on `rml`; not rerun since |
-| R4 | `make integration`: the runs named in the integration table | 0e1555c | the integration table and the pin timing diagram |
-| R5 | `.ci/run` as R1 | c2312ad | the march rows, CI's time, and the same slice, core and model figures as R1 |
+| R4 | `make integration`: the runs named in the integration table | 74fe9cb | the integration table and the pin timing diagram |
 
-R1, R2, R4 and R5 ran the same circuits, slice decks and layout (those of f9b704c); R3 ran those of 0ccb454, before the input routes of the 15 undrawn sense amplifiers were put on `rml`.
+R1, R2 and R4 ran the same circuits, slice decks and layout (those of 0cf1d95; 74fe9cb changes only documents). R3 ran those of 0ccb454, before the input routes and the wiring of the 15 undrawn sense amplifiers were typed in.

@@ -25,7 +25,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 
 - **The slice lacked the routes of 15 drawn entries.** With the other 15 sense amplifiers schematic, `rml` carried none of their input routes. Each is 2.22 fF in the core's extraction (the sum of the `ml` net's capacitors, and the `rml` route is its matched mirror image), so `rml` gained 33 fF and each other `ml` 2.22 fF. Search at ss went from 2.265 to 2.631 ns and at tt from 1.450 to 1.680 ns, and the one-bit-miss margin at ss from 312 to 398 mV, because `rml` falls later (`search`, extracted core). Energy at tt rose from 38.98 to 39.32 fJ/bit, all of it in the replica (0.45 to 0.53 pJ): the other rows' routes repeat in the critical row, which already carries its own. The routes are plain capacitors to `vss`; their coupling to `rml` and `sae_n`, 0.30 and 0.36 fF each in the extraction, is left to the drawn sense column.
 
-- **In the macro's conditions the core's systematic offset is over its 5 mV.** The offset bench now releases both lines before `sae` through kit transmission gates, loads `ml` with a stored word and puts all 16 latches on `rml`. There the latch flips with `ml` about 94 mV above `rml` at release (schematic core, tt), because 16 latches kick `rml` up and one kicks `ml`. The extracted core needs +3.5 to +8.4 mV more than its schematic: +6.40 at tt, +6.90 at ss, +7.45 at ff, +8.36 at sf and +3.49 mV at fs (`signoff sim signoff/tcam_sense.toml offset_pair` at each corner, commit 7187921). Scratch runs at tt on the extracted netlist, each with one group of its capacitors kept and the rest removed, read: none 94.08 mV (the devices' junctions, +0.5 against the schematic), `ml` and `rml` only 86.9 (the replica's 10.15 fF of wiring lowers it), `outp` and `outn` only 102.1, `dp` and `dn` only 100.6, `sae_n` only 98.1 and the tail only 95.6. The halves' capacitances differ by 0.002 fF at most, so this is not a mismatch between them: the latch's own wiring makes it decide later, while its 15 schematic neighbours have already kicked `rml`. With the neighbours loaded by the core's extracted `outp`, `outn`, `dp`, `dn` and tail capacitances (a scratch copy of `tcam_sa`), the extracted core read 83.90 mV, 9.7 mV under the schematic core beside bare neighbours and 4.9 mV over it beside loaded ones. The met3 routes that take `outp` and `outn` to the core's edges added 0.54 fF to each output (extraction of 1e15256 against 8e79fb2). Left to try: a met3 access to the outputs above their drains instead of routes to the edges, and a shield between `sae_n` and the line columns (0.36 fF to each line). Estimated on scratch copies of the extracted netlist, without drawing them: 0.54 fF off each output's capacitance to `vss` gives +4.90 mV at tt and +7.86 at sf; the `sae_n` couplings to the lines moved to `vss` give +3.89 and +5.86; both together +1.89 and +5.35 mV, still over 5 at sf. The first was then drawn on a scratch copy of the layout script: each output ending in a 0.9 um met3 pad over its drain instead of a met3 route to the core's edge (DRC and LVS clean, 33.6 fF of wiring against 34.3). The core read +5.40 mV at tt, +6.39 at ss, +5.94 at ff, +7.86 at sf and +2.49 at fs (`offset_pair` at each corner on that copy): 0.5 to 1.5 mV better, still over 5 mV at four corners, and it gives up the outputs' access from the core's edges, so it was not kept. The `sae_n` shield does not fit at minimum met3 spacing between the `sae_n` column on the axis and the line columns 0.7 um away, whose places the precharge drains fix. The drawn sense column, in which the 16 latches are alike, is the change that removes the cause.
+- **In the macro's conditions the core's systematic offset was over its 5 mV.** The offset bench now releases both lines before `sae` through kit transmission gates, loads `ml` with a stored word and puts all 16 latches on `rml`. There the latch flips with `ml` about 94 mV above `rml` at release (schematic core, tt), because 16 latches kick `rml` up and one kicks `ml`. The extracted core needs +3.5 to +8.4 mV more than its schematic: +6.40 at tt, +6.90 at ss, +7.45 at ff, +8.36 at sf and +3.49 mV at fs (`signoff sim signoff/tcam_sense.toml offset_pair` at each corner, commit 7187921). Scratch runs at tt on the extracted netlist, each with one group of its capacitors kept and the rest removed, read: none 94.08 mV (the devices' junctions, +0.5 against the schematic), `ml` and `rml` only 86.9 (the replica's 10.15 fF of wiring lowers it), `outp` and `outn` only 102.1, `dp` and `dn` only 100.6, `sae_n` only 98.1 and the tail only 95.6. The halves' capacitances differ by 0.002 fF at most, so this is not a mismatch between them: the latch's own wiring makes it decide later, while its 15 schematic neighbours have already kicked `rml`. With the neighbours loaded by the core's extracted `outp`, `outn`, `dp`, `dn` and tail capacitances (a scratch copy of `tcam_sa`), the extracted core read 83.90 mV, 9.7 mV under the schematic core beside bare neighbours and 4.9 mV over it beside loaded ones. The met3 routes that take `outp` and `outn` to the core's edges added 0.54 fF to each output (extraction of 1e15256 against 8e79fb2). Left to try: a met3 access to the outputs above their drains instead of routes to the edges, and a shield between `sae_n` and the line columns (0.36 fF to each line). Estimated on scratch copies of the extracted netlist, without drawing them: 0.54 fF off each output's capacitance to `vss` gives +4.90 mV at tt and +7.86 at sf; the `sae_n` couplings to the lines moved to `vss` give +3.89 and +5.86; both together +1.89 and +5.35 mV, still over 5 at sf. The first was then drawn on a scratch copy of the layout script: each output ending in a 0.9 um met3 pad over its drain instead of a met3 route to the core's edge (DRC and LVS clean, 33.6 fF of wiring against 34.3). The core read +5.40 mV at tt, +6.39 at ss, +5.94 at ff, +7.86 at sf and +2.49 at fs (`offset_pair` at each corner on that copy): 0.5 to 1.5 mV better, still over 5 mV at four corners, and it gives up the outputs' access from the core's edges, so it was not kept. The `sae_n` shield does not fit at minimum met3 spacing between the `sae_n` column on the axis and the line columns 0.7 um away, whose places the precharge drains fix. The drawn sense column, in which the 16 latches are alike, is the change that removes the cause.
 - **The 15 undrawn latches now carry the drawn one's wiring.** As with the input routes, `tcam_sa`, which stands for the 15 latches that would be drawn like the core, now carries the sums of the drawn latch's `outp`, `outn`, `dp`, `dn` and tail capacitors in the core's extraction (2.12, 2.12, 2.17, 2.17 and 1.37 fF to `vss`; a test holds them to the extraction within 5 %). With the neighbours deciding as the drawn latch does and only the core's own view changed between the two runs, the extracted core less its schematic read +4.90 mV at tt, +3.89 at ss, +4.93 at ff, +4.85 at sf and +2.99 mV at fs (`offset_pair` at each corner, commit 0cf1d95): within the 5 mV at every corner, by 0.07 mV at ff. The layout fault reads +10.4 to +22.5 mV and is caught again. The comparison of the whole column as drawn against the whole column as schematic (scratch copy, neighbours loaded in one run and bare in the other) read -9.7 mV at tt; that is the wiring of 16 latches, not a fault of the core's layout, and the row does not bound it. The energy figure does not change, since it counts the drawn core's row 15 times and leaves the other rows out.
 
 ## Model
@@ -42,7 +42,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **The at-speed capture through a mux missed setup at the slow view by 0.211 ns.** The falling-edge capture of `match` went through a `mux2_4` into the compare register within the 1.5 ns low phase (clock to output 0.62 ns, mux 0.63 ns, setup 0.36 ns and 0.15 ns of inverted-clock latency). The falling capture is now moved into a register of its own at the next rising edge, and the mode is chosen in the compare, a rising-to-rising path. The worst slack became +0.077 ns at the slow view (`bash flow/run.sh`).
 - **The dead-word-line defect wrote the model's internal storage.** It broke as soon as the model's internals changed. The stale all-0 word is now written through the model's own pins during reset, and the entry's later writes are dropped.
 
-- **The routes on `rml` made the quarter-current stack invisible.** In the first CI run with the 15 input routes on `rml` and the model's replica taken from the real replica line (R1 of f9b704c), the march bench read 5: each of its quarter-current stacks passed the march. The model's tt parameters now have `C_RML` 90.1 fF against `C_ML` 44.3 fF, so a line falls at the replica's rate when its stack draws 0.246 of a one-bit miss's current, and a quarter-current line is 20 mV under `rml` at `sae`, read as the miss it is. With the slower replica the macro tolerates a weaker stack at tt; the self-test on the tt model cannot see one. The five runs stay in the bench as listed misses (counted in `listed_misses`, not in `failures`, and kept in `signoff/pending`), and a stack at an eighth of the current, which reads 539 mV over `rml`, is planted at four places and caught. At ss, ff and sf the boundary is 0.269 to 0.274, where a quarter-current stack would be caught; the bench runs on the tt parameters only.
+- **The routes on `rml` made the quarter-current stack invisible.** In the first CI run with the 15 input routes on `rml` and the model's replica taken from the real replica line (R1 of f9b704c), the march bench read 5: each of its quarter-current stacks passed the march. The model's tt parameters now have `C_RML` 90.1 fF against `C_ML` 44.3 fF, so a line falls at the replica's rate when its stack draws 0.246 of a one-bit miss's current, and a quarter-current line is 20 mV under `rml` at `sae`, read as the miss it is. With the slower replica the macro tolerates a weaker stack at tt; the self-test on the tt model cannot see one. The five runs stay in the bench as listed misses (counted in `listed_misses`, not in `failures`, and kept in `signoff/pending`), and a stack at an eighth of the current, which reads 539 mV over `rml`, is planted at four places and caught. At ss, ff and sf the boundary is 0.268 to 0.274, where a quarter-current stack reads as a match. The bench now also runs the clean march and the five quarter-current stacks on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, defparams written by `tools/model_params.py` from the model bench's ss run of 0cf1d95), and there each is reported at its entry, element and bit: a self-test run at 1.62 V and -40 C screens the stack that a run at tt cannot see. The five tt runs stay listed.
 
 ## Control
 
