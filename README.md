@@ -40,7 +40,7 @@ In the macro `vdd` and `vddr` are the same supply; they are separate pins of the
 
 ## Results
 
-All figures below come from one run, R1: `.ci/run` on a fresh clone of commit 0cf1d95 (empty HOME, 8 cores, nothing beside the clone but a one-minute test run in its first minute), which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once; both ended SIGNOFF PASS and 352 tests passed. The slice's figures are read from that run's `build/signoff/tcam/spec/values.csv` and the benches' `post.log`, `run.log` and `command.log` files; the core's from `build/signoff/tcam_sense/spec/values.csv`. The run names are those of the datasheet's Runs table.
+All figures below come from one run, R1: `.ci/run` on a fresh clone of commit dc7cf72 (empty HOME, 8 cores, nothing beside the clone), which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once; both ended SIGNOFF PASS and 364 tests passed. The run of 0cf1d95, the same circuits and decks without the march's slow-corner runs, gave the same figures for the slice, the core and the model. The slice's figures are read from that run's `build/signoff/tcam/spec/values.csv` and the benches' `post.log`, `run.log` and `command.log` files; the core's from `build/signoff/tcam_sense/spec/values.csv`. The run names are those of the datasheet's Runs table.
 
 Where they come from: the simulated slice holds the critical word (entry 15) and the critical column (bit 0) on transistors and the rest as kit-device loads. In every bench of that run, `tcam_sense` is the netlist that Magic extracted from the drawn core, with its wiring capacitance and no wire resistance (each run folder's `cells.spice` says "tcam_sense, extracted by Magic" above it). The other blocks are the schematic, with junction areas and estimated wire loads. The 15 sense amplifiers that stand for drawn ones carry the drawn latch's wiring (`outp`, `outn`, `dp`, `dn` and tail), and `rml` their input routes (2.22 fF each) and each other `ml` its own, all typed from the core's extraction. signoff's own table labels these rows "met on the schematic", as most of the slice is schematic. The core's systematic offset is the extracted core against its schematic (signoff labels it "layout"). The model's figures come from the real-number model in Icarus, with its parameters from block simulations with the core extracted; the self-test's from its RTL on the model and from its routed layout.
 
@@ -81,7 +81,7 @@ The search bench's other figures in R1 (extracted core):
 
 The energy bench at tt splits one search of 10.09 pJ into 353 fJ for each missing row (116 fJ for the matching one), 2.39 pJ for the search lines and their drivers, 1.73 pJ for the control, 0.53 pJ for the replica, 25 fJ for the 256 cells and 0.09 fJ for the write drivers (`doc/energy_split.png`, R2).
 
-The flow rows are figures of the flow's own slow and fast views, so signoff files them under tt. In R1 the flow had 1,236 cells with taps and 10,767 um² of cells in a core of 20,104 um², and took 157 s of wall time and 226 s of CPU on 2 cores. The model's stages at tt lie within 10 ps of the slice's (clock to trip 1.103 against 1.093 ns, to `sae` 1.229 against 1.219 ns in the model bench's own run of the slice).
+The flow rows are figures of the flow's own slow and fast views, so signoff files them under tt. In R1 the flow had 1,236 cells with taps and 10,767 um² of cells in a core of 20,104 um², and took 162 s of wall time and 232 s of CPU on 2 cores. The model's stages at tt lie within 10 ps of the slice's (clock to trip 1.103 against 1.093 ns, to `sae` 1.229 against 1.219 ns in the model bench's own run of the slice).
 
 ## The drawn core
 
@@ -145,27 +145,27 @@ One simulation of the slice holds about 2.4 GB (the search-only slice about 1.8 
 
 CI aims at 30 minutes of wall time on 8 cores and 180 CPU minutes, so that a machine with 2 cores still lands work inside CI's 120 minutes.
 
-R1 (`.ci/run` on a fresh clone of 0cf1d95 with an empty HOME) took 1,412 s (23 minutes 32 s) of wall time on 8 cores and 117.7 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it). A one-minute run of the tests in the working tree overlapped its first minute. Both configurations ran at once: `signoff/tcam.toml` on 7 jobs (the job count that `tools/memory.py` takes from `bench/peak_memory.csv`) ended SIGNOFF PASS, 16 of 16 spec items and 5 of 5 planted faults caught, and `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF PASS with its layout fault caught; then 352 tests passed. The lock check is N/A in such a clone, as it compares with `../shared/lock` only where that exists. Two earlier runs of the same decks, of f9b704c and c2312ad (before the 15 latches carried the drawn one's wiring), took 23 minutes 17 s with 122.2 CPU minutes and 22 minutes 54 s with 116.0 CPU minutes. Both aims are met, so ci_time is no longer in `signoff/pending`. On 2 cores the same 118 CPU minutes would take about an hour at best (an estimate, not run).
+R1 (`.ci/run` on a fresh clone of dc7cf72 with an empty HOME) took 1,356 s (22 minutes 36 s) of wall time on 8 cores and 111.9 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it). Both configurations ran at once: `signoff/tcam.toml` on 7 jobs (the job count that `tools/memory.py` takes from `bench/peak_memory.csv`) ended SIGNOFF PASS, 16 of 16 spec items and 5 of 5 planted faults caught, and `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF PASS with its layout fault caught; then 364 tests passed. The lock check is N/A in such a clone, as it compares with `../shared/lock` only where that exists. Three earlier runs of this work, of f9b704c, c2312ad (both before the 15 latches carried the drawn one's wiring) and 0cf1d95, took 23 minutes 17 s with 122.2 CPU minutes, 22 minutes 54 s with 116.0 and 23 minutes 32 s with 117.7. Both aims are met, so ci_time is no longer in `signoff/pending`. On 2 cores the same 112 CPU minutes would take about an hour at best (an estimate, not run).
 
 The job count is set so that the runs at once stay within 20 GB of the 24 GB machine: the largest slice bench holds 2,379 MB at its peak and the core's 640 MB (`make memory`, one nominal run of each bench at tt on one job, at 6f89c7d), so (20,000 - 2 x 640) / 2,379 gives 7 jobs beside the core's 2.
 
-CPU time per bench in R1, the sum of ngspice's own analysis time ("Total analysis time", printed at the end of every deck) over the run's logs. It leaves out each run's start-up and model load, Icarus, the flow, and signoff's Magic, netgen and KLayout steps. The flow took 157 s of wall time and 226 s of CPU (its own figure), and the march bench about 50 s.
+CPU time per bench in R1, the sum of ngspice's own analysis time ("Total analysis time", printed at the end of every deck) over the run's logs. It leaves out each run's start-up and model load, Icarus, the flow, and signoff's Magic, netgen and KLayout steps. The flow took 162 s of wall time and 232 s of CPU (its own figure), and the march bench about 60 s.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| `pattern` | 5 corners | 19.6 |
-| `discriminate` | 100 samples at ss | 18.8 |
-| `offset` | 100 samples at tt | 12.7 |
-| `model` under the minimum search-line driver fault | 5 corners, slice at tt and ss | 7.4 |
-| `function` | 5 corners | 7.4 |
+| `pattern` | 5 corners | 18.3 |
+| `discriminate` | 100 samples at ss | 17.3 |
+| `offset` | 100 samples at tt | 10.9 |
+| `model` under the minimum search-line driver fault | 5 corners, slice at tt and ss | 7.6 |
 | `model` (block decks, and the slice's search at tt and ss) | 5 corners | 6.9 |
-| `model` under the minimum sae pull-down fault | 5 corners | 6.1 |
-| `search` | 5 corners | 5.7 |
-| `search` under the minimum search-line driver fault | 5 corners | 4.7 |
-| `offset_pair` on the core alone (`tcam_sense.toml`), and under the layout fault | 5 corners, two decks each | 3.5 |
-| `leakage`, and under the swapped write bit lines fault | ff | 2.4 |
-| `energy` | tt | 1.0 |
-| total | | 96.2 |
+| `function` | 5 corners | 6.8 |
+| `model` under the minimum sae pull-down fault | 5 corners | 6.2 |
+| `search` | 5 corners | 5.1 |
+| `search` under the minimum search-line driver fault | 5 corners | 4.8 |
+| `offset_pair` on the core alone (`tcam_sense.toml`), and under the layout fault | 5 corners, two decks each | 3.2 |
+| `leakage`, and under the swapped write bit lines fault | ff | 2.3 |
+| `energy` | tt | 1.1 |
+| total | | 90.6 |
 
 What brought CI from the 47 minutes and 282 CPU minutes that a review machine measured for e1c3eb7 down to this: `pattern` writes two words with each position a care bit in one and X in the other (34 cycles instead of 68); `function` writes five column entries instead of 15; `discriminate` steps at most 50 ps as the other counting benches do; `search` and `discriminate` run on the slice without its write path; and the job count comes from the recorded peak memory (design notes, Benches). No sample, corner, check or fault was dropped.
 
@@ -176,6 +176,6 @@ What brought CI from the 47 minutes and 282 CPU minutes that a review machine me
 - Only `tcam_sense` is drawn. The other blocks, the array and its lines are schematic with estimated wire loads, and the 15 other sense amplifiers' wiring and input routes are typed capacitors to `vss`; no resistance is extracted anywhere.
 - The crossings and mismatch records are on the schematic core before the routes and the typed latch wiring were added, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings. The model and the self-test were not run at the crossings. The replica-wiring crossing (`rml_wire` x0.7 and x1.3 at ss) was run by hand on the extracted core before the typed latch wiring, not through `make crossings`.
 - Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (1.239 ns at ss against 0.60 ns), the 34 fJ/bit energy budget (39.42), the 1.0 ns precharge at ss with the replica's wiring x1.3 (1.031 ns), and the 300 mV aim for the one-bit-miss margin in the crossings and mismatch records made before the routes were added. At the five corners in R1 the smallest one-bit-miss margin is 342 mV at sf, and in 100 samples at ss 367 mV.
-- Planted faults in R1: the minimum search-line driver fails search_time at ss (3.620 ns against 3.0 ns) and, in the model, model_search_time at ss (3.668 ns); the swapped write bit lines fail no_false_miss at ff (2 false misses); the minimum sae pull-down fails model_function (4 wrong or unknown outputs at ss, and at one more corner); the march element that skips entry 15 fails march (11 wrong reports); the layout fault fails the core's systematic_offset (+10.4 to +22.5 mV).
+- Planted faults in R1: the minimum search-line driver fails search_time at ss (3.620 ns against 3.0 ns) and, in the model, model_search_time at ss (3.668 ns); the swapped write bit lines fail no_false_miss at ff (2 false misses); the minimum sae pull-down fails model_function (4 wrong or unknown outputs at ss, and at one more corner); the march element that skips entry 15 fails march (12 wrong reports); the layout fault fails the core's systematic_offset (+10.4 to +22.5 mV).
 - The model's lines fall at a constant current. Under the minimum sae pull-down it leaves the latch undecided where the transistor slice still decides; the model's offset is a parameter (0 by default), not a mismatch draw, and it leaves out the 16 latches' kick on `rml`.
 - The self-test's flow is judged by its own timing and route checks; its GDS is not checked for DRC, and the flow's own `make lvs` is not run. Only a 50 % clock duty cycle has been simulated. The 0.3 ns setup time is checked by `make timing`, not in CI, and was not rerun with the routes on `rml`.

@@ -288,7 +288,7 @@ Its testbench runs the self-test on the model, clean in both modes and with one 
 
 In R1 every report but the five listed misses was right, at ss too, 512 of 512 stacks were given a one-bit miss and no output was unknown after reset (`march` bench, on the model with its tt parameters). The bench also runs, in `tests/test_march.py`, the march at zero delay (the self-test's outputs reach the macro at the clock edge): it passes with the model's setup and hold check off and does not pass with it on.
 
-The PDK's stock OpenROAD flow takes the self-test alone on sky130hd at the 5 ns clock, with a slow view (ss, -40 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) and a 5 % derate. The macro's pins set the port delays: the outputs to the macro must be steady from 0.3 ns before to 0.5 ns after the edge, and `match` arrives at most 3.0 ns after it. Each mode is timed on its own with case analysis on `at_speed`: normal mode at a 50 % duty cycle with the falling capture a false path, and at-speed mode with a 3.5 ns high phase. The flow builds and repairs the block in a merged mode that holds the paths of both. In R1 the routed block had 1,236 cells with taps and 10,767 um² of cells in a core of 20,104 um², no routing or antenna violation, and a worst slack of 0.077 ns at the slow view and 0.075 ns at the fast view in both modes (a hold of `match` into its register); in a run of `bash flow/run.sh` at dfda585 the falling capture had +0.483 ns and +0.567 ns. The flow took 157 s of wall time and 226 s of CPU on 2 cores in R1. Its own `make lvs` is not run, and its GDS is not checked for DRC.
+The PDK's stock OpenROAD flow takes the self-test alone on sky130hd at the 5 ns clock, with a slow view (ss, -40 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) and a 5 % derate. The macro's pins set the port delays: the outputs to the macro must be steady from 0.3 ns before to 0.5 ns after the edge, and `match` arrives at most 3.0 ns after it. Each mode is timed on its own with case analysis on `at_speed`: normal mode at a 50 % duty cycle with the falling capture a false path, and at-speed mode with a 3.5 ns high phase. The flow builds and repairs the block in a merged mode that holds the paths of both. In R1 the routed block had 1,236 cells with taps and 10,767 um² of cells in a core of 20,104 um², no routing or antenna violation, and a worst slack of 0.077 ns at the slow view and 0.075 ns at the fast view in both modes (a hold of `match` into its register); in a run of `bash flow/run.sh` at dfda585 the falling capture had +0.483 ns and +0.567 ns. The flow took 162 s of wall time and 232 s of CPU on 2 cores in R1. Its own `make lvs` is not run, and its GDS is not checked for DRC.
 
 ## Integration
 
@@ -351,9 +351,9 @@ The drawn core `tcam_sense` is 8.45 um by 29.51 um (249.36 um²). In R1 it passe
 
 | run | command | commit | what it gave |
 |---|---|---|---|
-| R1 | `.ci/run` on a fresh clone with an empty HOME on 8 cores, which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once; both ended SIGNOFF PASS | 0cf1d95 | every figure of the electrical table, the search stage times, the model's parameters and the self-test's flow |
+| R1 | `.ci/run` on a fresh clone with an empty HOME on 8 cores, which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once; both ended SIGNOFF PASS | dc7cf72 | every figure of the electrical table, the search stage times, the model's parameters and the self-test's flow |
 | R2 | `make plots`: `signoff sim signoff/tcam.toml search --corner ss`, `offset --corner tt --samples 100` and `energy --corner tt`, each on one core, and a rerun of the search deck that writes its waveform | 74fe9cb | the three plots, search time at ss, offset sigma and energy |
 | R3 | `make timing`: `signoff sim signoff/tcam.toml leakage --corner C` at each corner on one core, then two reruns of its deck, one that writes the write nodes and one with every input change 0.3 ns before the edge | 0ccb454 | input latch closing, write timing and the setup check, before the routes were put on `rml`; not rerun since |
 | R4 | `make integration`: the runs named in the integration table | 74fe9cb | the integration table and the pin timing diagram |
 
-R1, R2 and R4 ran the same circuits, slice decks and layout (those of 0cf1d95; 74fe9cb changes only documents). R3 ran those of 0ccb454, before the input routes and the wiring of the 15 undrawn sense amplifiers were typed in.
+R1, R2 and R4 ran the same circuits, slice decks and layout (those of 0cf1d95; 74fe9cb changes only documents, and dc7cf72 adds the march bench's slow-corner runs). R3 ran those of 0ccb454, before the input routes and the wiring of the 15 undrawn sense amplifiers were typed in.
