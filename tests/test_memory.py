@@ -66,15 +66,3 @@ def test_missing_or_garbled_record_fails():
 def test_committed_record_gives_a_job_count():
     peaks = memory.read_record(memory.RECORD.read_text())
     assert 1 <= memory.jobs(peaks, cores=8) <= 8
-
-
-def test_a_run_counts_when_every_row_was_measured():
-    met = "row search_time, met on the schematic: 1.68 ns (at most 3) at tt\n"
-    missed = "row systematic_offset, missed: 6.4 mV (at least -5, at most 5) at tt\n"
-    unmeasured = "row model_agreement, not measured: 1 of 1 runs gave no value\n"
-    assert memory.completed(0, met)
-    assert memory.completed(1, met + missed)
-    assert not memory.completed(1, missed + unmeasured)
-    assert not memory.completed(1, unmeasured + missed)
-    assert not memory.completed(1, "ngspice: exit code -9\n")
-    assert not memory.completed(-9, met)

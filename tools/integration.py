@@ -20,7 +20,7 @@ import sys
 import tempfile
 import time
 
-from memory import completed
+from signoff_run import completed
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DATASHEET = ROOT / "doc" / "datasheet.md"

@@ -16,6 +16,8 @@ import subprocess
 import sys
 import tempfile
 
+from signoff_run import completed
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RECORD = ROOT / "bench" / "peak_memory.csv"
 BUDGET_MB = 20000  # runs at once, of the 24 GB machine
@@ -50,20 +52,6 @@ def measure(config, bench):
         if not completed(result.returncode, result.stdout):
             raise MemoryRecordError(f"{' '.join(command[4:])} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
         return peak_mb(report.read_text())
-
-
-ROW = re.compile(r"^row \S+, (met|missed)\b", re.M)
-ANY_ROW = re.compile(r"^row ", re.M)
-
-
-def completed(returncode, output):
-    """Whether a signoff sim run simulated to the end: exit 0, or exit 1 where
-    every row it printed was measured (met or missed; the memory is the same).
-    A row not measured, a crash or a killed run is no record."""
-    if returncode == 0:
-        return True
-    rows = ANY_ROW.findall(output)
-    return returncode == 1 and bool(rows) and len(ROW.findall(output)) == len(rows)
 
 
 def record(cores):

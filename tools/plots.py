@@ -18,6 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+from signoff_run import completed  # noqa: E402
 from crossings import FigureError, log_value, number  # noqa: E402
 
 CONFIG = "signoff/tcam.toml"
@@ -68,8 +69,8 @@ SETUP_WAVES = ("clk", "we")
 
 def signoff_sim(bench, corner, samples=None):
     """Runs one bench at one corner on one core and returns its spec folder.
-    signoff exits with 1 when a row is missed, which still leaves figures to
-    plot, so only a missing values.csv or another code stops here."""
+    A run that did not simulate to the end (signoff_run.completed) or left no
+    values.csv stops here; a missed row still leaves figures to plot."""
     out = RUNS / f"{bench}_{corner}"
     words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
              "--out", out.relative_to(ROOT).as_posix()]
@@ -82,8 +83,8 @@ def signoff_sim(bench, corner, samples=None):
         raise FigureError(f"signoff did not start: {error}") from None
     last = done.stdout.strip().splitlines()[-3:]
     print("\n".join(last))
-    if done.returncode not in (0, 1):
-        raise FigureError(f"signoff sim {bench} ended with code {done.returncode}")
+    if not completed(done.returncode, done.stdout):
+        raise FigureError(f"signoff sim {bench} ended with code {done.returncode} or left a row unmeasured")
     spec = out / "spec"
     if not (spec / "values.csv").is_file():
         raise FigureError(f"signoff sim {bench} left no values.csv in {spec}")
