@@ -5,9 +5,11 @@
 xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
-* 2 x 0.15 um: offset sigma 14.5 mV (offset bench, 100 samples at tt) against 20 mV.
-* 3 um gave 10.5 mV but loaded every ml and rml enough to put energy over its limit.
-* Every extra um on all 16 latches slows rml by 45 ps at ss, and a longer channel
+* 2 um by 0.15 um: offset sigma 13.9 mV on the extracted core, lines released before sae with
+* 16 latches on rml (offset, 100 samples at tt, CI run of dc7cf72) against 20 mV.
+* 3 um gave 10.5 mV (the earlier bench with both lines held, schematic) but loaded every
+* ml and rml enough to put energy over its limit. Every extra um on all 16 latches slowed
+* rml by 45 ps at ss (schematic, before the routes), and a longer channel
 * raises |Vt| near the 1 V of gate drive left at ss
 xin1 dp ml tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2 dn rml tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

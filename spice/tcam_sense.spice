@@ -15,8 +15,9 @@ xpre2 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
-* 2 um: offset sigma 14.0 mV on this extracted core (offset, 100 samples at tt)
-* against 20 mV, while every extra um on 16 latches slows rml by 45 ps at ss
+* 2 um: offset sigma 13.9 mV on this extracted core, lines released before sae with
+* 16 latches on rml (offset, 100 samples at tt, CI run of dc7cf72)
+* against 20 mV, while every extra um on 16 latches slowed rml by 45 ps at ss (schematic)
 xin1 dp ml tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2 dn rml tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
