@@ -334,9 +334,9 @@ the work beyond the specification, without simulation.
        together with the match lines', never alone.
      - medium
      - A deck parameter ``rml_wire`` scales the replica's wire estimate
-       and its 15 routes alone. At ss (extracted core) search read
-       2.472 ns at x0.7 and 2.788 ns at x1.3, and the precharge 1.031 ns at
-       x1.3, over the plan's 1.0 ns (budget_precharge in
+       and its 15 routes alone. At ss (extracted core, ac6bee1) search
+       read 2.483 ns at x0.7 and 2.800 ns at x1.3, and the precharge
+       1.030 ns at x1.3, over the plan's 1.0 ns (budget_precharge in
        ``signoff/pending``).
      - ``make crossings`` (ss, ``rml_wire`` 0.7 and 1.3); the two runs by
        hand recorded in the README

@@ -174,8 +174,8 @@ What brought CI from the 47 minutes and 282 CPU minutes that a review machine me
 - The core's systematic offset is within its 5 mV by 0.07 mV at ff, 0.10 at tt and 0.15 at sf. It holds because the 15 latches beside the core carry the drawn latch's wiring; with them bare it read +3.5 to +8.4 mV (design notes, Drawn core). The whole sense column drawn is not simulated.
 - The march does not catch a compare stack at a quarter of a one-bit miss's current on the model with its tt parameters. With the 15 input routes on `rml` the model's replica line is 90.5 fF against 44.3 fF of match line at tt (R1), so a line falls at the replica's own rate when its stack draws 0.245 of a one-bit miss's current, and a quarter-current stack is read as the miss it is. The march bench keeps its five quarter-current runs as listed misses (`listed_misses`, in `signoff/pending`), and catches a stack at an eighth of the current at the same places. With the parameters of ss, ff and sf (boundary 0.268 to 0.273 of the current) a quarter-current stack is read as a match; with those of fs (0.238), not. The bench runs the five quarter-current stacks again on the model at ss (`tb/tcam16x16_params_ss.vh`, from R1's model bench at ss through `make model-params`'s generator), and reports each there: the self-test screens it at 1.62 V and -40 C. The march bench runs on the model's defaults, the tt parameters of the model bench at c2312ad, which differ from R1's by at most 3.3 ps and 0.4 fF.
 - Only `tcam_sense` is drawn. The other blocks, the array and its lines are schematic with estimated wire loads, and the 15 other sense amplifiers' wiring and input routes are typed capacitors to `vss`; no resistance is extracted anywhere.
-- The crossings and mismatch records are on the schematic core before the routes and the typed latch wiring were added, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings. The model and the self-test were not run at the crossings. The replica-wiring crossing (`rml_wire` x0.7 and x1.3 at ss) was run by hand on the extracted core before the typed latch wiring, not through `make crossings`.
-- Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (1.239 ns at ss against 0.60 ns), the 34 fJ/bit energy budget (39.42), the 1.0 ns precharge at ss with the replica's wiring x1.3 (1.031 ns), and the 300 mV aim for the one-bit-miss margin in the crossings and mismatch records made before the routes were added. At the five corners in R1 the smallest one-bit-miss margin is 342 mV at sf, and in 100 samples at ss 367 mV.
+- The crossings and mismatch records are on the schematic core before the routes and the typed latch wiring were added, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings. The model and the self-test were not run at the crossings. The replica-wiring crossing (`rml_wire` x0.7 and x1.3 at ss: 2.483 and 2.800 ns) was run by hand on the extracted core at ac6bee1, not through `make crossings`.
+- Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (1.239 ns at ss against 0.60 ns), the 34 fJ/bit energy budget (39.42), the 1.0 ns precharge at ss with the replica's wiring x1.3 (1.030 ns), and the 300 mV aim for the one-bit-miss margin in the crossings and mismatch records made before the routes were added. At the five corners in R1 the smallest one-bit-miss margin is 342 mV at sf, and in 100 samples at ss 367 mV.
 - Planted faults in R1: the minimum search-line driver fails search_time at ss (3.620 ns against 3.0 ns) and, in the model, model_search_time at ss (3.668 ns); the swapped write bit lines fail no_false_miss at ff (2 false misses); the minimum sae pull-down fails model_function (4 wrong or unknown outputs at ss, and at one more corner); the march element that skips entry 15 fails march (12 wrong reports); the layout fault fails the core's systematic_offset (+10.4 to +22.5 mV).
 - The model's lines fall at a constant current. Under the minimum sae pull-down it leaves the latch undecided where the transistor slice still decides; the model's offset is a parameter (0 by default), not a mismatch draw, and it leaves out the 16 latches' kick on `rml`.
 - The self-test's flow is judged by its own timing and route checks; its GDS is not checked for DRC, and the flow's own `make lvs` is not run. Only a 50 % clock duty cycle has been simulated. The 0.3 ns setup time is checked by `make timing`, not in CI, and was not rerun with the routes on `rml`.

@@ -128,7 +128,7 @@ The waveform is the `search` bench at ss from R2: a one-bit miss at entry 15's b
 
 The model's search time comes from R1 and is held to 3 ns at every corner by a row of the project's own (model_search_time). Case by case against the slice's own search in the model bench, its larger error is 0.98 % at tt and 0.85 % at ss.
 
-The replica's wiring, crossed alone at ss on the extracted core (`signoff sim signoff/tcam.toml search --corner ss --at rml_wire=0.7`, and `1.3`, by hand at 7187921, before the latches' wiring was typed, not part of R1), gave a search time of 2.472 ns at x0.7 and 2.788 ns at x1.3, with the precharge at 1.031 ns at x1.3.
+The replica's wiring, crossed alone at ss on the extracted core (`signoff sim signoff/tcam.toml search --corner ss --at rml_wire=0.7`, and `1.3`, by hand at ac6bee1, not part of R1, with the same circuits), gave a search time of 2.483 ns at x0.7 and 2.800 ns at x1.3, with the precharge at 0.997 and 1.030 ns.
 
 ### Write
 
