@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 from gen_netlists import (ACCESS_L, ACCESS_W, BITS, COMPARE_L, COMPARE_W,  # noqa: E402
-                          DATA_DRAIN, ENTRIES, ROUTE_FF, WIRE_FF, nfet, wrap)
+                          DATA_DRAIN, ENTRIES, WIRE_FF, nfet, wrap)
 import measure  # noqa: E402
 
 SOURCE_OHM = 500
@@ -43,13 +43,6 @@ class ModelError(Exception):
 
 def wire(net, kind):
     return f"cw_{net} {net} 0 {WIRE_FF[kind]}f"
-
-
-def route(name, net):
-    """The input route of a sense amplifier that is not drawn yet, as in the
-    slice; the replica's routes scale with its wiring."""
-    scale = "*rml_wire" if net == "rml" else ""
-    return f"croute_{name} {net} 0 {{{ROUTE_FF}e-15{scale}}}"
 
 
 def word(name, ml, bitline="bl"):
@@ -103,7 +96,7 @@ def lines_deck(header, netlist):
             word("xwa", "mla"), word("xwh", "mlh"),
             "vhold mlh 0 {vdd}",
             "xprea vdd pre_n mla tcam_mlpre", "xsaa vdd 0 sae_off mla ml_rest outpa outna tcam_sa",
-            wire("mla", "ml"), route("mla", "mla"), ""]
+            wire("mla", "ml"), ""]
     ic = stored("xwa", "1" + "0" * (BITS - 1)) + stored("xwh", "1" + "0" * (BITS - 1))
     out.append(wrap(ic + ["v(mla)={vdd}"], ".ic"))
     out += [".csparam vdd_cs={vdd}", ".tran 10p 3n", "",
@@ -135,8 +128,8 @@ def control_deck(header, netlist):
     """The control block with the search path that it drives, as in the
     slice: 17 search-line drivers on full column loads, the core with its
     replica on a column-loaded replica search line, 15 more entries' lines
-    with their precharge, sense amplifier, output latch and input routes,
-    and 16 word-line and 16 write drivers. The core's entry has one real cell
+    with their precharge, sense amplifier (with its input routes) and output
+    latch, and 16 word-line and 16 write drivers. The core's entry has one real cell
     at bit 0 (stored 1) and the other 15 as loads, so it misses in cycle 1
     (key 0) and matches in cycle 3 (key bit 0 at 1); cycle 2 writes entry 0.
     Its output latch starts from the other state in each search."""
@@ -192,7 +185,7 @@ def control_deck(header, netlist):
     out += [wire("wpulse", "wpulse"), wire("wen", "wen"), wire("wen_n", "wen")]
     out += [wire(f"addr{kind}{i}", "addr") for kind in ("l", "n") for i in range(4)]
     out += ["", "* CORE AND ITS ENTRY: ONE REAL CELL AT BIT 0, THE OTHER 15 AS LOADS",
-            "xcore vdd vdd 0 pre_n rsl sae_n mlc rml outpc outnc trip tcam_sense",
+            "xcore vdd vdd 0 pre_n rsl sae_n mlc mlc rml rml outpc outnc trip tcam_sense",
             "xcell vdd 0 0 vdd vdd vdd vdd sl0 slb0 mlc tcam_cell",
             nfet("xload_mlc", "mlc", "0", "0", COMPARE_W, COMPARE_L, 4 * (BITS - 1), DATA_DRAIN),
             wire("mlc", "ml"),
@@ -205,9 +198,8 @@ def control_deck(header, netlist):
         if entry > 0:
             out.append(nfet(f"xload_ml{entry}", f"ml{entry}", "0", "0", COMPARE_W, COMPARE_L, 4 * BITS,
                             DATA_DRAIN))
-        out += [wire(f"ml{entry}", "ml"), route(f"ml{entry}", f"ml{entry}")]
+        out.append(wire(f"ml{entry}", "ml"))
         out += sense_row(str(entry), f"ml{entry}")
-        out.append(route(f"rml{entry}", "rml"))
     out += [f"cw_rml rml 0 {{{WIRE_FF['rml']}e-15*rml_wire}}", wire("sae_n", "sae_n"), "",
             wrap(["v(xoutc.q)={vdd}", "v(xoutc.qn)=0", "v(xctrl.phase)=0", "v(xctrl.phase_n)={vdd}",
                   "v(xcell.qa)=0", "v(xcell.qan)={vdd}", "v(xcell.qb)={vdd}", "v(xcell.qbn)=0",

@@ -10,6 +10,11 @@ offset of the sense amplifier as the macro sees it
 .param steps=9
 .param wire_load=1
 .param rml_wire=1
+* 1 leaves the other 15 entries' lines precharged, so that every entry matches;
+* 0 discharges each through one compare stack pair, so that every other entry misses
+.param others_match=0
+* 1 takes ml into the latch through the rml route and rml through the ml route
+.param swap=0
 * Both lines float from the release until the decision is read. At 1.62 V
 * and -40 C a decision 5 mV from the flip was still under half swing 1.2 ns
 * after sae, so the read waits 2.4 ns at the low supply.
@@ -65,7 +70,8 @@ xword vdd 0 0 ml bl bl bl bl 0 0 bl bl bl bl 0 0 bl bl bl bl 0 0 bl bl bl bl 0 0
 + bl bl bl 0 0 bl bl bl bl 0 0 bl bl bl bl 0 0 bl bl bl bl 0 0 bl bl bl bl 0 0 bl bl bl bl 0 0 bl bl
 + bl bl 0 0 bl bl bl bl 0 0 bl bl bl bl 0 0 bl bl bl bl 0 0 bl bl bl bl 0 0 tcam_word
 cwire_ml ml 0 {12e-15*wire_load}
-xcore vdd vddr 0 pre_n rsl sae_n ml rml outp outn trip tcam_sense
+* The input routes join their lines outside the core, as in the macro.
+xcore vdd vddr 0 pre_n rsl sae_n ml ml rml rml outp outn trip tcam_sense
 xlatch vdd 0 outp outn match tcam_outlat
 cmatch match 0 10f
 * the sae driver's first stage on trip
@@ -77,206 +83,44 @@ xtrip_p vdd trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 cwire_rml rml 0 {15e-15*wire_load*rml_wire}
 
 * OTHER ENTRIES
-* Each has its own sense amplifier on rml, precharge and line, and the input
-* gates of its output latch on outp and outn.
-* Every other entry misses in one bit, its line held low by one compare
-* stack pair with the other 62 data drains off, so all 15 inputs on ml are
-* fully on and the kick on rml is that of a search with 15 entries missing.
-* The input routes are 2.22 fF each, from the extracted core.
-xpre0 vdd pre_n ml0 tcam_mlpre
-xsa0 vdd 0 sae_n ml0 rml outp0 outn0 tcam_sa
-xlatch_noutp0 0 outp0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp0 vdd outp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn0 0 outn0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn0 vdd outn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd0 ml0 vdd miss0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms0 miss0 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml0 ml0 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml0 ml0 0 {12e-15*wire_load}
-croute_ml0 ml0 0 2.22e-15
-croute_rml0 rml 0 {2.22e-15*rml_wire}
+* Each has its own sense amplifier on rml (with its input routes), precharge and
+* line, and the input gates of its output latch on outp and outn. A missing
+* entry's line is held low by one compare stack pair with the other 62 data
+* drains off, so its input on ml is fully on; a matching entry's line is
+* precharged until the release and then floats, as in a search.
+.subckt other_entry vdd pre_n sae_n rml stack
+xpre vdd pre_n line tcam_mlpre
+xsa vdd 0 sae_n line rml outp outn tcam_sa
+xlatch_noutp 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlatch_poutp vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlatch_noutn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xlatch_poutn vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmd line stack miss 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
+xms miss stack 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
+xload line 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
+cwire line 0 {12e-15*wire_load}
+.ends other_entry
 
-xpre1 vdd pre_n ml1 tcam_mlpre
-xsa1 vdd 0 sae_n ml1 rml outp1 outn1 tcam_sa
-xlatch_noutp1 0 outp1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp1 vdd outp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn1 0 outn1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn1 vdd outn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd1 ml1 vdd miss1 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms1 miss1 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml1 ml1 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml1 ml1 0 {12e-15*wire_load}
-croute_ml1 ml1 0 2.22e-15
-croute_rml1 rml 0 {2.22e-15*rml_wire}
+vstack stacks 0 {vdd*(1 - others_match)}
+rstack stacks stack 1k
+vpre_others pre_others_s 0 pwl(0 {vdd*(1 - others_match)} {trelease} {vdd*(1 - others_match)} {trelease+edge} {vdd})
+rpre_others pre_others_s pre_others 1k
+xother0 vdd pre_others sae_n rml stack other_entry
+xother1 vdd pre_others sae_n rml stack other_entry
+xother2 vdd pre_others sae_n rml stack other_entry
+xother3 vdd pre_others sae_n rml stack other_entry
+xother4 vdd pre_others sae_n rml stack other_entry
+xother5 vdd pre_others sae_n rml stack other_entry
+xother6 vdd pre_others sae_n rml stack other_entry
+xother7 vdd pre_others sae_n rml stack other_entry
+xother8 vdd pre_others sae_n rml stack other_entry
+xother9 vdd pre_others sae_n rml stack other_entry
+xother10 vdd pre_others sae_n rml stack other_entry
+xother11 vdd pre_others sae_n rml stack other_entry
+xother12 vdd pre_others sae_n rml stack other_entry
+xother13 vdd pre_others sae_n rml stack other_entry
+xother14 vdd pre_others sae_n rml stack other_entry
 
-xpre2 vdd pre_n ml2 tcam_mlpre
-xsa2 vdd 0 sae_n ml2 rml outp2 outn2 tcam_sa
-xlatch_noutp2 0 outp2 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp2 vdd outp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn2 0 outn2 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn2 vdd outn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd2 ml2 vdd miss2 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms2 miss2 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml2 ml2 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml2 ml2 0 {12e-15*wire_load}
-croute_ml2 ml2 0 2.22e-15
-croute_rml2 rml 0 {2.22e-15*rml_wire}
-
-xpre3 vdd pre_n ml3 tcam_mlpre
-xsa3 vdd 0 sae_n ml3 rml outp3 outn3 tcam_sa
-xlatch_noutp3 0 outp3 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp3 vdd outp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn3 0 outn3 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn3 vdd outn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd3 ml3 vdd miss3 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms3 miss3 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml3 ml3 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml3 ml3 0 {12e-15*wire_load}
-croute_ml3 ml3 0 2.22e-15
-croute_rml3 rml 0 {2.22e-15*rml_wire}
-
-xpre4 vdd pre_n ml4 tcam_mlpre
-xsa4 vdd 0 sae_n ml4 rml outp4 outn4 tcam_sa
-xlatch_noutp4 0 outp4 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp4 vdd outp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn4 0 outn4 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn4 vdd outn4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd4 ml4 vdd miss4 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms4 miss4 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml4 ml4 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml4 ml4 0 {12e-15*wire_load}
-croute_ml4 ml4 0 2.22e-15
-croute_rml4 rml 0 {2.22e-15*rml_wire}
-
-xpre5 vdd pre_n ml5 tcam_mlpre
-xsa5 vdd 0 sae_n ml5 rml outp5 outn5 tcam_sa
-xlatch_noutp5 0 outp5 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp5 vdd outp5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn5 0 outn5 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn5 vdd outn5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd5 ml5 vdd miss5 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms5 miss5 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml5 ml5 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml5 ml5 0 {12e-15*wire_load}
-croute_ml5 ml5 0 2.22e-15
-croute_rml5 rml 0 {2.22e-15*rml_wire}
-
-xpre6 vdd pre_n ml6 tcam_mlpre
-xsa6 vdd 0 sae_n ml6 rml outp6 outn6 tcam_sa
-xlatch_noutp6 0 outp6 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp6 vdd outp6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn6 0 outn6 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn6 vdd outn6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd6 ml6 vdd miss6 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms6 miss6 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml6 ml6 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml6 ml6 0 {12e-15*wire_load}
-croute_ml6 ml6 0 2.22e-15
-croute_rml6 rml 0 {2.22e-15*rml_wire}
-
-xpre7 vdd pre_n ml7 tcam_mlpre
-xsa7 vdd 0 sae_n ml7 rml outp7 outn7 tcam_sa
-xlatch_noutp7 0 outp7 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp7 vdd outp7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn7 0 outn7 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn7 vdd outn7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd7 ml7 vdd miss7 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms7 miss7 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml7 ml7 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml7 ml7 0 {12e-15*wire_load}
-croute_ml7 ml7 0 2.22e-15
-croute_rml7 rml 0 {2.22e-15*rml_wire}
-
-xpre8 vdd pre_n ml8 tcam_mlpre
-xsa8 vdd 0 sae_n ml8 rml outp8 outn8 tcam_sa
-xlatch_noutp8 0 outp8 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp8 vdd outp8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn8 0 outn8 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn8 vdd outn8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd8 ml8 vdd miss8 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms8 miss8 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml8 ml8 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml8 ml8 0 {12e-15*wire_load}
-croute_ml8 ml8 0 2.22e-15
-croute_rml8 rml 0 {2.22e-15*rml_wire}
-
-xpre9 vdd pre_n ml9 tcam_mlpre
-xsa9 vdd 0 sae_n ml9 rml outp9 outn9 tcam_sa
-xlatch_noutp9 0 outp9 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp9 vdd outp9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn9 0 outn9 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn9 vdd outn9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd9 ml9 vdd miss9 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms9 miss9 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml9 ml9 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml9 ml9 0 {12e-15*wire_load}
-croute_ml9 ml9 0 2.22e-15
-croute_rml9 rml 0 {2.22e-15*rml_wire}
-
-xpre10 vdd pre_n ml10 tcam_mlpre
-xsa10 vdd 0 sae_n ml10 rml outp10 outn10 tcam_sa
-xlatch_noutp10 0 outp10 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp10 vdd outp10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn10 0 outn10 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn10 vdd outn10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd10 ml10 vdd miss10 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms10 miss10 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml10 ml10 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml10 ml10 0 {12e-15*wire_load}
-croute_ml10 ml10 0 2.22e-15
-croute_rml10 rml 0 {2.22e-15*rml_wire}
-
-xpre11 vdd pre_n ml11 tcam_mlpre
-xsa11 vdd 0 sae_n ml11 rml outp11 outn11 tcam_sa
-xlatch_noutp11 0 outp11 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp11 vdd outp11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn11 0 outn11 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn11 vdd outn11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd11 ml11 vdd miss11 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms11 miss11 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml11 ml11 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml11 ml11 0 {12e-15*wire_load}
-croute_ml11 ml11 0 2.22e-15
-croute_rml11 rml 0 {2.22e-15*rml_wire}
-
-xpre12 vdd pre_n ml12 tcam_mlpre
-xsa12 vdd 0 sae_n ml12 rml outp12 outn12 tcam_sa
-xlatch_noutp12 0 outp12 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp12 vdd outp12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn12 0 outn12 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn12 vdd outn12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd12 ml12 vdd miss12 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms12 miss12 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml12 ml12 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml12 ml12 0 {12e-15*wire_load}
-croute_ml12 ml12 0 2.22e-15
-croute_rml12 rml 0 {2.22e-15*rml_wire}
-
-xpre13 vdd pre_n ml13 tcam_mlpre
-xsa13 vdd 0 sae_n ml13 rml outp13 outn13 tcam_sa
-xlatch_noutp13 0 outp13 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp13 vdd outp13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn13 0 outn13 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn13 vdd outn13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd13 ml13 vdd miss13 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms13 miss13 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml13 ml13 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml13 ml13 0 {12e-15*wire_load}
-croute_ml13 ml13 0 2.22e-15
-croute_rml13 rml 0 {2.22e-15*rml_wire}
-
-xpre14 vdd pre_n ml14 tcam_mlpre
-xsa14 vdd 0 sae_n ml14 rml outp14 outn14 tcam_sa
-xlatch_noutp14 0 outp14 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutp14 vdd outp14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatch_noutn14 0 outn14 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xlatch_poutn14 vdd outn14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmd14 ml14 vdd miss14 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.063 pd=0.89 ps=0.21 m=2
-xms14 miss14 vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.21 ps=1.78 m=2
-xload_ml14 ml14 0 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.087 as=0.174 pd=0.89 ps=1.78 m=62
-cwire_ml14 ml14 0 {12e-15*wire_load}
-croute_ml14 ml14 0 2.22e-15
-croute_rml14 rml 0 {2.22e-15*rml_wire}
 * STORED WORD
 .ic v(xword.xcell0.qa)=0 v(xword.xcell0.qan)={vdd} v(xword.xcell0.qb)={vdd} v(xword.xcell0.qbn)=0
 + v(xword.xcell1.qa)={vdd} v(xword.xcell1.qan)=0 v(xword.xcell1.qb)=0 v(xword.xcell1.qbn)={vdd}
@@ -295,6 +139,7 @@ croute_rml14 rml 0 {2.22e-15*rml_wire}
 + v(xword.xcell14.qa)={vdd} v(xword.xcell14.qan)=0 v(xword.xcell14.qb)=0 v(xword.xcell14.qbn)={vdd}
 + v(xword.xcell15.qa)=0 v(xword.xcell15.qan)={vdd} v(xword.xcell15.qb)={vdd} v(xword.xcell15.qbn)=0
 
+
 .csparam vdd_cs={vdd}
 .csparam vrml_cs={vrml}
 .csparam center_cs={center}
@@ -302,13 +147,17 @@ croute_rml14 rml 0 {2.22e-15*rml_wire}
 .csparam steps_cs={steps}
 .csparam tsae_cs={tsae}
 .csparam tread_cs={tread}
+.csparam swap_cs={swap}
 
 .control
 set num_threads=1
-save v(ml) v(rml) v(outp) v(outn)
+* The critical latch's inner drains, by their names in the extracted core; its
+* tail conducts once their sum is 50 mV above vss.
+save v(ml) v(rml) v(outp) v(outn) v(xcore.xslice_dp) v(xcore.xslice_dn)
 let tstop = tsae_cs + tread_cs + 20p
 let tinput = tsae_cs
 let tdecide = tsae_cs + tread_cs
+let sign = 1 - 2 * swap_cs
 let valid = 1
 let unresolved = 0
 let resolved = 0
@@ -319,13 +168,16 @@ let matches = 0
 * Each step is one short transient from its own operating point. A measure
 * that fails leaves its sentinel, which voids the run below. So does a search
 * that never saw a decision of each sign, or never saw one resolved, because
-* a latch that does not fire gives decisions of random sign near zero.
+* a latch that does not fire gives decisions of random sign near zero. With
+* the routes swapped, outp high means that rml has won.
 let low_delta = center_cs - span_cs
 let high_delta = center_cs + span_cs
 set low_delta = "$&low_delta"
 set high_delta = "$&high_delta"
 set low_input = 999
 set high_input = -999
+set low_start = 999
+set high_start = -999
 let k = 0
 while k < steps_cs
   let delta = ($low_delta + $high_delta) / 2
@@ -333,14 +185,19 @@ while k < steps_cs
   alter vml dc = $&level
   tran 50p $&tstop
   let lines = v(ml) - v(rml)
+  let drains = v(xcore.xslice_dp) + v(xcore.xslice_dn)
   let input = 999
+  let started = 999
+  let at_start = 999
   let outp_now = 999
   let outn_now = 999
   meas tran input find lines at=$&tinput
+  meas tran started when drains=0.05 rise=1 td=$&tinput
+  meas tran at_start find lines at=$&started
   meas tran outp_now find v(outp) at=$&tdecide
   meas tran outn_now find v(outn) at=$&tdecide
-  let decision = outp_now - outn_now
-  if abs(input) > 1 or abs(decision) > 10
+  let decision = sign * (outp_now - outn_now)
+  if abs(input) > 1 or abs(at_start) > 1 or abs(decision) > 10
     let valid = 0
   end
   if abs(decision) < 0.5 * vdd_cs
@@ -352,24 +209,34 @@ while k < steps_cs
     let matches = matches + 1
     set high_delta = "$&delta"
     set high_input = "$&input"
+    set high_start = "$&at_start"
   else
     let misses = misses + 1
     set low_delta = "$&delta"
     set low_input = "$&input"
+    set low_start = "$&at_start"
   end
   let k = k + 1
 end
 
-* FIGURE
-* the flip lies between the last miss and the last match, taken at release
+* FIGURES
+* The flip lies between the last miss and the last match: offset_mv is ml - rml
+* there as the sae driver's input falls, threshold_mv the same when the latch
+* starts, after sae_n has pulled both lines through their routes.
 let offset = 1000 * ($low_input + $high_input) / 2
 let bracket = 1000 * ($high_input - $low_input)
+let threshold = 1000 * ($low_start + $high_start) / 2
+let start_bracket = 1000 * ($high_start - $low_start)
 if misses = 0 or matches = 0 or resolved = 0 or bracket < 0 or bracket > 2
+  let valid = 0
+end
+if start_bracket < 0 or start_bracket > 4
   let valid = 0
 end
 if valid = 1
   echo "offset_mv = $&offset"
   echo "bracket_mv = $&bracket"
+  echo "threshold_mv = $&threshold"
   echo "unresolved = $&unresolved"
 else
   echo "no valid decision flip in the bracket"

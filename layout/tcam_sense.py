@@ -465,27 +465,29 @@ def route_drains(core, at):
 
 
 def route_inputs(core, at):
-    """ml and rml: a met3 column from the precharge to the near lower gate, and a met2 bar
+    """ml_in and rml_in: a met3 column from its pin to the near lower gate, and a met2 bar
     between the rows to the far upper gate.
 
     The columns are on met3 so that the lower vss shield can pass under them. Both
-    columns run up to the upper track, which keeps the two routes equal."""
+    columns run up to the upper track, which keeps the two routes equal. Each route
+    ends in a pin of its own, apart from its line's precharge drain (ml, rml), so
+    that an offset run can swap the two routes without moving any other load."""
     y_in, y_pre = at["input"].y, at["pre"].y
     pads = y_in - 0.32
     contact = y_pre + 0.6
     lower_track = y_in + 1.52
     top = lower_track + 0.4
-    for sign, net, track in ((-1, "ml", top), (1, "rml", lower_track)):
+    for sign, line, track in ((-1, "ml", top), (1, "rml", lower_track)):
+        net = f"{line}_in"
         column = sign * 1.0
         gate = sign * 0.35
         core.box("poly", gate - GATE / 2, pads, gate + GATE / 2, y_in)
         core.gate_contact(gate, pads)
         core.wire(net, "li", gate, pads, column, pads, 0.17)
-        for y in (pads, contact):
-            core.mcon(column, y, net)
-            core.via1(column, y, net)
-            core.via2(column, y, net)
-        core.wire(net, "met3", column, contact, column, top, 0.3)
+        core.mcon(column, pads, net)
+        core.via1(column, pads, net)
+        core.via2(column, pads, net)
+        core.wire(net, "met3", column, pads, column, top, 0.3)
         core.via2(column, track, net, flat=True)
         far = -gate
         core.box("poly", far - GATE / 2, track, far + GATE / 2, y_in + QUAD_PITCH)
@@ -493,7 +495,14 @@ def route_inputs(core, at):
         core.mcon(far, track, net)
         core.via1(far, track, net)
         core.wire(net, "met2", column, track, far, track)
-        core.pin("met3", net, column, (pads + contact) / 2, 0.3, 0.6)
+        core.pin("met3", net, column, y_in + 0.6, 0.3, 0.6)
+
+        # the line's own pin on its precharge drain
+        core.mcon(column, contact)
+        core.via1(column, contact)
+        core.via2(column, contact)
+        core.box("met3", column - 0.15, contact - 0.45, column + 0.15, contact + 0.45)
+        core.pin("met3", line, column, contact, 0.3, 0.6)
     core.wire(None, "met2", -3.9, lower_track - 0.4, 3.9, lower_track - 0.4)
 
 
@@ -640,7 +649,7 @@ def main():
     bbox = core.top.dbbox()
     print(f"tcam_sense: {bbox.width():.2f} um x {bbox.height():.2f} um")
     symmetric = check_symmetry(core, tree)
-    matched = check_matched_routes(core, [("ml", "rml"), ("dp", "dn"), ("outp", "outn")])
+    matched = check_matched_routes(core, [("ml_in", "rml_in"), ("dp", "dn"), ("outp", "outn")])
     pinned = check_pins(core, ("outp", "outn"))
     render(PNG, bbox)
     return 0 if symmetric and matched and pinned else 1

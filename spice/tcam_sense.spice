@@ -1,8 +1,10 @@
-.subckt tcam_sense_slice vdd vss pre_n sae_n ml rml outp outn
+.subckt tcam_sense_slice vdd vss pre_n sae_n ml ml_in rml_in outp outn
 * Every pair below, and the two precharges, are placed symmetric about one
 * axis with the tail on it. The ml and rml routes into the input gates, and
 * the outp and outn routes, are matched in layer, width, vias and length.
 * Sizes are those of tcam_mlpre and tcam_sa, which serve the other 15 entries.
+* The input routes end in pins of their own (ml_in, rml_in), joined to ml and rml
+* outside the core, so that an offset run can swap the two routes and nothing else.
 
 * MATCH-LINE PRECHARGE
 * 2 x 1.26 um: an all-bit miss restores within 1.0 ns at ss, where 2 x 1.2 um took 1.01 ns
@@ -18,8 +20,8 @@ xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * 2 um: offset sigma 13.9 mV on this extracted core, lines released before sae with
 * 16 latches on rml (offset, 100 samples at tt, CI run of dc7cf72)
 * against 20 mV, while every extra um on 16 latches slowed rml by 45 ps at ss (schematic)
-xin1 dp ml tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin2 dn rml tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin1 dp ml_in tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin2 dn rml_in tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CROSS-COUPLED PAIRS
 * 1 um pfets: each output charges through one weak input device at ss, so keep it light
@@ -96,7 +98,7 @@ xtn trip rml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xtp trip rml vddr vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30
 .ends tcam_sense_replica
 
-.subckt tcam_sense vdd vddr vss pre_n rsl sae_n ml rml outp outn trip
-xslice vdd vss pre_n sae_n ml rml outp outn tcam_sense_slice
+.subckt tcam_sense vdd vddr vss pre_n rsl sae_n ml ml_in rml rml_in outp outn trip
+xslice vdd vss pre_n sae_n ml ml_in rml_in outp outn tcam_sense_slice
 xreplica vdd vddr vss pre_n rsl rml trip tcam_sense_replica
 .ends tcam_sense

@@ -225,14 +225,17 @@ def test_search_deck_prints_the_clock_crossings():
     assert deck.index("raw_clk_miss_b_ns") < deck.index("rusage time")
 
 
-def test_replica_decks_carry_the_route_loads():
+def test_replica_decks_carry_the_sense_amplifiers_on_rml():
+    """The 15 other latches bring their input routes with them (tcam_sa), and the
+    core's own routes join their lines outside it."""
     control = model.control_deck("header.spice", "cells.spice")
-    routes = [line for line in control.splitlines() if line.startswith("croute_rml")]
-    assert len(routes) == 15
-    assert all(line.endswith(f"{{{model.ROUTE_FF}e-15*rml_wire}}") for line in routes)
+    latches = [line for line in control.splitlines() if line.endswith("tcam_sa")]
+    assert len(latches) == 15
+    assert all(line.split()[5] == "rml" for line in latches)
+    assert "xcore vdd vdd 0 pre_n rsl sae_n mlc mlc rml rml outpc outnc trip tcam_sense" in control
     assert ".param rml_wire=1" in control
     lines = model.lines_deck("header.spice", "cells.spice")
-    assert "croute_mla mla 0" in lines and "rml" not in lines
+    assert "croute" not in lines and "rml" not in lines
 
 
 def test_load_bodies_are_on_ground():

@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CORE = "xcore vdd vddr 0 pre_n rsl sae_n ml rml outp outn trip tcam_sense"
+CORE = "xcore vdd vddr 0 pre_n rsl sae_n ml ml rml rml outp outn trip tcam_sense"
 
 CONFIG = """kind = "models"
 kit = "sky130"
@@ -45,7 +45,9 @@ def run_offset(tmp_path, skew_volts):
     shutil.copytree(ROOT / "spice", project / "spice")
     deck = (ROOT / "bench" / "offset.sp").read_text()
     assert CORE in deck
-    deck = deck.replace(CORE, CORE.replace(" rml ", " rml_gate ")
+    # the schematic core's inner drains, where the deck names the extracted ones
+    deck = deck.replace("xcore.xslice_d", "xcore.xslice.d")
+    deck = deck.replace(CORE, CORE.replace(" rml rml ", " rml rml_gate ")
                         + f"\nvskew rml_gate rml dc {skew_volts}")
     (project / "bench" / "offset.sp").write_text(deck)
     (project / "signoff" / "t.toml").write_text(CONFIG)

@@ -1,5 +1,5 @@
 """The drawn core's sense slice against the schematic blocks that serve the
-other 15 entries, and the route load typed into the slice against the core's
+other 15 entries, and the wiring typed into those blocks against the core's
 extraction."""
 
 import pathlib
@@ -58,21 +58,29 @@ def blocks():
             for name, lines in found.items()}
 
 
-def typed_wiring(name):
-    """{net: F} of the capacitors to vss in one block's subcircuit."""
-    lines = subcircuits((ROOT / "spice" / f"{name}.spice").read_text())[name]
+def typed_wiring(name, text=None):
+    """{(net, other net): F} of the typed wiring capacitors in one block's subcircuit."""
+    if text is None:
+        text = (ROOT / "spice" / f"{name}.spice").read_text()
+    lines = subcircuits(text)[name]
     caps = {}
     for words in lines:
         if words[0].lower().startswith("c"):
-            if words[2] != "vss" or not words[3].endswith("f"):
-                raise ValueError(f"not a typed wiring capacitor to vss in fF: {' '.join(words)}")
-            caps[words[1]] = float(words[3][:-1]) * 1e-15
+            if not words[3].endswith("f"):
+                raise ValueError(f"not a typed wiring capacitor in fF: {' '.join(words)}")
+            caps[(words[1], words[2])] = float(words[3][:-1]) * 1e-15
     return caps
+
+
+def joined(lines):
+    """The slice's devices with its input routes joined to their lines, as outside the core."""
+    names = {"ml_in": "ml", "rml_in": "rml"}
+    return [[names.get(word, word) for word in words] for words in lines]
 
 
 def test_sense_slice_keeps_the_devices_of_tcam_sa_and_tcam_mlpre():
     found = blocks()
-    slice_devices = devices(found["tcam_sense_slice"])
+    slice_devices = devices(joined(found["tcam_sense_slice"]))
     served = devices(found["tcam_sa"] + found["tcam_mlpre"])
     assert len(slice_devices) == 13  # 11 of the latch, 2 of the precharge
     assert slice_devices == served
@@ -82,7 +90,7 @@ def test_a_changed_width_is_seen():
     found = blocks()
     changed = [list(words) for words in found["tcam_sa"]]
     changed[0] = [word.replace("w=2", "w=2.5") if word.startswith("w=") else word for word in changed[0]]
-    assert devices(changed + found["tcam_mlpre"]) != devices(found["tcam_sense_slice"])
+    assert devices(changed + found["tcam_mlpre"]) != devices(joined(found["tcam_sense_slice"]))
 
 
 def test_a_device_without_junctions_is_refused():
@@ -90,34 +98,53 @@ def test_a_device_without_junctions_is_refused():
         devices([["xm1", "ml", "pre_n", "vdd", "vdd", "sky130_fd_pr__pfet_01v8", "w=1.26", "l=0.15"]])
 
 
-def net_capacitance(text, net):
-    """Sum of the capacitors on net in a C-only extracted netlist (F)."""
+def net_capacitance(text, net, apart_from=()):
+    """Sum of the capacitors on net in a C-only extracted netlist (F), leaving out
+    those to the nets in apart_from."""
     total, count = 0.0, 0
     for line in text.splitlines():
         words = line.split()
         if len(words) >= 4 and words[0].lower().startswith("c") and net in words[1:3]:
-            total += float(words[3])
+            other = words[2] if words[1] == net else words[1]
             count += 1
+            if other not in apart_from:
+                total += float(words[3])
     if count == 0:
         raise ValueError(f"no capacitor on {net}")
     return total
 
 
+def coupling(text, one, two):
+    """Sum of the capacitors between two nets of an extracted netlist (F)."""
+    return sum(float(words[3]) for words in (line.split() for line in text.splitlines())
+               if len(words) >= 4 and words[0].lower().startswith("c") and {one, two} == set(words[1:3]))
+
+
 def test_net_capacitance_known_answer():
     text = "Cw0 ml rml 1e-15\nCw1 vss ml 0.5e-15\nCw2 rml vss 3e-15\nX0 ml a b c nfet w=1\n"
     assert net_capacitance(text, "ml") == pytest.approx(1.5e-15)
+    assert net_capacitance(text, "ml", apart_from=("rml",)) == pytest.approx(0.5e-15)
+    assert coupling(text, "rml", "ml") == pytest.approx(1e-15)
+    assert coupling(text, "ml", "sae_n") == 0
     with pytest.raises(ValueError):
         net_capacitance(text, "sae_n")
 
 
 def test_typed_wiring_known_answer():
     caps = typed_wiring("tcam_sa")
-    assert set(caps) == {"outp", "outn", "dp", "dn", "tail"}
-    assert caps["tail"] == pytest.approx(1.37e-15)
+    assert caps[("tail", "vss")] == pytest.approx(1.05e-15)
+    assert caps[("ml", "sae_n")] == pytest.approx(0.244e-15)
+    with pytest.raises(ValueError):
+        typed_wiring("x", ".subckt x ml\ncbad ml vss 2e-15\n.ends x\n")
 
 
-# tcam_sa's typed nets and their names in the extracted core
-EXTRACTED_NETS = {"outp": "outp", "outn": "outn", "dp": "xslice_dp", "dn": "xslice_dn", "tail": "xslice_tail"}
+# tcam_sa's nets and their names in the extracted core: its ml and rml pins stand
+# for the core's input routes
+EXTRACTED_NETS = {"outp": "outp", "outn": "outn", "dp": "xslice_dp", "dn": "xslice_dn",
+                  "tail": "xslice_tail", "ml": "ml_in", "rml": "rml_in", "sae_n": "sae_n"}
+# In a drawn tile each route joins its own line, so its coupling to that line's
+# other piece in the core is no load.
+OWN_LINE = {"ml_in": ("ml",), "rml_in": ("rml",)}
 
 
 def extracted_core():
@@ -130,16 +157,28 @@ def extracted_core():
 
 
 def test_typed_latch_wiring_matches_the_extracted_core():
-    """tcam_sa's wiring stands for that of the drawn latch, within 5 % on each net."""
+    """tcam_sa's wiring stands for that of the drawn latch and its input routes:
+    each node's whole capacitance within 5 %, and each coupling between two of its
+    nodes within 5 % or 0.01 fF."""
     text = extracted_core()
     caps = typed_wiring("tcam_sa")
-    for net, extracted in EXTRACTED_NETS.items():
-        assert net_capacitance(text, extracted) == pytest.approx(caps[net], rel=0.05), net
+    totals = {}
+    for (one, two), value in caps.items():
+        for net in (one, two):
+            if net in ("outp", "outn", "dp", "dn", "tail", "ml", "rml"):
+                totals[net] = totals.get(net, 0.0) + value
+        if two != "vss":
+            extracted = coupling(text, EXTRACTED_NETS[one], EXTRACTED_NETS[two])
+            assert value == pytest.approx(extracted, rel=0.05, abs=0.01e-15), (one, two)
+    assert set(totals) == {"outp", "outn", "dp", "dn", "tail", "ml", "rml"}
+    for net, typed in totals.items():
+        name = EXTRACTED_NETS[net]
+        extracted = net_capacitance(text, name, apart_from=OWN_LINE.get(name, ()))
+        assert typed == pytest.approx(extracted, rel=0.05), net
 
 
-def test_route_load_matches_the_extracted_core(tmp_path):
-    """ROUTE_FF stands for the ml route of a drawn entry; the drawn core's own
-    ml net must still carry it, within 5 %."""
+def test_precharge_pad_matches_the_extracted_core():
+    """tcam_mlpre's pad stands for the drawn core's ml net apart from its route."""
     text = extracted_core()
-    extracted_ff = net_capacitance(text, "ml") * 1e15
-    assert extracted_ff == pytest.approx(gen_netlists.ROUTE_FF, rel=0.05)
+    (typed,) = typed_wiring("tcam_mlpre").values()
+    assert net_capacitance(text, "ml", apart_from=("ml_in",)) == pytest.approx(typed, rel=0.05)
