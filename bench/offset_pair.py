@@ -36,6 +36,9 @@ def core_deck(deck_text, header, core, header_text):
         raise OffsetError("the offset deck has no title line")
     corner = header_parameters(header_text)
     out = [lines[0], f".include {header}", f".include {core}"]
+    # The deck probes the latch's inner drains by their names in the extraction.
+    if pathlib.Path(core).resolve() == SCHEMATIC.resolve():
+        lines = [line.replace("xcore.xslice_d", "xcore.xslice.d") for line in lines]
     for line in lines[1:]:
         parameter = PARAMETER.match(line.strip())
         if parameter and parameter.group(1).lower() in corner:
