@@ -8,8 +8,9 @@ BENCHES := function pattern search leakage energy discriminate offset
 
 all: netlists benches
 
+# PYTHON PACKAGES: pytest for the tests, klayout and matplotlib for the layout and its plots
 setup:
-	$(PYTHON) -m pip install --quiet pytest klayout matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest klayout matplotlib
 
 # NETLISTS AND BENCHES
 netlists:
@@ -19,7 +20,7 @@ benches:
 	$(PYTHON) tools/gen_benches.py
 
 # DRAWN CORE: build/gds/tcam_sense.gds and the layout picture
-layout:
+layout: setup
 	$(PYTHON) layout/tcam_sense.py
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS AND MISMATCH RECORDS (outside CI)
@@ -59,7 +60,8 @@ demo: all layout
 	$(PYTHON) tools/show_run.py bench/function.sp build/signoff/tcam.sim.function/spec/function/tt/run.log \
 		build/signoff/tcam.sim.search/spec/search/tt/run.log
 
-test:
+# The extraction tests read build/gds/tcam_sense.gds.
+test: setup all layout
 	$(PYTHON) -m pytest -q tests
 
 # WHOLE SIGN-OFF

@@ -465,13 +465,14 @@ def route_drains(core, at):
 
 
 def route_inputs(core, at):
-    """ml_in and rml_in: a met3 column from its pin to the near lower gate, and a met2 bar
-    between the rows to the far upper gate.
+    """ml_in and rml_in: a met3 column from the precharge drain to the near lower gate,
+    and a met2 bar between the rows to the far upper gate.
 
     The columns are on met3 so that the lower vss shield can pass under them. Both
-    columns run up to the upper track, which keeps the two routes equal. Each route
-    ends in a pin of its own, apart from its line's precharge drain (ml, rml), so
-    that an offset run can swap the two routes without moving any other load."""
+    columns run up to the upper track, which keeps the two routes equal. Each column
+    stops on its line's precharge drain without a via: the drain's met2 pad is the
+    line's pin (ml, rml) and the column the route's (ml_in, rml_in), so that an
+    offset run can swap the two routes and nothing else. A via2 there joins them."""
     y_in, y_pre = at["input"].y, at["pre"].y
     pads = y_in - 0.32
     contact = y_pre + 0.6
@@ -487,7 +488,7 @@ def route_inputs(core, at):
         core.mcon(column, pads, net)
         core.via1(column, pads, net)
         core.via2(column, pads, net)
-        core.wire(net, "met3", column, pads, column, top, 0.3)
+        core.wire(net, "met3", column, contact, column, top, 0.3)
         core.via2(column, track, net, flat=True)
         far = -gate
         core.box("poly", far - GATE / 2, track, far + GATE / 2, y_in + QUAD_PITCH)
@@ -495,14 +496,10 @@ def route_inputs(core, at):
         core.mcon(far, track, net)
         core.via1(far, track, net)
         core.wire(net, "met2", column, track, far, track)
-        core.pin("met3", net, column, y_in + 0.6, 0.3, 0.6)
-
-        # the line's own pin on its precharge drain
+        core.pin("met3", net, column, (pads + contact) / 2, 0.3, 0.6)
         core.mcon(column, contact)
         core.via1(column, contact)
-        core.via2(column, contact)
-        core.box("met3", column - 0.15, contact - 0.45, column + 0.15, contact + 0.45)
-        core.pin("met3", line, column, contact, 0.3, 0.6)
+        core.pin("met2", line, column, contact, 0.26, 0.26)
     core.wire(None, "met2", -3.9, lower_track - 0.4, 3.9, lower_track - 0.4)
 
 

@@ -132,8 +132,8 @@ def test_net_capacitance_known_answer():
 
 def test_typed_wiring_known_answer():
     caps = typed_wiring("tcam_sa")
-    assert caps[("tail", "vss")] == pytest.approx(1.05e-15)
-    assert caps[("ml", "sae_n")] == pytest.approx(0.244e-15)
+    assert caps[("tail", "vss")] == pytest.approx(1.04e-15)
+    assert caps[("ml", "sae_n")] == pytest.approx(0.361e-15)
     with pytest.raises(ValueError):
         typed_wiring("x", ".subckt x ml\ncbad ml vss 2e-15\n.ends x\n")
 
