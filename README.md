@@ -117,12 +117,11 @@ The project needs, on PATH: `signoff` (the sign-off command, which runs Magic an
 
 ## Use
 
-Set-up, then the main job and the tests:
+On a fresh clone, with the tools above on PATH, two commands run the main job and the tests. Each installs the Python packages that it uses (pytest, the `klayout` module and matplotlib, through `make setup`), so either can come first, with an empty HOME too:
 
 ```
-make setup    # installs pytest, the klayout module and matplotlib
 make demo     # draws the core, writes and searches a pattern on transistors at typical
-make test
+make test     # draws the core and runs the tests
 ```
 
 One simulation of the slice holds about 2.4 GB (the search-only slice about 1.8 GB), and each bench's peak is recorded in `bench/peak_memory.csv` (`make memory`, which runs each bench once at tt under `/usr/bin/time -v`). `.ci/run` sets signoff's job count from that record, so that the runs at once stay within 20 GB of the 24 GB machine. Where memory runs out the kernel kills ngspice, and signoff reports only "exit code -9" for that run: run fewer jobs at once (`signoff run signoff/tcam.toml -j N`).
