@@ -1,18 +1,21 @@
 #!/usr/bin/env python3
-"""The model bench: characterises the blocks on the search path at the
-corner being judged, writes the real-number model's parameters, runs the
-model's search in Icarus and prints its search time. At tt and ss it also
-runs the transistor slice's search and prints the model's error against it,
-case by case, with the stage times of both.
+"""The model bench: characterises the blocks on the search path and the
+sense latch's threshold at the corner being judged (characterise), writes the
+real-number model's parameters, runs the model's search in Icarus and prints
+its search time. At tt and ss it also runs the transistor slice's search and
+prints the model's error against it, case by case, with the stage times of
+both. model_boundary finds the weakest compare stack that the model still
+reads as a miss.
 
     python3 bench/model.py            run by signoff, in $SIGNOFF_DIR
-    python3 bench/model.py --figures LINES CONTROL
+    python3 bench/model.py --figures LINES CONTROL THRESHOLD_MISSING THRESHOLD_MATCHING
                                       parameters from saved logs
 
 Every block deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn
 core is simulated extracted. A failed simulation or a missing value exits
 non-zero and prints no figure."""
 
+import math
 import os
 import pathlib
 import re
@@ -26,6 +29,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 from gen_netlists import (ACCESS_L, ACCESS_W, BITS, COMPARE_L, COMPARE_W,  # noqa: E402
                           DATA_DRAIN, ENTRIES, WIRE_FF, nfet, wrap)
 import measure  # noqa: E402
+import offset_pair  # noqa: E402
 
 SOURCE_OHM = 500
 EDGE_PS = 80
@@ -33,6 +37,9 @@ RESTORED_MV = 20  # a line counts as precharged within this of vdd
 # The kit load devices have their bodies on vss, which must be ground here.
 GROUND_TIE = "vvss vss 0 0"
 SIMULATION_LIMIT_S = 1800
+# the critical latch's inner drains, by their names in the core's extraction
+LATCH_DRAINS = ("xcore.xslice_dp", "xcore.xslice_dn")
+START_V = 0.05
 
 
 class ModelError(Exception):
@@ -207,7 +214,10 @@ def control_deck(header, netlist):
             ".csparam vdd_cs={vdd}", ".tran 10p 15.5n", "",
             ".control", "set num_threads=1",
             "save v(clk) v(sl0) v(slb0) v(rml) v(mlc) v(ml0) v(trip) v(sae_n) v(pre_n) v(matchc) v(wl0)",
+            f"save v({LATCH_DRAINS[0]}) v({LATCH_DRAINS[1]})",
             "run",
+            "* the critical latch starts once its inner drains are 50 mV above vss together",
+            f"let drains = v({LATCH_DRAINS[0]}) + v({LATCH_DRAINS[1]})",
             "let half = vdd_cs/2",
             "let restored = vdd_cs - " + f"{RESTORED_MV / 1000}",
             "meas tran t_clk1 when v(clk)=half rise=1",
@@ -220,6 +230,9 @@ def control_deck(header, netlist):
             "meas tran v_trip find v(rml) at=t_trip",
             "meas tran t_sae when v(sae_n)=half fall=1",
             "meas tran t_sae3 when v(sae_n)=half fall=1 td=t_clk3",
+            f"meas tran t_start when drains={START_V} rise=1 td=t_trip",
+            f"meas tran t_start3 when drains={START_V} rise=1 td=t_trip3",
+            "meas tran v_rml_start3 find v(rml) at=t_start3",
             "meas tran t_miss when v(matchc)=half fall=1",
             "meas tran t_match when v(matchc)=half rise=1 td=t_clk3",
             "meas tran t_pre when v(pre_n)=half fall=1 td=t_sae",
@@ -234,6 +247,9 @@ def control_deck(header, netlist):
             "let raw_v_trip_v = v_trip",
             "let raw_trip_to_sae_ns = (t_sae - t_trip)*1e9",
             "let raw_trip_to_sae_match_ns = (t_sae3 - t_trip3)*1e9",
+            "let raw_sae_to_start_ns = (t_start - t_sae)*1e9",
+            "let raw_sae_to_start_match_ns = (t_start3 - t_sae3)*1e9",
+            "let raw_rml_at_start_match_v = v_rml_start3",
             "let raw_sae_to_miss_ns = (t_miss - t_sae)*1e9",
             "let raw_sae_to_match_ns = (t_match - t_sae3)*1e9",
             "let raw_sae_to_precharge_ns = (t_pre - t_sae)*1e9",
@@ -247,11 +263,55 @@ def control_deck(header, netlist):
     return "\n".join(out)
 
 
+# THRESHOLD DECKS: the offset deck without mismatch, released from rml as the
+# critical latch starts in the full match, with the other 15 entries missing or matching
+
+OFFSET_DECK = ROOT / "bench" / "offset.sp"
+OTHERS = {"missing": 0, "matching": 1}
+THRESHOLD_LINE = re.compile(r"^threshold_mv = (\S+)\s*$", re.M)
+
+
+def offset_deck(header, netlist, release_v, others_match, header_text=""):
+    """The offset deck on the core of netlist at the corner of header."""
+    text = OFFSET_DECK.read_text()
+    if offset_pair.header_parameters(header_text) & {"vrml", "others_match"}:
+        raise ModelError("the corner's header sets the offset deck's release level or its other entries")
+    for name, value in (("vrml", f"{release_v:.4f}"), ("others_match", str(others_match))):
+        line = re.compile(rf"^\.param {name}=\S+$", re.M)
+        if len(line.findall(text)) != 1:
+            raise ModelError(f"the offset deck has no single .param {name} line")
+        text = line.sub(f".param {name}={value}", text)
+    try:
+        return offset_pair.core_deck(text, header, netlist, header_text)
+    except offset_pair.OffsetError as error:
+        raise ModelError(str(error)) from None
+
+
+def threshold_figures(text, name):
+    """The offset and the threshold that one run of the offset deck printed, in
+    mV. An error, a failed measure, a missing, repeated or garbled figure fails."""
+    try:
+        offset = offset_pair.offset_of(text, name)
+    except offset_pair.OffsetError as error:
+        raise ModelError(str(error)) from None
+    found = THRESHOLD_LINE.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"{name}: {len(found)} threshold figures, not one")
+    try:
+        threshold = float(found[0])
+    except ValueError:
+        raise ModelError(f"{name}: threshold figure '{found[0]}' is not a number") from None
+    if not math.isfinite(threshold) or abs(threshold) > 1000:
+        raise ModelError(f"{name}: threshold figure {found[0]} is out of range")
+    return {"offset_mv": offset, "threshold_mv": threshold}
+
+
 # FIGURES
 
 LINES_NAMES = ("vdd_v", "sl_to_ml_half_ns", "i_miss_ua")
 CONTROL_NAMES = ("clk_to_sl_ns", "clk_to_sl_match_ns", "sl_to_trip_ns", "sl_to_trip_match_ns",
-                 "v_trip_v", "trip_to_sae_ns", "trip_to_sae_match_ns", "sae_to_miss_ns",
+                 "v_trip_v", "trip_to_sae_ns", "trip_to_sae_match_ns", "sae_to_start_ns",
+                 "sae_to_start_match_ns", "rml_at_start_match_v", "sae_to_miss_ns",
                  "sae_to_match_ns", "sae_to_precharge_ns", "precharge_mlc_ns", "precharge_ml0_ns",
                  "precharge_rml_ns", "clk_to_wl_off_ns")
 
@@ -294,6 +354,11 @@ def control_figures(values, lines):
     vdd = lines["vdd_v"]
     if not values["v_trip_v"] < vdd:
         raise ModelError(f"trip level {values['v_trip_v']} V is outside the supply")
+    if not values["rml_at_start_match_v"] < vdd:
+        raise ModelError(f"rml at the latch's start {values['rml_at_start_match_v']} V is outside the supply")
+    if not values["sae_to_start_match_ns"] < min(values["sae_to_match_ns"], values["sae_to_miss_ns"]):
+        raise ModelError(f"the latch starts {values['sae_to_start_match_ns']} ns after sae_n, "
+                         "not before the outputs")
     out = dict(values)
     out["clk_to_sl_slower_ns"] = max(values["clk_to_sl_ns"], values["clk_to_sl_match_ns"])
     out["sl_to_trip_slower_ns"] = max(values["sl_to_trip_ns"], values["sl_to_trip_match_ns"])
@@ -304,8 +369,10 @@ def control_figures(values, lines):
     return out
 
 
-def parameters(lines, control):
-    """The model's parameters, in the model's own units (V, A, F, ns)."""
+def parameters(lines, control, thresholds):
+    """The model's parameters, in the model's own units (V, A, F, ns). The
+    latch's start is the full match's, where ml and rml are as close as in a
+    weak stack's read, and so is the release level of the threshold runs."""
     return {
         "VDD": lines["vdd_v"],
         "T_CLK_SL": control["clk_to_sl_slower_ns"],
@@ -314,12 +381,41 @@ def parameters(lines, control):
         "C_RML": control["c_rml_ff"] * 1e-15,
         "V_TRIP": control["v_trip_v"],
         "T_SAE": control["trip_to_sae_slower_ns"],
+        "T_START": control["sae_to_start_match_ns"],
         "T_OUT_MATCH": control["sae_to_match_ns"],
         "T_OUT_MISS": control["sae_to_miss_ns"],
         "T_SAE_PRE": control["sae_to_precharge_ns"],
         "T_PRE": control["precharge_ns"],
         "T_WRITE": control["clk_to_wl_off_ns"],
+        "V_THRESHOLD_MISSING": thresholds["missing"]["threshold_mv"] / 1000,
+        "V_THRESHOLD_MATCHING": thresholds["matching"]["threshold_mv"] / 1000,
     }
+
+
+PARAMETER_NAMES = ("VDD", "T_CLK_SL", "I_MISS", "C_ML", "C_RML", "V_TRIP", "T_SAE", "T_START",
+                   "T_OUT_MATCH", "T_OUT_MISS", "T_SAE_PRE", "T_PRE", "T_WRITE",
+                   "V_THRESHOLD_MISSING", "V_THRESHOLD_MATCHING")
+SIGNED = ("V_THRESHOLD_MISSING", "V_THRESHOLD_MATCHING")
+
+
+def checked(params):
+    """The model's parameters, each once, each a finite number, and positive
+    but for the thresholds."""
+    if not isinstance(params, dict):
+        raise ModelError("the model's parameters are not a dict")
+    unknown = sorted(set(params) - set(PARAMETER_NAMES))
+    missing = [name for name in PARAMETER_NAMES if name not in params]
+    if unknown or missing:
+        raise ModelError(f"model parameters: missing {missing}, unknown {unknown}")
+    out = {}
+    for name in PARAMETER_NAMES:
+        value = params[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{name} is not a number: {value!r}")
+        if name not in SIGNED and not value > 0:
+            raise ModelError(f"{name} is not positive: {value}")
+        out[name] = float(value)
+    return out
 
 
 def error_pct(model_ns, transistor_ns):
@@ -484,6 +580,7 @@ def search_deck(header, netlist):
 
 
 def simulate_model(params, folder):
+    params = checked(params)
     binary = folder / "model.vvp"
     overrides = [f"-Ptcam16x16_search_tb.{name}={value:.6g}" for name, value in params.items()]
     run(["iverilog", "-g2012", "-o", str(binary)] + overrides
@@ -492,15 +589,112 @@ def simulate_model(params, folder):
     return run(["vvp", "-n", str(binary)], folder, "model.log")
 
 
+# CHARACTERISATION
+
+def characterise(header, netlist, folder, figures=None):
+    """All the model's parameters at the corner of header, from the lines
+    deck, the control deck and two runs of the offset deck, each simulated in
+    folder on netlist. figures, where given, takes the block decks' own
+    figures."""
+    folder = pathlib.Path(folder)
+    header_text = pathlib.Path(header).read_text()
+    lines = lines_figures(parse(ngspice(lines_deck(header, netlist), folder, "lines"), LINES_NAMES))
+    control = control_figures(parse(ngspice(control_deck(header, netlist), folder, "control"),
+                                    CONTROL_NAMES), lines)
+    thresholds = {}
+    for others, others_match in OTHERS.items():
+        name = f"threshold_{others}"
+        deck = offset_deck(header, netlist, control["rml_at_start_match_v"], others_match, header_text)
+        thresholds[others] = threshold_figures(ngspice(deck, folder, name), name)
+    if figures is not None:
+        for name in ("i_miss_ua", "c_ml_ff"):
+            figures[name] = lines[name]
+        for name in ("c_rml_ff", "precharge_ns") + CONTROL_NAMES:
+            figures[name] = control[name]
+        for others, values in thresholds.items():
+            figures[f"threshold_{others}_mv"] = values["threshold_mv"]
+            figures[f"offset_{others}_mv"] = values["offset_mv"]
+    return checked(parameters(lines, control, thresholds))
+
+
+# WEAK-STACK BOUNDARY
+
+BOUNDARY_TB = ROOT / "model" / "tcam16x16_boundary_tb.sv"
+BOUNDARY_STEP = 0.01
+BOUNDARY_READ = re.compile(r"^boundary_read = ([01xz])\s*$", re.M)
+BOUNDARY_ERRORS = re.compile(r"^boundary_errors = (\d+)\s*$", re.M)
+
+
+def boundary_read(text):
+    """The weak entry's read of the one-bit miss, True for a match. Wrong
+    reads elsewhere, an unknown read or a missing or repeated line fail."""
+    reads = BOUNDARY_READ.findall(text)
+    errors = BOUNDARY_ERRORS.findall(text)
+    if len(reads) != 1 or len(errors) != 1:
+        raise ModelError(f"the boundary testbench printed {len(reads)} reads and {len(errors)} error counts")
+    if reads[0] not in "01":
+        raise ModelError(f"the model left the weak stack's read unknown ({reads[0]})")
+    if int(errors[0]):
+        raise ModelError(f"the boundary testbench read {errors[0]} other outputs wrong")
+    return reads[0] == "1"
+
+
+def model_boundary(params, folder, entry=15, bit=0, stored="1"):
+    """The share of a one-bit miss's current at which the model's read of a
+    one-bit miss on one compare stack flips to a match, to BOUNDARY_STEP, in
+    the search bench's search: a full match of all 16 entries, then the miss,
+    which also misses in 10 of the other entries."""
+    params = checked(params)
+    if isinstance(entry, bool) or not isinstance(entry, int) or not 0 <= entry < ENTRIES:
+        raise ModelError(f"entry {entry!r} is not one of 0 to {ENTRIES - 1}")
+    if isinstance(bit, bool) or not isinstance(bit, int) or not 0 <= bit < BITS:
+        raise ModelError(f"bit {bit!r} is not one of 0 to {BITS - 1}")
+    if stored not in ("0", "1"):
+        raise ModelError(f"stored value {stored!r} is not '0' or '1'")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    tag = f"boundary_{entry}_{bit}_{stored}"
+    binary = folder / f"{tag}.vvp"
+    overrides = [f"-Ptcam16x16_boundary_tb.{name}={value:.6g}" for name, value in params.items()]
+    overrides += [f"-Ptcam16x16_boundary_tb.ENTRY={entry}", f"-Ptcam16x16_boundary_tb.BIT={bit}",
+                  f"-Ptcam16x16_boundary_tb.STORED={stored}"]
+    run(["iverilog", "-g2012", "-o", str(binary)] + overrides
+        + [str(ROOT / "model" / "tcam16x16.sv"), str(BOUNDARY_TB)], folder, f"{tag}_iverilog.log")
+
+    steps = []
+
+    def reads_match(share):
+        found = boundary_read(run(["vvp", "-n", str(binary), f"+share={share:.6f}"], folder, f"{tag}.log"))
+        steps.append(f"share {share:.6f}: {'match' if found else 'miss'}")
+        return found
+
+    # A whole stack must read as the miss it is, and no current as a match.
+    low, high = 0.0, 1.0
+    if reads_match(high) or not reads_match(low):
+        raise ModelError(f"entry {entry} bit {bit}: no flip between no current and a one-bit miss's")
+    while high - low > BOUNDARY_STEP:
+        middle = (low + high) / 2
+        if reads_match(middle):
+            low = middle
+        else:
+            high = middle
+    (folder / f"{tag}.txt").write_text("\n".join(steps) + "\n")
+    return (low + high) / 2
+
+
+# RUNS AT ONE CORNER
+
 def main(argv):
     if len(argv) >= 2 and argv[1] == "--figures":
-        if len(argv) != 4:
+        if len(argv) != 6:
             print(__doc__, file=sys.stderr)
             return 2
         try:
             lines = lines_figures(parse(pathlib.Path(argv[2]).read_text(), LINES_NAMES))
             control = control_figures(parse(pathlib.Path(argv[3]).read_text(), CONTROL_NAMES), lines)
-            for name, value in parameters(lines, control).items():
+            thresholds = {others: threshold_figures(pathlib.Path(path).read_text(), path)
+                          for others, path in zip(OTHERS, argv[4:])}
+            for name, value in checked(parameters(lines, control, thresholds)).items():
                 print(f"{name} = {value:.6g}")
         except (OSError, ModelError) as error:
             print(f"model: {error}", file=sys.stderr)
@@ -519,11 +713,9 @@ def main(argv):
               file=sys.stderr)
         return 1
     folder = pathlib.Path(folder)
+    blocks = {}
     try:
-        lines = lines_figures(parse(ngspice(lines_deck(header, netlist), folder, "lines"), LINES_NAMES))
-        control = control_figures(parse(ngspice(control_deck(header, netlist), folder, "control"),
-                                        CONTROL_NAMES), lines)
-        params = parameters(lines, control)
+        params = characterise(header, netlist, folder, blocks)
         (folder / "parameters.txt").write_text(
             "".join(f"{name} = {value:.6g}\n" for name, value in params.items()))
         model = model_figures(simulate_model(params, folder))
@@ -544,10 +736,8 @@ def main(argv):
     except (OSError, ModelError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name in ("i_miss_ua", "c_ml_ff"):
-        print(f"{name} = {lines[name]:.6g}")
-    for name in ("c_rml_ff", "precharge_ns") + CONTROL_NAMES:
-        print(f"{name} = {control[name]:.6g}")
+    for name, value in blocks.items():
+        print(f"{name} = {value:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

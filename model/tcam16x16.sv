@@ -9,12 +9,16 @@ module tcam16x16 #(
   parameter real C_RML       = 90.1e-15, // replica match line, timed from the far search line (F)
   parameter real V_TRIP      = 0.862,    // rml where the trip inverter crosses half swing (V)
   parameter real T_SAE       = 0.126,    // trip to sae_n (ns)
+  parameter real T_START     = 0.030,    // sae_n to the latch starting, dp plus dn 50 mV above vss (ns)
   parameter real T_OUT_MATCH = 0.469,    // sae_n to match rising (ns)
   parameter real T_OUT_MISS  = 0.409,    // sae_n to match falling (ns)
   parameter real T_SAE_PRE   = 0.676,    // sae_n to the precharge turning on (ns)
   parameter real T_PRE       = 0.696,    // precharge to within 20 mV of vdd (ns)
   parameter real T_WRITE     = 1.656,    // clk to word line falling, the cells hold the new word (ns)
-  parameter real V_OFFSET    = 0.0,      // sense-amplifier offset, ml against rml (V)
+  // The latch reads a match once ml is this far above rml as it starts. The threshold moves
+  // with the number of other entries that match in the search, linearly between these two.
+  parameter real V_THRESHOLD_MISSING  = 0.058,  // the 15 other entries missing (V)
+  parameter real V_THRESHOLD_MATCHING = 0.027,  // the 15 other entries matching (V)
   // Setup and hold are typed from the macro's timing table, not taken per corner: 0.3 ns is
   // the setup rerun of every input at every corner, and 0.5 ns the hold that every bench keeps
   // (the input latches close 0.16 to 0.27 ns after the edge).
@@ -54,9 +58,15 @@ module tcam16x16 #(
   bit      checking;
 
   // STAGE TIMES AND LINES AT SAE OF THE LAST SEARCH, for the testbenches
-  realtime sl_at, trip_at, sae_at;
+  realtime sl_at, trip_at, sae_at, start_at;
   real ml_at_sae [0:ENTRIES-1];
   real rml_at_sae;
+
+  // STACK CURRENTS
+  // Each compare stack draws its share of I_MISS: 1 in the macro. A testbench
+  // may set a share before the first search to plant a weak stack.
+  real share_a [0:ENTRIES-1][0:BITS-1];  // stored-0 stack (qa, sl)
+  real share_b [0:ENTRIES-1][0:BITS-1];  // stored-1 stack (qb, slb)
 
   initial begin
     checking = TIMING_CHECKS && !$test$plusargs("tcam_no_timing_check");
@@ -67,6 +77,13 @@ module tcam16x16 #(
     last_edge = -1e9;
     last_change = -1e9;
     hold_broken = 0;
+    for (int k = 0; k < ENTRIES; k++)
+      for (int b = 0; b < BITS; b++) begin
+        share_a[k][b] = 1.0;
+        share_b[k][b] = 1.0;
+      end
+    if (T_START >= T_OUT_MATCH || T_START >= T_OUT_MISS || T_START >= T_SAE_PRE)
+      $fatal(1, "tcam16x16: T_START %f ns is not before the outputs and the precharge", T_START);
   end
 
   always @(se, we, addr, key, wdata, wcare) begin
@@ -80,6 +97,7 @@ module tcam16x16 #(
   // another bit surely misses.
   int missing [0:ENTRIES-1];
   bit unknown [0:ENTRIES-1];
+  real current [0:ENTRIES-1];  // in one-bit misses
   logic decision [0:ENTRIES-1];
 
   task automatic compare(input logic [BITS-1:0] search_key);
@@ -87,18 +105,56 @@ module tcam16x16 #(
     for (int k = 0; k < ENTRIES; k++) begin
       missing[k] = 0;
       unknown[k] = 0;
+      current[k] = 0.0;
       for (int b = 0; b < BITS; b++) begin
         hit = (qa[k][b] & search_key[b]) | (qb[k][b] & ~search_key[b]);
         if (qa[k][b] === 1'b1 && qb[k][b] === 1'b1) unknown[k] = 1;
-        else if (hit === 1'b1) missing[k]++;
+        else if (hit === 1'b1) begin
+          missing[k]++;
+          current[k] += ((qa[k][b] & search_key[b]) === 1'b1) ? share_a[k][b] : share_b[k][b];
+        end
         else if (hit !== 1'b0) unknown[k] = 1;
       end
     end
   endtask
 
+  // THRESHOLD
+  // An entry whose fate is unknown may or may not match, so the threshold of
+  // each other entry lies between the two counts.
+  function automatic real threshold(input int others_matching);
+    return V_THRESHOLD_MISSING
+           + (V_THRESHOLD_MATCHING - V_THRESHOLD_MISSING) * others_matching / (ENTRIES - 1);
+  endfunction
+
+  task automatic sense(input bit bad);
+    int matching, unsure;
+    real low, high, margin;
+    for (int k = 0; k < ENTRIES; k++) begin
+      matching = 0;
+      unsure = 0;
+      for (int j = 0; j < ENTRIES; j++)
+        if (j != k && missing[j] == 0) begin
+          if (unknown[j]) unsure++;
+          else matching++;
+        end
+      low = threshold(matching);
+      high = threshold(matching + unsure);
+      if (low > high) begin
+        low = threshold(matching + unsure);
+        high = threshold(matching);
+      end
+      margin = ml[k] - rml;
+      // two lines that both ran down to vss leave the latch undecided
+      if (bad || (unknown[k] && missing[k] == 0) || (ml[k] <= 0.0 && rml <= 0.0)
+          || (margin >= low && margin <= high)) decision[k] = 1'bx;
+      else decision[k] = (margin > high) ? 1'b1 : 1'b0;
+    end
+  endtask
+
   // EVALUATION
-  // dV/dt = -n I_MISS / C_ML on each match line, -(I_MISS / 2) / C_RML on the
-  // replica. The replica is stepped exactly onto the trip level.
+  // dV/dt = -n I_MISS / C_ML on a match line with n missing bits (the sum of
+  // their stacks' shares), -(I_MISS / 2) / C_RML on the replica. The replica is
+  // stepped exactly onto the trip level.
   task automatic fall(input real duration, input bit to_trip);
     real elapsed, dt, rml_slope;
     rml_slope = I_MISS / 2.0 / C_RML * 1e-9;  // V per ns
@@ -113,7 +169,7 @@ module tcam16x16 #(
       if (to_trip && rml < V_TRIP + 1e-9) rml = V_TRIP;
       if (rml < 0.0) rml = 0.0;
       for (int k = 0; k < ENTRIES; k++) begin
-        ml[k] = ml[k] - missing[k] * I_MISS / C_ML * 1e-9 * dt;
+        ml[k] = ml[k] - current[k] * I_MISS / C_ML * 1e-9 * dt;
         if (ml[k] < 0.0) ml[k] = 0.0;
       end
     end
@@ -136,21 +192,21 @@ module tcam16x16 #(
     if (hold_broken && last_edge == launch) bad = 1;
 
     // SENSE AND OUTPUT LATCH
-    for (int k = 0; k < ENTRIES; k++) begin
-      // two lines that both ran down to vss leave the latch undecided
-      if (bad || (unknown[k] && missing[k] == 0) || ml[k] - rml == V_OFFSET) decision[k] = 1'bx;
-      else decision[k] = (ml[k] - rml > V_OFFSET) ? 1'b1 : 1'b0;
-    end
+    // The lines are read as the latch starts, T_START after sae_n; the outputs
+    // and the precharge are timed from sae_n.
+    fall(T_START, 0);
+    start_at = $realtime;
+    sense(bad);
     fork
-      #(T_OUT_MATCH) for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'b1) match[k] = 1'b1;
-      #(T_OUT_MISS) for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'b0) match[k] = 1'b0;
-      #(T_OUT_MATCH > T_OUT_MISS ? T_OUT_MATCH : T_OUT_MISS)
+      #(T_OUT_MATCH - T_START) for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'b1) match[k] = 1'b1;
+      #(T_OUT_MISS - T_START) for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'b0) match[k] = 1'b0;
+      #((T_OUT_MATCH > T_OUT_MISS ? T_OUT_MATCH : T_OUT_MISS) - T_START)
         for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'bx) match[k] = 1'bx;
     join_none
 
     // PRECHARGE
-    restored_at = $realtime + T_SAE_PRE + T_PRE;
-    #(T_SAE_PRE + T_PRE);
+    restored_at = sae_at + T_SAE_PRE + T_PRE;
+    #(T_SAE_PRE + T_PRE - T_START);
     rml = VDD;
     for (int k = 0; k < ENTRIES; k++) ml[k] = VDD;
   endtask

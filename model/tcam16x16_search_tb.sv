@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Search-time testbench of the model: the search bench's sequence on entry 15.
+// Search-time testbench of the model: the search bench's words and searches.
 module tcam16x16_search_tb #(
   parameter real VDD         = 1.8,
   parameter real T_CLK_SL    = 0.360,
@@ -8,11 +8,14 @@ module tcam16x16_search_tb #(
   parameter real C_RML       = 90.1e-15,
   parameter real V_TRIP      = 0.862,
   parameter real T_SAE       = 0.126,
+  parameter real T_START     = 0.030,
   parameter real T_OUT_MATCH = 0.459,
   parameter real T_OUT_MISS  = 0.401,
   parameter real T_SAE_PRE   = 0.676,
   parameter real T_PRE       = 0.696,
-  parameter real T_WRITE     = 1.656
+  parameter real T_WRITE     = 1.656,
+  parameter real V_THRESHOLD_MISSING  = 0.058,
+  parameter real V_THRESHOLD_MATCHING = 0.027
 );
 
   localparam real PERIOD = 5.0;
@@ -26,8 +29,9 @@ module tcam16x16_search_tb #(
 
   tcam16x16 #(
     .VDD(VDD), .T_CLK_SL(T_CLK_SL), .I_MISS(I_MISS), .C_ML(C_ML), .C_RML(C_RML),
-    .V_TRIP(V_TRIP), .T_SAE(T_SAE), .T_OUT_MATCH(T_OUT_MATCH), .T_OUT_MISS(T_OUT_MISS),
-    .T_SAE_PRE(T_SAE_PRE), .T_PRE(T_PRE), .T_WRITE(T_WRITE)
+    .V_TRIP(V_TRIP), .T_SAE(T_SAE), .T_START(T_START), .T_OUT_MATCH(T_OUT_MATCH),
+    .T_OUT_MISS(T_OUT_MISS), .T_SAE_PRE(T_SAE_PRE), .T_PRE(T_PRE), .T_WRITE(T_WRITE),
+    .V_THRESHOLD_MISSING(V_THRESHOLD_MISSING), .V_THRESHOLD_MATCHING(V_THRESHOLD_MATCHING)
   ) dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
@@ -43,8 +47,12 @@ module tcam16x16_search_tb #(
 
   // OPERATIONS: write every entry, entry 15 last, then a one-bit miss at
   // bit 0 of entry 15, a full match and the miss again, as in the
-  // transistor bench. The next operation's inputs change 1 ns after an edge.
+  // transistor bench. Entries 0 to 14 hold the bench's critical column at
+  // bit 0 and X elsewhere (the slice's load cells), so the full match is one
+  // of all 16 entries and the miss also misses in the 10 entries that store
+  // 1. The next operation's inputs change 1 ns after an edge.
   localparam int OPS = 19;
+  localparam logic [15:0] CRITICAL = 16'b1011_0011_1000_1101;  // entry 15, bit 0 stores 1
   bit          is_search [0:OPS-1];
   logic [15:0] op_word   [0:OPS-1];
   logic [15:0] op_care   [0:OPS-1];
@@ -76,14 +84,18 @@ module tcam16x16_search_tb #(
   initial begin
     logic [15:0] want;
     real delay;
-    for (int k = 0; k < 16; k++) begin
+    // bit 0 of entries 0 to 14 is 11X11X11X11X11X
+    for (int k = 0; k < 15; k++) begin
       is_search[k] = 0;
-      op_word[k] = 16'ha5c3 ^ (k * 16'h1111);
-      op_care[k] = k == 15 ? 16'hffff : (16'hfff0 | k[3:0]);
+      op_word[k] = {15'h0000, k % 3 != 2};
+      op_care[k] = {15'h0000, k % 3 != 2};
     end
+    is_search[15] = 0;
+    op_word[15] = CRITICAL;
+    op_care[15] = 16'hffff;
     for (int k = 16; k < OPS; k++) begin
       is_search[k] = 1;
-      op_word[k] = op_word[15] ^ (k == 17 ? 16'h0000 : 16'h0001);
+      op_word[k] = CRITICAL ^ (k == 17 ? 16'h0000 : 16'h0001);
     end
 
     #(OUTPUT_DELAY);

@@ -94,22 +94,12 @@ module tcam_defect (
     .match (model_match)
   );
 
-  // TIMING FROM THE MODEL'S PARAMETERS
-  // The replica falls at half a one-bit miss's current and the latches decide
-  // T_SAE after it trips. A weak stack alone on a line falls at its share of
-  // that current, and is read against the replica at the decision. A stack at
-  // half current draws the replica's own current from a smaller line, so it
-  // falls faster than the replica and is still read as a miss.
-  // With the tt parameters a line falls at the replica's rate when its stack
-  // draws C_ML / (2 C_RML) of a one-bit miss's current, about a quarter, so a
-  // stack at a quarter current is read about at the replica's own level.
-  logic        weak_kind;
-  logic        stored_one;
-  real rml_slope;      // V per ns
-  real weak_slope;
-  real decide_ns;      // search lines to the decision
-  real match_ns;       // clock edge to match
-  real weak_margin;    // ml - rml at the decision, weak stack alone
+  // WEAK STACK
+  // The stack of the entry and bit draws its share of a one-bit miss's current
+  // in the model, which reads its line against the replica as the latch starts.
+  logic weak_kind;
+  logic stored_one;
+  real  share;
 
   assign weak_kind = (kind == WEAK_ONE || kind == WEAK_ZERO || kind == HALF_ONE
                       || kind == FAINT_ONE || kind == FAINT_ZERO);
@@ -117,49 +107,19 @@ module tcam_defect (
 
   initial begin
     #0.01;
-    rml_slope = dut.I_MISS / 2.0 / dut.C_RML * 1e-9;
-    weak_slope = (kind == HALF_ONE ? HALF_SHARE :
-                  (kind == FAINT_ONE || kind == FAINT_ZERO) ? FAINT_SHARE : WEAK_SHARE)
-                 * dut.I_MISS / dut.C_ML * 1e-9;
-    decide_ns = (dut.VDD - dut.V_TRIP) / rml_slope + dut.T_SAE;
-    match_ns = dut.T_CLK_SL + decide_ns + dut.T_OUT_MATCH;
-    weak_margin = (dut.VDD - weak_slope * decide_ns) - (dut.VDD - rml_slope * decide_ns);
-    if (dut.VDD - weak_slope * decide_ns < 0.0)
-      weak_margin = -(dut.VDD - rml_slope * decide_ns);
+    share = kind == HALF_ONE ? HALF_SHARE : (kind == FAINT_ONE || kind == FAINT_ZERO) ? FAINT_SHARE : WEAK_SHARE;
+    if (weak_kind && stored_one) dut.share_b[entry][cell_bit] = share;
+    else if (weak_kind) dut.share_a[entry][cell_bit] = share;
   end
 
-  // WEAK STACK
-  // The wrapper keeps the defective entry's word as written through the pins.
-  // On a search in which the weak stack is the entry's only missing bit, the
-  // entry is decided here from the margin above instead of by the model.
-  logic [15:0] stored_a = 'x;   // stored 0
-  logic [15:0] stored_b = 'x;   // stored 1
-  logic        weak_alone;
-  logic        weak_active = 1'b0;
-  logic        weak_value = 1'b0;
+  // CLOCK EDGE TO MATCH
+  real rml_slope;      // V per ns
+  real match_ns;
 
-  always @(posedge clk) begin
-    logic [15:0] misses;
-    logic        weak_hit;
-    if (model_we === 1'b1 && model_addr === entry) begin
-      stored_a = model_wcare & ~model_wdata;
-      stored_b = model_wcare & model_wdata;
-    end else if (model_we === 1'b0 && se === 1'b1) begin
-      misses = (stored_a & model_key) | (stored_b & ~model_key);
-      weak_hit = stored_one ? (stored_b[cell_bit] === 1'b1 && model_key[cell_bit] === 1'b0)
-                            : (stored_a[cell_bit] === 1'b1 && model_key[cell_bit] === 1'b1);
-      weak_alone = weak_kind && weak_hit
-                   && !$isunknown(misses) && (misses & ~bit_mask) == 16'h0000;
-      fork
-        begin : decide
-          logic alone;
-          alone = weak_alone;
-          #(match_ns);
-          weak_active = alone;
-          weak_value = (weak_margin > dut.V_OFFSET);
-        end
-      join_none
-    end
+  initial begin
+    #0.01;
+    rml_slope = dut.I_MISS / 2.0 / dut.C_RML * 1e-9;
+    match_ns = dut.T_CLK_SL + (dut.VDD - dut.V_TRIP) / rml_slope + dut.T_SAE + dut.T_OUT_MATCH;
   end
 
   // LATE MATCH
@@ -179,14 +139,11 @@ module tcam_defect (
   // OUTPUT
   // One expression, so that match has no zero-width glitch.
   logic [15:0] unknown_entry;
-  logic [15:0] weak_entry;
 
   assign unknown_entry = entry_mask & 16'bx;
-  assign weak_entry = weak_value ? entry_mask : 16'h0000;
 
   assign match = (kind == STUCK_MATCH) ? model_match | entry_mask :
                  (kind == STUCK_MISS) ? model_match & ~entry_mask :
-                 (weak_kind && weak_active) ? (model_match & ~entry_mask) | weak_entry :
                  (kind == X_FIRST && searches == 1) ? (model_match & ~entry_mask) | unknown_entry :
                  (kind == LATE_MATCH) ? late_match : model_match;
 

@@ -30,6 +30,17 @@ def report_case():
     return model.model_figures((CASES / "model_report.log").read_text())
 
 
+def thresholds_case():
+    return {others: model.threshold_figures((CASES / f"model_threshold_{others}.log").read_text(), others)
+            for others in model.OTHERS}
+
+
+def params_case():
+    lines = model.lines_figures(lines_case())
+    return model.checked(model.parameters(lines, model.control_figures(control_case(), lines),
+                                          thresholds_case()))
+
+
 # FIGURES FROM THE BLOCK DECKS
 
 def test_match_line_and_replica_capacitance():
@@ -58,8 +69,8 @@ def test_slower_search_and_precharge_in_both_orders():
 
 
 def test_parameters_in_model_units():
-    lines = model.lines_figures(lines_case())
-    params = model.parameters(lines, model.control_figures(control_case(), lines))
+    params = params_case()
+    assert set(params) == set(model.PARAMETER_NAMES)
     assert params["I_MISS"] == pytest.approx(200e-6)
     assert params["C_ML"] == pytest.approx(44.444e-15, rel=1e-4)
     assert params["C_RML"] == pytest.approx(50e-15, rel=1e-4)
@@ -70,6 +81,127 @@ def test_parameters_in_model_units():
     assert params["T_OUT_MISS"] == pytest.approx(0.35)
     assert params["T_WRITE"] == pytest.approx(1.66)
     assert "T_WL_ON" not in params
+    # the full match's start, not the miss's 0.03 ns
+    assert params["T_START"] == pytest.approx(0.04)
+    assert params["V_THRESHOLD_MISSING"] == pytest.approx(0.0578)
+    assert params["V_THRESHOLD_MATCHING"] == pytest.approx(0.0271)
+
+
+def test_release_level_and_start_from_the_control_deck():
+    lines = model.lines_figures(lines_case())
+    control = model.control_figures(control_case(), lines)
+    assert control["rml_at_start_match_v"] == pytest.approx(0.7)
+    values = control_case()
+    values["rml_at_start_match_v"] = 1.85
+    with pytest.raises(model.ModelError):
+        model.control_figures(values, lines)
+    values = control_case()
+    values["sae_to_start_match_ns"] = 0.36  # after the miss's output
+    with pytest.raises(model.ModelError):
+        model.control_figures(values, lines)
+    values = control_case()
+    values["sae_to_start_match_ns"] = -0.01
+    with pytest.raises(model.ModelError):
+        model.control_figures(values, lines)
+
+
+def test_control_deck_reads_the_latch_start_on_the_core():
+    control = model.control_deck("header.spice", "cells.spice")
+    assert "save v(xcore.xslice_dp) v(xcore.xslice_dn)" in control
+    assert "let drains = v(xcore.xslice_dp) + v(xcore.xslice_dn)" in control
+    assert "meas tran t_start3 when drains=0.05 rise=1 td=t_trip3" in control
+    assert "meas tran v_rml_start3 find v(rml) at=t_start3" in control
+    assert control.index("let drains") > control.index("\nrun\n")
+
+
+# THRESHOLDS FROM THE OFFSET DECK
+
+def test_threshold_figures_known_answer():
+    thresholds = thresholds_case()
+    assert thresholds["missing"] == {"offset_mv": pytest.approx(71.6), "threshold_mv": pytest.approx(57.8)}
+    assert thresholds["matching"]["threshold_mv"] == pytest.approx(27.1)
+
+
+def test_thresholds_are_not_swapped():
+    lines = model.lines_figures(lines_case())
+    control = model.control_figures(control_case(), lines)
+    thresholds = thresholds_case()
+    swapped = {"missing": thresholds["matching"], "matching": thresholds["missing"]}
+    params = model.parameters(lines, control, swapped)
+    assert params["V_THRESHOLD_MISSING"] == pytest.approx(0.0271)
+    assert params["V_THRESHOLD_MATCHING"] == pytest.approx(0.0578)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("threshold_mv = 57.8\n", ""),                                       # missing
+    ("threshold_mv = 57.8", "threshold_mv = 57.8.1"),                    # garbled
+    ("threshold_mv = 57.8\n", "threshold_mv = 57.8\nthreshold_mv = 57.9\n"),  # twice
+    ("threshold_mv = 57.8", "threshold_mv = 5780"),                      # out of range
+    ("offset_mv = 71.6\n", ""),                                          # no offset
+    ("offset_mv = 71.6\nbracket_mv = 0.502\nthreshold_mv = 57.8\n",
+     "no valid decision flip in the bracket\n"),                        # no flip
+    ("unresolved = 0\n", "unresolved = 0\nError: measure started failed\n"),  # failed measure
+])
+def test_missing_or_garbled_threshold_fails(old, new):
+    text = (CASES / "model_threshold_missing.log").read_text()
+    assert old in text
+    with pytest.raises(model.ModelError):
+        model.threshold_figures(text.replace(old, new), "missing")
+
+
+def test_offset_deck_runs_at_the_release_level_with_the_other_entries_set():
+    deck = model.offset_deck("/corner/header.spice", "/run/cells.spice", 0.6812, 1)
+    lines = deck.splitlines()
+    assert lines[0] == "offset of the sense amplifier as the macro sees it"
+    assert lines[1:3] == [".include /corner/header.spice", ".include /run/cells.spice"]
+    assert ".param vrml=0.6812" in lines and ".param others_match=1" in lines
+    assert ".param vrml=0.687" not in lines and ".param others_match=0" not in lines
+    assert f".include {ROOT / 'spice' / 'tcam_word.spice'}" in lines
+    assert "save v(ml) v(rml) v(outp) v(outn) v(xcore.xslice_dp) v(xcore.xslice_dn)" in lines
+    assert ".param others_match=0" in model.offset_deck("h", "n", 0.5, 0).splitlines()
+
+
+def test_offset_deck_without_its_parameter_or_with_the_header_setting_it_fails(tmp_path, monkeypatch):
+    with pytest.raises(model.ModelError):
+        model.offset_deck("h", "n", 0.6, 0, ".param vrml=0.5\n")
+    deck = tmp_path / "offset.sp"
+    deck.write_text(model.OFFSET_DECK.read_text().replace(".param others_match=0\n", ""))
+    monkeypatch.setattr(model, "OFFSET_DECK", deck)
+    with pytest.raises(model.ModelError):
+        model.offset_deck("h", "n", 0.6, 0)
+
+
+def test_characterise_with_a_missing_or_garbled_input_fails(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    with pytest.raises(OSError):
+        model.characterise(str(tmp_path / "none.spice"), str(tmp_path / "cells.spice"), tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text("* no corner\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tcam_sldrv vdd\n")  # unterminated
+    with pytest.raises(model.ModelError):
+        model.characterise(str(header), str(netlist), tmp_path)
+
+
+@pytest.mark.parametrize("change", [
+    lambda params: params.pop("T_START"),
+    lambda params: params.update(V_THRESHOLD_MISSING="0.05"),
+    lambda params: params.update(C_RML=float("nan")),
+    lambda params: params.update(T_START=-0.01),
+    lambda params: params.update(V_OFFSET=0.0),
+])
+def test_missing_or_garbled_parameters_fail(change):
+    params = params_case()
+    change(params)
+    with pytest.raises(model.ModelError):
+        model.checked(params)
+
+
+def test_thresholds_may_be_negative():
+    params = params_case()
+    params["V_THRESHOLD_MATCHING"] = -0.004
+    assert model.checked(params)["V_THRESHOLD_MATCHING"] == pytest.approx(-0.004)
 
 
 @pytest.mark.parametrize("name", ["model_lines_missing.log", "model_lines_garbled.log"])
@@ -334,3 +466,102 @@ def test_specify_checks_compile_under_their_define(tmp_path):
     report = icarus(tmp_path, [MODEL, ROOT / "model" / "tcam16x16_search_tb.sv"],
                     ("-DTCAM_SPECIFY_CHECKS", "-gspecify"))
     assert model.model_figures(report)["wrong_outputs"] == 0
+
+
+# WEAK-STACK BOUNDARY
+
+TT = {"VDD": 1.8, "T_CLK_SL": 0.36, "I_MISS": 229e-6, "C_ML": 44.3e-15, "C_RML": 90.1e-15, "V_TRIP": 0.862,
+      "T_SAE": 0.126, "T_START": 0.03, "T_OUT_MATCH": 0.469, "T_OUT_MISS": 0.409, "T_SAE_PRE": 0.676,
+      "T_PRE": 0.696, "T_WRITE": 1.656, "V_THRESHOLD_MISSING": 0.058, "V_THRESHOLD_MATCHING": 0.027}
+
+
+def expected_boundary(params, others_matching=5):
+    """The share at which a weak line is threshold over rml as the latch starts."""
+    rml_slope = params["I_MISS"] / 2 / params["C_RML"]
+    read_s = ((params["VDD"] - params["V_TRIP"]) / rml_slope
+              + (params["T_SAE"] + params["T_START"]) * 1e-9)
+    threshold = (params["V_THRESHOLD_MISSING"] + (params["V_THRESHOLD_MATCHING"]
+                 - params["V_THRESHOLD_MISSING"]) * others_matching / 15)
+    return (rml_slope - threshold / read_s) / (params["I_MISS"] / params["C_ML"])
+
+
+def test_boundary_known_answer(tmp_path):
+    # 1.2708 V/ns on rml, 0.894 ns from sl to the start, 47.7 mV of threshold with 5 others matching
+    boundary = model.model_boundary(TT, tmp_path)
+    assert expected_boundary(TT) == pytest.approx(0.2355, abs=0.0005)
+    assert boundary == pytest.approx(expected_boundary(TT), abs=0.005)
+    assert boundary == pytest.approx(model.model_boundary(TT, tmp_path, entry=0, bit=15, stored="0"), abs=0.006)
+
+
+def test_boundary_moves_with_the_threshold(tmp_path):
+    none = dict(TT, V_THRESHOLD_MISSING=0.0, V_THRESHOLD_MATCHING=0.0)
+    high = dict(TT, V_THRESHOLD_MISSING=0.12, V_THRESHOLD_MATCHING=0.12)
+    boundaries = [model.model_boundary(params, tmp_path) for params in (none, TT, high)]
+    assert boundaries[0] == pytest.approx(0.2458, abs=0.005)  # C_ML / (2 C_RML)
+    assert boundaries[0] > boundaries[1] > boundaries[2]
+    assert boundaries[2] == pytest.approx(expected_boundary(high), abs=0.005)
+
+
+def test_boundary_takes_the_threshold_of_its_five_matching_neighbours(tmp_path):
+    # 300 mV with all missing and 0 with all matching is 200 mV at 5 of 15; so is 0 and 600 mV
+    toward = model.model_boundary(dict(TT, V_THRESHOLD_MISSING=0.3, V_THRESHOLD_MATCHING=0.0), tmp_path)
+    away = model.model_boundary(dict(TT, V_THRESHOLD_MISSING=0.0, V_THRESHOLD_MATCHING=0.6), tmp_path)
+    swapped = model.model_boundary(dict(TT, V_THRESHOLD_MISSING=0.0, V_THRESHOLD_MATCHING=0.3), tmp_path)
+    assert toward == pytest.approx(away, abs=0.001)
+    expected = expected_boundary(dict(TT, V_THRESHOLD_MISSING=0.2, V_THRESHOLD_MATCHING=0.2))
+    assert expected == pytest.approx(0.2026, abs=0.0005)
+    assert toward == pytest.approx(expected, abs=0.005)
+    assert swapped == pytest.approx(expected_boundary(dict(TT, V_THRESHOLD_MISSING=0.1, V_THRESHOLD_MATCHING=0.1)),
+                                    abs=0.005)
+    assert swapped > toward + 0.015
+
+
+def test_boundary_moves_with_the_latch_start(tmp_path):
+    # a later read leaves the weak line further under rml: 0.181 at 0.03 ns, 0.198 at 0.35 ns
+    early = dict(TT, V_THRESHOLD_MISSING=0.3, V_THRESHOLD_MATCHING=0.3)
+    late = dict(early, T_START=0.35)
+    assert expected_boundary(late) - expected_boundary(early) == pytest.approx(0.017, abs=0.001)
+    assert model.model_boundary(early, tmp_path) == pytest.approx(expected_boundary(early), abs=0.005)
+    assert model.model_boundary(late, tmp_path) == pytest.approx(expected_boundary(late), abs=0.005)
+
+
+@pytest.mark.parametrize("params, where", [
+    (dict(TT, V_THRESHOLD_MISSING=None), {}),
+    ({name: value for name, value in TT.items() if name != "C_ML"}, {}),
+    (TT, {"entry": 16}),
+    (TT, {"bit": -1}),
+    (TT, {"stored": "X"}),
+    (TT, {"stored": 1}),
+])
+def test_boundary_with_a_missing_or_garbled_input_fails(tmp_path, params, where):
+    with pytest.raises(model.ModelError):
+        model.model_boundary(params, tmp_path, **where)
+
+
+def test_boundary_without_a_flip_fails(tmp_path):
+    # a threshold over the whole supply reads even no current as a miss
+    with pytest.raises(model.ModelError):
+        model.model_boundary(dict(TT, V_THRESHOLD_MISSING=2.0, V_THRESHOLD_MATCHING=2.0), tmp_path)
+
+
+def test_lines_both_at_vss_leave_the_read_unknown(tmp_path):
+    # sae 2 ns after the trip: rml and a whole stack's line are both at vss
+    with pytest.raises(model.ModelError, match="unknown"):
+        model.model_boundary(dict(TT, T_SAE=2.0), tmp_path)
+
+
+@pytest.mark.parametrize("text", [
+    "boundary_errors = 0\n",
+    "boundary_errors = 0\nboundary_read = 1\nboundary_read = 1\n",
+    "boundary_errors = 1\nboundary_read = 1\n",
+    "boundary_errors = 0\nboundary_read = x\n",
+    "boundary_errors = O\nboundary_read = 1\n",
+])
+def test_boundary_report_missing_garbled_or_wrong_fails(text):
+    with pytest.raises(model.ModelError):
+        model.boundary_read(text)
+
+
+def test_boundary_report_known_answer():
+    assert model.boundary_read("boundary_errors = 0\nboundary_read = 1\n") is True
+    assert model.boundary_read("boundary_read = 0\nboundary_errors = 0\n") is False

@@ -21,6 +21,13 @@ def test_known_answer():
     assert "abc1234" in text.splitlines()[1]
 
 
+def test_thresholds_take_either_sign():
+    values = model_params.read_parameters(CASE)
+    assert values["V_THRESHOLD_MISSING"] == pytest.approx(0.0712)
+    assert values["V_THRESHOLD_MATCHING"] == pytest.approx(-0.0043)
+    assert "defparam macro.dut.V_THRESHOLD_MATCHING = -0.0043;" in model_params.defparams(values, "ss", "abc")
+
+
 @pytest.mark.parametrize("old, new", [
     ("C_RML = 8.01548e-14\n", ""),                     # missing
     ("C_RML = 8.01548e-14", "C_RML = 8.0l548e-14"),    # garbled number
@@ -28,6 +35,10 @@ def test_known_answer():
     ("C_RML = 8.01548e-14", "C_RML 8.01548e-14"),      # garbled line
     ("VDD = 1.62\n", "VDD = 1.62\nVDD = 1.8\n"),       # twice
     ("VDD = 1.62\n", "VDD = 1.62\nV_OFF = 0.1\n"),     # unknown
+    ("T_START = 0.041", "T_START = -0.041"),          # only the thresholds are signed
+    ("T_START = 0.041\n", ""),
+    ("V_THRESHOLD_MATCHING = -0.0043", "V_THRESHOLD_MATCHING = nan"),
+    ("V_THRESHOLD_MISSING = 0.0712\n", ""),
 ])
 def test_missing_or_garbled_parameters_fail(old, new):
     assert old in CASE

@@ -8,13 +8,15 @@ testbench, from the parameters.txt that the model bench leaves in its run folder
 compiles the file into a second image with +define+TCAM_MODEL_PARAMS, so that its
 weak-stack runs also see the model at the slow corner."""
 
+import math
 import pathlib
 import re
 import sys
 
-# the model's timing parameters, in its own units (V, A, F, ns)
-NAMES = ("VDD", "T_CLK_SL", "I_MISS", "C_ML", "C_RML", "V_TRIP", "T_SAE", "T_OUT_MATCH", "T_OUT_MISS",
-         "T_SAE_PRE", "T_PRE", "T_WRITE")
+# the model's parameters, in its own units (V, A, F, ns); the thresholds may take either sign
+NAMES = ("VDD", "T_CLK_SL", "I_MISS", "C_ML", "C_RML", "V_TRIP", "T_SAE", "T_START", "T_OUT_MATCH",
+         "T_OUT_MISS", "T_SAE_PRE", "T_PRE", "T_WRITE", "V_THRESHOLD_MISSING", "V_THRESHOLD_MATCHING")
+SIGNED = ("V_THRESHOLD_MISSING", "V_THRESHOLD_MATCHING")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 INSTANCE = "macro.dut"  # the model inside the march testbench
 
@@ -24,7 +26,8 @@ class ParamsError(Exception):
 
 
 def read_parameters(text):
-    """{name: value} of a parameters.txt: every name of NAMES once, each a positive number."""
+    """{name: value} of a parameters.txt: every name of NAMES once, each a finite number,
+    positive but for the thresholds."""
     values = {}
     for line in text.splitlines():
         if not line.strip():
@@ -41,7 +44,9 @@ def read_parameters(text):
             value = float(number)
         except ValueError:
             raise ParamsError(f"{name} is not a number: {number}") from None
-        if not value > 0 or value == float("inf"):
+        if not math.isfinite(value):
+            raise ParamsError(f"{name} is not a finite number: {number}")
+        if name not in SIGNED and not value > 0:
             raise ParamsError(f"{name} is not a positive number: {number}")
         values[name] = value
     missing = [name for name in NAMES if name not in values]
