@@ -43,10 +43,12 @@ memory: all layout
 	$(PYTHON) tools/memory.py record --cores 4
 
 # THE MODEL'S PARAMETERS AT SS FOR THE MARCH BENCH'S SLOW-CORNER RUNS (tb/tcam16x16_params_ss.vh)
+# signoff exits non-zero at ss for the tt-only model_agreement row; the generator checks the rest
 model-params: all layout
-	$(SIGNOFF) sim $(CONFIG) model --corner ss -j 1 --out build/model_params
-	$(PYTHON) tools/model_params.py build/model_params/spec/model/ss/parameters.txt ss \
-		$$(git rev-parse --short HEAD) tb/tcam16x16_params_ss.vh
+	$(SIGNOFF) sim $(CONFIG) model --corner ss -j 1 --out build/model_params > build/model_params.log 2>&1; \
+		cat build/model_params.log
+	$(PYTHON) tools/model_params.py --run-log build/model_params.log \
+		build/model_params/spec/model/ss/parameters.txt ss $$(git rev-parse --short HEAD) tb/tcam16x16_params_ss.vh
 
 # ONE BENCH AT ONE CORNER (make search CORNER=ss)
 $(BENCHES): all layout

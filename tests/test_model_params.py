@@ -57,3 +57,38 @@ def test_committed_slow_corner_file_holds_every_parameter():
 def test_missing_source_fails(tmp_path):
     assert model_params.main([str(tmp_path / "none.txt"), "ss", "abc", str(tmp_path / "out.vh")]) == 1
     assert not (tmp_path / "out.vh").exists()
+
+
+# THE SIGNOFF RUN THAT MADE THE PARAMETERS
+
+RUN = (ROOT / "tests" / "cases" / "model_params_run_ss.log").read_text()
+
+
+def test_run_with_only_the_tt_row_unmeasured_is_taken():
+    assert "row model_agreement, not measured" in RUN
+    model_params.check_run(RUN)
+    model_params.check_run(RUN.replace("met on the schematic: 2.513 ns", "missed on the schematic: 3.513 ns"))
+
+
+@pytest.mark.parametrize("text", [
+    RUN.replace("row model_function, met on the schematic: 0 (at most 0) at ss",
+                "row model_function, not measured: 1 of 1 runs gave no value"),
+    "\n".join(line for line in RUN.splitlines() if "model_agreement" in line),
+    "",
+])
+def test_run_with_another_row_unmeasured_or_no_row_fails(text):
+    with pytest.raises(model_params.ParamsError):
+        model_params.check_run(text)
+
+
+def test_main_checks_the_run_log(tmp_path):
+    source = tmp_path / "parameters.txt"
+    source.write_text(CASE)
+    log = tmp_path / "run.log"
+    log.write_text(RUN.replace("model_function, met", "model_function, not measured"))
+    out = tmp_path / "out.vh"
+    assert model_params.main(["--run-log", str(log), str(source), "ss", "abc", str(out)]) == 1
+    assert not out.exists()
+    log.write_text(RUN)
+    assert model_params.main(["--run-log", str(log), str(source), "ss", "abc", str(out)]) == 0
+    assert out.read_text().count("defparam") == len(model_params.NAMES)
