@@ -51,26 +51,29 @@ RUNS = ([("none", 0, 0, NORMAL, None), ("none", 0, 0, AT_SPEED, None)]
            for entry, mode in ((9, NORMAL), (15, NORMAL), (9, AT_SPEED))]
         + [("late_match", 0, 0, NORMAL, None), ("late_match", 0, 0, AT_SPEED, failing(0, 1, "ONES_UP"))])
 
+# QUARTER-CURRENT STACKS
+# A stack at a quarter of a one-bit miss's current must be reported. The model
+# reads its line against the replica plus the latch's threshold as the latch
+# starts: with the tt parameters a line reads as a miss from 0.256 of the
+# current where the other 15 entries miss (0.261 where they match), and with the
+# ss parameters from 0.284, so a quarter-current stack reads as a match.
+QUARTER_STACKS = {("weak_one", 15, 0, "normal"), ("weak_one", 0, 15, "normal"), ("weak_one", 7, 8, "normal"),
+                  ("weak_zero", 0, 0, "normal"), ("weak_zero", 15, 15, "normal")}
+
 # LISTED MISSES
 # Runs whose report is known to be wrong, each counted in listed_misses and not
-# in failures, and each in signoff/pending. With the 15 input routes on rml the
-# model's tt parameters put a quarter-current stack's line at the replica's own
-# rate (C_ML / (2 C_RML) = 0.246 of a one-bit miss's current), so it is decided
-# as a miss and the march reports a pass. SLOW_RUNS runs them again on the model
-# at ss, where they must be reported.
-LISTED_MISSES = {("weak_one", 15, 0, "normal"), ("weak_one", 0, 15, "normal"), ("weak_one", 7, 8, "normal"),
-                 ("weak_zero", 0, 0, "normal"), ("weak_zero", 15, 15, "normal")}
+# in failures, and each in signoff/pending. None at present.
+LISTED_MISSES = set()
 
 # SLOW-CORNER RUNS
-# The same march on the model with its parameters at ss (tb/tcam16x16_params_ss.vh,
-# make model-params): a tester screening at 1.62 V and -40 C. There a line falls
-# at the replica's rate at 0.268 of a one-bit miss's current, so each
-# quarter-current stack reads as a match and must be reported.
+# The clean march and the quarter-current stacks on the model with its parameters
+# at ss (tb/tcam16x16_params_ss.vh, make model-params): a tester screening at
+# 1.62 V and -40 C.
 SLOW_PARAMS = "tb/tcam16x16_params_ss.vh"
 SLOW_VDD = 1.62
 SLOW_RUNS = ([("none", 0, 0, NORMAL, None)]
              + [(defect, entry, bit, mode, expected) for defect, entry, bit, mode, expected in RUNS
-                if (defect, entry, bit, mode[0]) in LISTED_MISSES])
+                if (defect, entry, bit, mode[0]) in QUARTER_STACKS])
 MODEL_LINE = re.compile(r"^march_model vdd=(\d+\.\d+) c_ml=(\S+) c_rml=(\S+)$")
 
 RUN_LINE = re.compile(r"^march_run defect=(\w+) entry=(\d+) bit=(\d+) mode=(\w+) high=(\d+\.\d+) "

@@ -243,9 +243,9 @@ def test_listed_misses_are_planted_defects_that_must_fail():
     # A listed miss moves a wrong report out of failures, so it may only be a run
     # that expects a failure report, never a clean or must-pass run.
     runs = {(defect, entry, bit, mode[0]): expected for defect, entry, bit, mode, expected in march.RUNS}
-    assert march.LISTED_MISSES
-    for key in march.LISTED_MISSES:
+    for key in march.LISTED_MISSES | march.QUARTER_STACKS:
         assert key in runs and runs[key] is not None, key
+    assert {key[0] for key in march.QUARTER_STACKS} == {"weak_one", "weak_zero"}
 
 
 # ZERO-DELAY RUN
@@ -274,10 +274,10 @@ def test_march_at_zero_delay_does_not_pass_with_the_check_on(tmp_path):
 
 # SLOW-CORNER RUNS
 
-def test_slow_runs_are_the_clean_run_and_the_listed_misses():
+def test_slow_runs_are_the_clean_run_and_the_quarter_current_stacks():
     keys = [(defect, entry, bit, mode[0]) for defect, entry, bit, mode, _ in march.SLOW_RUNS]
     assert keys[0] == ("none", 0, 0, "normal") and march.SLOW_RUNS[0][4] is None
-    assert set(keys[1:]) == march.LISTED_MISSES
+    assert set(keys[1:]) == march.QUARTER_STACKS and len(keys) == 6
     assert all(expected is not None for *_, expected in march.SLOW_RUNS[1:])
 
 
@@ -287,6 +287,17 @@ def test_model_line_known_answer_and_missing():
         march.model_vdd("march_run defect=none\n")
     with pytest.raises(march.MarchError):
         march.model_vdd("march_model vdd=1.62V c_ml=4e-14 c_rml=8e-14\n")
+
+
+def test_quarter_stack_is_reported_on_the_model_at_tt(tmp_path):
+    image = tmp_path / "march.vvp"
+    march.run(["iverilog", "-g2012", "-o", str(image)] + march.MARCH_SOURCES)
+    output = march.run(["vvp", "-n", str(image), "+defect=weak_zero", "+entry=0", "+bit=0", "+mode=normal",
+                        "+high=2.5"])
+    elements = march.elements((ROOT / "rtl" / "tcam_march.sv").read_text())
+    report = march.parse_run(output, "weak_zero", 0, 0, "normal", 2.5, march.failing(0, 0, "FLIP_ZEROS", 0),
+                             elements)
+    assert not report["wrong"], report
 
 
 def test_quarter_stack_is_reported_on_the_model_at_ss(tmp_path):
