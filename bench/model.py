@@ -10,6 +10,8 @@ reads as a miss.
     python3 bench/model.py            run by signoff, in $SIGNOFF_DIR
     python3 bench/model.py --figures LINES CONTROL THRESHOLD_MISSING THRESHOLD_MATCHING
                                       parameters from saved logs
+    python3 bench/model.py --boundary PARAMETERS_TXT FOLDER [ENTRY BIT STORED]
+                                      the weak-stack boundary of a run's parameters
 
 Every block deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn
 core is simulated extracted. A failed simulation or a missing value exits
@@ -596,7 +598,9 @@ def characterise(header, netlist, folder, figures=None):
     deck, the control deck and two runs of the offset deck, each simulated in
     folder on netlist. figures, where given, takes the block decks' own
     figures."""
-    folder = pathlib.Path(folder)
+    # The decks run in folder, so every path is made absolute.
+    folder = pathlib.Path(folder).resolve()
+    header, netlist = (str(pathlib.Path(path).resolve()) for path in (header, netlist))
     header_text = pathlib.Path(header).read_text()
     lines = lines_figures(parse(ngspice(lines_deck(header, netlist), folder, "lines"), LINES_NAMES))
     control = control_figures(parse(ngspice(control_deck(header, netlist), folder, "control"),
@@ -625,6 +629,25 @@ BOUNDARY_READ = re.compile(r"^boundary_read = ([01xz])\s*$", re.M)
 BOUNDARY_ERRORS = re.compile(r"^boundary_errors = (\d+)\s*$", re.M)
 
 
+PARAMETER_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read_parameters(text):
+    """The parameters.txt of a model bench run."""
+    params = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        found = PARAMETER_LINE.match(line.strip())
+        if not found or found.group(1) in params:
+            raise ModelError(f"unreadable or repeated line: {line.strip()}")
+        try:
+            params[found.group(1)] = float(found.group(2))
+        except ValueError:
+            raise ModelError(f"{found.group(1)} is not a number: {found.group(2)}") from None
+    return checked(params)
+
+
 def boundary_read(text):
     """The weak entry's read of the one-bit miss, True for a match. Wrong
     reads elsewhere, an unknown read or a missing or repeated line fail."""
@@ -651,7 +674,7 @@ def model_boundary(params, folder, entry=15, bit=0, stored="1"):
         raise ModelError(f"bit {bit!r} is not one of 0 to {BITS - 1}")
     if stored not in ("0", "1"):
         raise ModelError(f"stored value {stored!r} is not '0' or '1'")
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     tag = f"boundary_{entry}_{bit}_{stored}"
     binary = folder / f"{tag}.vvp"
@@ -697,6 +720,20 @@ def main(argv):
             for name, value in checked(parameters(lines, control, thresholds)).items():
                 print(f"{name} = {value:.6g}")
         except (OSError, ModelError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) >= 2 and argv[1] == "--boundary":
+        if len(argv) not in (4, 7):
+            print(__doc__, file=sys.stderr)
+            return 2
+        try:
+            where = {}
+            if len(argv) == 7:
+                where = {"entry": int(argv[4]), "bit": int(argv[5]), "stored": argv[6]}
+            params = read_parameters(pathlib.Path(argv[2]).read_text())
+            print(f"boundary = {model_boundary(params, argv[3], **where):.4f}")
+        except (OSError, ValueError, ModelError) as error:
             print(f"model: {error}", file=sys.stderr)
             return 1
         return 0

@@ -565,3 +565,17 @@ def test_boundary_report_missing_garbled_or_wrong_fails(text):
 def test_boundary_report_known_answer():
     assert model.boundary_read("boundary_errors = 0\nboundary_read = 1\n") is True
     assert model.boundary_read("boundary_read = 0\nboundary_errors = 0\n") is False
+
+
+def test_boundary_of_a_run_from_the_command_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "boundary").mkdir()
+    assert model.main(["model.py", "--boundary", "none.txt", "boundary"]) == 1
+    parameters = tmp_path / "parameters.txt"
+    parameters.write_text("".join(f"{name} = {value:.6g}\n" for name, value in TT.items()))
+    assert model.main(["model.py", "--boundary", "parameters.txt", "boundary"]) == 0
+    found = re.search(r"^boundary = (\S+)$", capsys.readouterr().out, re.M)
+    assert found and float(found.group(1)) == pytest.approx(expected_boundary(TT), abs=0.005)
+    parameters.write_text(parameters.read_text().replace("T_START = 0.03", "T_START = 0.O3"))
+    assert model.main(["model.py", "--boundary", str(parameters), str(tmp_path)]) == 1
+    assert model.main(["model.py", "--boundary", str(tmp_path / "none.txt"), str(tmp_path)]) == 1
