@@ -362,11 +362,10 @@ the work beyond the specification, without simulation.
      - ``march`` (512 of 512; a stack at an eighth of a one-bit miss's
        current at entry 15 bit 0 and at three other places, each reported
        at its entry, element and bit); row march. The quarter-current
-       stacks at five places are listed misses: with the 15 routes on
-       ``rml`` the model's tt parameters decide them right (a line at 0.246
-       of the current falls at the replica's rate), and they stay in
-       ``signoff/pending``; on the model with its ss parameters each is
-       reported
+       stacks at five places are each reported at tt and on the model with
+       its ss parameters, now that the model reads its lines against the
+       latch's threshold (a line reads as a miss from 0.256 of the current
+       at tt, model bench at 54be3a7)
    * - V2
      - The self-test captured ``match`` at the next rising edge, so a macro
        answering at 3.1 or 4.4 ns passed it.
@@ -415,8 +414,8 @@ the work beyond the specification, without simulation.
      - Each mode is timed alone: at speed with a 3.5 ns high phase, and in
        normal mode with the falling capture a false path. The falling
        capture has its own rising-edge register before the mode is chosen.
-       The weak stack is planted at a quarter current (now a listed miss,
-       see V1) and at an eighth; a half-current stack must pass, and the
+       The weak stack is planted at a quarter current (see V1) and at an
+       eighth; a half-current stack must pass, and the
        datasheet lists it as not testable.
      - flow rows (worse of both modes, each mode's slack printed);
        ``march`` (``half_one`` passes in both modes)

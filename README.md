@@ -107,7 +107,7 @@ The kit's R and C corners act on nothing in the macro. It uses no kit resistor o
 
 ## Model and self-test
 
-`model/tcam16x16.sv` has the macro's pins. Each match line and the replica are `real` voltages: precharged to `vdd`, a match line falls at n `I_MISS` / `C_ML` for its n missing bits and the replica at (`I_MISS` / 2) / `C_RML`. The latches decide `T_SAE` after the replica reaches `V_TRIP`, and `match` follows after the output latch's delay. The `model` bench (`bench/model.py`) simulates two block decks at the corner being judged through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the lines deck (one entry's match line on 16 search-line drivers) and the control deck (`tcam_ctrl` with its drivers, and the extracted core with its replica on the real replica search line, the 15 other entries' sense inputs and routes on `rml`, the sense amplifiers and the output latches). It writes the parameters, runs the model in Icarus and prints its search time. At tt and ss it also runs the search bench's own deck on the slice and sets the model against it case by case, full match against full match and one-bit miss against one-bit miss, with the stage times of both; the larger error is the figure (model_agreement at tt, `search_error_ss_pct` at ss). Unknown inputs, a write with a search, the illegal cell state and broken setup or hold give X where they reach `match` (`tests/sv/tcam16x16_unknown_tb.sv`). For a zero-delay chip simulation, where the inputs change at the clock edge itself, `TIMING_CHECKS = 0` or the plusarg `+tcam_no_timing_check` turns the setup and hold check off; the model takes its inputs at the edge before any nonblocking update of that edge. Under the define `TCAM_SPECIFY_CHECKS` a `specify` block with `$setuphold` is compiled for simulators that run timing checks (Icarus parses it and never runs it, so the procedural check stays).
+`model/tcam16x16.sv` has the macro's pins. Each match line and the replica are `real` voltages: precharged to `vdd`, a match line falls at n `I_MISS` / `C_ML` for its n missing bits and the replica at (`I_MISS` / 2) / `C_RML`. `sae_n` falls `T_SAE` after the replica reaches `V_TRIP`, and the latches start `T_START` later. Each then decides against the sense latch's threshold, as the transistor latch does: it reads a match only where its line is that far above `rml`. The threshold is `V_THRESHOLD_MISSING` where the other 15 entries miss and `V_THRESHOLD_MATCHING` where they all match, linear in their number between the two. `match` follows the output latch's delay after `sae_n`. The `model` bench (`bench/model.py`) simulates two block decks at the corner being judged through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the lines deck (one entry's match line on 16 search-line drivers) and the control deck (`tcam_ctrl` with its drivers, and the extracted core with its replica on the real replica search line, the 15 other entries' sense inputs and routes on `rml`, the sense amplifiers and the output latches). The latch's threshold comes from the bench's own offset deck: it runs `bench/offset.sp` without mismatch on the extracted core, once with the other entries missing and once with them matching, released from `rml` as the critical latch starts in the control deck's full match (61.2 and 36.7 mV at tt, `signoff sim signoff/tcam.toml model --corner tt` at 54be3a7). Its `characterise` returns all the model's parameters at a corner, and `model_boundary` bisects the share of a one-bit miss's current at which the model reads a weak compare stack as a match (0.254 at tt and 0.285 at ss for entry 15, bit 0, on the parameters of that run and of `make model-params` at 0e97fd9). It writes the parameters, runs the model in Icarus and prints its search time. At tt and ss it also runs the search bench's own deck on the slice and sets the model against it case by case, full match against full match and one-bit miss against one-bit miss, with the stage times of both; the larger error is the figure (model_agreement at tt, `search_error_ss_pct` at ss). Unknown inputs, a write with a search, the illegal cell state and broken setup or hold give X where they reach `match` (`tests/sv/tcam16x16_unknown_tb.sv`). For a zero-delay chip simulation, where the inputs change at the clock edge itself, `TIMING_CHECKS = 0` or the plusarg `+tcam_no_timing_check` turns the setup and hold check off; the model takes its inputs at the edge before any nonblocking update of that edge. Under the define `TCAM_SPECIFY_CHECKS` a `specify` block with `$setuphold` is compiled for simulators that run timing checks (Icarus parses it and never runs it, so the procedural check stays).
 
 `rtl/tcam_march.sv` writes and searches all 0 and all 1, flips each bit in turn after each of them (every flipped search after a matching one, so that each compare stack of the 512 gets a one-bit miss and every decision is a change of `match`), both checkerboards, each entry's address word and a walking X over 0 and over 1. It checks the whole match vector a cycle after each search result arrives and reports `done`, `pass`, the lowest failing entry (an output that differs or is unknown, `!== 1'b0`), `fail_multiple`, and the element and bit of the failure. With `at_speed` high it captures `match` on the falling edge of its clock, so a tester's high phase bounds the search time. Its bench (`bench/march.py`) runs it in Icarus on the clean model and on models with one planted defect: a stuck match, a stuck miss, a dead word line (a stale all-0 word), a cell that cannot store X, a compare stack at a quarter of a one-bit miss's current (stored 1 and stored 0), a search-line column stuck at 1 and at 0, an X on `match` after the first search, a late `match` (3.311 ns, which must pass in normal mode and fail at speed with a 3.0 ns high phase) and a stack at half current, which decides right and must pass. The clean march and the five quarter-current stacks run again on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, from `make model-params`), where each stack must be reported. It prints how many of the 512 stacks got a one-bit miss, and a reset test counts every unknown output. `flow/run.sh` takes the self-test through the stock ORFS flow on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views and a 5 % derate at 5 ns, and times the routed block with OpenSTA one view and one mode at a time: normal mode with the falling capture a false path, and at-speed mode with a 3.5 ns high phase, each with case analysis on `at_speed`. The flow's own `make lvs` is not run, and its GDS is not checked for DRC.
 
@@ -172,10 +172,10 @@ What brought CI from the 47 minutes and 282 CPU minutes that a review machine me
 ## What was not run or is not done
 
 - The core's systematic offset is within its 5 mV by 0.07 mV at ff, 0.10 at tt and 0.15 at sf. It holds because the 15 latches beside the core carry the drawn latch's wiring; with them bare it read +3.5 to +8.4 mV (design notes, Drawn core). The whole sense column drawn is not simulated.
-- The march does not catch a compare stack at a quarter of a one-bit miss's current on the model with its tt parameters. With the 15 input routes on `rml` the model's replica line is 90.5 fF against 44.3 fF of match line at tt (R1), so a line falls at the replica's own rate when its stack draws 0.245 of a one-bit miss's current, and a quarter-current stack is read as the miss it is. The march bench keeps its five quarter-current runs as listed misses (`listed_misses`, in `signoff/pending`), and catches a stack at an eighth of the current at the same places. With the parameters of ss, ff and sf (boundary 0.268 to 0.273 of the current) a quarter-current stack is read as a match; with those of fs (0.238), not. The bench runs the five quarter-current stacks again on the model at ss (`tb/tcam16x16_params_ss.vh`, from R1's model bench at ss through `make model-params`'s generator), and reports each there: the self-test screens it at 1.62 V and -40 C. The march bench runs on the model's defaults, the tt parameters of the model bench at c2312ad, which differ from R1's by at most 3.3 ps and 0.4 fF.
+- The model's weak-stack boundary is not compared with the transistors' here. The march catches a compare stack at a quarter of a one-bit miss's current on the model with its tt parameters of 54be3a7, where a line reads as a miss from 0.256 of the current (0.284 with the ss parameters), so the five quarter-current runs are no longer listed misses. With the fs parameters the boundary is 0.245 to 0.255, on the edge of a quarter-current stack, and the march bench does not run the fs parameters.
 - Only `tcam_sense` is drawn. The other blocks, the array and its lines are schematic with estimated wire loads, and the 15 other sense amplifiers' wiring and input routes are typed capacitors to `vss`; no resistance is extracted anywhere.
 - The crossings and mismatch records are on the schematic core before the routes and the typed latch wiring were added, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings. The model and the self-test were not run at the crossings. The replica-wiring crossing (`rml_wire` x0.7 and x1.3 at ss: 2.483 and 2.800 ns) was run by hand on the extracted core at ac6bee1, not through `make crossings`.
 - Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (1.239 ns at ss against 0.60 ns), the 34 fJ/bit energy budget (39.42), the 1.0 ns precharge at ss with the replica's wiring x1.3 (1.030 ns), and the 300 mV aim for the one-bit-miss margin in the crossings and mismatch records made before the routes were added. At the five corners in R1 the smallest one-bit-miss margin is 342 mV at sf, and in 100 samples at ss 367 mV.
 - Planted faults in R1: the minimum search-line driver fails search_time at ss (3.620 ns against 3.0 ns) and, in the model, model_search_time at ss (3.668 ns); the swapped write bit lines fail no_false_miss at ff (2 false misses); the minimum sae pull-down fails model_function (4 wrong or unknown outputs at ss, and at one more corner); the march element that skips entry 15 fails march (12 wrong reports); the layout fault fails the core's systematic_offset (+10.4 to +22.5 mV).
-- The model's lines fall at a constant current. Under the minimum sae pull-down it leaves the latch undecided where the transistor slice still decides; the model's offset is a parameter (0 by default), not a mismatch draw, and it leaves out the 16 latches' kick on `rml`.
+- The model's lines fall at a constant current. Under the minimum sae pull-down it leaves the latch undecided where the transistor slice still decides. The model's threshold is the latch's without mismatch, not a mismatch draw, and between all other entries missing and all matching it is taken as linear, which no run checks.
 - The self-test's flow is judged by its own timing and route checks; its GDS is not checked for DRC, and the flow's own `make lvs` is not run. Only a 50 % clock duty cycle has been simulated. The 0.3 ns setup time is checked by `make timing`, not in CI, and was not rerun with the routes on `rml`.

@@ -216,11 +216,11 @@ In R2 the 100 samples have a mean of +84.0 mV and a sigma of 13.88 mV, from +50.
 - the search lines rise `T_CLK_SL` after the clock edge;
 - each match line, precharged to `vdd`, then falls at n `I_MISS` / `C_ML` (n is the number of its missing bits) and stops at `vss`;
 - the replica falls at (`I_MISS` / 2) / `C_RML`, and `sae` follows `T_SAE` after it reaches `V_TRIP`;
-- at `sae` each latch compares its line with the replica (offset `V_OFFSET`, 0 by default), and `match` follows after `T_OUT_MATCH` or `T_OUT_MISS`;
+- each latch starts `T_START` after `sae` and reads a match where its line is above the replica by the latch's threshold, `V_THRESHOLD_MISSING` with the other 15 entries missing and `V_THRESHOLD_MATCHING` with all matching, linear in their number between; `match` follows `T_OUT_MATCH` or `T_OUT_MISS` after `sae`;
 - precharge starts `T_SAE_PRE` after `sae` and takes `T_PRE`;
 - a write stores its word `T_WRITE` after the edge, at the end of the word-line pulse.
 
-The parameters come from the `model` bench, which simulates two block decks at the corner being judged, with the drawn core extracted. The lines deck holds three words on search lines driven by 16 drivers from one `eval` edge: a one-bit miss on a free line, the same word on a line held at `vdd` (its current, averaged from the search line's half swing until the free line reaches `vdd`/2, is `I_MISS`) and an all-bit miss that is then precharged; `C_ML` is the capacitance that gives the simulated fall at that current. The control deck holds `tcam_ctrl` with its real loads, 17 search-line drivers, 16 word-line and 16 write drivers, and the extracted core with its replica on the real replica search line, 15 more sense amplifiers with their input routes on `rml`, and output latches into 10 fF, so the trip, `sae`, the output delays and the precharge are the circuit's own. `C_RML` is the capacitance that gives the control deck's time from the far search line to the trip at half a one-bit miss's current. The module's defaults are the tt figures of the model bench at c2312ad, which differ from R1's by at most 3.3 ps and 0.4 fF. Setup (0.3 ns) and hold (0.5 ns) are typed from the timing table above, not taken per corner.
+The parameters come from the `model` bench, which simulates two block decks at the corner being judged, with the drawn core extracted. The lines deck holds three words on search lines driven by 16 drivers from one `eval` edge: a one-bit miss on a free line, the same word on a line held at `vdd` (its current, averaged from the search line's half swing until the free line reaches `vdd`/2, is `I_MISS`) and an all-bit miss that is then precharged; `C_ML` is the capacitance that gives the simulated fall at that current. The control deck holds `tcam_ctrl` with its real loads, 17 search-line drivers, 16 word-line and 16 write drivers, and the extracted core with its replica on the real replica search line, 15 more sense amplifiers with their input routes on `rml`, and output latches into 10 fF, so the trip, `sae`, the output delays and the precharge are the circuit's own. `C_RML` is the capacitance that gives the control deck's time from the far search line to the trip at half a one-bit miss's current. `T_START` is the control deck's time from `sae` to the critical latch's start (its inner drains 50 mV above `vss` together) in the full match, and the two thresholds come from two runs of the offset deck without mismatch, released from `rml` at that start. The module's defaults are the tt figures of the model bench at 54be3a7 (thresholds 61.2 and 36.7 mV, `T_START` 0.045 ns), on the circuits after the R1 run. Setup (0.3 ns) and hold (0.5 ns) are typed from the timing table above, not taken per corner.
 
 | parameter (R1) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -276,12 +276,12 @@ Each entry is written in one cycle and searched in the next. The march elements 
 
 With `at_speed` high, `match` is captured on the falling edge of `clk`, so a tester can set the high phase to the search time and screen a slow replica, `sae` driver or output path. The falling capture is moved into a register of its own at the next rising edge before the mode is chosen.
 
-A compare stack that draws half of a one-bit miss's current is not detected. It draws the replica's own current from a line lighter than the replica, so its line still falls faster than the replica's and is decided right at every corner (the model reads it 702 mV under `rml` at the decision with its default tt parameters). No march can tell it from a good stack. Nor, with the tt parameters, can a march see a stack at a quarter of the current: with the 15 input routes on `rml` a line falls at the replica's own rate when its stack draws `C_ML` / (2 `C_RML`) = 0.246 of a one-bit miss's current with the model's defaults (0.245 with R1's tt parameters), so a quarter-current stack is read 20 mV under `rml`, as the miss it is. With R1's parameters of ss, ff and sf that fraction is 0.268 to 0.273, so there a quarter-current stack would read as a match and fail; at fs it is 0.238. A stack at an eighth of the current reads as a match (539 mV over `rml` at tt) and fails the march at its entry and bit. A tester that runs the self-test at 1.62 V and -40 C screens the quarter-current stack: the march bench runs the clean march and the five quarter-current stacks again on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, written by `make model-params` from the model bench at ss), and there each is reported at its entry, element and bit.
+A compare stack that draws half of a one-bit miss's current is not detected. It draws the replica's own current from a line lighter than the replica, so its line still falls faster than the replica's and is decided right at every corner. No march can tell it from a good stack. A stack at a quarter of the current is caught: with the model's defaults a line reads as a miss from 0.256 of a one-bit miss's current where the other 15 entries miss and from 0.261 where they all match, and with the ss parameters from 0.284, so a quarter-current stack reads as a match and fails the march at its entry and bit (`march` bench at 4ac0b85). `model_boundary` in the model bench gives 0.254 at tt and 0.285 at ss for entry 15, bit 0, in the search bench's search; with the fs parameters the boundary is 0.245 to 0.255. A stack at an eighth of the current reads as a match and fails the march at its entry and bit. The march bench also runs the clean march and the five quarter-current stacks on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, written by `make model-params` from the model bench at ss), a tester running the self-test at 1.62 V and -40 C, and there each is reported at its entry, element and bit.
 
 Its testbench runs the self-test on the model, clean in both modes and with one planted defect at a time, and a reset test in both modes that counts every unknown output:
 
 - a stuck match, a stuck miss and a dead word line at entries 0, 3, 10 and 15, and a cell that cannot store X at four places;
-- a stack at an eighth of a one-bit miss's current at four places (entry 15 bit 0 stored 1 among them); a quarter-current stack at five places, which the march must report and with the tt parameters does not (the bench counts these five runs as listed misses, `listed_misses`, kept in `signoff/pending`), and which it reports with the ss parameters; and a half-current stack, which must pass, in both modes;
+- a stack at an eighth of a one-bit miss's current at four places (entry 15 bit 0 stored 1 among them); a quarter-current stack at five places, which the march must report, with the tt parameters and again with the ss parameters; and a half-current stack, which must pass, in both modes;
 - one column's search line stuck at 1 and at 0, in columns 0 and 9;
 - an X on `match` after the first search;
 - a late `match`, changing 3.311 ns after the edge, which must pass in normal mode and fail at speed with a 3.0 ns high phase (the search_time limit, with no capture path in the bench).

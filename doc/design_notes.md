@@ -37,12 +37,27 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **Agreement taken case by case showed where the model was fast.** Set against the slice's own case, the model's full match was 5.7 % fast and its one-bit miss 3.0 % at tt. The control deck had driven `rml` from a source, so `sae` to `match` came out about 20 % fast against the real replica (the record of commit 2c3c32a, not rerun here). The control deck now holds the core with its replica on the real replica search line, the 15 other entries' sense inputs and input routes on `rml`, and the sense amplifiers and output latches, so the trip, `sae` and the sense inputs are the circuit's own. Each stage of the model now lies within 10 ps of the slice's at tt (clock to `sl` 0.360 against 0.360 ns, to trip 1.100 against 1.091, to `sae` 1.226 against 1.217, `sae` to `match` 0.469 against 0.474 ns), and the larger case error is 0.91 % at tt and 0.88 % at ss (`signoff sim signoff/tcam.toml model` at tt and at ss, commit 7187921). `T_WL_ON` was measured and never used, and is gone.
 - **A zero-delay chip simulation broke the hold check on every access.** Inputs that change at the clock edge itself broke the 0.5 ns hold, and `match` went X. `TIMING_CHECKS = 0` or `+tcam_no_timing_check` turns the procedural setup and hold check off. The model also takes its inputs at the edge, before any nonblocking update of the same edge, so that a zero-delay testbench that drives them from the same clock reads the values of the cycle before.
 
+- **The model decided at `ml` = `rml`, where the latch does not.** The 16 latches kick `rml` and each kicks its own `ml` into unequal capacitances, and `sae_n` pulls both lines through the input routes' couplings, so the latch reads a match only with `ml` some tens of mV above `rml` as it starts, and less the more of the other entries match. The offset deck without mismatch reads it when the critical latch starts (its `dp` plus `dn` 50 mV above `vss`): +57.8 mV with the other 15 entries missing and +27.1 mV with all matching at tt, released from 0.687 V (extracted core, d67277f). The model now reads each line `T_START` after `sae_n`, at the latch's start, against a threshold taken linearly in the number of other entries that match in that search, from `V_THRESHOLD_MISSING` (none) to `V_THRESHOLD_MATCHING` (all 15). An entry whose fate is unknown makes the threshold a range, and a line inside it reads X; two lines both at `vss` still read X. The outputs and the precharge are still timed from `sae_n`, so no search time moves. The model bench's `characterise` takes `T_START` and the release level from its control deck (the critical latch's start and `rml` there, in the full match, where the two lines are closest as in a weak stack's read) and the two thresholds from its own runs of `bench/offset.sp` at the corner being judged. Its figures (`signoff sim signoff/tcam.toml model --corner C -j 1`, extracted core; tt and ff at 54be3a7, ss through `make model-params` and sf at 0e97fd9, fs at 4ac0b85, the same bench):
+
+  | corner | `T_START` (ns) | `rml` at the start (V) | threshold, others missing (mV) | others matching (mV) | model search (ns) |
+  |---|---|---|---|---|---|
+  | tt | 0.045 | 0.597 | 61.2 | 36.7 | 1.604 |
+  | ss | 0.075 | 0.315 | 47.8 | 37.0 | 2.513 |
+  | ff | 0.023 | 0.817 | 77.9 | 43.2 | 1.176 |
+  | sf | 0.069 | 0.250 | 53.0 | 42.6 | 2.069 |
+  | fs | 0.051 | 0.728 | 54.5 | 21.7 | 2.046 |
+
+  model_function read 0 and model_search_time passed at all five. Case by case against the slice the larger error is 1.83 % at tt (one-bit miss 1.575 against 1.550 ns, full match 1.604 against 1.584 ns) and 1.47 % at ss. The model's defaults are the tt run's. The model's search testbench now stores the search bench's new critical column (11X11X11X11X11X in entries 0 to 14, X elsewhere), so its full match is one of all 16 entries and its one-bit miss also misses in the 10 entries that store 1.
+- **A weak stack was decided outside the model.** The march's defect wrapper kept its own copy of a weak stack's line and decided it at `sae` against `V_OFFSET`. Each compare stack of the model now draws a share of `I_MISS` (1 unless a testbench plants a weak stack), so the model reads a weak line as it reads every other. `model_boundary` in `bench/model.py` bisects, to 0.01, the share at which the model reads the one-bit miss on one stack as a match, in the search bench's search (a full match of all 16 entries, then that miss). For entry 15, bit 0, stored 1 it gives 0.254 at tt and 0.285 at ss (`python3 bench/model.py --boundary` at 18f8777 on the parameters of the tt run of 54be3a7 and the ss run of 0e97fd9); 0.277 at ff, 0.293 at sf and 0.246 at fs. Entry 0, bit 0, stored 0 gives the same. Without the threshold the tt boundary would be `C_ML` / (2 `C_RML`) = 0.270.
+- **`make model-params` stopped before it wrote the parameters.** At ss, signoff finds no figure for model_agreement, which is bound at tt only, and exits non-zero although the bench ran to its end. The target now passes the run's output to `tools/model_params.py`, which refuses it where any other row was not measured.
+
 ## Self-test
 
 - **The at-speed capture through a mux missed setup at the slow view by 0.211 ns.** The falling-edge capture of `match` went through a `mux2_4` into the compare register within the 1.5 ns low phase (clock to output 0.62 ns, mux 0.63 ns, setup 0.36 ns and 0.15 ns of inverted-clock latency). The falling capture is now moved into a register of its own at the next rising edge, and the mode is chosen in the compare, a rising-to-rising path. The worst slack became +0.077 ns at the slow view (`bash flow/run.sh`).
 - **The dead-word-line defect wrote the model's internal storage.** It broke as soon as the model's internals changed. The stale all-0 word is now written through the model's own pins during reset, and the entry's later writes are dropped.
 
 - **The routes on `rml` made the quarter-current stack invisible.** In the first CI run with the 15 input routes on `rml` and the model's replica taken from the real replica line (R1 of f9b704c), the march bench read 5: each of its quarter-current stacks passed the march. The model's tt parameters now have `C_RML` 90.1 fF against `C_ML` 44.3 fF, so a line falls at the replica's rate when its stack draws 0.246 of a one-bit miss's current, and a quarter-current line is 20 mV under `rml` at `sae`, read as the miss it is. With the slower replica the macro tolerates a weaker stack at tt; the self-test on the tt model cannot see one. The five runs stay in the bench as listed misses (counted in `listed_misses`, not in `failures`, and kept in `signoff/pending`), and a stack at an eighth of the current, which reads 539 mV over `rml`, is planted at four places and caught. At ss, ff and sf the boundary is 0.268 to 0.274, where a quarter-current stack reads as a match. The bench now also runs the clean march and the five quarter-current stacks on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, defparams written by `tools/model_params.py` from the model bench's ss run of 0cf1d95), and there each is reported at its entry, element and bit: a self-test run at 1.62 V and -40 C screens the stack that a run at tt cannot see. The five tt runs stay listed.
+- **The quarter-current stack is caught at tt again.** With the model's tt parameters of 54be3a7 a line reads as a miss from 0.256 of a one-bit miss's current where the other 15 entries miss and from 0.261 where they match, so a quarter-current line reads as a match and each of the five is reported at its entry, element and bit. Two things moved the boundary. The replica line is lighter since the input routes of d67277f (4.24 um against 7.43 um, 1.54 fF each in `tcam_sa` against 2.22 fF), so `C_RML` is 81.65 fF against 90.1 fF and `C_ML` / (2 `C_RML`) is 0.270. The latch's threshold then takes it down to 0.256. The march bench (`signoff sim signoff/tcam.toml march -j 1 --out build/march` at 4ac0b85) read 0 failures and 0 listed misses, 512 of 512 stacks, and 0 unknown outputs in 1,698 reset samples in each mode. The five runs have left the listed misses and `signoff/pending`. They still run on the model with its ss parameters (0.284 there), where each is reported too. With the fs parameters the boundary is 0.245 to 0.255, so a quarter-current stack is on the edge there; the march bench does not run the fs parameters.
 
 ## Control
 
