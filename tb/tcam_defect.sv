@@ -107,7 +107,8 @@ module tcam_defect (
 
   initial begin
     #0.01;
-    share = kind == HALF_ONE ? HALF_SHARE : (kind == FAINT_ONE || kind == FAINT_ZERO) ? FAINT_SHARE : WEAK_SHARE;
+    share = kind == HALF_ONE ? HALF_SHARE
+          : (kind == FAINT_ONE || kind == FAINT_ZERO) ? FAINT_SHARE : WEAK_SHARE;
     if (weak_kind && stored_one) dut.share_b[entry][cell_bit] = share;
     else if (weak_kind) dut.share_a[entry][cell_bit] = share;
   end
