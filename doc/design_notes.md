@@ -47,7 +47,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
   | sf | 0.069 | 0.250 | 53.0 | 42.6 | 2.069 |
   | fs | 0.051 | 0.728 | 54.5 | 21.7 | 2.046 |
 
-  model_function read 0 and model_search_time passed at all five. Case by case against the slice the larger error is 1.83 % at tt (one-bit miss 1.575 against 1.550 ns, full match 1.604 against 1.584 ns) and 1.47 % at ss. The model's defaults are the tt run's. The model's search testbench now stores the search bench's new critical column (11X11X11X11X11X in entries 0 to 14, X elsewhere), so its full match is one of all 16 entries and its one-bit miss also misses in the 10 entries that store 1.
+  model_function read 0 and model_search_time passed at all five. Case by case against the slice the larger error is 1.83 % at tt (one-bit miss 1.575 against 1.550 ns, full match 1.604 against 1.584 ns) and 1.47 % at ss. The planted minimum `sae` pull-down still fails model_function, with 3 wrong or unknown outputs at ss and at sf (the same bench on a copy of 255920f with the fault's patch, at each corner); the minimum search-line driver was not rerun, as no search time moved. The model's defaults are the tt run's. The model's search testbench now stores the search bench's new critical column (11X11X11X11X11X in entries 0 to 14, X elsewhere), so its full match is one of all 16 entries and its one-bit miss also misses in the 10 entries that store 1.
 - **A weak stack was decided outside the model.** The march's defect wrapper kept its own copy of a weak stack's line and decided it at `sae` against `V_OFFSET`. Each compare stack of the model now draws a share of `I_MISS` (1 unless a testbench plants a weak stack), so the model reads a weak line as it reads every other. `model_boundary` in `bench/model.py` bisects, to 0.01, the share at which the model reads the one-bit miss on one stack as a match, in the search bench's search (a full match of all 16 entries, then that miss). For entry 15, bit 0, stored 1 it gives 0.254 at tt and 0.285 at ss (`python3 bench/model.py --boundary` at 18f8777 on the parameters of the tt run of 54be3a7 and the ss run of 0e97fd9); 0.277 at ff, 0.293 at sf and 0.246 at fs. Entry 0, bit 0, stored 0 gives the same. Without the threshold the tt boundary would be `C_ML` / (2 `C_RML`) = 0.270.
 - **`make model-params` stopped before it wrote the parameters.** At ss, signoff finds no figure for model_agreement, which is bound at tt only, and exits non-zero although the bench ran to its end. The target now passes the run's output to `tools/model_params.py`, which refuses it where any other row was not measured.
 
