@@ -2,20 +2,27 @@
 """Writes the model's parameters at one corner as defparam lines for the march
 testbench, from the parameters.txt that the model bench leaves in its run folder.
 
-    python3 tools/model_params.py PARAMETERS_TXT CORNER COMMIT OUT
+    python3 tools/model_params.py [--run-log LOG] PARAMETERS_TXT CORNER COMMIT OUT
 
-`make model-params` runs the model bench at ss and calls this. The march bench
+`make model-params` runs the model bench at ss and calls this with the output of
+that signoff run, which must show every row measured but model_agreement. That
+row is bound at tt only, and signoff finds no figure for it at another corner,
+so the run exits non-zero even when the bench ran to its end. The march bench
 compiles the file into a second image with +define+TCAM_MODEL_PARAMS, so that its
 weak-stack runs also see the model at the slow corner."""
 
+import math
 import pathlib
 import re
 import sys
 
-# the model's timing parameters, in its own units (V, A, F, ns)
-NAMES = ("VDD", "T_CLK_SL", "I_MISS", "C_ML", "C_RML", "V_TRIP", "T_SAE", "T_OUT_MATCH", "T_OUT_MISS",
-         "T_SAE_PRE", "T_PRE", "T_WRITE")
+# the model's parameters, in its own units (V, A, F, ns); the thresholds may take either sign
+NAMES = ("VDD", "T_CLK_SL", "I_MISS", "C_ML", "C_RML", "V_TRIP", "T_SAE", "T_START", "T_OUT_MATCH",
+         "T_OUT_MISS", "T_SAE_PRE", "T_PRE", "T_WRITE", "V_THRESHOLD_MISSING", "V_THRESHOLD_MATCHING")
+SIGNED = ("V_THRESHOLD_MISSING", "V_THRESHOLD_MATCHING")
 LINE = re.compile(r"^(\w+) = (\S+)$")
+ROW = re.compile(r"^row (\S+), (.*)$", re.M)
+TT_ONLY_ROWS = ("model_agreement",)
 INSTANCE = "macro.dut"  # the model inside the march testbench
 
 
@@ -24,7 +31,8 @@ class ParamsError(Exception):
 
 
 def read_parameters(text):
-    """{name: value} of a parameters.txt: every name of NAMES once, each a positive number."""
+    """{name: value} of a parameters.txt: every name of NAMES once, each a finite number,
+    positive but for the thresholds."""
     values = {}
     for line in text.splitlines():
         if not line.strip():
@@ -41,13 +49,26 @@ def read_parameters(text):
             value = float(number)
         except ValueError:
             raise ParamsError(f"{name} is not a number: {number}") from None
-        if not value > 0 or value == float("inf"):
+        if not math.isfinite(value):
+            raise ParamsError(f"{name} is not a finite number: {number}")
+        if name not in SIGNED and not value > 0:
             raise ParamsError(f"{name} is not a positive number: {number}")
         values[name] = value
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise ParamsError(f"no {', '.join(missing)}")
     return values
+
+
+def check_run(output):
+    """The output of the signoff run that made the parameters: every row
+    printed, but those bound at tt only, met or missed."""
+    rows = ROW.findall(output)
+    if not any(name not in TT_ONLY_ROWS for name, _ in rows):
+        raise ParamsError("the signoff run printed no row of the model bench")
+    for name, verdict in rows:
+        if name not in TT_ONLY_ROWS and not re.match(r"(met|missed)\b", verdict):
+            raise ParamsError(f"row {name} of the signoff run: {verdict}")
 
 
 def defparams(values, corner, commit):
@@ -59,11 +80,16 @@ def defparams(values, corner, commit):
 
 
 def main(argv):
+    run_log = None
+    if argv[:1] == ["--run-log"] and len(argv) > 1:
+        run_log, argv = argv[1], argv[2:]
     if len(argv) != 4:
-        print("usage: model_params.py PARAMETERS_TXT CORNER COMMIT OUT", file=sys.stderr)
+        print("usage: model_params.py [--run-log LOG] PARAMETERS_TXT CORNER COMMIT OUT", file=sys.stderr)
         return 2
     source, corner, commit, out = argv
     try:
+        if run_log is not None:
+            check_run(pathlib.Path(run_log).read_text())
         values = read_parameters(pathlib.Path(source).read_text())
     except (OSError, ParamsError) as error:
         print(f"model_params: {error}", file=sys.stderr)
