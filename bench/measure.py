@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Figures of the slice benches, made from the raw values that a deck prints
-into its run log: the slower decision of a search, the worst margins and
-stage times, and the search energy scaled to the whole array.
+into its run log: the slower decision of a search, the worst margins (at
+sae_n's half swing and when the critical latch starts) and stage times, and
+the search energy scaled to the whole array.
 
     python3 bench/measure.py search [LOG]
     python3 bench/measure.py energy [LOG]
@@ -57,12 +58,39 @@ def need(values, name):
     return values[name]
 
 
+def latch_starts(values):
+    """Each timed decision's line difference when the critical latch starts
+    (mV), ml15 and rml there (V) and the time from sae_n's half swing to the
+    start (ns), which is negative where the tail conducts above half swing.
+    The difference must be the printed lines' own, with the sign of the
+    decision's kind."""
+    starts = {}
+    for decision in DECISIONS:
+        line = need(values, f"raw_line_start_{decision}_mv")
+        ml = need(values, f"raw_ml_start_{decision}_v")
+        rml = need(values, f"raw_rml_start_{decision}_v")
+        lead = need(values, f"raw_sae_to_start_{decision}_ns")
+        for name, level in (("ml15", ml), ("rml", rml)):
+            if not -0.2 < level < 2.2:
+                raise MeasureError(f"{name} at the latch's start in {decision} is out of range: {level} V")
+        sign = 1 if decision == "match" else -1
+        if abs(line - sign * (ml - rml) * 1000) > 0.5:
+            raise MeasureError(f"line difference at the latch's start in {decision}, {line} mV, is not "
+                               f"that of ml15 {ml} V and rml {rml} V")
+        if not -1 < lead < 1:
+            raise MeasureError(f"the latch starts {lead} ns after sae_n's half swing in {decision}")
+        starts[decision] = {"line": line, "rml": rml, "lead": lead}
+    return starts
+
+
 def search_figures(values):
     """The slower of the full match and the one-bit misses, the smaller
-    margin of each kind and the slowest stage times. The precharge figures
-    are the slowest restore of ml15 and rml to within 20 mV of vdd after a
-    one-bit and an all-bit miss: from pre_n falling, and from the clock
-    edge (which must stay under the 5 ns cycle)."""
+    margin of each kind and the slowest stage times. The margins are the
+    line differences at sae_n's half swing, and the start figures the same
+    when the critical latch starts, where it reads them. The precharge
+    figures are the slowest restore of ml15 and rml to within 20 mV of vdd
+    after a one-bit and an all-bit miss: from pre_n falling, and from the
+    clock edge (which must stay under the 5 ns cycle)."""
     if need(values, "raw_decision_errors") != 0:
         raise MeasureError("a decision was wrong, so no search time is valid")
     times = {d: need(values, f"raw_time_{d}_ns") for d in DECISIONS}
@@ -80,6 +108,7 @@ def search_figures(values):
         if restore[line] <= 0 or back[line] <= restore[line]:
             raise MeasureError(f"precharge of {line} is out of order: restored {restore[line]} ns "
                                f"after pre_n, {back[line]} ns after the edge")
+    starts = latch_starts(values)
     return {
         "time_ns": max(times.values()),
         "time_match_ns": times["match"],
@@ -87,6 +116,10 @@ def search_figures(values):
         "earliest_ns": min(firsts.values()),
         "margin_match_mv": need(values, "raw_margin_match_mv"),
         "margin_miss_mv": min(misses),
+        "line_match_start_mv": starts["match"]["line"],
+        "line_miss_start_mv": min(starts[d]["line"] for d in DECISIONS if d != "match"),
+        "rml_start_match_v": starts["match"]["rml"],
+        "sae_to_start_ns": max(start["lead"] for start in starts.values()),
         "clk_to_sl_ns": max(need(values, f"raw_sl_{d}_ns") for d in DECISIONS),
         "clk_to_trip_ns": max(need(values, f"raw_trip_{d}_ns") for d in DECISIONS),
         "clk_to_sae_ns": max(need(values, f"raw_sae_{d}_ns") for d in DECISIONS),

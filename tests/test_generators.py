@@ -226,6 +226,62 @@ def test_start_checks(tmp_path, wrong, stop_ns, counted):
     assert run_control(tmp_path, levels, stop_ns, control, names)[1] == (counted, counted)
 
 
+# LINE DIFFERENCES WHEN THE CRITICAL LATCH STARTS, RUN IN NGSPICE ON RAMPS
+
+def run_start(tmp_path, hit, drains_points):
+    """ml15 falls 0.6 V/ns and rml 1.0 V/ns from 2 ns; both drains follow
+    drains_points. Returns the ngspice output."""
+    sources = ["vml xs.ml15 0 pwl(0 1.8 2n 1.8 3n 1.2)", "vrml xs.rml 0 pwl(0 1.8 2n 1.8 3n 0.8)"]
+    sources += [f"v{node[-2:]} {node} 0 pwl({drains_points})" for node in gen_benches.LATCH_DRAINS]
+    lines, started, line_start = gen_benches.latch_start("case", 1.0, hit)
+    control = gen_benches.drains_vector() + lines + [f"let figure = {line_start}"]
+    control += gen_benches.print_if(started, ["figure"], "no start")
+    deck = "\n".join(["start"] + sources + [".tran 10p 4n", ".control", "run"] + control + [".endc", ".end", ""])
+    (tmp_path / "start.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "start.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0
+    return result.stdout
+
+
+@pytest.mark.parametrize("hit, line_mv", [(True, 210), (False, -210)])
+def test_latch_start_reads_the_lines_when_the_drains_rise(tmp_path, hit, line_mv):
+    # each drain reaches 25 mV at 2.525 ns: ml15 1.485 V, rml 1.275 V
+    output = run_start(tmp_path, hit, "0 0 2.5n 0 2.6n 0.1")
+    figure = re.search(r"^figure = (\S+)$", output, re.M)
+    assert figure and float(figure.group(1)) == pytest.approx(line_mv, abs=2)
+
+
+# never rising, and already up at the edge (a start of the cycle before)
+@pytest.mark.parametrize("points", ["0 0 4n 0", "0 0.2 1.5n 0.2 1.6n 0 2.5n 0 2.6n 0.1"])
+def test_latch_start_prints_nothing_without_a_start_of_its_own(tmp_path, points):
+    output = run_start(tmp_path, True, points)
+    assert "no start" in output
+    assert not re.search(r"^figure = ", output, re.M)
+
+
+@pytest.mark.parametrize("name, count", [("search", 3), ("discriminate", 2)])
+def test_every_timed_decision_reads_the_lines_when_the_latch_starts(name, count):
+    text = (ROOT / "bench" / f"{name}.sp").read_text()
+    assert "let drains = v(xs.xsense.xslice_dp) + v(xs.xsense.xslice_dn)" in text
+    assert "v(xs.xsense.xslice_dp) v(xs.xsense.xslice_dn)" in re.search(r"^save .*$", text, re.M).group(0)
+    assert len(re.findall(r"^meas tran start_\w+ when drains=0.05 rise=1 td=", text, re.M)) == count
+    if name == "discriminate":
+        for kind in ("match", "miss"):
+            assert len(re.findall(rf'^  echo "line_{kind}_start_mv = ', text, re.M)) == 1
+
+
+def test_search_full_matches_are_all_sixteen_entries_after_a_miss():
+    text = (ROOT / "bench" / "search.sp").read_text()
+    cycles = re.findall(r"^\*\s+[\d.]+\s+search\s+([01]{16})\s+(.*)$", text, re.M)
+    assert [label for _, label in cycles].count("full match, all 16 entries") == 2
+    for (before, _), (vector, label) in zip(cycles, cycles[1:]):
+        if label.startswith("full match"):
+            assert vector == "1" * 16 and before[0] == "0"
+    # each one-bit miss at the critical cell also misses in the 10 entries that store 1
+    misses = [vector for vector, label in cycles if label.startswith("one-bit miss")]
+    assert misses and all(vector.count("0") == 11 for vector in misses)
+
+
 # DECK SIZE AND READ TABLE
 
 def read_table(text):

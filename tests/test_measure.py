@@ -106,6 +106,78 @@ def test_precharge_fails_on_a_missing_or_swapped_edge(name, value):
         measure.search_figures(values)
 
 
+# LINE DIFFERENCES WHEN THE CRITICAL LATCH STARTS
+
+def test_latch_start_known_answer():
+    figures = measure.search_figures(search_values())
+    assert figures["line_match_start_mv"] == pytest.approx(760)
+    assert figures["line_miss_start_mv"] == pytest.approx(400)
+    assert figures["rml_start_match_v"] == pytest.approx(0.45)
+    assert figures["sae_to_start_ns"] == pytest.approx(0.08)
+    # the half-swing readings stay beside them
+    assert figures["margin_match_mv"] == pytest.approx(688)
+
+
+def set_start(values, decision, ml, rml, lead=0.05):
+    sign = 1 if decision == "match" else -1
+    values[f"raw_ml_start_{decision}_v"] = ml
+    values[f"raw_rml_start_{decision}_v"] = rml
+    values[f"raw_line_start_{decision}_mv"] = sign * (ml - rml) * 1000
+    values[f"raw_sae_to_start_{decision}_ns"] = lead
+
+
+@pytest.mark.parametrize("low, high", [("miss_a", "miss_b"), ("miss_b", "miss_a")])
+def test_latch_start_picks_the_smaller_miss_in_both_orders(low, high):
+    values = search_values()
+    set_start(values, low, 0.1, 0.22)
+    set_start(values, high, 0.05, 0.55)
+    assert measure.search_figures(values)["line_miss_start_mv"] == pytest.approx(120)
+
+
+@pytest.mark.parametrize("slow", ["miss_a", "match", "miss_b"])
+def test_latch_start_picks_the_latest_start_in_any_order(slow):
+    values = search_values()
+    for decision in ("miss_a", "match", "miss_b"):
+        values[f"raw_sae_to_start_{decision}_ns"] = -0.04  # the tail conducts above half swing
+    values[f"raw_sae_to_start_{slow}_ns"] = 0.11
+    assert measure.search_figures(values)["sae_to_start_ns"] == pytest.approx(0.11)
+
+
+def test_latch_start_rml_is_the_full_match_one():
+    values = search_values()
+    set_start(values, "miss_a", 0.02, 0.3)
+    assert measure.search_figures(values)["rml_start_match_v"] == pytest.approx(0.45)
+
+
+# a full match with the miss's sign, and a miss with the match's
+@pytest.mark.parametrize("decision, line", [("match", -760), ("miss_a", -420)])
+def test_latch_start_fails_on_a_swapped_sign(decision, line):
+    values = search_values()
+    values[f"raw_line_start_{decision}_mv"] = line
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(values)
+
+
+# a sentinel's level, and a start a whole nanosecond from sae
+@pytest.mark.parametrize("name, value", [("raw_rml_start_match_v", -1), ("raw_sae_to_start_miss_b_ns", 1.4)])
+def test_latch_start_fails_out_of_range(name, value):
+    values = search_values()
+    values[name] = value
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(values)
+
+
+def test_latch_start_not_found_fails():
+    values = measure.parse((CASES / "search_run_no_start.log").read_text())
+    with pytest.raises(measure.MeasureError, match="raw_line_start_match_mv"):
+        measure.search_figures(values)
+
+
+def test_latch_start_garbled_fails():
+    with pytest.raises(measure.MeasureError, match="raw_rml_start_miss_b_v"):
+        measure.parse((CASES / "search_run_garbled.log").read_text())
+
+
 def test_search_fails_on_a_missing_decision():
     values = search_values()
     del values["raw_time_match_ns"]

@@ -327,6 +327,10 @@ def cycle_table(sequence):
 
 P_CRITICAL = "1011001110001101"  # all care, bit 0 is 1
 COLUMN = "01X10X01X10X01X"  # bit 0 of entries 0..14
+# The search bench's own column holds no 0, so each of its full matches is a
+# match of all 16 entries, the slowest, and each one-bit miss at the critical
+# cell also misses in the 10 entries that store 1.
+SEARCH_COLUMN = "11X11X11X11X11X"
 
 
 def column_array(critical=P_CRITICAL, column=COLUMN):
@@ -406,18 +410,20 @@ def function_bench():
 
 def resolving_search():
     """A one-bit miss at the critical cell, a full match, the miss again, a
-    full match and an all-bit miss, each a transition of match15."""
-    array = column_array()
+    full match and an all-bit miss, each a transition of match15. On the
+    search column every full match is one of all 16 entries, right after a
+    miss."""
+    array = column_array(column=SEARCH_COLUMN)
     key = key_of(P_CRITICAL)
     start_match = array.matches(flip(key, 0))
     start_match = [not hit for hit in start_match]
     sequence = Sequence(array, start_match)
     sequence.search(flip(key, 0), "one-bit miss at the critical cell")
-    sequence.search(key, "full match")
+    sequence.search(key, "full match, all 16 entries")
     sequence.search(flip(key, 0), "one-bit miss at the critical cell")
-    sequence.search(key, "full match")
+    sequence.search(key, "full match, all 16 entries")
     sequence.search(complement(key), "all-bit miss")
-    start = start_state(column_array(), start_match, phase=0, lines_low=False)
+    start = start_state(column_array(column=SEARCH_COLUMN), start_match, phase=0, lines_low=False)
     return sequence, start
 
 
@@ -432,10 +438,53 @@ def sae_margin(tag, edge, hit):
     return at_sae, margin
 
 
+# The critical latch's inner drains by their flat names in the core's
+# extraction, which every bench simulates (the schematic's are
+# xs.xsense.xslice.dp and .dn). The latch has started once their sum is
+# LATCH_START_V above vss.
+LATCH_DRAINS = ("xs.xsense.xslice_dp", "xs.xsense.xslice_dn")
+LATCH_START_V = 0.05
+
+
+def drains_vector():
+    """meas ... when takes a vector, not an expression."""
+    return [f"let drains = {' + '.join(f'v({node})' for node in LATCH_DRAINS)}"]
+
+
+def latch_start(tag, edge, hit):
+    """Measures of ml15 and rml when the critical latch starts in the decision
+    of the cycle at edge (ns), each from a sentinel that no node takes, and
+    the names of the vectors that hold whether all were found and the line
+    difference there in mV: ml above rml for an expected match, rml above
+    ml for an expected miss. The drains must be at vss at the edge, so that
+    the rise found is this cycle's own."""
+    lines = [f"let start_{tag} = {UNREAD}",
+             f"let reset_{tag} = {-UNREAD}",
+             f"let ml_start_{tag} = {UNREAD}",
+             f"let rml_start_{tag} = {UNREAD}",
+             f"meas tran reset_{tag} find drains at={edge}n",
+             f"meas tran start_{tag} when drains={LATCH_START_V} rise=1 td={edge}n",
+             f"meas tran ml_start_{tag} find v(xs.ml15) at=$&start_{tag}",
+             f"meas tran rml_start_{tag} find v(xs.rml) at=$&start_{tag}",
+             f"let started_{tag} = (start_{tag} gt {edge}e-9) * (reset_{tag} lt {LATCH_START_V})"
+             f" * (ml_start_{tag} gt {UNREAD / 2}) * (rml_start_{tag} gt {UNREAD / 2})"]
+    difference = f"(ml_start_{tag} - rml_start_{tag})*1e3" if hit else f"(rml_start_{tag} - ml_start_{tag})*1e3"
+    lines.append(f"let line_start_{tag} = {difference}")
+    return lines, f"started_{tag}", f"line_start_{tag}"
+
+
+def print_if(flag, names, missing):
+    """Prints the figures only where flag is 1, so that a measure that failed
+    leaves its figures out, never a sentinel's value."""
+    return [f"if {flag} = 1"] + ["  " + line for line in print_figures(names)] + ["else", f'  echo "{missing}"', "end"]
+
+
 def decision_measures(sequence):
     """Clock to match15, and the margins and stage times of each timed
-    decision; the precharge restore after each miss that is not timed."""
-    lines = []
+    decision, the line difference when the critical latch starts beside the
+    one at sae's half swing; the precharge restore after each miss that is
+    not timed."""
+    lines = drains_vector()
     names = {0: "miss_a", 1: "match", 2: "miss_b"}
     for index, name in names.items():
         edge = edge_ns(index)
@@ -464,6 +513,15 @@ def decision_measures(sequence):
                                 f"raw_first_{name}_ns",
                                 f"raw_rml_{name}_v",
                                 f"raw_sae_{name}_ns", f"raw_margin_{name}_mv"])
+        at_start, started, line_start = latch_start(name, edge, hit)
+        lines += at_start + [
+            f"let raw_line_start_{name}_mv = {line_start}",
+            f"let raw_ml_start_{name}_v = ml_start_{name}",
+            f"let raw_rml_start_{name}_v = rml_start_{name}",
+            f"let raw_sae_to_start_{name}_ns = (start_{name} - sae_{name})*1e9"]
+        lines += print_if(started, [f"raw_line_start_{name}_mv", f"raw_ml_start_{name}_v",
+                                    f"raw_rml_start_{name}_v", f"raw_sae_to_start_{name}_ns"],
+                          f"no start of the critical latch in {name}")
     lines.append("let restored = vdd_cs - 0.02")
     for index, name in PRECHARGE_CASES.items():
         lines += precharge_measures(name, edge_ns(index))
@@ -507,23 +565,38 @@ def precharge_measures(name, edge):
 
 def search_bench():
     """On the search-only slice: at tt it printed the same figures as the whole
-    slice in 0.67 of the time."""
+    slice in 0.67 of the time. The column stores no 0, so each full match
+    is one of all 16 entries right after a miss: 16 matching latches kick
+    rml up as their inputs start to conduct, which makes it the slowest
+    full match. A column that mixes 0 and 1 would give a full match of
+    fewer entries instead, and the slice, with one real cell in each other
+    entry, cannot have both in one run without a write. Each timed decision
+    prints its line difference both at sae_n's half swing and when the
+    critical latch starts, where the latch reads it."""
     sequence, start = resolving_search()
     control = checks(sequence) + ["let raw_decision_errors = errors"]
     control += print_figures(["raw_decision_errors"]) + decision_measures(sequence)
     return deck("search, clock to match of a one-bit miss and a full match at the critical cell",
-                sequence, start, cycle_table(sequence), control, top="tcam_slice_search")
+                sequence, start, cycle_table(sequence), control, top="tcam_slice_search",
+                saves=[f"v({node})" for node in LATCH_DRAINS])
 
 
 def margin_measures(sequence):
     """The critical entry's margin at sae in each decision, which moves with
-    every mismatch sample while the error count may not."""
-    lines = []
-    for index in range(len(sequence.cycles)):
-        hit = sequence.cycles[index]["expect"][CRITICAL]
+    every mismatch sample while the error count may not, and the line
+    difference when the critical latch starts, named by the decision's kind
+    (one full match and one miss)."""
+    lines = drains_vector()
+    kinds = [("match" if cycle["expect"][CRITICAL] else "miss") for cycle in sequence.cycles]
+    assert len(set(kinds)) == len(kinds)
+    for index, kind in enumerate(kinds):
+        hit = kind == "match"
         at_sae, margin = sae_margin(index, edge_ns(index), hit)
         lines += at_sae + [f"let margin_{index}_mv = {margin}"]
         lines += print_figures([f"margin_{index}_mv"])
+        at_start, started, line_start = latch_start(index, edge_ns(index), hit)
+        lines += at_start + [f"let line_{kind}_start_mv = {line_start}"]
+        lines += print_if(started, [f"line_{kind}_start_mv"], f"no start of the critical latch in cycle {index}")
     return lines
 
 
@@ -538,7 +611,10 @@ def discriminate_bench():
     slice has no write path, which plays no part in either decision. Its
     figure is a count, so it steps at most 50 ps as the counting benches do:
     at ss without mismatch the one-bit miss's margin moved from 397.9 to
-    391.5 mV and the run took 0.54 of the time."""
+    391.5 mV and the run took 0.54 of the time. Each sample prints both
+    line differences when the critical latch starts (line_match_start_mv,
+    line_miss_start_mv) beside the margins at sae_n's half swing; it keeps
+    the mixed column, so its full match is one of 11 entries."""
     array = column_array()
     key = key_of(P_CRITICAL)
     start_match = [not hit for hit in array.matches(key)]
@@ -550,7 +626,7 @@ def discriminate_bench():
     control += print_figures(["start_errors", "errors"]) + margin_measures(sequence)
     return deck("discriminate, a full match and a one-bit miss on 16 sense amplifiers",
                 sequence, start, cycle_table(sequence), control, max_step=COUNT_MAX_STEP,
-                from_ic=True, top="tcam_slice_search")
+                from_ic=True, top="tcam_slice_search", saves=[f"v({node})" for node in LATCH_DRAINS])
 
 
 def leakage_bench():

@@ -70,6 +70,8 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **The search-only slice had no operating point.** Moving `search` onto `tcam_slice_search` left the word lines of the loads and their wire estimates on nets that nothing drove, and the operating point failed (a singular matrix at `wl0`), so the transient began from a wrong state and 52 outputs were wrong. `discriminate` had not shown it because it starts with `uic`. The search-only slice now has no word-line nets at all. On it, `search` at tt printed every figure as on the whole slice, in 44.8 s of analysis against 66.8 s.
 - **CI time on a smaller machine.** A fresh clone took 47 minutes and 282 CPU minutes on a review machine, so a 2-core machine would miss CI's 120 minutes. `pattern` now writes two words, each position a care bit in one and X in the other (34 cycles against 68, 174 s at tt against about 670 s a corner in the last CI run); each position misses on one of its two stacks there, and bit 0's other stack is missed by the search, discriminate and leakage benches. `function` writes five column entries (0, 3, 5, 10, 12, so every address bit is written at both levels) instead of 15. `discriminate` steps at most 50 ps, as the other counting benches do: without mismatch at ss its one-bit-miss margin moved from 397.9 to 391.5 mV and it took 9.3 s of analysis against 17.3 s. `search` runs on the search-only slice. The job count comes from the recorded peak memory of each bench (`bench/peak_memory.csv`).
 - **A static current read 5 ns after a write was negative.** The integration deck first read the static current at the end of an idle cycle, 10 ns after a write, and the 31 cells' supply read -0.02 uA at tt while the floating bit lines settled. The clock now stops after the last edge and the current is read 30 to 40 ns later.
+- **The search bench timed a full match of 11 entries.** With the mixed column (`01X10X01X10X01X`) five of the other entries store 0, so every full match at entry 15 left them missing, and only 11 latches kicked `rml` up as their inputs started to conduct. The search bench now has a column of its own, `11X11X11X11X11X`, with no stored 0, so each of its full matches is one of all 16 entries right after a miss, and each one-bit miss at the critical cell also misses in the 10 entries that store 1. The full match became the slowest case: 1.584 to 1.613 ns at tt and 2.492 to 2.520 ns at ss, while the one-bit misses went from 1.550 to 1.525 ns at tt and from 2.471 to 2.438 ns at ss (`signoff sim signoff/tcam.toml search` at each corner, extracted core, the old deck of 5ead4d9 against the new one). The one-bit-miss margin at `sae` moved by less than 10 mV. The slice cannot give a mixed full match and an all-16 match in one run without a write: entries 0 to 14 have one real cell each, at bit 0, and their other bits are loads that never discharge, and entry 15 stores 1 at bit 0, so every full match of entry 15 has key bit 0 at 1, and the same entries match each time. Only a write to the column changes that set, and the search-only slice has no write path. The other benches keep the mixed column.
+- **The line differences are read when the latch starts.** At `sae_n`'s half swing the tails of the 16 latches do not conduct yet at ss, so that reading includes `rml`'s fall that the latch never sees. The search bench and every `discriminate` sample now also read the lines when the critical latch starts, once the sum of its inner drains (`xs.xsense.xslice_dp` and `xslice_dn` in the core's extraction) is 50 mV above `vss`, after drains that were at `vss` at the cycle's edge. A start that is not found leaves its figures unprinted, which voids the run. At ss the one-bit miss reads 313.6 mV there against 345.4 mV at half swing, 76 ps later, with `rml` at 0.313 V in the full match; at tt 567.8 against 601.3 mV, 43 ps later, with `rml` at 0.594 V (same runs).
 
 ## Energy
 
