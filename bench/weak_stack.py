@@ -25,7 +25,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import gen_benches  # noqa: E402
-from gen_netlists import wrap  # noqa: E402
 import measure  # noqa: E402
 
 WEAK_ENTRY = 15

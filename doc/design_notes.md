@@ -72,6 +72,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **A static current read 5 ns after a write was negative.** The integration deck first read the static current at the end of an idle cycle, 10 ns after a write, and the 31 cells' supply read -0.02 uA at tt while the floating bit lines settled. The clock now stops after the last edge and the current is read 30 to 40 ns later.
 - **The search bench timed a full match of 11 entries.** With the mixed column (`01X10X01X10X01X`) five of the other entries store 0, so every full match at entry 15 left them missing, and only 11 latches kicked `rml` up as their inputs started to conduct. The search bench now has a column of its own, `11X11X11X11X11X`, with no stored 0, so each of its full matches is one of all 16 entries right after a miss, and each one-bit miss at the critical cell also misses in the 10 entries that store 1. The full match became the slowest case: 1.584 to 1.613 ns at tt and 2.492 to 2.520 ns at ss, while the one-bit misses went from 1.550 to 1.525 ns at tt and from 2.471 to 2.438 ns at ss (`signoff sim signoff/tcam.toml search` at each corner, extracted core, the old deck of 5ead4d9 against the new one). The one-bit-miss margin at `sae` moved by less than 10 mV. The slice cannot give a mixed full match and an all-16 match in one run without a write: entries 0 to 14 have one real cell each, at bit 0, and their other bits are loads that never discharge, and entry 15 stores 1 at bit 0, so every full match of entry 15 has key bit 0 at 1, and the same entries match each time. Only a write to the column changes that set, and the search-only slice has no write path. The other benches keep the mixed column.
 - **The line differences are read when the latch starts.** At `sae_n`'s half swing the tails of the 16 latches do not conduct yet at ss, so that reading includes `rml`'s fall that the latch never sees. The search bench and every `discriminate` sample now also read the lines when the critical latch starts, once the sum of its inner drains (`xs.xsense.xslice_dp` and `xslice_dn` in the core's extraction) is 50 mV above `vss`, after drains that were at `vss` at the cycle's edge. A start that is not found leaves its figures unprinted, which voids the run. At ss the one-bit miss reads 313.6 mV there against 345.4 mV at half swing, 76 ps later, with `rml` at 0.313 V in the full match; at tt 567.8 against 601.3 mV, 43 ps later, with `rml` at 0.594 V (same runs).
+- **The weak-stack bench could not use the narrowest widths it was planned with.** `bench/weak_stack.py` weakens entry 15's bit-0 stored-1 stack in a deck-local copy of `tcam_cell`, `tcam_word` and the search-only slice, and bisects on the measured current ratio (the slope of `ml15` from 95 % to 80 % of `vdd`, weakened miss over a nominal miss at bit 2 in the same run) for the share at which the slice reads the miss as a match. The kit's `nfet_01v8` models cover no width under 0.42 um (ngspice finds no model at 0.36 um), so both fingers are narrowed to 0.42 um and then lengthened. At 2.78 um, about a tenth of the current, `ml15` had not reached 80 % of `vdd` when the precharge returned at tt, so that step had no ratio; the bracket starts at 0.98 um, a ratio of 0.23 at tt and 0.28 at ss. At the search bench's 20 ps step the nominal miss's fall through the window read 2 % long against 2 ps steps, so the bench steps at most 10 ps. The slice flips between ratios 0.363 and 0.377 at tt (boundary 0.370) and between 0.396 and 0.408 at ss (boundary 0.402), in 8 simulations each (`signoff sim signoff/tcam.toml weak_stack` at tt and at ss, extracted core, commit ff19c30, the model's side not yet run). Both lie well above 0.246, the share at which a line of the model's tt parameters falls at the replica's rate; the cause was not looked into here.
 
 ## Energy
 
