@@ -45,17 +45,15 @@ LENGTH_POWER = 1.5
 GRID_UM = 0.005
 
 # BISECTION
-# Strengths of the first bracket, a match and then a miss. At 0.1 of the
-# current (2.78 um) ml15 had not fallen to 80 % of vdd when the precharge
-# returned at tt, so no ratio could be read; at 0.2 it had.
+# Strengths of the first bracket, a match and then a miss.
 START = (0.2, 0.9)
 TOLERANCE = 0.02  # in the measured current ratio
 MAX_STEPS = 8  # after the bracket's two ends
-WINDOW = (0.95, 0.80)  # of vdd: ml15's slope, as the replica's rate is read
-# A nominal miss crosses the window in about 40 ps at tt. At the search
-# bench's 20 ps its fall read 2 % long against 2 ps steps (0.007 on the
-# ratio); at 10 ps 0.3 %, for 1.2 times the run time.
-MAX_STEP = "10p"
+# The ratio is that of the two stacks' currents with the line held at vdd and
+# both gates on, as the model bench measures a one-bit miss's current. Read as
+# ml15's slopes from 95 % to 80 % of vdd it came out 0.37 where the currents
+# gave 0.29 (tt), because a nominal line crosses that window while slb is
+# still rising.
 
 MODEL_ENTRY = {"entry": WEAK_ENTRY, "bit": WEAK_BIT, "stored": "1"}
 
@@ -172,15 +170,29 @@ def sequence():
     return cycles, start
 
 
-def slope_measures(tag, edge):
-    """ml15's fall through the window after edge (ns), printed only when
-    both crossings were found in order."""
-    return [f"let top_{tag} = {gen_benches.UNREAD}",
-            f"let bottom_{tag} = {gen_benches.UNREAD}",
-            f"meas tran top_{tag} when v(xs.ml15)=window_top fall=1 td={edge}n",
-            f"meas tran bottom_{tag} when v(xs.ml15)=window_bottom fall=1 td={edge}n",
-            f"let raw_fall_{tag}_ns = (bottom_{tag} - top_{tag})*1e9",
-            f"let fell_{tag} = (top_{tag} gt {edge}e-9) * (bottom_{tag} gt top_{tag})"]
+PROBE_NETS = {"qb": "probe_on", "slb": "probe_on", "vss": "0"}
+
+
+def probe_stack(tag, cell_text):
+    """Copies of a cell's stored-1 fingers with their line held at vdd by its
+    own source and both gates on, whose current is the stack's."""
+    lines = [f"vprobe_{tag} probe_{tag} 0 {{vdd}}"]
+    for line in cell_text.splitlines():
+        words = line.split()
+        if words and words[0] in FINGERS:
+            nets = [f"probe_{tag}" if net == "ml" else PROBE_NETS.get(net, f"{tag}_{net}")
+                    for net in words[1:5]]
+            lines.append(" ".join([f"{words[0]}_{tag}"] + nets + words[5:]))
+    if len(lines) != len(FINGERS) + 1:
+        raise WeakStackError(f"the cell has not the four fingers {', '.join(FINGERS)}")
+    return lines
+
+
+def probes(weak_cell_text):
+    cell = (ROOT / "spice" / "tcam_cell.spice").read_text()
+    return (["* CURRENT PROBES: each stack of a stored 1, its line held at vdd, both gates on",
+             "vprobe_on probe_on 0 {vdd}"]
+            + probe_stack("nominal", cell) + probe_stack("weak", weak_cell_text) + [""])
 
 
 def deck_text(header, netlist, weak):
@@ -194,15 +206,16 @@ def deck_text(header, netlist, weak):
                 f"meas tran weak_level find v(match{WEAK_ENTRY}) at={read_at:.3f}n",
                 "let raw_weak_level_v = weak_level", "let raw_vdd_v = vdd_cs"]
     control += gen_benches.print_figures(["raw_weak_level_v", "raw_vdd_v"])
-    control += ["* CURRENT RATIO, AS ML15'S SLOPES",
-                f"let window_top = {WINDOW[0]}*vdd_cs", f"let window_bottom = {WINDOW[1]}*vdd_cs"]
-    for tag, edge in (("nominal", nominal_edge), ("weak", weak_edge)):
-        control += slope_measures(tag, edge)
-        control += gen_benches.print_if(f"fell_{tag}", [f"raw_fall_{tag}_ns"],
-                                        f"no fall of ml15 through the window in the {tag} miss")
+    control += ["* CURRENT RATIO"]
+    for tag in ("nominal", "weak"):
+        control += [f"let i_{tag} = {gen_benches.UNREAD}",
+                    f"meas tran i_{tag} find i(vprobe_{tag}) at={nominal_edge - 0.5:.3f}n",
+                    f"let raw_i_{tag}_ua = -i_{tag}*1e6"]
+        control += gen_benches.print_figures([f"raw_i_{tag}_ua"])
+    body = gen_benches.cycle_table(cycles) + [""] + probes(weak.read_text())
     text = gen_benches.deck("weak stack, a nominal one-bit miss, a full match and the weakened miss",
-                            cycles, start, gen_benches.cycle_table(cycles), control, max_step=MAX_STEP,
-                            top="tcam_slice_weak")
+                            cycles, start, body, control, top="tcam_slice_weak",
+                            saves=("i(vprobe_nominal)", "i(vprobe_weak)"))
     text = text.replace(".include ../spice/", f".include {ROOT}/spice/")
     if "../" in text:
         raise WeakStackError("the deck still includes a relative path")
@@ -232,8 +245,8 @@ def read_step(text):
         errors = measure.need(values, "raw_errors")
         level = measure.need(values, "raw_weak_level_v")
         vdd = measure.need(values, "raw_vdd_v")
-        nominal = measure.need(values, "raw_fall_nominal_ns")
-        weak = measure.need(values, "raw_fall_weak_ns")
+        nominal = measure.need(values, "raw_i_nominal_ua")
+        weak = measure.need(values, "raw_i_weak_ua")
     except measure.MeasureError as error:
         raise WeakStackError(str(error)) from None
     if not 1 < vdd < 2.2:
@@ -244,8 +257,8 @@ def read_step(text):
     if errors != int(flipped):
         raise WeakStackError(f"{errors:g} wrong outputs, of which {int(flipped)} the weakened miss's own")
     if not (nominal > 0 and weak > 0):
-        raise WeakStackError(f"falls through the window must be positive: nominal {nominal}, weak {weak} ns")
-    ratio = nominal / weak
+        raise WeakStackError(f"stack currents must be positive: nominal {nominal}, weak {weak} uA")
+    ratio = weak / nominal
     if not 0 < ratio < 1.5:
         raise WeakStackError(f"current ratio {ratio} is out of range")
     return ratio, flipped

@@ -85,46 +85,70 @@ def test_only_entry_15_bit_0_takes_the_weak_cell():
 
 # DECK
 
-def test_deck_text():
-    text = weak_stack.deck_text("/runs/header.spice", "/runs/cells.spice", "/runs/weak_1.spice")
+def test_deck_text(tmp_path):
+    weak = tmp_path / "weak_1.spice"
+    weak.write_text(weak_stack.weak_netlist(0.42, 0.5))
+    text = weak_stack.deck_text("/runs/header.spice", "/runs/cells.spice", weak)
     assert text.splitlines()[1:4] == [".include /runs/header.spice", ".include /runs/cells.spice",
-                                      ".include /runs/weak_1.spice"]
+                                      f".include {weak}"]
     assert f".include {ROOT}/spice/tcam_slice.spice" in text and "../" not in text
     assert re.search(r"^xs .*tcam_slice_weak$", re.sub(r"\n\+", " ", text), re.M)
     cycles = re.findall(r"^\*\s+([\d.]+)\s+search\s+([01]{16})\s+(.*)$", text, re.M)
     assert [(edge, vector[0]) for edge, vector, _ in cycles] == [("1.0", "0"), ("6.0", "1"), ("11.0", "0")]
     assert cycles[1][1] == "1" * 16
-    assert "let window_top = 0.95*vdd_cs" in text and "let window_bottom = 0.8*vdd_cs" in text
-    assert "meas tran top_nominal when v(xs.ml15)=window_top fall=1 td=1.0n" in text
-    assert "meas tran bottom_weak when v(xs.ml15)=window_bottom fall=1 td=11.0n" in text
+    assert "meas tran i_nominal find i(vprobe_nominal) at=0.500n" in text
+    assert "meas tran i_weak find i(vprobe_weak) at=0.500n" in text
     assert "meas tran weak_level find v(match15) at=15.800n" in text
-    assert re.search(r"^\.tran 20p 16\.200n 0 10p$", text, re.M)
+    assert re.search(r"^\.tran 20p 16\.200n$", text, re.M)
     # the bit-2 miss is entry 15's alone, the weakened one also misses where the column stores 1
     assert cycles[0][1] == "0" + "1" * 15 and cycles[2][1].count("0") == 11
 
 
-def test_slope_measure_on_ramps(tmp_path):
-    """6 V/ns from 1.5 ns and 2.4 V/ns from 11.5 ns: a ratio of 0.4."""
-    control = ["let vdd_cs = 1.8", "let window_top = 0.95*vdd_cs", "let window_bottom = 0.8*vdd_cs"]
-    for tag, edge in (("nominal", 1.0), ("weak", 11.0)):
-        control += weak_stack.slope_measures(tag, edge)
-        control += gen_benches.print_if(f"fell_{tag}", [f"raw_fall_{tag}_ns"], f"no fall in {tag}")
-    source = "vml xs.ml15 0 pwl(0 1.8 1.5n 1.8 1.8n 0 10n 0 10.1n 1.8 11.5n 1.8 12.25n 0)"
-    deck = "\n".join(["ramps", source, ".tran 10p 13n", ".control", "run"] + control + [".endc", ".end", ""])
-    (tmp_path / "ramps.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "ramps.sp"], cwd=tmp_path, capture_output=True, text=True)
-    falls = dict(re.findall(r"^raw_fall_(\w+)_ns = (\S+)$", done.stdout, re.M))
-    assert float(falls["nominal"]) == pytest.approx(0.045, rel=0.01)
-    assert float(falls["weak"]) == pytest.approx(0.1125, rel=0.01)
+def test_probe_stacks_hold_the_line_and_turn_both_gates_on(tmp_path):
+    cell = (ROOT / "spice" / "tcam_cell.spice").read_text()
+    weak = weak_stack.weak_cell(cell, 0.42, 0.5)
+    lines = weak_stack.probes(weak)
+    devices = {line.split()[0]: line.split() for line in lines if line.startswith("x")}
+    assert sorted(devices) == sorted(f"{name}_{tag}" for name in weak_stack.FINGERS
+                                     for tag in ("nominal", "weak"))
+    assert devices["xdb1_weak"][1:5] == ["probe_weak", "probe_on", "weak_nb1", "0"]
+    assert devices["xsb1_nominal"][1:5] == ["nominal_nb1", "probe_on", "0", "0"]
+    assert "w=0.42" in devices["xdb2_weak"] and "w=0.6" in devices["xdb2_nominal"]
+    with pytest.raises(weak_stack.WeakStackError):
+        weak_stack.probe_stack("weak", cell.replace("xsb2 ", "xsbx "))
+
+
+def test_current_measure_on_resistors(tmp_path):
+    """1 kohm and 2.5 kohm on the two probe sources: 1800 and 720 uA."""
+    text = weak_stack.deck_text("h", "c", _weak(tmp_path))
+    control = [line for line in text.split(".control", 1)[1].splitlines()
+               if "i_nominal" in line or "i_weak" in line or line.startswith("echo \"raw_i_")]
+    deck = "\n".join(["resistors", "vprobe_nominal n 0 1.8", "rn n 0 1k", "vprobe_weak w 0 1.8", "rw w 0 2.5k",
+                      ".tran 10p 2n", ".control", "run"] + control + [".endc", ".end", ""])
+    (tmp_path / "probe.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = dict(re.findall(r"^raw_i_(\w+)_ua = (\S+)$", done.stdout, re.M))
+    assert float(found["nominal"]) == pytest.approx(1800, rel=1e-3)
+    assert float(found["weak"]) == pytest.approx(720, rel=1e-3)
+
+
+def _weak(folder):
+    path = folder / "weak.spice"
+    path.write_text(weak_stack.weak_netlist(0.42, 0.5))
+    return path
 
 
 # ONE STEP'S LOG
 
 def test_read_step_known_answers():
     ratio, flipped = weak_stack.read_step((CASES / "weak_stack_step_match.log").read_text())
-    assert ratio == pytest.approx(0.041488 / 0.11039) and flipped
+    assert ratio == pytest.approx(52.1 / 181.5) and flipped
     ratio, flipped = weak_stack.read_step((CASES / "weak_stack_step_miss.log").read_text())
-    assert ratio == pytest.approx(0.041488 / 0.09264) and not flipped
+    assert ratio == pytest.approx(56.3 / 181.5) and not flipped
+    exchanged = (CASES / "weak_stack_step_miss.log").read_text().replace("181.5", "X").replace(
+        "56.3", "181.5").replace("X", "56.3")
+    with pytest.raises(weak_stack.WeakStackError):  # a weak stack stronger than 1.5 nominal ones
+        weak_stack.read_step(exchanged.replace("raw_i_weak_ua = 181.5", "raw_i_weak_ua = 300"))
 
 
 @pytest.mark.parametrize("case, old, new", [
@@ -132,8 +156,9 @@ def test_read_step_known_answers():
     ("miss", "raw_errors = 0", "raw_errors = 1"),
     ("miss", "raw_weak_level_v = 3.52732E-07", "raw_weak_level_v = 0.9"),  # not a full level
     ("miss", "raw_weak_level_v = 3.52732E-07", "raw_weak_level_v = -1"),  # never read
-    ("miss", "raw_fall_weak_ns = 0.09264", "raw_fall_weak_ns = -0.09264"),
-    ("miss", "raw_fall_weak_ns = 0.09264", "raw_fall_weak_ns = 0.09.264"),  # garbled
+    ("miss", "raw_i_weak_ua = 56.3", "raw_i_weak_ua = -56.3"),
+    ("miss", "raw_i_weak_ua = 56.3", "raw_i_weak_ua = 56.3.1"),  # garbled
+    ("miss", "raw_i_nominal_ua = 181.5", "raw_i_nominal_ua = 0"),
     ("miss", "raw_vdd_v = 1.8\n", ""),  # missing
 ])
 def test_read_step_fails_on_a_wrong_missing_or_garbled_value(case, old, new):
@@ -143,9 +168,9 @@ def test_read_step_fails_on_a_wrong_missing_or_garbled_value(case, old, new):
         weak_stack.read_step(text.replace(old, new))
 
 
-def test_read_step_fails_without_the_weakened_fall():
-    with pytest.raises(weak_stack.WeakStackError, match="raw_fall_weak_ns"):
-        weak_stack.read_step((CASES / "weak_stack_step_no_fall.log").read_text())
+def test_read_step_fails_without_the_weakened_current():
+    with pytest.raises(weak_stack.WeakStackError, match="raw_i_weak_ua"):
+        weak_stack.read_step((CASES / "weak_stack_step_no_current.log").read_text())
 
 
 # BISECTION
