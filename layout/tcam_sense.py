@@ -14,9 +14,10 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
-    "met1_pin": (68, 16), "met2_pin": (69, 16), "met3_pin": (70, 16),
+    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
+    "met1_pin": (68, 16), "met2_pin": (69, 16), "met3_pin": (70, 16), "met4_pin": (71, 16),
 }
 
 # RULES (um)
@@ -91,6 +92,11 @@ class Core:
         self.centred("met3", x, y, 0.37, 0.37)
         self.count(tag, "via2")
 
+    def via3(self, x, y):
+        self.centred("via3", x, y, 0.2, 0.2)
+        self.centred("met3", x, y, 0.38, 0.38)
+        self.centred("met4", x, y, 0.4, 0.4)
+
     def gate_contact(self, x, y):
         """Poly pad, licon, li pad and npc on a gate at (x, y)."""
         self.centred("poly", x, y, 0.27, 0.33)
@@ -99,8 +105,9 @@ class Core:
         self.centred("npc", x, y, 0.37, 0.37)
 
     # DEVICE ROWS
-    def row(self, kind, y0, cuts, gates):
-        """A diffusion strip: cuts are (x, net or None) between gates (x, width)."""
+    def row(self, kind, y0, cuts, gates, lift=()):
+        """A diffusion strip: cuts are (x, net or None) between gates (x, width).
+        Contacts at the x positions in lift leave out their lowest cut."""
         implant = "psdm" if kind == "p" else "nsdm"
         left, right = cuts[0][0] - END, cuts[-1][0] + END
         for index, (x, width) in enumerate(gates):
@@ -119,6 +126,8 @@ class Core:
             count = max(1, int((height - 0.12 - CONTACT) / 0.34 + 1e-6) + 1)
             span = count * CONTACT + (count - 1) * 0.17
             start = y0 + (height - span) / 2
+            if x in lift:
+                count, span, start = count - 1, span - 0.34, start + 0.34
             for k in range(count):
                 self.centred("licon", x, start + CONTACT / 2 + k * 0.34, CONTACT, CONTACT)
             self.box("li", x - 0.085, start - 0.08, x + 0.085, start + span + 0.08)
@@ -302,7 +311,7 @@ def draw_replica(core, y0):
 
 
 # ISLAND ROWS
-QUAD_PITCH = 2.38                    # lower to upper row of the input quad
+QUAD_PITCH = 2.7                     # lower to upper row of the input quad
 EDGE = 4.1                           # outer edge of the taps and of the output pins
 
 
@@ -330,18 +339,22 @@ def draw_island(core, tree, replica_info):
     # Every crossing of the axis has a twin of the same layers, length and vias, with vss
     # on its outer side, because about 0.1 fF of unequal coupling at a crossing moves the
     # extracted offset by some 15 mV.
-    core.row("p", y_in, [(-0.7, "dp"), (0.0, "tail"), (0.7, "dn")], [(-0.35, 1.0), (0.35, 1.0)])
-    core.row("p", y_in + QUAD_PITCH, [(-0.7, "dn"), (0.0, "tail"), (0.7, "dp")], [(-0.35, 1.0), (0.35, 1.0)])
+    core.row("p", y_in, [(-0.7, "dp"), (0.0, "tail"), (0.7, "dn")], [(-0.35, 1.0), (0.35, 1.0)], lift=(-0.7, 0.7))
+    core.row("p", y_in + QUAD_PITCH, [(-0.7, "dn"), (0.0, "tail"), (0.7, "dp")], [(-0.35, 1.0), (0.35, 1.0)], lift=(-0.7, 0.7))
+
 
     # TAIL: four fingers, self-symmetric, tail drains under the input pair's sources
     core.row("p", y_tail, [(-1.4, "tail"), (-0.7, "vdd"), (0.0, "tail"), (0.7, "vdd"), (1.4, "tail")],
              [(-1.05, 0.5), (-0.35, 0.5), (0.35, 0.5), (1.05, 0.5)])
     for x in (-1.4, 1.4):
-        core.box("li", x - 0.085, y_tail + 0.25, x + 0.085, y_tail + 0.84)
-        core.mcon(x, y_tail + 0.84, vertical=False)
+        core.box("li", x - 0.085, y_tail + 0.25, x + 0.085, y_tail + 0.7)
+        core.mcon(x, y_tail + 0.7, vertical=False)
     core.box("li", -0.085, y_tail + 0.25, 0.085, y_in + QUAD_PITCH + 0.5)
-    core.mcon(0.0, y_tail + 0.84, vertical=False)
-    core.wire(None, "met1", -1.4, y_tail + 0.84, 1.4, y_tail + 0.84)
+    core.mcon(0.0, y_tail + 0.7, vertical=False)
+    for sign in (-1, 1):
+        core.box("li", sign * 0.615, y_tail + 0.25, sign * 0.785, y_tail + 0.945)
+        core.box("li", sign * 0.255, y_tail + 0.775, sign * 1.145, y_tail + 0.945)
+    core.wire(None, "met1", -1.4, y_tail + 0.7, 1.4, y_tail + 0.7)
 
     # PRECHARGE: ml fingers on the left mirror rml fingers on the right
     core.row("p", y_pre, [(-1.7, "vdd"), (-1.0, "ml"), (-0.3, "vdd")], [(-1.35, 1.26), (-0.65, 1.26)])
@@ -361,8 +374,10 @@ def draw_island(core, tree, replica_info):
         core.mcon(0.0, y)
         core.via1(0.0, y)
         core.via2(0.0, y)
-    core.wire(None, "met3", 0.0, sae_top, 0.0, sae_bottom, 0.3)
-    core.pin("met3", "sae_n", 0.0, (sae_top + sae_bottom) / 2, 0.3, 0.6)
+        core.centred("met3", 0.0, y, 0.7, 0.38)
+        core.via3(0.0, y)
+    core.wire(None, "met4", 0.0, sae_top, 0.0, sae_bottom, 0.3)
+    core.pin("met4", "sae_n", 0.0, (sae_top + sae_bottom) / 2, 0.3, 0.6)
 
     # VDD RAIL: n-well tap under met1
     vdd = sae_bottom - 0.45
@@ -448,9 +463,9 @@ def route_drains(core, at):
     strap = y_lp - 0.3
     for sign, net, track in ((-1, "dp", upper + 0.7), (1, "dn", upper + 0.3)):
         column = sign * 1.4
-        core.mcon(sign * 0.7, y_in + 0.5, net, vertical=False)
-        core.wire(net, "met1", sign * 0.7, y_in + 0.5, column, y_in + 0.5)
-        core.wire(net, "met1", column, y_in + 0.5, column, y_lp + 0.2)
+        core.mcon(sign * 0.7, y_in + 0.75, net, vertical=False)
+        core.wire(net, "met1", sign * 0.7, y_in + 0.75, column, y_in + 0.75)
+        core.wire(net, "met1", column, y_in + 0.75, column, y_lp + 0.2)
         core.mcon(column, y_lp + 0.2, net)
         core.mcon(-sign * 0.7, upper + 0.5, net)
         core.wire(net, "met1", -sign * 0.7, upper + 0.3, -sign * 0.7, upper + 0.7)
@@ -476,14 +491,14 @@ def route_inputs(core, at):
     pads = y_in - 0.32
     contact = y_pre + 0.6
     lower_track = y_in + 1.52
-    top = lower_track + 0.4
+    top = lower_track + 0.72
     for sign, line, track in ((-1, "ml", top), (1, "rml", lower_track)):
         net = f"{line}_in"
         column = sign * 1.0
         gate = sign * 0.35
         core.box("poly", gate - GATE / 2, pads, gate + GATE / 2, y_in)
-        core.gate_contact(gate, pads)
-        core.wire(net, "li", gate, pads, column, pads, 0.17)
+        core.wire(net, "poly", gate, pads, column, pads, GATE)
+        core.gate_contact(column, pads)
         core.mcon(column, pads, net)
         core.via1(column, pads, net)
         core.via2(column, pads, net)
@@ -504,6 +519,30 @@ def route_inputs(core, at):
         core.box("met3", column - 0.15, contact - 0.45, column + 0.15, contact + 0.45)
         core.pin("met3", line, column, contact, 0.3, 0.6)
     core.wire(None, "met2", -3.9, lower_track - 0.4, 3.9, lower_track - 0.4)
+
+    # vss under the columns and over the axis
+    shield_top = y_in + QUAD_PITCH - 0.1
+    for sign in (-1, 1):
+        core.box("met2", sign * 0.75, pads + 0.325, sign * 1.47, lower_track - 0.28)
+        core.box("met2", sign * 1.325, lower_track - 0.28, sign * 1.47, top + 0.28)
+        core.box("met2", sign * 0.75, lower_track + 0.28, sign * 1.47, top - 0.28)
+        core.box("met2", sign * 0.75, top + 0.28, sign * 1.47, shield_top)
+
+    cover = y_in + QUAD_PITCH + 1.275
+    core.box("met3", -0.5, y_in - 0.7, 0.5, cover)
+    core.box("met3", -0.85, y_in + QUAD_PITCH + 0.025, 0.85, cover)
+    for sign in (-1, 1):
+        core.via3(sign * 0.65, y_in + QUAD_PITCH + 0.25)
+        core.box("met4", sign * 0.45, y_in - 0.7, sign * 0.75, cover - 0.03)
+        core.box("met1", sign * 0.55, y_in + 0.025, sign * 1.6, y_in + 0.245)
+        core.via1(sign * 1.45, y_in + 0.135, vertical=False)
+        core.box("met1", sign * 0.85, y_in + 1.01, sign * 1.15, shield_top - 0.025)
+    core.via1(-1.0, y_in + 1.17)
+    core.via1(1.0, top + 0.185)
+
+    core.wire(None, "met2", -1.25, lower_track + 0.36, 1.25, lower_track + 0.36)
+    core.via2(0.0, y_in + QUAD_PITCH + 1.1, flat=True)
+
 
 
 def figures(core, tag):

@@ -5,5 +5,5 @@ xm1 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 xm2 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * drain pad and strap of the drawn core's ml precharge, to vdd and pre_n in its
 * extraction (signoff extract signoff/tcam_sense.toml tcam_sense)
-cw_ml ml vdd 0.40f
+cw_ml ml vdd 0.44f
 .ends tcam_mlpre

@@ -32,22 +32,22 @@ xron outn sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * latch's own wiring the 15 latches decided before the drawn one and kicked rml
 * ahead of it.
 * latch nodes: the net's capacitors less the input routes' couplings below
-cw_outp outp vss 2.11f
-cw_outn outn vss 2.11f
-cw_dp dp vss 2.04f
-cw_dn dn vss 2.04f
-cw_tail tail vss 1.05f
+cw_outp outp vss 2.094f
+cw_outn outn vss 2.096f
+cw_dp dp vss 2.319f
+cw_dn dn vss 2.317f
+cw_tail tail vss 1.276f
 * input routes (the core's ml_in and rml_in): the couplings that the latch kicks
 * through, and the rest to vss. Sixteen rml routes put 16 sae_n couplings on rml.
-cr_ml_sae ml sae_n 0.244f
-cr_ml_rml ml rml 0.227f
-cr_ml_tail ml tail 0.145f
-cr_ml_dp ml dp 0.102f
-cr_ml_dn ml dn 0.026f
-cr_ml ml vss 0.753f
-cr_rml_sae rml sae_n 0.242f
-cr_rml_tail rml tail 0.151f
-cr_rml_dn rml dn 0.103f
-cr_rml_dp rml dp 0.026f
-cr_rml rml vss 0.792f
+cr_ml_sae ml sae_n 0.020f
+cr_ml_rml ml rml 0.096f
+cr_ml_tail ml tail 0.112f
+cr_ml_dp ml dp 0.026f
+cr_ml_dn ml dn 0.010f
+cr_ml ml vss 1.716f
+cr_rml_sae rml sae_n 0.020f
+cr_rml_tail rml tail 0.121f
+cr_rml_dn rml dn 0.027f
+cr_rml_dp rml dp 0.009f
+cr_rml rml vss 1.798f
 .ends tcam_sa
