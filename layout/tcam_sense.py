@@ -338,10 +338,11 @@ def draw_island(core, tree, replica_info):
     # INPUT QUAD: xin1 | xin2 below, xin2 | xin1 above, tail shared on the axis
     # Every crossing of the axis has a twin of the same layers, length and vias, with vss
     # on its outer side, because about 0.1 fF of unequal coupling at a crossing moves the
-    # extracted offset by some 15 mV.
-    core.row("p", y_in, [(-0.7, "dp"), (0.0, "tail"), (0.7, "dn")], [(-0.35, 1.0), (0.35, 1.0)], lift=(-0.7, 0.7))
-    core.row("p", y_in + QUAD_PITCH, [(-0.7, "dn"), (0.0, "tail"), (0.7, "dp")], [(-0.35, 1.0), (0.35, 1.0)], lift=(-0.7, 0.7))
-
+    # extracted offset by some 15 mV. The drains leave out their lowest cut, which keeps
+    # their li away from the gate contacts under each row.
+    drains = (-0.7, 0.7)
+    core.row("p", y_in, [(-0.7, "dp"), (0.0, "tail"), (0.7, "dn")], [(-0.35, 1.0), (0.35, 1.0)], drains)
+    core.row("p", y_in + QUAD_PITCH, [(-0.7, "dn"), (0.0, "tail"), (0.7, "dp")], [(-0.35, 1.0), (0.35, 1.0)], drains)
 
     # TAIL: four fingers, self-symmetric, tail drains under the input pair's sources
     core.row("p", y_tail, [(-1.4, "tail"), (-0.7, "vdd"), (0.0, "tail"), (0.7, "vdd"), (1.4, "tail")],
@@ -351,16 +352,18 @@ def draw_island(core, tree, replica_info):
         core.mcon(x, y_tail + 0.7, vertical=False)
     core.box("li", -0.085, y_tail + 0.25, 0.085, y_in + QUAD_PITCH + 0.5)
     core.mcon(0.0, y_tail + 0.7, vertical=False)
+    core.wire(None, "met1", -1.4, y_tail + 0.7, 1.4, y_tail + 0.7)
+    # vdd li from the sources over the gates' ends, below the input gate contacts
     for sign in (-1, 1):
         core.box("li", sign * 0.615, y_tail + 0.25, sign * 0.785, y_tail + 0.945)
         core.box("li", sign * 0.255, y_tail + 0.775, sign * 1.145, y_tail + 0.945)
-    core.wire(None, "met1", -1.4, y_tail + 0.7, 1.4, y_tail + 0.7)
 
     # PRECHARGE: ml fingers on the left mirror rml fingers on the right
     core.row("p", y_pre, [(-1.7, "vdd"), (-1.0, "ml"), (-0.3, "vdd")], [(-1.35, 1.26), (-0.65, 1.26)])
     core.row("p", y_pre, [(0.3, "vddr"), (1.0, "rml"), (1.7, "vddr")], [(0.65, 1.26), (1.35, 1.26)])
 
-    # SENSE CLOCK: reset gates and tail gates, joined on met3 along the axis
+    # SENSE CLOCK: reset gates and tail gates, joined on met4 along the axis
+    # met4 leaves met3 to the vss over the input routes (route_inputs)
     sae_top = y_n - 0.275
     sae_bottom = y_tail - 0.32
     for x in (-1.75, -0.35, 0.35, 1.75):
@@ -374,7 +377,7 @@ def draw_island(core, tree, replica_info):
         core.mcon(0.0, y)
         core.via1(0.0, y)
         core.via2(0.0, y)
-        core.centred("met3", 0.0, y, 0.7, 0.38)
+        core.centred("met3", 0.0, y, 0.7, 0.38)    # the pad's minimum area
         core.via3(0.0, y)
     core.wire(None, "met4", 0.0, sae_top, 0.0, sae_bottom, 0.3)
     core.pin("met4", "sae_n", 0.0, (sae_top + sae_bottom) / 2, 0.3, 0.6)
@@ -457,7 +460,8 @@ def route_drains(core, at):
     """dp and dn: lower drain to its own column, upper drain across the axis on met2.
 
     The crossings run over the upper row on neighbouring tracks between two vss shields.
-    Each upper drain stub spans both tracks, which keeps the two routes equal."""
+    Each upper drain stub spans both tracks, which keeps the two routes equal. The
+    lower drain leaves from the top of its contact, away from the input gate contacts."""
     y_n, y_lp, y_in = at["nrow"].y, at["lp"].y, at["input"].y
     upper = y_in + QUAD_PITCH
     strap = y_lp - 0.3
@@ -480,13 +484,15 @@ def route_drains(core, at):
 
 
 def route_inputs(core, at):
-    """ml_in and rml_in: a met3 column from its pin to the near lower gate, and a met2 bar
-    between the rows to the far upper gate.
+    """ml_in and rml_in: poly from the near lower gate to a contact under its met3
+    column, and a met2 bar between the rows to the far upper gate.
 
-    The columns are on met3 so that the lower vss shield can pass under them. Both
-    columns run up to the upper track, which keeps the two routes equal. Each route
-    ends in a pin of its own, apart from its line's precharge drain (ml, rml), so
-    that an offset run can swap the two routes without moving any other load."""
+    Both columns run up to the upper track, which keeps the two routes equal. Each
+    route ends in a pin of its own, apart from its line's precharge drain (ml, rml),
+    so that an offset run can swap the two routes without moving any other load.
+    With 16 latches on rml, every coupling of a route to sae_n, the tail or dp and dn
+    moves the threshold 16 times over, so vss lies between the routes and those nets
+    wherever it fits."""
     y_in, y_pre = at["input"].y, at["pre"].y
     pads = y_in - 0.32
     contact = y_pre + 0.6
@@ -518,31 +524,38 @@ def route_inputs(core, at):
         core.via2(column, contact)
         core.box("met3", column - 0.15, contact - 0.45, column + 0.15, contact + 0.45)
         core.pin("met3", line, column, contact, 0.3, 0.6)
-    core.wire(None, "met2", -3.9, lower_track - 0.4, 3.9, lower_track - 0.4)
 
-    # vss under the columns and over the axis
+    # VSS AROUND THE ROUTES
+    # met2 under each column and over the dp/dn column beside it, clear of the via pads
+    # on both tracks, and across the axis below and between the two bars
     shield_top = y_in + QUAD_PITCH - 0.1
     for sign in (-1, 1):
         core.box("met2", sign * 0.75, pads + 0.325, sign * 1.47, lower_track - 0.28)
         core.box("met2", sign * 1.325, lower_track - 0.28, sign * 1.47, top + 0.28)
         core.box("met2", sign * 0.75, lower_track + 0.28, sign * 1.47, top - 0.28)
         core.box("met2", sign * 0.75, top + 0.28, sign * 1.47, shield_top)
+    core.wire(None, "met2", -3.9, lower_track - 0.4, 3.9, lower_track - 0.4)
+    core.wire(None, "met2", -1.25, lower_track + 0.36, 1.25, lower_track + 0.36)
 
-    cover = y_in + QUAD_PITCH + 1.275
-    core.box("met3", -0.5, y_in - 0.7, 0.5, cover)
-    core.box("met3", -0.85, y_in + QUAD_PITCH + 0.025, 0.85, cover)
+    # met1 between the near gate contacts and the lower drains, and between the far
+    # gate contacts and the dp/dn columns
     for sign in (-1, 1):
-        core.via3(sign * 0.65, y_in + QUAD_PITCH + 0.25)
-        core.box("met4", sign * 0.45, y_in - 0.7, sign * 0.75, cover - 0.03)
         core.box("met1", sign * 0.55, y_in + 0.025, sign * 1.6, y_in + 0.245)
         core.via1(sign * 1.45, y_in + 0.135, vertical=False)
         core.box("met1", sign * 0.85, y_in + 1.01, sign * 1.15, shield_top - 0.025)
+    # each strip meets the met2 on the track where its side has no via pad
     core.via1(-1.0, y_in + 1.17)
     core.via1(1.0, top + 0.185)
 
-    core.wire(None, "met2", -1.25, lower_track + 0.36, 1.25, lower_track + 0.36)
+    # met3 over the axis under sae_n, and met4 beside it, tied to the dp/dn shield
+    # above the quad; the met3 spans both dp/dn bars, so that they stay matched
+    cover = y_in + QUAD_PITCH + 1.275
+    core.box("met3", -0.5, y_in - 0.7, 0.5, cover)
+    core.box("met3", -0.85, y_in + QUAD_PITCH + 0.025, 0.85, cover)
     core.via2(0.0, y_in + QUAD_PITCH + 1.1, flat=True)
-
+    for sign in (-1, 1):
+        core.via3(sign * 0.65, y_in + QUAD_PITCH + 0.25)
+        core.box("met4", sign * 0.45, y_in - 0.7, sign * 0.75, cover - 0.03)
 
 
 def figures(core, tag):

@@ -5,6 +5,8 @@
 * Sizes are those of tcam_mlpre and tcam_sa, which serve the other 15 entries.
 * The input routes end in pins of their own (ml_in, rml_in), joined to ml and rml
 * outside the core, so that an offset run can swap the two routes and nothing else.
+* rml carries the input route of all 16 latches, so each route is drawn with vss
+* between it and sae_n, the tail, dp and dn, and sae_n runs on met4 over the axis.
 
 * MATCH-LINE PRECHARGE
 * 2 x 1.26 um: an all-bit miss restores within 1.0 ns at ss, where 2 x 1.2 um took 1.01 ns
