@@ -28,6 +28,17 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **In the macro's conditions the core's systematic offset was over its 5 mV.** The offset bench now releases both lines before `sae` through kit transmission gates, loads `ml` with a stored word and puts all 16 latches on `rml`. There the latch flips with `ml` about 94 mV above `rml` at release (schematic core, tt), because 16 latches kick `rml` up and one kicks `ml`. The extracted core needs +3.5 to +8.4 mV more than its schematic: +6.40 at tt, +6.90 at ss, +7.45 at ff, +8.36 at sf and +3.49 mV at fs (`signoff sim signoff/tcam_sense.toml offset_pair` at each corner, commit 7187921). Scratch runs at tt on the extracted netlist, each with one group of its capacitors kept and the rest removed, read: none 94.08 mV (the devices' junctions, +0.5 against the schematic), `ml` and `rml` only 86.9 (the replica's 10.15 fF of wiring lowers it), `outp` and `outn` only 102.1, `dp` and `dn` only 100.6, `sae_n` only 98.1 and the tail only 95.6. The halves' capacitances differ by 0.002 fF at most, so this is not a mismatch between them: the latch's own wiring makes it decide later, while its 15 schematic neighbours have already kicked `rml`. With the neighbours loaded by the core's extracted `outp`, `outn`, `dp`, `dn` and tail capacitances (a scratch copy of `tcam_sa`), the extracted core read 83.90 mV, 9.7 mV under the schematic core beside bare neighbours and 4.9 mV over it beside loaded ones. The met3 routes that take `outp` and `outn` to the core's edges added 0.54 fF to each output (extraction of 1e15256 against 8e79fb2). Left to try: a met3 access to the outputs above their drains instead of routes to the edges, and a shield between `sae_n` and the line columns (0.36 fF to each line). Estimated on scratch copies of the extracted netlist, without drawing them: 0.54 fF off each output's capacitance to `vss` gives +4.90 mV at tt and +7.86 at sf; the `sae_n` couplings to the lines moved to `vss` give +3.89 and +5.86; both together +1.89 and +5.35 mV, still over 5 at sf. The first was then drawn on a scratch copy of the layout script: each output ending in a 0.9 um met3 pad over its drain instead of a met3 route to the core's edge (DRC and LVS clean, 33.6 fF of wiring against 34.3). The core read +5.40 mV at tt, +6.39 at ss, +5.94 at ff, +7.86 at sf and +2.49 at fs (`offset_pair` at each corner on that copy): 0.5 to 1.5 mV better, still over 5 mV at four corners, and it gives up the outputs' access from the core's edges, so it was not kept. The `sae_n` shield does not fit at minimum met3 spacing between the `sae_n` column on the axis and the line columns 0.7 um away, whose places the precharge drains fix. The drawn sense column, in which the 16 latches are alike, is the change that removes the cause.
 - **The 15 undrawn latches now carry the drawn one's wiring.** As with the input routes, `tcam_sa`, which stands for the 15 latches that would be drawn like the core, now carries the sums of the drawn latch's `outp`, `outn`, `dp`, `dn` and tail capacitors in the core's extraction (2.12, 2.12, 2.17, 2.17 and 1.37 fF to `vss`; a test holds them to the extraction within 5 %). With the neighbours deciding as the drawn latch does and only the core's own view changed between the two runs, the extracted core less its schematic read +4.90 mV at tt, +3.89 at ss, +4.93 at ff, +4.85 at sf and +2.99 mV at fs (`offset_pair` at each corner, commit 0cf1d95): within the 5 mV at every corner, by 0.07 mV at ff. The layout fault reads +10.4 to +22.5 mV and is caught again. The comparison of the whole column as drawn against the whole column as schematic (scratch copy, neighbours loaded in one run and bare in the other) read -9.7 mV at tt; that is the wiring of 16 latches, not a fault of the core's layout, and the row does not bound it. The energy figure does not change, since it counts the drawn core's row 15 times and leaves the other rows out.
 
+- **The input routes picked up the latch's clock and drains.** Once `ml_in` and `rml_in` had pins of their own, each route carried 0.24 fF to `sae_n`, 0.15 fF to the tail, 0.10 fF to its near drain and 0.23 fF to the other route (`signoff extract signoff/tcam_sense.toml tcam_sense`, layout of d67277f). With the 15 neighbours carrying the same couplings on `rml`, the extracted core read +13.89 mV over its schematic at tt, +12.87 at ss, +10.43 at ff, +16.32 at sf and +7.48 at fs (`signoff sim signoff/tcam_sense.toml offset_pair --corner C -j 1`, commit 5ead4d9). Scratch runs on that extraction, each with one group of route couplings moved to `vss` in the core and in `tcam_sa`, showed that the `sae_n` and near-drain couplings raise the figure and the tail coupling lowers it; the core's own coupling to `sae_n` alone was worth 1 mV at tt. `sae_n` now runs on met4, over a `vss` met3 strip on the axis and between two `vss` met4 strips, which is the shield that did not fit on met3. The route columns lie over `vss` met2 that also covers the `dp`/`dn` columns, a `vss` met2 track runs between the two bars (the quad's row pitch grew from 2.38 to 2.70 um for it), `vss` met1 lies between the gate contacts and the drains, the near gates are reached in poly to a contact under their column, the quad's drain contacts leave out their lowest cut, and `vdd` li covers the tail gates' ends. The extraction of fd9b3bf (same command):
+
+| route | `sae_n` | other route | tail | near drain | far drain | `vss` | `vdd` | total (fF) |
+|---|---|---|---|---|---|---|---|---|
+| `ml_in`, d67277f | 0.244 | 0.227 | 0.145 | 0.102 | 0.026 | 0.407 | 0.334 | 1.515 |
+| `ml_in`, fd9b3bf | 0.020 | 0.096 | 0.112 | 0.026 | 0.010 | 1.308 | 0.396 | 1.996 |
+| `rml_in`, d67277f | 0.242 | 0.227 | 0.151 | 0.103 | 0.026 | 0.400 | 0.379 | 1.556 |
+| `rml_in`, fd9b3bf | 0.020 | 0.096 | 0.121 | 0.027 | 0.009 | 1.310 | 0.475 | 2.088 |
+
+  The core grew to 8.45 x 29.83 um (252.06 um²) and its wiring from 33.90 to 37.82 fF, with both DRC decks clean and LVS matched (`signoff run signoff/tcam_sense.toml --only drc,lvs,pex`, commit fd9b3bf). The routes' `vdd` couplings differ by 0.08 fF because the far gate's poly over the n-well is longer from the lower track; `vdd` is static. With `tcam_sa` and `tcam_mlpre` retyped from this extraction, the extracted core read +3.89 mV over its schematic at tt, +3.88 at ss, +3.92 at ff, +4.84 at sf and -1.03 at fs (`offset_pair` at each corner, commit fd9b3bf), and the layout fault +9.52 to +20.52 mV (a scratch copy of fd9b3bf with the patch). The margin at sf is inside the bench's resolution: nine bisection steps leave a 0.5 mV bracket, and a scratch copy of the deck with twelve steps read +5.22 mV at sf (+3.89, +3.94, +3.80 and -1.03 at tt, ss, ff and fs). About 1 mV of that is in the routes: with their couplings left out of the core and of `tcam_sa` the twelve-step deck read +4.13 mV at sf, and with no wiring in either, the drawn devices' junctions alone read +6.17 mV. Lowering the tail coupling further raises the figure (halved: +0.4 mV at sf), so it was left at 0.11 fF. A `vss` met1 plate between the `dp`/`dn` bars and the upper input gates took 0.01 fF off each route's drain couplings but added 0.07 to 0.09 fF to `dp` and `dn` and read higher at sf, so it was not kept.
+
 ## Model
 
 - **The first cut of the model read 1.400 ns against 1.450 ns at tt.** The block decks held the two real sense amplifiers' inputs at fixed levels guessed for `sae`, 0.15 ns after the trip. They now fall as the lines deck found the lines falling, timed so that the replica crosses its trip level as `trip` crosses half swing. The model then read 1.379 ns at tt (4.9 % under the transistor slice) and 2.148 ns at ss (`model` bench, one corner each, extracted core in every block deck).
