@@ -5,38 +5,40 @@
 * Sizes are those of tcam_mlpre and tcam_sa, which serve the other 15 entries.
 * The input routes end in pins of their own (ml_in, rml_in), joined to ml and rml
 * outside the core, so that an offset run can swap the two routes and nothing else.
+* rml carries the input route of all 16 latches, so each route is drawn with vss
+* between it and sae_n, the tail, dp and dn, and sae_n runs on met4 over the axis.
 
 * MATCH-LINE PRECHARGE
 * 2 x 1.26 um: an all-bit miss restores within 1.0 ns at ss, where 2 x 1.2 um took 1.01 ns
-xpre1 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xpre2 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpre1 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.504 pd=1.81 ps=3.32
+xpre2 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.504 pd=1.81 ps=3.32
 
 * TAIL
 * 2 um, drawn as fingers on the axis: 4 um resolved 20 ps sooner at ss but its
 * gate on sae_n in 16 latches cost 0.5 fJ/bit
-xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.675 as=0.55 pd=5.7 ps=4.2
 
 * INPUT PAIR
 * 2 um: offset sigma 13.9 mV on this extracted core, lines released before sae with
 * 16 latches on rml (offset, 100 samples at tt, CI run of dc7cf72)
 * against 20 mV, while every extra um on 16 latches slowed rml by 45 ps at ss (schematic)
-xin1 dp ml_in tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin2 dn rml_in tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin1 dp ml_in tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.8 as=0.55 pd=5.6 ps=3.1
+xin2 dn rml_in tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.8 as=0.55 pd=5.6 ps=3.1
 
 * CROSS-COUPLED PAIRS
 * 1 um pfets: each output charges through one weak input device at ss, so keep it light
-xlp1 outn outp dp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlp2 outp outn dn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xln1 outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xln2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlp1 outn outp dp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xlp2 outp outn dn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xln1 outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1265 as=0.1265 pd=1.05 ps=1.05
+xln2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1265 as=0.1265 pd=1.05 ps=1.05
 
 * RESET TO VSS
 * symmetric pair on the inner drains
-xrp dp sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrn dn sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp dp sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.1265 pd=1.64 ps=1.05
+xrn dn sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.1265 pd=1.64 ps=1.05
 * symmetric pair on the outputs
-xrop outp sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xron outn sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrop outp sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1265 as=0.1155 pd=1.05 ps=0.97
+xron outn sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1265 as=0.1155 pd=1.05 ps=0.97
 .ends tcam_sense_slice
 
 .subckt tcam_sense_dummy vss rml
@@ -61,10 +63,10 @@ xsb2 nb2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0
 * twice the ml precharge: rml carries about twice a match line, and an rml
 * left low by a weak precharge trips early. xpre1 and xpre2 mirror the two ml
 * precharge fingers about the core's axis; xpre3 and xpre4 sit in the replica row.
-xpre1 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xpre2 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xpre3 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xpre4 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpre1 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.504 pd=1.81 ps=3.32
+xpre2 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.504 pd=1.81 ps=3.32
+xpre3 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.504 pd=1.81 ps=3.32
+xpre4 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.40425 pd=1.81 ps=2.23
 
 * HALF-CURRENT STACK
 * The replica stack and the 16 dummy pairs are placed as one plain row.
@@ -94,8 +96,8 @@ xd15 vss rml tcam_sense_dummy
 * TRIP INVERTER
 * pfet 8x the nfet: switches near 0.95 V at tt. At ss it cannot switch
 * above 0.8 V because |Vt| of the pfet is near 0.9 V there.
-xtn trip rml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtp trip rml vddr vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30
+xtn trip rml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
+xtp trip rml vddr vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.924 as=1.076 pd=4.46 ps=6.39
 .ends tcam_sense_replica
 
 .subckt tcam_sense vdd vddr vss pre_n rsl sae_n ml ml_in rml rml_in outp outn trip
