@@ -62,8 +62,12 @@ QUARTER_STACKS = {("weak_one", 15, 0, "normal"), ("weak_one", 0, 15, "normal"), 
 
 # LISTED MISSES
 # Runs whose report is known to be wrong, each counted in listed_misses and not
-# in failures, and each in signoff/pending. None at present.
-LISTED_MISSES = set()
+# in failures, and each in signoff/pending. With the model's tt parameters a
+# line reads as a miss from 0.230 of a one-bit miss's current, so each
+# quarter-current stack is decided as the miss it is and the march passes; the
+# transistor slice's boundary at tt is 0.246 (weak_stack), so no self-test at tt
+# can report such a stack. The slow-corner runs below report each of them.
+LISTED_MISSES = set(QUARTER_STACKS)
 
 # SLOW-CORNER RUNS
 # The clean march and the quarter-current stacks on the model with its parameters

@@ -1,7 +1,8 @@
 offset of the sense amplifier as the macro sees it
-* rml at sae, full match after a miss, in the search bench at tt with the core
-* extracted; the core's configuration sets every corner's own level
-.param vrml=0.687
+* rml when the critical latch starts in the search bench's full match of all 16
+* entries, at tt with the core extracted; the core's configuration sets every
+* corner's own level
+.param vrml=0.672
 * The flip is searched for by bisection over ml - rml at release, in a
 * bracket of center +- span. The 16 latches' kick on rml sets the center,
 * and the span holds five sigma of mismatch about the flip at tt, ss and ff.

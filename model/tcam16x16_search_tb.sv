@@ -4,18 +4,18 @@ module tcam16x16_search_tb #(
   parameter real VDD         = 1.8,
   parameter real T_CLK_SL    = 0.360,
   parameter real I_MISS      = 228.6e-6,
-  parameter real C_ML        = 44.0e-15,
-  parameter real C_RML       = 81.65e-15,
-  parameter real V_TRIP      = 0.855,
-  parameter real T_SAE       = 0.127,
-  parameter real T_START     = 0.045,
-  parameter real T_OUT_MATCH = 0.443,
+  parameter real C_ML        = 44.6e-15,
+  parameter real C_RML       = 94.70e-15,
+  parameter real V_TRIP      = 0.866,
+  parameter real T_SAE       = 0.128,
+  parameter real T_START     = 0.049,
+  parameter real T_OUT_MATCH = 0.473,
   parameter real T_OUT_MISS  = 0.413,
   parameter real T_SAE_PRE   = 0.677,
-  parameter real T_PRE       = 0.690,
+  parameter real T_PRE       = 0.698,
   parameter real T_WRITE     = 1.656,
-  parameter real V_THRESHOLD_MISSING  = 0.0612,
-  parameter real V_THRESHOLD_MATCHING = 0.0367
+  parameter real V_THRESHOLD_MISSING  = 0.0419,
+  parameter real V_THRESHOLD_MATCHING = 0.0161
 );
 
   localparam real PERIOD = 5.0;

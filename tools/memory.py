@@ -26,7 +26,7 @@ CORE_JOBS = 2  # signoff/tcam_sense.toml runs beside the slice's configuration
 # bench, configuration
 BENCHES = [("function", "tcam"), ("pattern", "tcam"), ("search", "tcam"), ("leakage", "tcam"),
            ("energy", "tcam"), ("discriminate", "tcam"), ("offset", "tcam"), ("model", "tcam"),
-           ("offset_pair", "tcam_sense")]
+           ("weak_stack", "tcam"), ("march", "tcam"), ("flow", "tcam"), ("offset_pair", "tcam_sense")]
 PEAK = re.compile(r"^\s*Maximum resident set size \(kbytes\):\s*(\d+)\s*$", re.M)
 COLUMNS = ["config", "bench", "peak_mb"]
 
