@@ -10,7 +10,10 @@ without simulation. The rows after them are cases found while the core was
 drawn, the corners were closed and the model and the self-test were built.
 C1 to C4, V1 to V5 and I1 to I3 came from a review of the landed macro with
 scratch copies of its benches, and B1 and B5 from a reading of the plan for
-the work beyond the specification, without simulation.
+the work beyond the specification, without simulation. K1 to K5 came from a
+review of the sensing with scratch copies of the benches, and N1 to N5 from a
+reading of the fix for K1 and K2 with the ss model card, without simulation.
+Those that the replica's retiming closes are named as such.
 
 .. list-table::
    :header-rows: 1
@@ -453,3 +456,108 @@ the work beyond the specification, without simulation.
      - The limit is drawn as the normal curve of a 20 mV sigma about the
        mean, beside the measured sigma's curve.
      - ``make plots``
+   * - K1
+     - The replica falls at about a quarter of a one-bit miss's rate (0.244
+       at ss), because half a one-bit miss's current works on about twice a
+       match line's capacitance; ``sl`` to trip takes 1.24 ns of the search
+       at ss, and a stack at a quarter of its current reads right at tt.
+     - high
+     - Closed by the replica's retiming, not here: ``rml`` sheds what a match
+       line does not carry and the stack makes up half rate. Meanwhile the
+       weak-stack bench gives the boundary on transistors (0.246 at tt,
+       0.270 at ss), the quarter-current stacks are listed misses at tt,
+       and ``budget_replica_trip`` stays in ``signoff/pending``.
+     - ``weak_stack`` at tt and ss; ``march`` (listed misses and the ss
+       runs); the retiming's row replica_rate
+   * - K2
+     - A half-rate replica alone (a second finger pair) takes the one-bit
+       miss's margin at ss from 399 to 219 mV and at sf to 173 mV, because
+       ``rml`` keeps falling through the path from the trip to the tails.
+     - high
+     - Closed by the replica's retiming. The line differences are now read
+       when the latch starts, so that the retiming spends a known margin.
+     - ``search`` (``line_miss_start_mv`` at every corner);
+       ``discriminate`` at ss
+   * - K3
+     - The 15 neighbours' input routes are plain capacitors to ``vss``, while
+       each drawn route couples to ``sae_n``, the tail, ``dp``/``dn`` and the
+       other line; with the couplings the threshold at tt moves from +84 to
+       +38 mV, and the systematic row, which changes only the core's view,
+       cannot see it.
+     - high
+     - ``tcam_sa`` carries its two input routes with the core's couplings;
+       ``sae_n`` runs on met4 and ``vss`` shields the routes, so each route's
+       coupling to ``sae_n`` is 0.066 fF (0.361 fF before); the input routes
+       end in pins of their own (``ml_in``, ``rml_in``), so the row
+       asymmetry_offset swaps only the routes; the threshold at both
+       extremes counts in the decision margin.
+     - ``offset_pair`` rows systematic_offset and asymmetry_offset at every
+       corner, and its thresholds; ``tests/test_sense_devices.py`` (typed
+       couplings against the extraction); ``search`` at sf
+   * - K4
+     - The model decides with a zero offset where the latch's threshold is
+       tens of mV, and its search-time agreement cannot check a decision,
+       since ``C_RML`` is fitted to the time from ``sl`` to trip.
+     - high
+     - The model reads each line when the latch starts, against the
+       threshold of its corner interpolated in the number of matching
+       entries, both taken by the model bench from its own offset deck; the
+       weak-stack bench bisects the slice's and the model's boundaries.
+     - ``weak_stack`` row weak_stack_model at tt and ss; ``model``;
+       ``tests/test_model.py``
+   * - K5
+     - Set-up in three commands, a demo figure older than the search time it
+       prints, the write timing and setup check before the routes, the search
+       into 100 fF at ss over 3 ns without a word, and the static current
+       counting the loads once.
+     - low
+     - ``make demo`` and ``make test`` each install what they use; the demo
+       figure and ``make timing`` were rerun; the datasheet states the
+       100 fF case against 3 ns and what the static current counts.
+     - a fresh clone with an empty HOME; ``make timing``,
+       ``make integration``
+   * - N1
+     - A detector that discharges a node only as far as ``rml`` and feeds a
+       static stage trips no earlier than the trip inverter it replaces.
+     - high
+     - Closed by the replica's retiming: the trip level is taken as given
+       and the path from the trip to the tails is proven on a block deck.
+     - the retiming's block deck; ``search`` stage times
+   * - N2
+     - A PMOS pair at ss cannot resolve a full match while ``rml`` is above
+       about 0.41 V, and 16 matching entries push ``rml`` up; no bench had
+       all 16 entries matching.
+     - high
+     - ``search`` times a full match of all 16 entries right after a miss
+       (its column stores no 0), so the slowest full match sets
+       ``time_ns``. The window for ``rml`` at the latches' start comes with
+       the retiming.
+     - ``search`` at every corner
+   * - N3
+     - Reading the line differences at ``sae_n``'s half swing, before the
+       tails conduct, counts a fall of ``rml`` that the latch never sees.
+     - high
+     - ``search`` and every ``discriminate`` sample read the line
+       differences when the critical latch starts (its ``dp`` plus ``dn``
+       50 mV above ``vss``), with the half-swing reading beside them; the
+       weak-stack boundary gives the miss side's margin in current.
+     - ``search``; ``discriminate``; ``weak_stack``
+   * - N4
+     - ``rml`` at the core's port also carries the replica's 30 to 40 fF, so
+       a plain swap of ``ml`` and ``rml`` moves that load and reads about
+       -11 mV on a perfect core.
+     - high
+     - The input routes end in pins of their own, joined to their lines
+       outside the core, and the swapped run exchanges only them; the
+       schematic core reads 0.000 mV of asymmetry at tt, and the planted
+       route detour still fails systematic_offset (and moves asymmetry).
+     - ``offset_pair`` row asymmetry_offset; ``tests/test_offset_pair.py``;
+       the layout fault
+   * - N5
+     - A comparator fast enough for its share of the path at ss needs a
+       bias current that does not fit the energy left under 40 fJ/bit.
+     - high
+     - Closed by the replica's retiming: no stage with a bias current until
+       an energy lever has won the room, and the trip stage gets its own
+       line in the energy split.
+     - ``energy`` at tt (39.80 fJ/bit today)

@@ -1,6 +1,6 @@
 # smithy-tcam
 
-A 16-entry by 16-bit ternary CAM macro in SKY130 for the packet classifier of a switch chip. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and makes one search or one write in each 5 ns cycle. Each entry has a NOR match line, precharged high and sensed by a StrongARM latch against one replica match line that discharges at half a one-bit miss's current. The replica also fires the 16 latches, so the decision tracks process, supply and temperature without a delay line.
+A 16-entry by 16-bit ternary CAM macro in SKY130 for the packet classifier of a switch chip. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and makes one search or one write in each 5 ns cycle. Each entry has a NOR match line, precharged high and sensed by a StrongARM latch against one replica match line, whose stack draws half a one-bit miss's current from about twice a match line's capacitance, so that it falls at about a quarter of a one-bit miss's rate. The replica also fires the 16 latches, so the decision tracks process, supply and temperature without a delay line.
 
 Every block is on transistors, and the sense core of the critical entry (`tcam_sense`: its StrongARM latch, its `ml` precharge and the whole replica) is drawn. Every bench that holds the core simulates its C-only extraction; the other blocks are simulated from their hand-written schematics. A real-number SystemVerilog model of the whole array (`model/tcam16x16.sv`) takes its timing from block simulations at each corner, and a synthesisable march self-test (`rtl/tcam_march.sv`) runs on it and goes through the PDK's stock OpenROAD flow. The datasheet is [`doc/datasheet.md`](doc/datasheet.md).
 

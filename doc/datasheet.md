@@ -2,7 +2,7 @@
 
 `tcam16x16` is a 16-entry by 16-bit ternary CAM macro in SKY130 for the packet classifier of a switch chip. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and makes one search or one write in each 5 ns clock cycle. A search compares a 16-bit key with all 16 entries at once and returns a 16-bit match vector within 3 ns of the rising clock edge at every corner. Each stored bit is 0, 1 or don't care (X).
 
-Each entry has a NOR match line, precharged high and sensed by a StrongARM latch against one replica match line. The replica discharges at half the current of a one-bit miss and also fires the 16 latches, so the decision tracks process, supply and temperature without a delay line. Every block is on transistors. The sense core of the critical entry (`tcam_sense`: its latch, its match-line precharge and the whole replica) is drawn and simulated from its extraction, and the other blocks are hand-written schematics.
+Each entry has a NOR match line, precharged high and sensed by a StrongARM latch against one replica match line. The replica's stack draws half the current of a one-bit miss, on a line of about twice a match line's capacitance, so it falls at about a quarter of a one-bit miss's rate (sense margin, below). It also fires the 16 latches, so the decision tracks process, supply and temperature without a delay line. Every block is on transistors. The sense core of the critical entry (`tcam_sense`: its latch, its match-line precharge and the whole replica) is drawn and simulated from its extraction, and the other blocks are hand-written schematics.
 
 The macro comes with a real-number SystemVerilog model of the whole array (`model/tcam16x16.sv`), whose timing comes from block simulations at each corner, and with a synthesisable march self-test (`rtl/tcam_march.sv`) that has been taken through the PDK's stock OpenROAD flow.
 
@@ -110,7 +110,7 @@ In the setup rerun of R3 every input starts to change 0.3 ns before the edge, an
 
 ![Search at ss](search_ss.png)
 
-The waveform is the `search` bench at ss from R2: a one-bit miss at entry 15's bit 0, a full match and a one-bit miss again. `ml15` falls fast on a miss and stays high on a match, while `rml` falls at half a one-bit miss's rate and times `sae_n`. The figures below are from R1, on the slice with the extracted core, the 15 undrawn sense amplifiers' input routes on `rml` and their latches' wiring typed from the core.
+The waveform is the `search` bench at ss from R2: a one-bit miss at entry 15's bit 0, a full match and a one-bit miss again. `ml15` falls fast on a miss and stays high on a match, while `rml` falls at about a quarter of a one-bit miss's rate and times `sae_n`. The figures below are from R1, on the slice with the extracted core, the 15 undrawn sense amplifiers' input routes on `rml` and their latches' wiring typed from the core.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -209,6 +209,27 @@ The histogram is of the 100 fixed-seed mismatch samples of the `offset` bench at
 
 In R2 the 100 samples have a mean of +84.0 mV and a sigma of 13.88 mV, from +50.1 to +122.9 mV; R1 gave the same. The mean is the kick of the 16 latches on `rml` at `sae` against the one on `ml`: a full match needs `ml` about 84 mV above the released `rml` at tt, which the precharged `ml` has at every corner (the full-match margins above). The bisection takes nine decisions over a 256 mV bracket, so each sample is known to 0.5 mV.
 
+### Sense margin
+
+Each latch decides between its match line and `rml` when its tail starts to conduct, which we take as the critical latch's inner drains (`dp` plus `dn`) 50 mV above `vss`. At that instant the line difference of a full match is `ml15` - `rml`, and that of a one-bit miss is `rml` - `ml15`. The latch does not decide at zero. The 16 latches kick `rml`, each kicks its own `ml`, and `sae_n` pulls both lines through the input routes, so a full match needs `ml` above `rml` by a threshold, which is smaller the more of the other entries match. The decision margin is the line difference less the threshold for a full match, and plus it for a one-bit miss, each at the extreme that hurts it.
+
+| figure (mV) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| line difference at the latch's start, full match of all 16 entries | 1156 | 1252 | 1125 | 1322 | 853 |
+| the same at `sae_n`'s half swing | 1141 | 1233 | 1121 | 1296 | 853 |
+| line difference at the latch's start, one-bit miss (the smaller of two) | 653 | 377 | 841 | 314 | 749 |
+| the same at `sae_n`'s half swing | 678 | 401 | 853 | 346 | 754 |
+| threshold, the other 15 entries missing | 41.9 | 22.7 | 62.9 | 27.3 | 41.6 |
+| threshold, the other 15 entries matching | 16.5 | 10.0 | 30.1 | 12.1 | 12.4 |
+| decision margin, full match (less the larger threshold) | 1114 | 1229 | 1062 | 1295 | 812 |
+| decision margin, one-bit miss (plus the smaller threshold) | 670 | 387 | 871 | 327 | 761 |
+
+The line differences come from `signoff sim signoff/tcam.toml search --corner C` at commit 4c2943c (slice, extracted core), and the thresholds from `signoff sim signoff/tcam_sense.toml offset_pair --corner C` at commit a0ca6cc (core, extracted, without mismatch). The offset runs release both lines from `rml` as it stands when the latch starts in that corner's full match (0.672, 0.379, 0.892, 0.313 and 0.788 V). The plan aims at 300 mV of decision margin at every corner and in the 100 mismatch samples at ss; the one-bit miss at sf has the least. The latch starts 47 ps after `sae_n`'s half swing at tt and 78 ps after it at ss.
+
+Each of the 15 other latches carries its two input routes as the drawn core has them (`tcam_sa`, typed from the core's extraction at 4c2943c). Each route couples 0.066 fF to `sae_n`, about 0.12 fF to its latch's tail, 0.027 fF to its near drain and 0.187 fF to the other route, with 2.54 fF (`ml_in`) and 2.63 fF (`rml_in`) in all. `rml` carries 16 of them, 1.06 fF to `sae_n` in all. `sae_n` runs on met4 over a `vss` strip, and `vss` shields the routes, which took the coupling to `sae_n` from 0.361 fF to 0.066 fF each.
+
+A weak compare stack reads as a match once its line stays above `rml` plus the threshold. The `weak_stack` bench narrows and lengthens entry 15's bit-0 stored-1 stack in a copy of the slice and finds, by bisection, the ratio of its current to a good stack's (both with the line held at `vdd`) at which the slice's read of that one-bit miss flips. On transistors it flips at 0.246 of a one-bit miss's current at tt and at 0.270 at ss, and the model at 0.230 and 0.254 (`signoff sim signoff/tcam.toml weak_stack --corner C` at 4c2943c). A stack that draws less than about a quarter of the current is read as a match and fails the self-test. `rml` does not fall at half a one-bit miss's rate: its stack draws half a one-bit miss's current, but `rml` carries about twice a match line's capacitance, so in the model's parameters it falls at `C_ML` / (2 `C_RML`) = 0.235 of a one-bit miss's rate at tt and 0.257 at ss (`model` bench at 4c2943c and `make model-params`).
+
 ## Model
 
 `model/tcam16x16.sv` is a real-number model of the whole array behind the macro's pins, for the chip's simulations. It stores each bit in the two cells of the circuit (`qa`, `qb`) and times a search by the circuit's equations:
@@ -220,7 +241,7 @@ In R2 the 100 samples have a mean of +84.0 mV and a sigma of 13.88 mV, from +50.
 - precharge starts `T_SAE_PRE` after `sae` and takes `T_PRE`;
 - a write stores its word `T_WRITE` after the edge, at the end of the word-line pulse.
 
-The parameters come from the `model` bench, which simulates two block decks at the corner being judged, with the drawn core extracted. The lines deck holds three words on search lines driven by 16 drivers from one `eval` edge: a one-bit miss on a free line, the same word on a line held at `vdd` (its current, averaged from the search line's half swing until the free line reaches `vdd`/2, is `I_MISS`) and an all-bit miss that is then precharged; `C_ML` is the capacitance that gives the simulated fall at that current. The control deck holds `tcam_ctrl` with its real loads, 17 search-line drivers, 16 word-line and 16 write drivers, and the extracted core with its replica on the real replica search line, 15 more sense amplifiers with their input routes on `rml`, and output latches into 10 fF, so the trip, `sae`, the output delays and the precharge are the circuit's own. `C_RML` is the capacitance that gives the control deck's time from the far search line to the trip at half a one-bit miss's current. `T_START` is the control deck's time from `sae` to the critical latch's start (its inner drains 50 mV above `vss` together) in the full match, and the two thresholds come from two runs of the offset deck without mismatch, released from `rml` at that start. The module's defaults are the tt figures of the model bench at 54be3a7 (thresholds 61.2 and 36.7 mV, `T_START` 0.045 ns), on the circuits after the R1 run. Setup (0.3 ns) and hold (0.5 ns) are typed from the timing table above, not taken per corner.
+The parameters come from the `model` bench, which simulates two block decks at the corner being judged, with the drawn core extracted. The lines deck holds three words on search lines driven by 16 drivers from one `eval` edge: a one-bit miss on a free line, the same word on a line held at `vdd` (its current, averaged from the search line's half swing until the free line reaches `vdd`/2, is `I_MISS`) and an all-bit miss that is then precharged; `C_ML` is the capacitance that gives the simulated fall at that current. The control deck holds `tcam_ctrl` with its real loads, 17 search-line drivers, 16 word-line and 16 write drivers, and the extracted core with its replica on the real replica search line, 15 more sense amplifiers with their input routes on `rml`, and output latches into 10 fF, so the trip, `sae`, the output delays and the precharge are the circuit's own. `C_RML` is the capacitance that gives the control deck's time from the far search line to the trip at half a one-bit miss's current. `T_START` is the control deck's time from `sae` to the critical latch's start (its inner drains 50 mV above `vss` together) in the full match, and the two thresholds come from two runs of the offset deck without mismatch, released from `rml` at that start. The module's defaults are the tt figures of the model bench at 4c2943c (thresholds 41.9 and 16.1 mV, `T_START` 0.049 ns). Setup (0.3 ns) and hold (0.5 ns) are typed from the timing table above, not taken per corner.
 
 | parameter (R1) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|

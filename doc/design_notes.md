@@ -15,6 +15,8 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 
 - **The replica's dummy pairs were heavier than the cells they stand for.** They kept separately contacted junctions after the cell moved to its shared-drain strip, so `rml` carried more diffusion than 16 cells' stacks and fell later. That flattered the one-bit-miss margin. With the cell's junctions on the dummies, the miss margin at `sae` went from 296 to 260 mV at ss and from 228 to 202 mV at sf, and the search time at ss from 2.08 to 2.00 ns (`search`, schematic); told_apart held 0 errors in 100 samples at ss, the smallest miss margin 206 mV; energy 38.7 fJ/bit and offset sigma 14.4 mV. The planted minimum search-line driver then slowed search at ss only to 2.98 ns and no longer fails search_time; it stays planted and listed, and swapped write bit lines are the caught circuit fault (doc/design_review.rst, F1 to F3).
 
+- **The neighbours' input routes were plain capacitors to `vss`.** The 15 latches beside the core had 2.22 fF routes on `ml` and `rml`, while in the drawn core each route couples to `sae_n`, the tail, `dp`/`dn` and the other line, and `rml` carries 16 of them. Each `tcam_sa` now carries its two routes with the core's couplings (typed from its extraction, held to it by `tests/test_sense_devices.py`), and the routes left the slice netlist, the offset deck and the model's decks. With the unshielded routes the flip of the offset deck, read as the `sae` driver's input falls, went from +84 to +40.3 mV at tt (`offset_pair`, commit 8aaa08f), as sixteen `sae_n` couplings pulled `rml` down before the latches started. Read when the latch starts, which is where the search bench now reads the line differences, the threshold is what the decision spends: on the final circuits +41.9 mV with the other 15 entries missing and +16.5 mV with all matching at tt, +22.7 and +10.0 at ss, +62.9 and +30.1 at ff, +27.3 and +12.1 at sf, +41.6 and +12.4 at fs (`offset_pair` at each corner, commit a0ca6cc).
+
 ## Drawn core
 
 - **The offset bench measured the bench.** With `ml` and `rml` held through 1 kohm and each line's real load, the latch's own kickback had not settled on the lighter `ml` when it decided: -2.9 mV at tt, -1.8 mV at ss and -6.9 mV at ff on the schematic, over the core's 5 mV before any layout. At ss the first-cut bench found no flip at all, because `rml` was held at the tt level and the decision was read 0.6 ns after `sae`. The bench now holds each corner's `rml` level at `sae`, reads 1.3 ns after `sae` and drives both lines through 200 ohm, so the schematic reads -1.0, 0.0 and -1.0 mV at tt, ss and ff.
@@ -38,6 +40,9 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 | `rml_in`, fd9b3bf | 0.020 | 0.096 | 0.121 | 0.027 | 0.009 | 1.310 | 0.475 | 2.088 |
 
   The core grew to 8.45 x 29.83 um (252.06 um²) and its wiring from 33.90 to 37.82 fF, with both DRC decks clean and LVS matched (`signoff run signoff/tcam_sense.toml --only drc,lvs,pex`, commit fd9b3bf). The routes' `vdd` couplings differ by 0.08 fF because the far gate's poly over the n-well is longer from the lower track; `vdd` is static. With `tcam_sa` and `tcam_mlpre` retyped from this extraction, the extracted core read +3.89 mV over its schematic at tt, +3.88 at ss, +3.92 at ff, +4.84 at sf and -1.03 at fs (`offset_pair` at each corner, commit fd9b3bf), and the layout fault +9.52 to +20.52 mV (a scratch copy of fd9b3bf with the patch). The margin at sf is inside the bench's resolution: nine bisection steps leave a 0.5 mV bracket, and a scratch copy of the deck with twelve steps read +5.22 mV at sf (+3.89, +3.94, +3.80 and -1.03 at tt, ss, ff and fs). About 1 mV of that is in the routes: with their couplings left out of the core and of `tcam_sa` the twelve-step deck read +4.13 mV at sf, and with no wiring in either, the drawn devices' junctions alone read +6.17 mV. Lowering the tail coupling further raises the figure (halved: +0.4 mV at sf), so it was left at 0.11 fF. A `vss` met1 plate between the `dp`/`dn` bars and the upper input gates took 0.01 fF off each route's drain couplings but added 0.07 to 0.09 fF to `dp` and `dn` and read higher at sf, so it was not kept.
+- **The first split of the input routes shortened them.** To let the offset bench swap the two routes and nothing else, each route got a pin of its own. The first cut started each route's met3 column at its gate pads instead of at the line's precharge drain, so about 3.2 um of each column vanished and the join "outside the core" had no wire at all: 15 neighbours' worth of route, about 10 fF, came off `rml`. The columns now run down to the precharge drain again and stop on it without a via, the drain's met2 pad being the line's pin, so a via2 there joins the two and the routes are as drawn. Under the lower part of each column a `vss` met2 shield is tied to the spine at the core's side. The routes then carry 0.066 fF to `sae_n` (0.361 fF unshielded at the same length), 0.187 fF to each other, 0.116 and 0.125 fF to the tail and 2.54 and 2.63 fF in all (`signoff extract signoff/tcam_sense.toml tcam_sense`, commit 4c2943c), and `tcam_sa` and `tcam_mlpre` are typed from that extraction. With the whole columns the systematic offset read +5.43, +5.42, +4.95, +6.90 and +1.49 mV at tt, ss, ff, sf and fs (`offset_pair` at each corner), over 5 mV at three corners.
+- **The schematic's junctions were estimates.** The core's schematic, `tcam_sa` and `tcam_mlpre` gave each device junctions of w x 0.29 um, while the drawn input fingers carry 0.8 um² and 5.6 um of `dp` drain against 0.58 and 4.58, and the cross-coupled PMOS 0.4 um² against 0.29. A run of the scratch deck with no wiring read +6.17 mV at sf from the junctions alone. Each device of the sense slice, the replica's precharge and the trip inverter now carries the sums of its drawn fingers' junctions as Magic splits shared diffusion, in the core's schematic and in the two blocks that stand for drawn tiles, so the systematic row is left with the wiring. With the release levels of the final search runs it read +3.42 mV at tt, +3.41 at ss, +2.44 at ff, +4.88 at sf and -0.51 at fs, and the asymmetry -0.50, -0.25, -0.76, -0.25 and -0.25 mV (`signoff sim signoff/tcam_sense.toml offset_pair --corner C -j 1`, commit a0ca6cc). sf holds by 0.12 mV, under the bisection's 0.5 mV resolution. The layout fault (`tests/faults/outp_route_detour.patch` on a copy of 4c2943c) read +13.96, +10.91 and +10.53 mV at tt, sf and fs, and it moves the asymmetry row too (+9.03, +5.76 and +9.78 mV).
+- **The shielded routes slowed the replica.** The `vss` shields raised each route from about 1.9 to 2.6 fF, most of it to ground, and 16 routes sit on `rml`. Search at ss went from 2.642 ns (R1) to 2.723 ns, the replica's precharge at ss from 0.998 to 1.009 ns (over the plan's 1.0 ns), and energy at tt from 39.42 to 39.80 fJ/bit (`signoff sim signoff/tcam.toml search` and `energy`, commit 4c2943c). The limits still hold; the replica's retiming resizes its precharge.
 
 ## Model
 
@@ -69,6 +74,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 
 - **The routes on `rml` made the quarter-current stack invisible.** In the first CI run with the 15 input routes on `rml` and the model's replica taken from the real replica line (R1 of f9b704c), the march bench read 5: each of its quarter-current stacks passed the march. The model's tt parameters now have `C_RML` 90.1 fF against `C_ML` 44.3 fF, so a line falls at the replica's rate when its stack draws 0.246 of a one-bit miss's current, and a quarter-current line is 20 mV under `rml` at `sae`, read as the miss it is. With the slower replica the macro tolerates a weaker stack at tt; the self-test on the tt model cannot see one. The five runs stay in the bench as listed misses (counted in `listed_misses`, not in `failures`, and kept in `signoff/pending`), and a stack at an eighth of the current, which reads 539 mV over `rml`, is planted at four places and caught. At ss, ff and sf the boundary is 0.268 to 0.274, where a quarter-current stack reads as a match. The bench now also runs the clean march and the five quarter-current stacks on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, defparams written by `tools/model_params.py` from the model bench's ss run of 0cf1d95), and there each is reported at its entry, element and bit: a self-test run at 1.62 V and -40 C screens the stack that a run at tt cannot see. The five tt runs stay listed.
 - **The quarter-current stack is caught at tt again.** With the model's tt parameters of 54be3a7 a line reads as a miss from 0.256 of a one-bit miss's current where the other 15 entries miss and from 0.261 where they match, so a quarter-current line reads as a match and each of the five is reported at its entry, element and bit. Two things moved the boundary. The replica line is lighter since the input routes of d67277f (4.24 um against 7.43 um, 1.54 fF each in `tcam_sa` against 2.22 fF), so `C_RML` is 81.65 fF against 90.1 fF and `C_ML` / (2 `C_RML`) is 0.270. The latch's threshold then takes it down to 0.256. The march bench (`signoff sim signoff/tcam.toml march -j 1 --out build/march` at 4ac0b85) read 0 failures and 0 listed misses, 512 of 512 stacks, and 0 unknown outputs in 1,698 reset samples in each mode. The five runs have left the listed misses and `signoff/pending`. They still run on the model with its ss parameters (0.284 there), where each is reported too. With the fs parameters the boundary is 0.245 to 0.255, so a quarter-current stack is on the edge there; the march bench does not run the fs parameters.
+- **The quarter-current stack is a listed miss at tt once more.** With the input routes whole again and shielded, `C_RML` at tt is 94.7 fF against `C_ML` 44.6 fF, and a line of the model's tt parameters reads as a miss from 0.230 of a one-bit miss's current (`weak_stack` at tt, commit 4c2943c), so each quarter-current stack is decided as the miss it is and the march passes it (`signoff sim signoff/tcam.toml march`, commit a0ca6cc: 5 wrong reports, all five quarter-current runs). The transistor slice agrees: its boundary at tt is 0.246 (same `weak_stack` run), so no self-test at tt can report such a stack. The five runs are listed misses again, in `signoff/pending`, and `tests/test_march.py` keeps its tt case as an expected failure. With the ss parameters (model boundary 0.254, transistors 0.270) each is reported at its entry, element and bit.
 
 ## Control
 
@@ -99,6 +105,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **The search bench timed a full match of 11 entries.** With the mixed column (`01X10X01X10X01X`) five of the other entries store 0, so every full match at entry 15 left them missing, and only 11 latches kicked `rml` up as their inputs started to conduct. The search bench now has a column of its own, `11X11X11X11X11X`, with no stored 0, so each of its full matches is one of all 16 entries right after a miss, and each one-bit miss at the critical cell also misses in the 10 entries that store 1. The full match became the slowest case: 1.584 to 1.613 ns at tt and 2.492 to 2.520 ns at ss, while the one-bit misses went from 1.550 to 1.525 ns at tt and from 2.471 to 2.438 ns at ss (`signoff sim signoff/tcam.toml search` at each corner, extracted core, the old deck of 5ead4d9 against the new one). The one-bit-miss margin at `sae` moved by less than 10 mV. The slice cannot give a mixed full match and an all-16 match in one run without a write: entries 0 to 14 have one real cell each, at bit 0, and their other bits are loads that never discharge, and entry 15 stores 1 at bit 0, so every full match of entry 15 has key bit 0 at 1, and the same entries match each time. Only a write to the column changes that set, and the search-only slice has no write path. The other benches keep the mixed column.
 - **The line differences are read when the latch starts.** At `sae_n`'s half swing the tails of the 16 latches do not conduct yet at ss, so that reading includes `rml`'s fall that the latch never sees. The search bench and every `discriminate` sample now also read the lines when the critical latch starts, once the sum of its inner drains (`xs.xsense.xslice_dp` and `xslice_dn` in the core's extraction) is 50 mV above `vss`, after drains that were at `vss` at the cycle's edge. A start that is not found leaves its figures unprinted, which voids the run. At ss the one-bit miss reads 313.6 mV there against 345.4 mV at half swing, 76 ps later, with `rml` at 0.313 V in the full match; at tt 567.8 against 601.3 mV, 43 ps later, with `rml` at 0.594 V (same runs).
 - **The weak-stack bench could not use the narrowest widths it was planned with.** `bench/weak_stack.py` weakens entry 15's bit-0 stored-1 stack in a deck-local copy of `tcam_cell`, `tcam_word` and the search-only slice, and bisects on the measured current ratio (the slope of `ml15` from 95 % to 80 % of `vdd`, weakened miss over a nominal miss at bit 2 in the same run) for the share at which the slice reads the miss as a match. The kit's `nfet_01v8` models cover no width under 0.42 um (ngspice finds no model at 0.36 um), so both fingers are narrowed to 0.42 um and then lengthened. At 2.78 um, about a tenth of the current, `ml15` had not reached 80 % of `vdd` when the precharge returned at tt, so that step had no ratio; the bracket starts at 0.98 um, a ratio of 0.23 at tt and 0.28 at ss. At the search bench's 20 ps step the nominal miss's fall through the window read 2 % long against 2 ps steps, so the bench steps at most 10 ps. The slice flips between ratios 0.363 and 0.377 at tt (boundary 0.370) and between 0.396 and 0.408 at ss (boundary 0.402), in 8 simulations each (`signoff sim signoff/tcam.toml weak_stack` at tt and at ss, extracted core, commit ff19c30, the model's side not yet run). Both lie well above 0.246, the share at which a line of the model's tt parameters falls at the replica's rate; the cause was not looked into here.
+- **The slopes overstated a weak stack.** A DC sweep of the stacks at tt showed the weakened stack of the tt bracket (0.42 um by 0.51 to 0.54 um) drawing 0.29 of a nominal stack's current, within 4 % from 0.3 V to 1.8 V on the line, where its slope ratio read 0.37: the nominal line crosses the 95 % to 80 % window in about 40 ps, while `slb` is still rising, so its slope reads low. The bench now reads the ratio as the model bench measures a one-bit miss's current, from copies of the nominal and the weakened stack in the same deck, each with its line held at `vdd` by its own source and both gates on, and steps at the search bench's 20 ps. On the final circuits the slice flips between 0.239 and 0.252 at tt (boundary 0.246) and between 0.264 and 0.276 at ss (0.270), and the model's boundaries are 0.230 and 0.254, within 0.016 of the transistors' (`signoff sim signoff/tcam.toml weak_stack --corner C`, commit 4c2943c). On the circuits of e9e6615, before the routes were whole, the same bench read 0.294 against 0.246 at tt.
 
 ## Energy
 
