@@ -351,8 +351,13 @@ def control_figures(values, lines):
     far column's search line to the trip, which is where the model starts
     and ends the replica's fall."""
     for name in CONTROL_NAMES:
-        if values[name] <= 0:
+        if name not in LATCH_START and values[name] <= 0:
             raise ModelError(f"{name} is not positive: {values[name]}")
+    # A slow sae_n edge lets the tails conduct before its half swing, but never
+    # before the trip.
+    for start, trip in zip(LATCH_START, ("trip_to_sae_ns", "trip_to_sae_match_ns")):
+        if not values[trip] + values[start] > 0:
+            raise ModelError(f"the latch would start {values[trip] + values[start]} ns from the trip, before it")
     vdd = lines["vdd_v"]
     if not values["v_trip_v"] < vdd:
         raise ModelError(f"trip level {values['v_trip_v']} V is outside the supply")
@@ -397,12 +402,13 @@ def parameters(lines, control, thresholds):
 PARAMETER_NAMES = ("VDD", "T_CLK_SL", "I_MISS", "C_ML", "C_RML", "V_TRIP", "T_SAE", "T_START",
                    "T_OUT_MATCH", "T_OUT_MISS", "T_SAE_PRE", "T_PRE", "T_WRITE",
                    "V_THRESHOLD_MISSING", "V_THRESHOLD_MATCHING")
-SIGNED = ("V_THRESHOLD_MISSING", "V_THRESHOLD_MATCHING")
+SIGNED = ("V_THRESHOLD_MISSING", "V_THRESHOLD_MATCHING", "T_START")
+LATCH_START = ("sae_to_start_ns", "sae_to_start_match_ns")
 
 
 def checked(params):
     """The model's parameters, each once, each a finite number, and positive
-    but for the thresholds."""
+    but for the thresholds and the latch's start, which must follow the trip."""
     if not isinstance(params, dict):
         raise ModelError("the model's parameters are not a dict")
     unknown = sorted(set(params) - set(PARAMETER_NAMES))
@@ -417,6 +423,8 @@ def checked(params):
         if name not in SIGNED and not value > 0:
             raise ModelError(f"{name} is not positive: {value}")
         out[name] = float(value)
+    if not out["T_SAE"] + out["T_START"] > 0:
+        raise ModelError(f"the latch would start {out['T_SAE'] + out['T_START']} ns from the trip, before it")
     return out
 
 

@@ -86,6 +86,8 @@ module tcam16x16 #(
       end
     if (T_START >= T_OUT_MATCH || T_START >= T_OUT_MISS || T_START >= T_SAE_PRE)
       $fatal(1, "tcam16x16: T_START %f ns is not before the outputs and the precharge", T_START);
+    if (T_SAE + T_START <= 0.0)
+      $fatal(1, "tcam16x16: T_SAE + T_START is %f ns, so the latch would start before the trip", T_SAE + T_START);
   end
 
   always @(se, we, addr, key, wdata, wcare) begin
@@ -177,8 +179,14 @@ module tcam16x16 #(
     end
   endtask
 
+  task automatic note_sae();
+    sae_at = $realtime;
+    rml_at_sae = rml;
+    for (int k = 0; k < ENTRIES; k++) ml_at_sae[k] = ml[k];
+  endtask
+
   task automatic search(input logic [BITS-1:0] search_key, input bit bad);
-    realtime launch;
+    realtime launch, since;
     launch = $realtime;
     compare(search_key);
 
@@ -187,28 +195,36 @@ module tcam16x16 #(
     if ($realtime < restored_at) bad = 1;  // lines still precharging
     fall(0.0, 1);
     trip_at = $realtime;
-    fall(T_SAE, 0);
-    sae_at = $realtime;
-    rml_at_sae = rml;
-    for (int k = 0; k < ENTRIES; k++) ml_at_sae[k] = ml[k];
     if (hold_broken && last_edge == launch) bad = 1;
 
     // SENSE AND OUTPUT LATCH
     // The lines are read as the latch starts, T_START after sae_n; the outputs
-    // and the precharge are timed from sae_n.
-    fall(T_START, 0);
-    start_at = $realtime;
-    sense(bad);
+    // and the precharge are timed from sae_n. A slow sae_n edge lets the tails
+    // conduct before its half swing, where T_START is negative.
+    if (T_START >= 0.0) begin
+      fall(T_SAE, 0);
+      note_sae();
+      fall(T_START, 0);
+      start_at = $realtime;
+      sense(bad);
+    end else begin
+      fall(T_SAE + T_START, 0);
+      start_at = $realtime;
+      sense(bad);
+      fall(-T_START, 0);
+      note_sae();
+    end
+    since = $realtime - sae_at;
     fork
-      #(T_OUT_MATCH - T_START) for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'b1) match[k] = 1'b1;
-      #(T_OUT_MISS - T_START) for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'b0) match[k] = 1'b0;
-      #((T_OUT_MATCH > T_OUT_MISS ? T_OUT_MATCH : T_OUT_MISS) - T_START)
+      #(T_OUT_MATCH - since) for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'b1) match[k] = 1'b1;
+      #(T_OUT_MISS - since) for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'b0) match[k] = 1'b0;
+      #((T_OUT_MATCH > T_OUT_MISS ? T_OUT_MATCH : T_OUT_MISS) - since)
         for (int k = 0; k < ENTRIES; k++) if (decision[k] === 1'bx) match[k] = 1'bx;
     join_none
 
     // PRECHARGE
     restored_at = sae_at + T_SAE_PRE + T_PRE;
-    #(T_SAE_PRE + T_PRE - T_START);
+    #(T_SAE_PRE + T_PRE - since);
     rml = VDD;
     for (int k = 0; k < ENTRIES; k++) ml[k] = VDD;
   endtask

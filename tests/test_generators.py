@@ -251,8 +251,15 @@ def test_latch_start_reads_the_lines_when_the_drains_rise(tmp_path, hit, line_mv
     assert figure and float(figure.group(1)) == pytest.approx(line_mv, abs=2)
 
 
-# never rising, and already up at the edge (a start of the cycle before)
-@pytest.mark.parametrize("points", ["0 0 4n 0", "0 0.2 1.5n 0.2 1.6n 0 2.5n 0 2.6n 0.1"])
+def test_latch_start_waits_for_the_reset_of_a_late_cycle_before(tmp_path):
+    # still set at the edge from the cycle before, reset at 1.55 ns, then the rise at 2.525 ns
+    output = run_start(tmp_path, True, "0 0.2 1.5n 0.2 1.6n 0 2.5n 0 2.6n 0.1")
+    figure = re.search(r"^figure = (\S+)$", output, re.M)
+    assert figure and float(figure.group(1)) == pytest.approx(210, abs=2)
+
+
+# never rising, and set from the cycle before with no reset in this one
+@pytest.mark.parametrize("points", ["0 0 4n 0", "0 0.2 4n 0.2"])
 def test_latch_start_prints_nothing_without_a_start_of_its_own(tmp_path, points):
     output = run_start(tmp_path, True, points)
     assert "no start" in output

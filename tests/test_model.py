@@ -100,7 +100,9 @@ def test_release_level_and_start_from_the_control_deck():
     with pytest.raises(model.ModelError):
         model.control_figures(values, lines)
     values = control_case()
-    values["sae_to_start_match_ns"] = -0.01
+    values["sae_to_start_match_ns"] = -0.01  # a slow sae_n edge: the tails conduct before its half swing
+    assert model.control_figures(values, lines)["sae_to_start_match_ns"] == pytest.approx(-0.01)
+    values["sae_to_start_match_ns"] = -values["trip_to_sae_match_ns"] - 0.01  # before the trip
     with pytest.raises(model.ModelError):
         model.control_figures(values, lines)
 
@@ -188,7 +190,7 @@ def test_characterise_with_a_missing_or_garbled_input_fails(tmp_path):
     lambda params: params.pop("T_START"),
     lambda params: params.update(V_THRESHOLD_MISSING="0.05"),
     lambda params: params.update(C_RML=float("nan")),
-    lambda params: params.update(T_START=-0.01),
+    lambda params: params.update(T_START=-params["T_SAE"] - 0.01),  # the latch starts before the trip
     lambda params: params.update(V_OFFSET=0.0),
 ])
 def test_missing_or_garbled_parameters_fail(change):
@@ -418,6 +420,28 @@ def test_model_search_time_is_its_equation(tmp_path):
         assert cases[case]["sl"] == pytest.approx(0.4, abs=0.002)
         assert cases[case]["trip"] == pytest.approx(1.0, abs=0.002)
         assert cases[case]["sae"] == pytest.approx(1.15, abs=0.002)
+
+
+@pytest.mark.parametrize("start", [0.05, -0.05])
+def test_outputs_follow_sae_whether_the_latch_starts_before_or_after_it(tmp_path, start):
+    """A slow sae_n edge lets the tails conduct before its half swing; the
+    outputs and the search time still count from sae_n, and every read is right."""
+    params = {"T_CLK_SL": 0.4, "I_MISS": 200e-6, "C_ML": 40e-15, "C_RML": 60e-15, "V_TRIP": 0.8,
+              "T_SAE": 0.15, "T_START": start, "T_OUT_MATCH": 0.35, "T_OUT_MISS": 0.30}
+    overrides = [f"-Ptcam16x16_search_tb.{name}={value}" for name, value in params.items()]
+    figures = model.model_figures(icarus(tmp_path, [MODEL, ROOT / "model" / "tcam16x16_search_tb.sv"], overrides))
+    assert figures["wrong_outputs"] == 0
+    assert figures["search_ns"] == pytest.approx(0.4 + 0.6 + 0.15 + 0.35, abs=0.002)
+
+
+def test_a_latch_start_before_the_trip_stops_the_model(tmp_path):
+    overrides = ["-Ptcam16x16_search_tb.T_SAE=0.15", "-Ptcam16x16_search_tb.T_START=-0.2"]
+    binary = tmp_path / "sim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *overrides, str(MODEL),
+                    str(ROOT / "model" / "tcam16x16_search_tb.sv")], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert "would start before the trip" in result.stdout + result.stderr
+    assert "model_search_ns" not in result.stdout
 
 
 @pytest.mark.parametrize("overrides, plusargs, checking", [

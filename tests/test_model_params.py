@@ -35,7 +35,7 @@ def test_thresholds_take_either_sign():
     ("C_RML = 8.01548e-14", "C_RML 8.01548e-14"),      # garbled line
     ("VDD = 1.62\n", "VDD = 1.62\nVDD = 1.8\n"),       # twice
     ("VDD = 1.62\n", "VDD = 1.62\nV_OFF = 0.1\n"),     # unknown
-    ("T_START = 0.041", "T_START = -0.041"),          # only the thresholds are signed
+    ("T_START = 0.041", "T_START = -0.5"),            # the latch starts before the trip
     ("T_START = 0.041\n", ""),
     ("V_THRESHOLD_MATCHING = -0.0043", "V_THRESHOLD_MATCHING = nan"),
     ("V_THRESHOLD_MISSING = 0.0712\n", ""),

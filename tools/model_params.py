@@ -19,7 +19,7 @@ import sys
 # the model's parameters, in its own units (V, A, F, ns); the thresholds may take either sign
 NAMES = ("VDD", "T_CLK_SL", "I_MISS", "C_ML", "C_RML", "V_TRIP", "T_SAE", "T_START", "T_OUT_MATCH",
          "T_OUT_MISS", "T_SAE_PRE", "T_PRE", "T_WRITE", "V_THRESHOLD_MISSING", "V_THRESHOLD_MATCHING")
-SIGNED = ("V_THRESHOLD_MISSING", "V_THRESHOLD_MATCHING")
+SIGNED = ("V_THRESHOLD_MISSING", "V_THRESHOLD_MATCHING", "T_START")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 ROW = re.compile(r"^row (\S+), (.*)$", re.M)
 TT_ONLY_ROWS = ("model_agreement",)
@@ -57,6 +57,8 @@ def read_parameters(text):
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise ParamsError(f"no {', '.join(missing)}")
+    if not values["T_SAE"] + values["T_START"] > 0:
+        raise ParamsError("the latch starts before the trip: T_SAE + T_START is not positive")
     return values
 
 
