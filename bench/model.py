@@ -270,7 +270,6 @@ def control_deck(header, netlist):
 
 OFFSET_DECK = ROOT / "bench" / "offset.sp"
 OTHERS = {"missing": 0, "matching": 1}
-THRESHOLD_LINE = re.compile(r"^threshold_mv = (\S+)\s*$", re.M)
 
 
 def offset_deck(header, netlist, release_v, others_match, header_text=""):
@@ -293,19 +292,9 @@ def threshold_figures(text, name):
     """The offset and the threshold that one run of the offset deck printed, in
     mV. An error, a failed measure, a missing, repeated or garbled figure fails."""
     try:
-        offset = offset_pair.offset_of(text, name)
+        return {figure: offset_pair.value_of(text, name, figure) for figure in ("offset_mv", "threshold_mv")}
     except offset_pair.OffsetError as error:
         raise ModelError(str(error)) from None
-    found = THRESHOLD_LINE.findall(text)
-    if len(found) != 1:
-        raise ModelError(f"{name}: {len(found)} threshold figures, not one")
-    try:
-        threshold = float(found[0])
-    except ValueError:
-        raise ModelError(f"{name}: threshold figure '{found[0]}' is not a number") from None
-    if not math.isfinite(threshold) or abs(threshold) > 1000:
-        raise ModelError(f"{name}: threshold figure {found[0]} is out of range")
-    return {"offset_mv": offset, "threshold_mv": threshold}
 
 
 # FIGURES

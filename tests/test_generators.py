@@ -231,10 +231,11 @@ def test_start_checks(tmp_path, wrong, stop_ns, counted):
 def run_start(tmp_path, hit, drains_points):
     """ml15 falls 0.6 V/ns and rml 1.0 V/ns from 2 ns; both drains follow
     drains_points. Returns the ngspice output."""
-    sources = ["vml xs.ml15 0 pwl(0 1.8 2n 1.8 3n 1.2)", "vrml xs.rml 0 pwl(0 1.8 2n 1.8 3n 0.8)"]
+    sources = ["vml xs.ml15 0 pwl(0 1.8 2n 1.8 3n 1.2)", "vrml xs.rml 0 pwl(0 1.8 2n 1.8 3n 0.8)",
+               "vtrip xs.trip 0 pwl(0 0 2.2n 0 2.3n 1.8)"]
     sources += [f"v{node[-2:]} {node} 0 pwl({drains_points})" for node in gen_benches.LATCH_DRAINS]
     lines, started, line_start = gen_benches.latch_start("case", 1.0, hit)
-    control = gen_benches.drains_vector() + lines + [f"let figure = {line_start}"]
+    control = ["let half = 0.9"] + gen_benches.drains_vector() + lines + [f"let figure = {line_start}"]
     control += gen_benches.print_if(started, ["figure"], "no start")
     deck = "\n".join(["start"] + sources + [".tran 10p 4n", ".control", "run"] + control + [".endc", ".end", ""])
     (tmp_path / "start.sp").write_text(deck)
@@ -252,14 +253,14 @@ def test_latch_start_reads_the_lines_when_the_drains_rise(tmp_path, hit, line_mv
 
 
 def test_latch_start_waits_for_the_reset_of_a_late_cycle_before(tmp_path):
-    # still set at the edge from the cycle before, reset at 1.55 ns, then the rise at 2.525 ns
+    # still set at the edge from the cycle before, reset at 1.55 ns before the trip (2.25 ns), then the rise
     output = run_start(tmp_path, True, "0 0.2 1.5n 0.2 1.6n 0 2.5n 0 2.6n 0.1")
     figure = re.search(r"^figure = (\S+)$", output, re.M)
     assert figure and float(figure.group(1)) == pytest.approx(210, abs=2)
 
 
-# never rising, and set from the cycle before with no reset in this one
-@pytest.mark.parametrize("points", ["0 0 4n 0", "0 0.2 4n 0.2"])
+# never rising, set from the cycle before with no reset in this one, and reset only after the trip
+@pytest.mark.parametrize("points", ["0 0 4n 0", "0 0.2 4n 0.2", "0 0.2 2.4n 0.2 2.45n 0 2.5n 0 2.6n 0.1"])
 def test_latch_start_prints_nothing_without_a_start_of_its_own(tmp_path, points):
     output = run_start(tmp_path, True, points)
     assert "no start" in output

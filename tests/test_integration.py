@@ -112,3 +112,15 @@ def test_section_replaced_between_one_pair_of_markers():
     for broken in ("no markers\n", text + integration.BEGIN, f"{integration.END}\n{integration.BEGIN}\n"):
         with pytest.raises(integration.IntegrationError):
             integration.replace_section(broken, "NEW")
+
+
+def test_load_sentence_known_answer():
+    text = integration.load_sentence([(10, 2.7), (30, 2.8), (100, 3.1)])
+    assert "into 30 fF" in text and "not into 100 fF (3.100 ns)" in text
+    assert "near 77 fF" in text  # 30 + 0.2 / 0.3 * 70
+
+
+def test_load_sentence_all_within_or_all_over():
+    assert "up to 100 fF" in integration.load_sentence([(10, 2.1), (30, 2.2), (100, 2.6)])
+    assert "over the specification's 3 ns into every load" in integration.load_sentence(
+        [(10, 3.2), (30, 3.3), (100, 3.6)])

@@ -457,27 +457,22 @@ def latch_start(tag, edge, hit):
     the names of the vectors that hold whether all were found and the line
     difference there in mV: ml above rml for an expected match, rml above
     ml for an expected miss. The start is the first rise of the drains after
-    they were at vss in this cycle, so that the rise found is this cycle's
-    own: a slow cycle before can leave its latch set past the edge."""
+    this cycle's replica trip, and the drains must be at vss at the trip, so
+    that the rise found is this cycle's own. The clock edge is no such mark:
+    a slow cycle before can leave its latch set past it, and a reset that
+    ends at the edge itself made ngspice miss the crossing."""
     lines = [f"let start_{tag} = {UNREAD}",
+             f"let trip_at_{tag} = {UNREAD}",
              f"let reset_{tag} = {-UNREAD}",
-             f"let low_{tag} = {UNREAD}",
              f"let ml_start_{tag} = {UNREAD}",
              f"let rml_start_{tag} = {UNREAD}",
-             f"meas tran reset_{tag} find drains at={edge}n",
-             f"if reset_{tag} lt {LATCH_START_V}",
-             f"  let low_{tag} = {edge}e-9",
-             "else",
-             f"  meas tran low_{tag} when drains={LATCH_START_V} fall=1 td={edge}n",
-             "end",
-             f"if low_{tag} lt {edge}e-9",
-             f"  let low_{tag} = {edge}e-9",
-             f"  let reset_{tag} = {-UNREAD}",
-             "end",
-             f"meas tran start_{tag} when drains={LATCH_START_V} rise=1 td=$&low_{tag}",
+             f"meas tran trip_at_{tag} when v(xs.trip)=half rise=1 td={edge}n",
+             f"meas tran reset_{tag} find drains at=$&trip_at_{tag}",
+             f"meas tran start_{tag} when drains={LATCH_START_V} rise=1 td=$&trip_at_{tag}",
              f"meas tran ml_start_{tag} find v(xs.ml15) at=$&start_{tag}",
              f"meas tran rml_start_{tag} find v(xs.rml) at=$&start_{tag}",
-             f"let started_{tag} = (start_{tag} gt low_{tag}) * (reset_{tag} ne {-UNREAD})"
+             f"let started_{tag} = (trip_at_{tag} gt {edge}e-9) * (start_{tag} gt trip_at_{tag})"
+             f" * (reset_{tag} lt {LATCH_START_V})"
              f" * (ml_start_{tag} gt {UNREAD / 2}) * (rml_start_{tag} gt {UNREAD / 2})"]
     difference = f"(ml_start_{tag} - rml_start_{tag})*1e3" if hit else f"(rml_start_{tag} - ml_start_{tag})*1e3"
     lines.append(f"let line_start_{tag} = {difference}")

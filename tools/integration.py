@@ -110,6 +110,9 @@ def need(figures, name, case):
     return figures[name]
 
 
+SEARCH_LIMIT_NS = 3.0
+
+
 def tables(results, commit):
     """The datasheet section, in Markdown."""
     by = {case.name: case for case in RUNS}
@@ -133,6 +136,7 @@ def tables(results, commit):
               f"{by['cycles_tt'].described()} |",
               f"| static supply current, clock low | {need(cycles_ff, 'leakage_ua', 'cycles_ff'):.2f} uA | "
               f"ff, 1.98 V, 85 C | {by['cycles_ff'].described()} |", ""]
+    lines += [load_sentence(loads), ""]
     lines += ["Input capacitance is the charge drawn through the pin's source resistance over one edge, divided by "
               "the swing, the larger of the rising and the falling edge, with the input latches open "
               f"({by['pins'].described()}, tt). Each bus was measured on bit 0.", "",
@@ -141,9 +145,30 @@ def tables(results, commit):
         label = pin if pin in ("clk", "se", "we") else f"{pin[:-1]}[n]"
         lines.append(f"| `{label}` | {need(pins, f'cap_{pin}_ff', 'pins'):.1f} |")
     lines += ["", "The static current counts every periphery block and sense row of the slice once, and the "
-              "cells as 256 over the 31 simulated. It is read from 30 to 40 ns after the end of the last cycle, with the clock stopped low, once the floating bit lines have settled.", "",
+              "cells as 256 over the 31 simulated. The kit devices that stand for the other cells' compare and "
+              "access devices on the search, bit, word and match lines are there at their real count, so their "
+              "leakage is counted once at that count and not scaled again. It is read from 30 to 40 ns after the "
+              "end of the last cycle, with the clock stopped low, once the floating bit lines have settled.", "",
               "![pin timing](pin_timing.png)", "", END]
     return "\n".join(lines), earliest, loads[0][1]
+
+
+def load_sentence(loads, limit_ns=SEARCH_LIMIT_NS):
+    """The search time against its limit as the load on match grows, in words."""
+    over = [(load, value) for load, value in loads if value > limit_ns]
+    if not over:
+        return (f"The search time stays within the specification's {limit_ns:g} ns at ss into every load above, "
+                f"up to {loads[-1][0]} fF on each `match`.")
+    (load, value), below = over[0], [(l, v) for l, v in loads if v <= limit_ns]
+    if not below:
+        return (f"The search time at ss is over the specification's {limit_ns:g} ns into every load above, "
+                f"{loads[0][1]:.3f} ns into {loads[0][0]} fF.")
+    low_load, low_value = below[-1]
+    crossing = low_load + (limit_ns - low_value) / (value - low_value) * (load - low_load)
+    return (f"The search time at ss meets the specification's {limit_ns:g} ns into {low_load} fF on each `match`, "
+            f"and not into {load} fF ({value:.3f} ns). Straight between those two runs it reaches {limit_ns:g} ns "
+            f"near {crossing:.0f} fF, an estimate that no run checks, so a `match` output should drive no more "
+            f"than its capture register and a short wire.")
 
 
 def diagram(earliest, search_time):

@@ -40,52 +40,64 @@ In the macro `vdd` and `vddr` are the same supply; they are separate pins of the
 
 ## Results
 
-All figures below come from one run, R1: `.ci/run` on a fresh clone of commit dc7cf72 (empty HOME, 8 cores, nothing beside the clone), which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once; both ended SIGNOFF PASS and 364 tests passed. The run of 0cf1d95, the same circuits and decks without the march's slow-corner runs, gave the same figures for the slice, the core and the model. The slice's figures are read from that run's `build/signoff/tcam/spec/values.csv` and the benches' `post.log`, `run.log` and `command.log` files; the core's from `build/signoff/tcam_sense/spec/values.csv`. The run names are those of the datasheet's Runs table.
+All figures below come from one run, R1: `.ci/run` on a fresh clone of commit dcc4eb1 (empty HOME, 8 cores, nothing beside the clone), which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once. Every spec item of both configurations passed there, and `tcam_sense` ended SIGNOFF PASS. Three planted faults of `tcam` stopped their runs instead of failing their rows in R1; 183ad61 mended the two readings behind that, without moving any figure below, and the faults' own figures are from runs by hand on 183ad61 (What was not run, below). The slice's figures are read from that run's `build/signoff/tcam/spec/values.csv` and the benches' `post.log`, `run.log` and `command.log` files; the core's from `build/signoff/tcam_sense/spec/values.csv`. The run names are those of the datasheet's Runs table.
 
-Where they come from: the simulated slice holds the critical word (entry 15) and the critical column (bit 0) on transistors and the rest as kit-device loads. In every bench of that run, `tcam_sense` is the netlist that Magic extracted from the drawn core, with its wiring capacitance and no wire resistance (each run folder's `cells.spice` says "tcam_sense, extracted by Magic" above it). The other blocks are the schematic, with junction areas and estimated wire loads. The 15 sense amplifiers that stand for drawn ones carry the drawn latch's wiring (`outp`, `outn`, `dp`, `dn` and tail), and `rml` their input routes (2.22 fF each) and each other `ml` its own, all typed from the core's extraction. signoff's own table labels these rows "met on the schematic", as most of the slice is schematic. The core's systematic offset is the extracted core against its schematic (signoff labels it "layout"). The model's figures come from the real-number model in Icarus, with its parameters from block simulations with the core extracted; the self-test's from its RTL on the model and from its routed layout.
+Where they come from: the simulated slice holds the critical word (entry 15) and the critical column (bit 0) on transistors and the rest as kit-device loads. In every bench of that run, `tcam_sense` is the netlist that Magic extracted from the drawn core, with its wiring capacitance and no wire resistance (each run folder's `cells.spice` says "tcam_sense, extracted by Magic" above it). The other blocks are the schematic, with junction areas and estimated wire loads. The 15 sense amplifiers that stand for drawn ones carry the drawn latch's wiring (`outp`, `outn`, `dp`, `dn` and tail) and its two input routes with their couplings to `sae_n`, the tail, `dp`, `dn` and the other line, typed from the core's extraction; the precharge that stands for a drawn one carries the drawn drain pad. signoff's own table labels these rows "met on the schematic", as most of the slice is schematic. The core's systematic offset is the extracted core against its schematic, and its asymmetry offset the extracted core with its two input routes swapped (signoff labels both "layout"). The model's figures come from the real-number model in Icarus, with its parameters from block simulations with the core extracted; the self-test's from its RTL on the model and from its routed layout.
 
 | row | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
 | function_typical, function: wrong outputs writing and searching a pattern | 0 | 0 | 0 | 0 | 0 | 0 | `function` |
 | pattern: wrong outputs, 0/1/X words, full match and a miss in each position | 0 | 0 | 0 | 0 | 0 | 0 | `pattern` |
-| search_time: clock edge to `match`, slower of full match and one-bit miss | 3.0 ns | 1.687 | 2.642 | 1.232 | 2.136 | 2.153 | `search` |
-| search_time_typical (stretch, gates nothing) | 2.0 ns | 1.687 | | | | | `search` |
+| search_time: clock edge to `match`, slower of a full match of all 16 entries and a one-bit miss | 3.0 ns | 1.740 | 2.723 | 1.269 | 2.198 | 2.220 | `search` |
+| search_time_typical (stretch, gates nothing) | 2.0 ns | 1.740 | | | | | `search` |
 | no_false_miss: full-match and all don't-care entry after misses and writes | 0 | | | 0 | | | `leakage` |
-| energy: fJ per bit per search, 16 words with 15 missing | 40 | 39.42 | | | | | `energy` |
-| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest margin at `sae`: one-bit miss 367 mV, full match 1178 mV) | | | | `discriminate` |
-| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | 20 mV | 13.88 (100 samples, mean +84.0) | | | | | `offset` |
-| systematic_offset (the core's own row, `signoff/tcam_sense.toml`): extracted core less its schematic, no mismatch | ±5 mV | +4.90 | +3.89 | +4.93 | +4.85 | +2.99 | `offset_pair` |
-| model_agreement: the model against the slice, case by case, the larger error | 10 % | 0.98 (miss 1.638 against 1.625 ns; match 1.695 against 1.687 ns) | 0.85, printed, not bound | | | | `model` |
-| model_search_time (the project's own): the model's search time | 3.0 ns | 1.695 | 2.648 | 1.237 | 2.142 | 2.166 | `model` |
+| energy: fJ per bit per search, 16 words with 15 missing | 40 | 39.80 | | | | | `energy` |
+| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest line difference when the latch starts: one-bit miss 340 mV, read in 95 samples, full match 1213 mV) | | | | `discriminate` |
+| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | 20 mV | 15.43 (100 samples, mean +88.1) | | | | | `offset` |
+| systematic_offset (the core's own row, `signoff/tcam_sense.toml`): extracted core less its schematic, no mismatch | ±5 mV | +3.42 | +3.41 | +2.44 | +4.88 | -0.51 | `offset_pair` |
+| asymmetry_offset (the core's own row): half the difference of the extracted core's offsets with its input routes on their own lines and swapped | ±2 mV | -0.50 | -0.25 | -0.76 | -0.25 | -0.25 | `offset_pair` |
+| model_agreement: the model against the slice, case by case, the larger error | 10 % | 3.15 (miss 1.675 against 1.624 ns; match 1.734 against 1.740 ns) | 2.42, printed, not bound | | | | `model` |
+| model_search_time (the project's own): the model's search time | 3.0 ns | 1.734 | 2.717 | 1.264 | 2.194 | 2.215 | `model` |
 | model_function (the project's own): wrong or unknown outputs of the model's search testbench | 0 | 0 | 0 | 0 | 0 | 0 | `model` |
-| march: wrong reports of the self-test on the model, clean and in 36 runs with a planted defect or weak stack, and 6 runs at ss, 5 listed misses apart | 0 | 0 | | | | | `march` |
+| weak_stack_model (the project's own): the model's weak-stack boundary less the slice's, in shares of a one-bit miss's current | 0.05 | 0.015 (0.230 against 0.246) | 0.016 (0.254 against 0.270) | | | | `weak_stack` |
+| march: wrong reports of the self-test on the model, clean and with a planted defect or weak stack, 5 listed misses apart | 0 | 0 | | | | | `march` |
 | march_reset: unknown outputs of the self-test after reset | 0 | 0 in 1,698 samples in each mode | | | | | `march` |
 | flow_violations: routing and antenna violations of the self-test's flow | 0 | 0 | | | | | `flow` |
 | flow_slack_slow, flow_slack_fast: worst setup or hold slack, 5 % derate, worse of both modes | 0 ns at least | slow 0.077, fast 0.075 | | | | | `flow` |
 
-Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C. systematic_offset is met by 0.07 mV at ff, 0.10 at tt and 0.15 at sf.
+Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C. systematic_offset is met by 0.12 mV at sf, less than the bisection's 0.5 mV resolution.
+
+The sense margins, read when the critical latch starts (its `dp` plus `dn` 50 mV above `vss`), in R1:
+
+| figure (mV) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| line difference, full match of all 16 entries | 1156 | 1252 | 1125 | 1322 | 853 |
+| line difference, one-bit miss | 653 | 377 | 841 | 314 | 749 |
+| latch threshold, the other 15 entries missing (`offset_pair`) | 41.9 | 22.7 | 62.9 | 27.3 | 41.6 |
+| latch threshold, the other 15 entries matching | 16.5 | 10.0 | 30.1 | 12.1 | 12.4 |
+| decision margin, full match (less the larger threshold) | 1114 | 1229 | 1062 | 1295 | 812 |
+| decision margin, one-bit miss (plus the smaller threshold) | 670 | 387 | 871 | 327 | 761 |
 
 The search bench's other figures in R1 (extracted core):
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| margin at `sae`, full match (mV) | 1130 | 1227 | 1118 | 1287 | 846 |
-| margin at `sae`, one-bit miss (mV) | 678 | 399 | 854 | 342 | 759 |
-| one-bit miss, clock edge to `match` (ns) | 1.625 | 2.584 | 1.196 | 2.128 | 2.026 |
-| earliest change of `match` after the edge (ns) | 1.618 | 2.551 | 1.191 | 2.088 | 2.015 |
-| `clk` to search lines (ns) | 0.360 | 0.517 | 0.289 | 0.462 | 0.435 |
-| `clk` to replica trip (ns) | 1.138 | 1.755 | 0.848 | 1.372 | 1.423 |
-| `clk` to `sae` (ns) | 1.264 | 1.939 | 0.948 | 1.519 | 1.604 |
-| precharge restore, `ml15` and `rml` within 20 mV of vdd, from `pre_n` (ns) | 0.688 | 0.998 | 0.546 | 0.919 | 0.761 |
-| the same from the clock edge (ns) | 2.627 | 3.857 | 2.045 | 3.208 | 3.252 |
+| one-bit miss, clock edge to `match` (ns) | 1.630 | 2.611 | 1.193 | 2.150 | 2.019 |
+| earliest change of `match` after the edge (ns) | 1.622 | 2.577 | 1.187 | 2.113 | 2.001 |
+| `clk` to search lines (ns) | 0.361 | 0.517 | 0.291 | 0.464 | 0.435 |
+| `clk` to replica trip (ns) | 1.184 | 1.826 | 0.882 | 1.422 | 1.484 |
+| `clk` to `sae` (ns) | 1.313 | 2.012 | 0.982 | 1.573 | 1.667 |
+| `sae_n` half swing to the latch's start (ns) | 0.047 | 0.078 | 0.024 | 0.073 | 0.055 |
+| precharge restore, `ml15` and `rml` within 20 mV of vdd, from `pre_n` (ns) | 0.698 | 1.009 | 0.555 | 0.932 | 0.772 |
+| the same from the clock edge (ns) | 2.636 | 3.885 | 2.049 | 3.231 | 3.246 |
 
-The energy bench at tt splits one search of 10.09 pJ into 353 fJ for each missing row (116 fJ for the matching one), 2.39 pJ for the search lines and their drivers, 1.73 pJ for the control, 0.53 pJ for the replica, 25 fJ for the 256 cells and 0.09 fJ for the write drivers (`doc/energy_split.png`, R2).
+The energy bench at tt splits one search of 10.19 pJ into 359 fJ for each missing row (117 fJ for the matching one), 2.39 pJ for the search lines and their drivers, 1.73 pJ for the control, 0.54 pJ for the replica, 25 fJ for the 256 cells and 0.09 fJ for the write drivers (`doc/energy_split.png`, R2).
 
-The flow rows are figures of the flow's own slow and fast views, so signoff files them under tt. In R1 the flow had 1,236 cells with taps and 10,767 um² of cells in a core of 20,104 um², and took 162 s of wall time and 232 s of CPU on 2 cores. The model's stages at tt lie within 10 ps of the slice's (clock to trip 1.103 against 1.093 ns, to `sae` 1.229 against 1.219 ns in the model bench's own run of the slice).
+The flow rows are figures of the flow's own slow and fast views, so signoff files them under tt. The model's stages at tt lie within 6 ps of the slice's (clock to trip 1.134 against 1.139 ns, to `sae` 1.262 against 1.268 ns in the model bench's own run of the slice).
 
 ## The drawn core
 
-`layout/tcam_sense.py` (run by `make layout`) draws `tcam_sense` with `klayout.db` as rectangles on the kit's layers and writes `build/gds/tcam_sense.gds`, which is not committed, and `doc/tcam_sense_layout.png`. The core is 8.45 um by 29.51 um, 249.36 um² (signoff's figure; the area is not bound by a row).
+`layout/tcam_sense.py` (run by `make layout`) draws `tcam_sense` with `klayout.db` as rectangles on the kit's layers and writes `build/gds/tcam_sense.gds`, which is not committed, and `doc/tcam_sense_layout.png`. The core is 8.45 um by 29.83 um, 252.06 um² (signoff's figure; the area is not bound by a row).
 
 ![tcam_sense layout](doc/tcam_sense_layout.png)
 
@@ -93,11 +105,13 @@ Placement is a B*-tree (as in "Towards Expert-Level Analog Physical Design: Larg
 
 | route | length (um) | widths (um) | layers | vias |
 |---|---|---|---|---|
-| ml, rml (into the input gates) | 7.430 each | 0.14, 0.17, 0.3 | li, met2, met3 | mcon 3, via1 3, via2 3 |
-| dp, dn | 10.955 each | 0.14 | met1, met2 | mcon 4, via1 2 |
+| ml_in, rml_in (from the line's precharge drain into the input gates) | 7.750 each | 0.14, 0.15, 0.3 | poly, met2, met3 | mcon 2, via1 2, via2 2 |
+| dp, dn | 11.025 each | 0.14 | met1, met2 | mcon 4, via1 2 |
 | outp, outn (to their met3 pins at the core's edges) | 7.275 each | 0.14, 0.3 | met1, met2, met3 | mcon 3, via1 2, via2 1 |
 
-Each port is a label with a pin shape under it on the metal it lies on, every label on the 5 nm grid. `outp` and `outn` leave their drains on met3 and end in 0.3 um met3 pins at the left (`outn`) and right (`outp`) edges of the core, 0.15 um inside it, so a route on met3 reaches them from outside; the other ports are met1 or met3 pins inside the core (`ml`, `rml` and `sae_n` on met3 columns, reached from above). In R1 `signoff/tcam_sense.toml` ended SIGNOFF PASS: no violation in either DRC deck (KLayout and Magic; density and antenna rules are not run by it), 149 devices and 11 ports matched in LVS, 34.3 fF of wiring extracted, and the systematic offset within its 5 mV at every corner (above). The planted layout fault (`tests/faults/outp_route_detour.patch`, the `outp` bar running past both its ends with the script's own route check removed) reads +10.4 to +22.5 mV and fails that row, so it is caught. No end dummies are drawn: both DRC decks are clean without them. The offset bench (`bench/offset.sp`) measures the latch as the macro sees it: both lines are driven to a level through 200 ohm and kit transmission gates and released at 0.1 ns, and the `sae` driver's input falls at 0.3 ns; `ml` carries a stored word with every search line low, and all 16 latches sit on `rml` (15 of them `tcam_sa` with their precharge, a missing line, output-latch inputs and input routes), fired by the `sae` driver's last two stages. `rml` starts at each corner's level at `sae` in `search` (0.687 V at tt, 0.394 at ss, 0.889 at ff, 0.338 at sf, 0.788 at fs), and the flip in `ml` - `rml` as it stands when the `sae` driver's input falls is found by bisection in nine decisions, each read 1.2 ns later (2.4 ns below 1.7 V). The 16 latches kick `rml` up at `sae`, so the latch needs `ml` about 80 to 100 mV above the released `rml` to read a match (mean of the 100 samples at tt: +84.0 mV). `bench/offset_pair.py` runs the deck on the extracted core and on its schematic at each corner and prints the difference; the 15 other latches are `tcam_sa` with the drawn latch's wiring in both runs, so only the core's own view changes.
+The latch's two input routes end in pins of their own, `ml_in` and `rml_in`, met3 columns that stop over their lines' precharge drains without a via. The drains' met2 pads are the lines' pins, `ml` and `rml`, so a via2 at each joins a line to its route, as the macro's netlists do; the offset bench can then swap the two routes and nothing else. Because 16 latches sit on `rml`, every coupling of a latch's `sae_n`, tail or drains onto its `rml_in` route counts 16 times there, so `sae_n` runs on met4 over a `vss` met3 strip on the axis, and `vss` met1, met2 and met4 shields lie around the routes. Each route couples 0.066 fF to `sae_n` (0.361 fF before the shields), 0.187 fF to the other route, about 0.12 fF to its tail and 0.027 fF to its near drain, with about 2.6 fF in all. `outp` and `outn` leave their drains on met3 and end in 0.3 um met3 pins at the left (`outn`) and right (`outp`) edges of the core, 0.15 um inside it, so a route on met3 reaches them from outside; `sae_n` is a met4 pin on the axis, and the other ports are met1, met2 or met3 pins inside the core. In R1 `signoff/tcam_sense.toml` ended SIGNOFF PASS: no violation in either DRC deck (KLayout and Magic; density and antenna rules are not run by it), 149 devices and 13 ports matched in LVS, 39.5 fF of wiring extracted, and the systematic and asymmetry offsets within their limits at every corner (above). The planted layout fault (`tests/faults/outp_route_detour.patch`, the `outp` bar running past both its ends with the script's own route check removed) fails systematic_offset, and moves the asymmetry too (+13.96 and +9.03 mV at tt, +10.91 and +5.76 at sf, +10.53 and +9.78 at fs, on a copy of 4c2943c by hand; caught in R1). No end dummies are drawn: both DRC decks are clean without them.
+
+The offset bench (`bench/offset.sp`) measures the latch as the macro sees it: both lines are driven to a level through 200 ohm and kit transmission gates and released at 0.1 ns, and the `sae` driver's input falls at 0.3 ns; `ml` carries a stored word with every search line low, and all 16 latches sit on `rml` (15 of them `tcam_sa` with their precharge, line, input routes and output-latch inputs), fired by the `sae` driver's last two stages. The other 15 entries either all miss (each line held low by one compare stack pair) or all match (each line precharged until the release, then floating). `rml` starts at its level when the latch starts in each corner's full match in `search` (0.672 V at tt, 0.379 at ss, 0.892 at ff, 0.313 at sf, 0.788 at fs), and the flip in `ml` - `rml` is found by bisection in nine decisions, each read 1.2 ns later (2.4 ns below 1.7 V). It is printed as the `sae` driver's input falls (`offset_mv`, the figure of offset_sigma, systematic_offset and asymmetry_offset) and when the critical latch starts (`threshold_mv`, the latch's threshold that the decision margin spends). `bench/offset_pair.py` runs the deck at each corner on the extracted core and on its schematic (their difference is systematic_offset), on the extracted core with its routes swapped (asymmetry_offset is half the difference with the plain run) and on the extracted core with the other entries matching (the threshold's other extreme). The core's schematic carries the junctions of the drawn fingers, so only the wiring differs between its two views.
 
 ## Crossings and mismatch records
 
@@ -107,9 +121,9 @@ The kit's R and C corners act on nothing in the macro. It uses no kit resistor o
 
 ## Model and self-test
 
-`model/tcam16x16.sv` has the macro's pins. Each match line and the replica are `real` voltages: precharged to `vdd`, a match line falls at n `I_MISS` / `C_ML` for its n missing bits and the replica at (`I_MISS` / 2) / `C_RML`. `sae_n` falls `T_SAE` after the replica reaches `V_TRIP`, and the latches start `T_START` later. Each then decides against the sense latch's threshold, as the transistor latch does: it reads a match only where its line is that far above `rml`. The threshold is `V_THRESHOLD_MISSING` where the other 15 entries miss and `V_THRESHOLD_MATCHING` where they all match, linear in their number between the two. `match` follows the output latch's delay after `sae_n`. The `model` bench (`bench/model.py`) simulates two block decks at the corner being judged through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the lines deck (one entry's match line on 16 search-line drivers) and the control deck (`tcam_ctrl` with its drivers, and the extracted core with its replica on the real replica search line, the 15 other entries' sense inputs and routes on `rml`, the sense amplifiers and the output latches). The latch's threshold comes from the bench's own offset deck: it runs `bench/offset.sp` without mismatch on the extracted core, once with the other entries missing and once with them matching, released from `rml` as the critical latch starts in the control deck's full match (61.2 and 36.7 mV at tt, `signoff sim signoff/tcam.toml model --corner tt` at 54be3a7). Its `characterise` returns all the model's parameters at a corner, and `model_boundary` bisects the share of a one-bit miss's current at which the model reads a weak compare stack as a match (0.254 at tt and 0.285 at ss for entry 15, bit 0, on the parameters of that run and of `make model-params` at 0e97fd9). It writes the parameters, runs the model in Icarus and prints its search time. At tt and ss it also runs the search bench's own deck on the slice and sets the model against it case by case, full match against full match and one-bit miss against one-bit miss, with the stage times of both; the larger error is the figure (model_agreement at tt, `search_error_ss_pct` at ss). Unknown inputs, a write with a search, the illegal cell state and broken setup or hold give X where they reach `match` (`tests/sv/tcam16x16_unknown_tb.sv`). For a zero-delay chip simulation, where the inputs change at the clock edge itself, `TIMING_CHECKS = 0` or the plusarg `+tcam_no_timing_check` turns the setup and hold check off; the model takes its inputs at the edge before any nonblocking update of that edge. Under the define `TCAM_SPECIFY_CHECKS` a `specify` block with `$setuphold` is compiled for simulators that run timing checks (Icarus parses it and never runs it, so the procedural check stays).
+`model/tcam16x16.sv` has the macro's pins. Each match line and the replica are `real` voltages: precharged to `vdd`, a match line falls at n `I_MISS` / `C_ML` for its n missing bits and the replica at (`I_MISS` / 2) / `C_RML`. `sae_n` falls `T_SAE` after the replica reaches `V_TRIP`, and the latches start `T_START` later. Each then decides against the sense latch's threshold, as the transistor latch does: it reads a match only where its line is that far above `rml`. The threshold is `V_THRESHOLD_MISSING` where the other 15 entries miss and `V_THRESHOLD_MATCHING` where they all match, linear in their number between the two. `match` follows the output latch's delay after `sae_n`. The `model` bench (`bench/model.py`) simulates two block decks at the corner being judged through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the lines deck (one entry's match line on 16 search-line drivers) and the control deck (`tcam_ctrl` with its drivers, and the extracted core with its replica on the real replica search line, the 15 other entries' sense inputs and routes on `rml`, the sense amplifiers and the output latches). The latch's threshold comes from the bench's own offset deck: it runs `bench/offset.sp` without mismatch on the extracted core, once with the other entries missing and once with them matching, released from `rml` as the critical latch starts in the control deck's full match (41.9 and 16.1 mV at tt in R1). Its `characterise` returns all the model's parameters at a corner, and `model_boundary` bisects the share of a one-bit miss's current at which the model reads a weak compare stack as a match (0.230 at tt and 0.254 at ss for entry 15, bit 0, in R1's `weak_stack` runs, against the slice's 0.246 and 0.270). It writes the parameters, runs the model in Icarus and prints its search time. At tt and ss it also runs the search bench's own deck on the slice and sets the model against it case by case, full match against full match and one-bit miss against one-bit miss, with the stage times of both; the larger error is the figure (model_agreement at tt, `search_error_ss_pct` at ss). Unknown inputs, a write with a search, the illegal cell state and broken setup or hold give X where they reach `match` (`tests/sv/tcam16x16_unknown_tb.sv`). For a zero-delay chip simulation, where the inputs change at the clock edge itself, `TIMING_CHECKS = 0` or the plusarg `+tcam_no_timing_check` turns the setup and hold check off; the model takes its inputs at the edge before any nonblocking update of that edge. Under the define `TCAM_SPECIFY_CHECKS` a `specify` block with `$setuphold` is compiled for simulators that run timing checks (Icarus parses it and never runs it, so the procedural check stays).
 
-`rtl/tcam_march.sv` writes and searches all 0 and all 1, flips each bit in turn after each of them (every flipped search after a matching one, so that each compare stack of the 512 gets a one-bit miss and every decision is a change of `match`), both checkerboards, each entry's address word and a walking X over 0 and over 1. It checks the whole match vector a cycle after each search result arrives and reports `done`, `pass`, the lowest failing entry (an output that differs or is unknown, `!== 1'b0`), `fail_multiple`, and the element and bit of the failure. With `at_speed` high it captures `match` on the falling edge of its clock, so a tester's high phase bounds the search time. Its bench (`bench/march.py`) runs it in Icarus on the clean model and on models with one planted defect: a stuck match, a stuck miss, a dead word line (a stale all-0 word), a cell that cannot store X, a compare stack at a quarter of a one-bit miss's current (stored 1 and stored 0), a search-line column stuck at 1 and at 0, an X on `match` after the first search, a late `match` (3.311 ns, which must pass in normal mode and fail at speed with a 3.0 ns high phase) and a stack at half current, which decides right and must pass. The clean march and the five quarter-current stacks run again on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, from `make model-params`), where each stack must be reported. It prints how many of the 512 stacks got a one-bit miss, and a reset test counts every unknown output. `flow/run.sh` takes the self-test through the stock ORFS flow on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views and a 5 % derate at 5 ns, and times the routed block with OpenSTA one view and one mode at a time: normal mode with the falling capture a false path, and at-speed mode with a 3.5 ns high phase, each with case analysis on `at_speed`. The flow's own `make lvs` is not run, and its GDS is not checked for DRC.
+`rtl/tcam_march.sv` writes and searches all 0 and all 1, flips each bit in turn after each of them (every flipped search after a matching one, so that each compare stack of the 512 gets a one-bit miss and every decision is a change of `match`), both checkerboards, each entry's address word and a walking X over 0 and over 1. It checks the whole match vector a cycle after each search result arrives and reports `done`, `pass`, the lowest failing entry (an output that differs or is unknown, `!== 1'b0`), `fail_multiple`, and the element and bit of the failure. With `at_speed` high it captures `match` on the falling edge of its clock, so a tester's high phase bounds the search time. Its bench (`bench/march.py`) runs it in Icarus on the clean model and on models with one planted defect: a stuck match, a stuck miss, a dead word line (a stale all-0 word), a cell that cannot store X, a compare stack at a quarter of a one-bit miss's current (stored 1 and stored 0), a search-line column stuck at 1 and at 0, an X on `match` after the first search, a late `match` (3.311 ns, which must pass in normal mode and fail at speed with a 3.0 ns high phase) and a stack at half current, which decides right and must pass. With the model's tt parameters the five quarter-current stacks are read as the misses they are (the model's boundary is 0.230 of the current there, the slice's 0.246), so they are listed misses (`listed_misses`, in `signoff/pending`); the clean march and those five run again on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, from `make model-params`), where each stack must be reported. It prints how many of the 512 stacks got a one-bit miss, and a reset test counts every unknown output. `flow/run.sh` takes the self-test through the stock ORFS flow on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views and a 5 % derate at 5 ns, and times the routed block with OpenSTA one view and one mode at a time: normal mode with the falling capture a false path, and at-speed mode with a 3.5 ns high phase, each with case analysis on `at_speed`. The flow's own `make lvs` is not run, and its GDS is not checked for DRC.
 
 ## Tools
 
@@ -144,37 +158,37 @@ One simulation of the slice holds about 2.4 GB (the search-only slice about 1.8 
 
 CI aims at 30 minutes of wall time on 8 cores and 180 CPU minutes, so that a machine with 2 cores still lands work inside CI's 120 minutes.
 
-R1 (`.ci/run` on a fresh clone of dc7cf72 with an empty HOME) took 1,356 s (22 minutes 36 s) of wall time on 8 cores and 111.9 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it). Both configurations ran at once: `signoff/tcam.toml` on 7 jobs (the job count that `tools/memory.py` takes from `bench/peak_memory.csv`) ended SIGNOFF PASS, 16 of 16 spec items and 5 of 5 planted faults caught, and `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF PASS with its layout fault caught; then 364 tests passed. The lock check is N/A in such a clone, as it compares with `../shared/lock` only where that exists. Three earlier runs of this work, of f9b704c, c2312ad (both before the 15 latches carried the drawn one's wiring) and 0cf1d95, took 23 minutes 17 s with 122.2 CPU minutes, 22 minutes 54 s with 116.0 and 23 minutes 32 s with 117.7. Both aims are met, so ci_time is no longer in `signoff/pending`. On 2 cores the same 112 CPU minutes would take about an hour at best (an estimate, not run).
+R1 (`.ci/run` on a fresh clone of dcc4eb1 with an empty HOME) took 1,657 s (27 minutes 37 s) of wall time on 8 cores and 127.2 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it). Both configurations ran at once: `signoff/tcam.toml` on 7 jobs (the job count that `tools/memory.py` takes from `bench/peak_memory.csv`) passed all 17 of its spec items, and `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF PASS with its layout fault caught. Three of the five faults of `tcam` ran their benches to the end but printed no figure at one or two corners, so signoff counted them as not caught and the run ended SIGNOFF FAIL before its tests; 183ad61 mended both readings (What was not run, below). The weak-stack bisection starts with the flow, at the head of the bench list, and runs one ngspice at a time at tt and at ss (12.2 CPU minutes of analysis, about 8 minutes of wall time each). Both aims are met. On 2 cores the same 127 CPU minutes would take a little over an hour at best (an estimate, not run).
 
-The job count is set so that the runs at once stay within 20 GB of the 24 GB machine: the largest slice bench holds 2,379 MB at its peak and the core's 640 MB (`make memory`, one nominal run of each bench at tt on one job, at 6f89c7d), so (20,000 - 2 x 640) / 2,379 gives 7 jobs beside the core's 2.
+The job count is set so that the runs at once stay within 20 GB of the 24 GB machine: the largest slice bench holds 2,379 MB at its peak and the core's 640 MB (`make memory`, one nominal run of each bench at tt on one job, at a0ca6cc; `weak_stack` and `model` 2,168 MB, the flow 678 MB, the march 101 MB), so (20,000 - 2 x 640) / 2,379 gives 7 jobs beside the core's 2. The peak resident set of the whole R1 was 2.44 GB for one process.
 
-CPU time per bench in R1, the sum of ngspice's own analysis time ("Total analysis time", printed at the end of every deck) over the run's logs. It leaves out each run's start-up and model load, Icarus, the flow, and signoff's Magic, netgen and KLayout steps. The flow took 162 s of wall time and 232 s of CPU (its own figure), and the march bench about 60 s.
+CPU time per bench in R1, the sum of ngspice's own analysis time ("Total analysis time", printed at the end of every deck) over the run's logs. It leaves out each run's start-up and model load, Icarus, the flow, and signoff's Magic, netgen and KLayout steps.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| `pattern` | 5 corners | 18.3 |
-| `discriminate` | 100 samples at ss | 17.3 |
-| `offset` | 100 samples at tt | 10.9 |
-| `model` under the minimum search-line driver fault | 5 corners, slice at tt and ss | 7.6 |
-| `model` (block decks, and the slice's search at tt and ss) | 5 corners | 6.9 |
-| `function` | 5 corners | 6.8 |
-| `model` under the minimum sae pull-down fault | 5 corners | 6.2 |
-| `search` | 5 corners | 5.1 |
-| `search` under the minimum search-line driver fault | 5 corners | 4.8 |
-| `offset_pair` on the core alone (`tcam_sense.toml`), and under the layout fault | 5 corners, two decks each | 3.2 |
-| `leakage`, and under the swapped write bit lines fault | ff | 2.3 |
+| `discriminate` | 100 samples at ss | 20.5 |
+| `pattern` | 5 corners | 19.1 |
+| `weak_stack` | tt and ss, 10 to 12 slice runs each with the model's block decks | 12.2 |
+| `offset` | 100 samples at tt | 10.1 |
+| `model` (block decks, offset decks, and the slice's search at tt and ss) | 5 corners | 8.6 |
+| `function` | 5 corners | 7.3 |
+| `model` under the minimum search-line driver fault | 5 corners, slice at tt and ss | 7.2 |
+| `model` under the minimum sae pull-down fault | 5 corners | 5.9 |
+| `search` | 5 corners | 4.7 |
+| `search` under the minimum search-line driver fault | 5 corners | 4.0 |
+| `offset_pair` on the core alone (`tcam_sense.toml`), and under the layout fault | 5 corners, four decks each | 5.5 |
+| `leakage`, and under the swapped write bit lines fault | ff | 2.2 |
 | `energy` | tt | 1.1 |
-| total | | 90.6 |
-
-What brought CI from the 47 minutes and 282 CPU minutes that a review machine measured for e1c3eb7 down to this: `pattern` writes two words with each position a care bit in one and X in the other (34 cycles instead of 68); `function` writes five column entries instead of 15; `discriminate` steps at most 50 ps as the other counting benches do; `search` and `discriminate` run on the slice without its write path; and the job count comes from the recorded peak memory (design notes, Benches). No sample, corner, check or fault was dropped.
+| total | | 108.5 |
 
 ## What was not run or is not done
 
-- The core's systematic offset is within its 5 mV by 0.07 mV at ff, 0.10 at tt and 0.15 at sf. It holds because the 15 latches beside the core carry the drawn latch's wiring; with them bare it read +3.5 to +8.4 mV (design notes, Drawn core). The whole sense column drawn is not simulated.
-- The model's weak-stack boundary is not compared with the transistors' here. The march catches a compare stack at a quarter of a one-bit miss's current on the model with its tt parameters of 54be3a7, where a line reads as a miss from 0.256 of the current (0.284 with the ss parameters), so the five quarter-current runs are no longer listed misses. With the fs parameters the boundary is 0.245 to 0.255, on the edge of a quarter-current stack, and the march bench does not run the fs parameters.
-- Only `tcam_sense` is drawn. The other blocks, the array and its lines are schematic with estimated wire loads, and the 15 other sense amplifiers' wiring and input routes are typed capacitors to `vss`; no resistance is extracted anywhere.
-- The crossings and mismatch records are on the schematic core before the routes and the typed latch wiring were added, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings. The model and the self-test were not run at the crossings. The replica-wiring crossing (`rml_wire` x0.7 and x1.3 at ss: 2.483 and 2.800 ns) was run by hand on the extracted core at ac6bee1, not through `make crossings`.
-- Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (1.239 ns at ss against 0.60 ns), the 34 fJ/bit energy budget (39.42), the 1.0 ns precharge at ss with the replica's wiring x1.3 (1.030 ns), and the 300 mV aim for the one-bit-miss margin in the crossings and mismatch records made before the routes were added. At the five corners in R1 the smallest one-bit-miss margin is 342 mV at sf, and in 100 samples at ss 367 mV.
-- Planted faults in R1: the minimum search-line driver fails search_time at ss (3.620 ns against 3.0 ns) and, in the model, model_search_time at ss (3.668 ns); the swapped write bit lines fail no_false_miss at ff (2 false misses); the minimum sae pull-down fails model_function (4 wrong or unknown outputs at ss, and at one more corner); the march element that skips entry 15 fails march (12 wrong reports); the layout fault fails the core's systematic_offset (+10.4 to +22.5 mV).
-- The model's lines fall at a constant current. Under the minimum sae pull-down it leaves the latch undecided where the transistor slice still decides. The model's threshold is the latch's without mismatch, not a mismatch draw, and between all other entries missing and all matching it is taken as linear, which no run checks.
-- The self-test's flow is judged by its own timing and route checks; its GDS is not checked for DRC, and the flow's own `make lvs` is not run. Only a 50 % clock duty cycle has been simulated. The 0.3 ns setup time is checked by `make timing`, not in CI, and was not rerun with the routes on `rml`.
+- R1 ended SIGNOFF FAIL for `signoff/tcam.toml`, on its planted faults alone: the minimum search-line driver's search at ss printed no line difference at the latch's start, because its slow cycle left the latch set past the next edge, where the deck looked for the drains at `vss`; and the minimum `sae` pull-down's model bench refused a latch start 80 ps before `sae_n`'s half swing at ff. 183ad61 looks for the start after the drains' reset in the cycle and lets the model start the latch before `sae_n`'s half swing (never before the trip). The three runs behind those faults were then made by hand on 183ad61 (search at ss 3.704 ns, model search time at ss 3.736 ns, 3 wrong or unknown model outputs at ss and at sf), each outside its row's limit; the other two faults and the layout fault were caught in R1. In R1, 5 of the 100 `discriminate` samples printed no line difference at the latch's start for the same reason (told_apart counts decisions and was met in all 100).
+- The core's systematic offset is within its 5 mV by 0.12 mV at sf, less than the bisection's 0.5 mV resolution; on the shielded layout before the routes were whole, a twelve-step bisection read +5.22 mV at sf where the nine-step bench read +4.84 mV (design notes, Drawn core). The whole sense column drawn is not simulated.
+- The quarter-current compare stacks are listed misses of the march at tt: with the input routes whole and shielded, the model's tt boundary is 0.230 of a one-bit miss's current and the slice's 0.246, so a quarter-current stack reads as the miss it is at tt; the march bench reports each of them on the model with its ss parameters. With the fs parameters the model's boundary is not run, and the march bench does not run the fs parameters.
+- The latch's threshold between all other entries missing and all matching is taken as linear in the model, which no run checks, and the model's threshold is the latch's without mismatch.
+- Only `tcam_sense` is drawn. The other blocks, the array and its lines are schematic with estimated wire loads; the 15 other sense amplifiers' wiring and input routes, and their precharges' drain pads, are capacitors typed from the core's extraction; no resistance is extracted anywhere.
+- The crossings and mismatch records are on the schematic core before the routes and the typed latch wiring were added, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings. The model and the self-test were not run at the crossings. The replica-wiring crossing (`rml_wire` x0.7 and x1.3 at ss: 2.483 and 2.800 ns) was run by hand on the extracted core at ac6bee1, before the input routes carried their couplings and shields, and not since; `rml_wire` now scales the replica's own trunk alone.
+- Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (1.309 ns at ss against 0.50 ns), the 34 fJ/bit energy budget (39.80), and the 1.0 ns precharge at ss (1.009 ns). The decision margins of 300 mV are met at the five corners (smallest 327 mV, the one-bit miss at sf) and in the 95 samples of R1 whose reading was printed (smallest 340 mV of line difference, 350 mV of decision margin at ss).
+- The model's lines fall at a constant current. Under the minimum sae pull-down it leaves the latch undecided where the transistor slice still decides.
+- The self-test's flow is judged by its own timing and route checks; its GDS is not checked for DRC, and the flow's own `make lvs` is not run. Only a 50 % clock duty cycle has been simulated. The 0.3 ns setup time is checked by `make timing` (R3, at a0ca6cc), not in CI.

@@ -110,25 +110,24 @@ In the setup rerun of R3 every input starts to change 0.3 ns before the edge, an
 
 ![Search at ss](search_ss.png)
 
-The waveform is the `search` bench at ss from R2: a one-bit miss at entry 15's bit 0, a full match and a one-bit miss again. `ml15` falls fast on a miss and stays high on a match, while `rml` falls at about a quarter of a one-bit miss's rate and times `sae_n`. The figures below are from R1, on the slice with the extracted core, the 15 undrawn sense amplifiers' input routes on `rml` and their latches' wiring typed from the core.
+The waveform is the `search` bench at ss from R2: a one-bit miss at entry 15's bit 0, a full match of all 16 entries and a one-bit miss again. `ml15` falls fast on a miss and stays high on a match, while `rml` falls at about a quarter of a one-bit miss's rate and times `sae_n`. The figures below are from R1, on the slice with the extracted core, the 15 undrawn sense amplifiers carrying the drawn latch's wiring and input routes with their couplings, typed from the core. Every full match of the search bench is one of all 16 entries, right after a miss, the slowest full match.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| search time, slower of a full match and a one-bit miss (ns) | 1.687 | 2.642 | 1.232 | 2.136 | 2.153 |
-| one-bit miss, `clk` to `match` (ns) | 1.625 | 2.584 | 1.196 | 2.128 | 2.026 |
-| earliest change of `match` after the edge (ns) | 1.618 | 2.551 | 1.191 | 2.088 | 2.015 |
-| `clk` to search lines (ns) | 0.360 | 0.517 | 0.289 | 0.462 | 0.435 |
-| `clk` to replica trip (ns) | 1.138 | 1.755 | 0.848 | 1.372 | 1.423 |
-| `clk` to `sae` (ns) | 1.264 | 1.939 | 0.948 | 1.519 | 1.604 |
-| margin at `sae`, full match (mV) | 1130 | 1227 | 1118 | 1287 | 846 |
-| margin at `sae`, one-bit miss (mV) | 678 | 399 | 854 | 342 | 759 |
-| precharge restore, `ml15` and `rml` within 20 mV of `vdd`, from `pre_n` (ns) | 0.688 | 0.998 | 0.546 | 0.919 | 0.761 |
-| the same from the clock edge (ns) | 2.627 | 3.857 | 2.045 | 3.208 | 3.252 |
-| model's search time (ns) | 1.695 | 2.648 | 1.237 | 2.142 | 2.166 |
+| search time, slower of a full match and a one-bit miss (ns) | 1.740 | 2.723 | 1.269 | 2.198 | 2.220 |
+| one-bit miss, `clk` to `match` (ns) | 1.630 | 2.611 | 1.193 | 2.150 | 2.019 |
+| earliest change of `match` after the edge (ns) | 1.622 | 2.577 | 1.187 | 2.113 | 2.001 |
+| `clk` to search lines (ns) | 0.361 | 0.517 | 0.291 | 0.464 | 0.435 |
+| `clk` to replica trip (ns) | 1.184 | 1.826 | 0.882 | 1.422 | 1.484 |
+| `clk` to `sae` (ns) | 1.313 | 2.012 | 0.982 | 1.573 | 1.667 |
+| `sae_n` half swing to the latch's start (ns) | 0.047 | 0.078 | 0.024 | 0.073 | 0.055 |
+| precharge restore, `ml15` and `rml` within 20 mV of `vdd`, from `pre_n` (ns) | 0.698 | 1.009 | 0.555 | 0.932 | 0.772 |
+| the same from the clock edge (ns) | 2.636 | 3.885 | 2.049 | 3.231 | 3.246 |
+| model's search time (ns) | 1.734 | 2.717 | 1.264 | 2.194 | 2.215 |
 
-The model's search time comes from R1 and is held to 3 ns at every corner by a row of the project's own (model_search_time). Case by case against the slice's own search in the model bench, its larger error is 0.98 % at tt and 0.85 % at ss.
+The line differences and margins are in the sense-margin section below. The model's search time comes from R1 and is held to 3 ns at every corner by a row of the project's own (model_search_time). Case by case against the slice's own search in the model bench, its larger error is 3.15 % at tt and 2.42 % at ss, in the one-bit miss (model 1.675 ns against the slice's 1.624 ns at tt); the full match is within 0.35 %.
 
-The replica's wiring, crossed alone at ss on the extracted core (`signoff sim signoff/tcam.toml search --corner ss --at rml_wire=0.7`, and `1.3`, by hand at ac6bee1, not part of R1, with the same circuits), gave a search time of 2.483 ns at x0.7 and 2.800 ns at x1.3, with the precharge at 0.997 and 1.030 ns.
+The replica's wiring, crossed alone at ss on the extracted core (`signoff sim signoff/tcam.toml search --corner ss --at rml_wire=0.7`, and `1.3`, by hand at ac6bee1, before the input routes carried their couplings and shields), gave a search time of 2.483 ns at x0.7 and 2.800 ns at x1.3, with the precharge at 0.997 and 1.030 ns. It was not rerun on the current circuits, and `rml_wire` now scales only the replica's own trunk estimate, since the 15 routes are part of `tcam_sa`.
 
 ### Write
 
@@ -136,8 +135,8 @@ The write figures are from R3, the `leakage` bench at each corner, which writes 
 
 | figure (R3) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `clk` to word line `wl15` rising (ns) | 0.643 | 0.987 | 0.499 | 0.867 | 0.776 |
-| word-line pulse width at half supply (ns) | 1.016 | 1.384 | 0.815 | 1.314 | 1.275 |
+| `clk` to word line `wl15` rising (ns) | 0.643 | 0.986 | 0.499 | 0.867 | 0.776 |
+| word-line pulse width at half supply (ns) | 1.016 | 1.385 | 0.815 | 1.314 | 1.275 |
 | `wl15` rising to the cell's `qb` falling (ns) | 0.085 | 0.140 | 0.068 | 0.080 | 0.146 |
 
 The cell flips within 0.15 ns of its word line rising, less than an eighth of the pulse at every corner. The word line is low again 2.37 ns after the edge at ss, the slowest corner.
@@ -165,35 +164,37 @@ The margin is the limit less the figure, or the figure less the limit for a lowe
 
 | row | corner | limit | figure | margin | from | run |
 |---|---|---|---|---|---|---|
-| search_time: `clk` to `match`, slower of a full match and a one-bit miss | tt | 3.0 ns | 1.687 ns | 1.313 ns | slice, extracted core | R1 |
-| | ss | 3.0 ns | 2.642 ns | 0.358 ns | slice, extracted core | R1, R2 |
-| | ff | 3.0 ns | 1.232 ns | 1.768 ns | slice, extracted core | R1 |
-| | sf | 3.0 ns | 2.136 ns | 0.864 ns | slice, extracted core | R1 |
-| | fs | 3.0 ns | 2.153 ns | 0.847 ns | slice, extracted core | R1 |
-| search_time_typical (stretch, gates nothing) | tt | 2.0 ns | 1.687 ns | 0.313 ns | slice, extracted core | R1 |
+| search_time: `clk` to `match`, slower of a full match and a one-bit miss | tt | 3.0 ns | 1.740 ns | 1.260 ns | slice, extracted core | R1 |
+| | ss | 3.0 ns | 2.723 ns | 0.277 ns | slice, extracted core | R1, R2 |
+| | ff | 3.0 ns | 1.269 ns | 1.731 ns | slice, extracted core | R1 |
+| | sf | 3.0 ns | 2.198 ns | 0.802 ns | slice, extracted core | R1 |
+| | fs | 3.0 ns | 2.220 ns | 0.780 ns | slice, extracted core | R1 |
+| search_time_typical (stretch, gates nothing) | tt | 2.0 ns | 1.740 ns | 0.260 ns | slice, extracted core | R1 |
 | function_typical: wrong outputs writing and searching a pattern | tt | 0 | 0 | met | slice, extracted core | R1 |
 | function | tt, ss, ff, sf, fs | 0 | 0 at each | met | slice, extracted core | R1 |
 | pattern: wrong outputs, 0/1/X words, full match and a miss in each position | tt, ss, ff, sf, fs | 0 | 0 at each | met | slice, extracted core | R1 |
 | no_false_miss: full-match and all-X entry after misses and writes | ff | 0 | 0 | met | slice, extracted core | R1 |
-| energy: one search, 16 entries with 15 missing | tt | 40 fJ/bit | 39.42 fJ/bit | 0.58 fJ/bit | slice, extracted core | R1, R2 |
-| told_apart: wrong decisions between a full match and a one-bit miss | ss, 100 mismatch samples | 0 | 0 (smallest margin at `sae`: one-bit miss 367 mV, full match 1178 mV) | met | slice, extracted core | R1 |
-| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | tt, 100 mismatch samples | 20 mV | 13.88 mV (mean +84.0 mV) | 6.12 mV | slice's sense column, extracted core | R1, R2 |
-| systematic_offset: extracted core less its schematic, no mismatch | tt | ±5 mV | +4.90 mV | 0.10 mV | core, extracted and schematic | R1 |
-| | ss | ±5 mV | +3.89 mV | 1.11 mV | core, extracted and schematic | R1 |
-| | ff | ±5 mV | +4.93 mV | 0.07 mV | core, extracted and schematic | R1 |
-| | sf | ±5 mV | +4.85 mV | 0.15 mV | core, extracted and schematic | R1 |
-| | fs | ±5 mV | +2.99 mV | 2.01 mV | core, extracted and schematic | R1 |
-| model_agreement: the model against the slice, case by case, the larger error | tt | 10 % | 0.98 % (one-bit miss: model 1.638 ns, slice 1.625 ns; full match 1.695 against 1.687 ns) | 9.02 % | model, and slice with extracted core | R1 |
-| the same at ss (printed, not bound) | ss | | 0.85 % (one-bit miss: model 2.602 ns, slice 2.584 ns) | | model, and slice with extracted core | R1 |
-| model_search_time (the project's own): the model's search time | tt, ss, ff, sf, fs | 3.0 ns | 1.695, 2.648, 1.237, 2.142, 2.166 ns | 0.352 ns at ss | model | R1 |
+| energy: one search, 16 entries with 15 missing | tt | 40 fJ/bit | 39.80 fJ/bit | 0.20 fJ/bit | slice, extracted core | R1, R2 |
+| told_apart: wrong decisions between a full match and a one-bit miss | ss, 100 mismatch samples | 0 | 0 (smallest line difference when the latch starts: one-bit miss 340 mV in 95 samples, full match 1213 mV; at `sae`'s half swing 370 and 1204 mV) | met | slice, extracted core | R1 |
+| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | tt, 100 mismatch samples | 20 mV | 15.43 mV | 4.57 mV | slice's sense column, extracted core | R1, R2 |
+| systematic_offset: extracted core less its schematic, no mismatch | tt | ±5 mV | +3.42 mV | 1.58 mV | core, extracted and schematic | R1 |
+| | ss | ±5 mV | +3.41 mV | 1.59 mV | core, extracted and schematic | R1 |
+| | ff | ±5 mV | +2.44 mV | 2.56 mV | core, extracted and schematic | R1 |
+| | sf | ±5 mV | +4.88 mV | 0.12 mV | core, extracted and schematic | R1 |
+| | fs | ±5 mV | -0.51 mV | 4.49 mV | core, extracted and schematic | R1 |
+| asymmetry_offset: half the difference of the extracted core's offsets with the input routes on their own lines and swapped, no mismatch | tt, ss, ff, sf, fs | ±2 mV | -0.50, -0.25, -0.76, -0.25, -0.25 mV | 1.24 mV at ff | core, extracted | R1 |
+| model_agreement: the model against the slice, case by case, the larger error | tt | 10 % | 3.15 % (one-bit miss: model 1.675 ns, slice 1.624 ns; full match 1.734 against 1.740 ns) | 6.85 % | model, and slice with extracted core | R1 |
+| the same at ss (printed, not bound) | ss | | 2.42 % (one-bit miss: model 2.670 ns, slice 2.607 ns) | | model, and slice with extracted core | R1 |
+| model_search_time (the project's own): the model's search time | tt, ss, ff, sf, fs | 3.0 ns | 1.734, 2.717, 1.264, 2.194, 2.215 ns | 0.283 ns at ss | model | R1 |
 | model_function (the project's own): wrong or unknown outputs of the model's search testbench | tt, ss, ff, sf, fs | 0 | 0 at each | met | model | R1 |
+| weak_stack_model (the project's own): the model's weak-stack boundary less the slice's | tt, ss | 0.05 | 0.015, 0.016 (model 0.230 and 0.254, slice 0.246 and 0.270 of a one-bit miss's current) | 0.034 at ss | model, and slice with extracted core | R1 |
 | march: wrong reports of the self-test, clean and with its planted defects, listed misses apart | once | 0 | 0, with 5 listed misses (below) | met | self-test on the model | R1 |
 | march_reset: unknown outputs of the self-test after reset | once | 0 | 0 in 1,698 samples in each mode | met | self-test in Icarus | R1 |
 | flow_violations: routing DRC and antenna violations of the self-test's stock flow | once | 0 | 0 | met | self-test, routed | R1 |
 | flow_slack_slow: worst setup or hold slack at the slow corner, 5 % derate, worse of both modes | once | 0 ns at least | 0.077 ns (hold of `match` into its capture register) | 0.077 ns | self-test, routed, extracted parasitics | R1 |
 | flow_slack_fast: worst setup or hold slack at the fast corner, 5 % derate, worse of both modes | once | 0 ns at least | 0.075 ns | 0.075 ns | self-test, routed, extracted parasitics | R1 |
 
-no_false_miss is bound at ff only, and R3 also gave no false miss at tt, ss, sf and fs (before the routes were put on `rml`). systematic_offset is a row of the project's own on the core (`signoff/tcam_sense.toml`), run at every corner. The offset bench releases both lines before `sae`, with `ml` loaded by a stored word and all 16 latches on `rml`, from the level that `search` shows at `sae` for each corner (0.687, 0.394, 0.889, 0.338 and 0.788 V at tt, ss, ff, sf and fs, from the run of 1e15256). The 15 latches beside the core are `tcam_sa` with the drawn latch's wiring typed in, in both runs of the row, so that only the core's own view changes between them; with them bare the row read +3.5 to +8.4 mV (design notes, Drawn core).
+no_false_miss is bound at ff only, and R3 also gave no false miss at tt, ss, sf and fs. systematic_offset and asymmetry_offset are rows of the project's own on the core (`signoff/tcam_sense.toml`), run at every corner. The offset bench releases both lines before `sae`, with `ml` loaded by a stored word and all 16 latches on `rml`, from the level of `rml` when the latch starts in that corner's full match in `search` (0.672, 0.379, 0.892, 0.313 and 0.788 V at tt, ss, ff, sf and fs). The 15 latches beside the core are `tcam_sa` with the drawn latch's wiring and input routes typed in, in every run of the rows, so that only the core's own view changes between them. The core's schematic carries the junctions of the drawn fingers, so the systematic row measures the wiring. sf holds by 0.12 mV, under the bisection's 0.5 mV resolution. For the asymmetry the two input routes end in pins of their own (`ml_in`, `rml_in`), joined to their lines outside the core, and the swapped run takes `ml` through the `rml` route and `rml` through the `ml` route with every other load on its own line; the schematic core reads 0.000 mV there.
 
 ### Energy
 
@@ -205,9 +206,9 @@ One search at tt uses 10.09 pJ, or 39.42 fJ per bit (R1 and R2). Each supply cla
 
 ![Offset of the sense amplifier at tt](offset_histogram.png)
 
-The histogram is of the 100 fixed-seed mismatch samples of the `offset` bench at tt from R2, on the extracted core. Each sample releases both lines before `sae`, with a stored word on `ml` and all 16 latches on `rml` from its level at `sae` (0.687 V), and finds by bisection the difference `ml` - `rml` at which the decision flips.
+The histogram is of the 100 fixed-seed mismatch samples of the `offset` bench at tt from R2, on the extracted core. Each sample releases both lines before `sae`, with a stored word on `ml` and all 16 latches on `rml` from the level of `rml` when the latch starts in the full match (0.672 V), and finds by bisection the difference `ml` - `rml` at which the decision flips, read as the `sae` driver's input falls.
 
-In R2 the 100 samples have a mean of +84.0 mV and a sigma of 13.88 mV, from +50.1 to +122.9 mV; R1 gave the same. The mean is the kick of the 16 latches on `rml` at `sae` against the one on `ml`: a full match needs `ml` about 84 mV above the released `rml` at tt, which the precharged `ml` has at every corner (the full-match margins above). The bisection takes nine decisions over a 256 mV bracket, so each sample is known to 0.5 mV.
+In R1 the 100 samples have a mean of +88.1 mV and a sigma of 15.43 mV, from +51.3 to +122.6 mV. The mean is the kick of the 16 latches on `rml` against the one on `ml`; read when the latch starts, after `sae_n` has pulled both lines through the input routes, the same flip is the threshold of the sense-margin section (+41.9 mV at tt without mismatch). The bisection takes nine decisions over a 256 mV bracket, so each sample is known to 0.5 mV.
 
 ### Sense margin
 
@@ -247,17 +248,20 @@ The parameters come from the `model` bench, which simulates two block decks at t
 |---|---|---|---|---|---|
 | `T_CLK_SL` (ns) | 0.360 | 0.519 | 0.287 | 0.464 | 0.436 |
 | `I_MISS` (uA) | 228.6 | 141.6 | 341.0 | 187.2 | 134.9 |
-| `C_ML` (fF) | 44.3 | 43.0 | 53.2 | 40.3 | 44.8 |
-| `C_RML` (fF) | 90.5 | 80.2 | 98.5 | 73.8 | 94.2 |
-| `V_TRIP` (V) | 0.862 | 0.558 | 1.071 | 0.515 | 0.933 |
-| `T_SAE` (ns) | 0.126 | 0.183 | 0.098 | 0.148 | 0.181 |
-| `T_OUT_MATCH` (ns) | 0.466 | 0.744 | 0.327 | 0.659 | 0.590 |
-| `T_OUT_MISS` (ns) | 0.409 | 0.698 | 0.291 | 0.657 | 0.468 |
-| `T_SAE_PRE` (ns) | 0.676 | 0.927 | 0.551 | 0.768 | 0.896 |
-| `T_PRE` (ns) | 0.696 | 1.003 | 0.553 | 0.928 | 0.768 |
+| `C_ML` (fF) | 44.6 | 43.3 | 53.5 | 40.6 | 45.1 |
+| `C_RML` (fF) | 94.7 | 84.1 | 103.0 | 77.4 | 98.3 |
+| `V_TRIP` (V) | 0.866 | 0.563 | 1.074 | 0.520 | 0.936 |
+| `T_SAE` (ns) | 0.128 | 0.187 | 0.099 | 0.150 | 0.184 |
+| `T_START` (ns) | 0.049 | 0.078 | 0.027 | 0.072 | 0.056 |
+| `T_OUT_MATCH` (ns) | 0.473 | 0.756 | 0.331 | 0.669 | 0.598 |
+| `T_OUT_MISS` (ns) | 0.413 | 0.709 | 0.294 | 0.667 | 0.472 |
+| `T_SAE_PRE` (ns) | 0.677 | 0.928 | 0.551 | 0.769 | 0.896 |
+| `T_PRE` (ns) | 0.698 | 1.007 | 0.555 | 0.931 | 0.770 |
 | `T_WRITE` (ns) | 1.656 | 2.388 | 1.304 | 2.193 | 2.058 |
+| `V_THRESHOLD_MISSING` (mV) | 41.9 | 22.7 | 63.0 | 26.8 | 41.7 |
+| `V_THRESHOLD_MATCHING` (mV) | 16.1 | 10.0 | 29.7 | 11.9 | 12.6 |
 
-At tt and ss the bench also runs the search bench's deck on the slice and sets the model against it case by case. In R1 the model's stages at tt were clock to search lines 0.360 ns (slice 0.360), to trip 1.103 (1.093), to `sae` 1.229 (1.219), `sae` to a match 0.466 (0.468) and to a miss 0.409 (0.411); at ss 0.519 (0.517), 1.721 (1.711), 1.904 (1.895), 0.744 (0.747) and 0.698 (0.697) ns.
+At tt and ss the bench also runs the search bench's deck on the slice and sets the model against it case by case. In R1 the model's stages at tt were clock to search lines 0.360 ns (slice 0.361), to trip 1.134 (1.139), to `sae` 1.262 (1.268), `sae` to a match 0.472 (0.472) and to a miss 0.413 (0.414); at ss 0.519 (0.517), 1.774 (1.781), 1.961 (1.968), 0.756 (0.756) and 0.709 (0.708) ns. The one-bit miss's larger error, 3.15 % at tt, is in its trip: in the slice's one-bit misses the 10 other entries that miss pull `rml` down through their routes' coupling to it (0.187 fF each), and the replica trips 52 ps sooner than in the full match (1.132 against 1.184 ns after the clock source's edge), while the model's replica takes the slower of the two.
 
 For a zero-delay chip simulation, where the inputs change at the clock edge itself, set the parameter `TIMING_CHECKS` to 0 or give the plusarg `+tcam_no_timing_check`: the setup and hold check is then off and the model takes its inputs as they stood at the edge, before any nonblocking update of that edge. With the check on, such a simulation breaks the hold on every access and `match` is X. Under the define `TCAM_SPECIFY_CHECKS` the model also has a `specify` block with `$setuphold` for simulators that run timing checks; Icarus parses it and never runs it.
 
@@ -297,12 +301,12 @@ Each entry is written in one cycle and searched in the next. The march elements 
 
 With `at_speed` high, `match` is captured on the falling edge of `clk`, so a tester can set the high phase to the search time and screen a slow replica, `sae` driver or output path. The falling capture is moved into a register of its own at the next rising edge before the mode is chosen.
 
-A compare stack that draws half of a one-bit miss's current is not detected. It draws the replica's own current from a line lighter than the replica, so its line still falls faster than the replica's and is decided right at every corner. No march can tell it from a good stack. A stack at a quarter of the current is caught: with the model's defaults a line reads as a miss from 0.256 of a one-bit miss's current where the other 15 entries miss and from 0.261 where they all match, and with the ss parameters from 0.284, so a quarter-current stack reads as a match and fails the march at its entry and bit (`march` bench at 4ac0b85). `model_boundary` in the model bench gives 0.254 at tt and 0.285 at ss for entry 15, bit 0, in the search bench's search; with the fs parameters the boundary is 0.245 to 0.255. A stack at an eighth of the current reads as a match and fails the march at its entry and bit. The march bench also runs the clean march and the five quarter-current stacks on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, written by `make model-params` from the model bench at ss), a tester running the self-test at 1.62 V and -40 C, and there each is reported at its entry, element and bit.
+A compare stack that draws half of a one-bit miss's current is not detected. It draws the replica's own current from a line lighter than the replica, so its line still falls faster than the replica's and is decided right at every corner. No march can tell it from a good stack. Nor can a march at tt see a stack at a quarter of the current: on transistors the slice reads a weak stack as a match only below 0.246 of a one-bit miss's current at tt and 0.270 at ss (`weak_stack`, entry 15 bit 0 stored 1, R1), and the model, with its defaults, below 0.230 (0.254 with the ss parameters). A quarter-current stack is therefore read at tt as the miss it is, and the march passes it; the bench keeps these five runs as listed misses (`listed_misses`, kept in `signoff/pending`). A tester that runs the self-test at 1.62 V and -40 C screens it: the march bench runs the clean march and the five quarter-current stacks again on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, written by `make model-params` from the model bench at ss), and there each is reported at its entry, element and bit. A stack at an eighth of the current reads as a match and fails the march at its entry and bit at tt.
 
 Its testbench runs the self-test on the model, clean in both modes and with one planted defect at a time, and a reset test in both modes that counts every unknown output:
 
 - a stuck match, a stuck miss and a dead word line at entries 0, 3, 10 and 15, and a cell that cannot store X at four places;
-- a stack at an eighth of a one-bit miss's current at four places (entry 15 bit 0 stored 1 among them); a quarter-current stack at five places, which the march must report, with the tt parameters and again with the ss parameters; and a half-current stack, which must pass, in both modes;
+- a stack at an eighth of a one-bit miss's current at four places (entry 15 bit 0 stored 1 among them); a quarter-current stack at five places, which the march must report and with the tt parameters does not (the five listed misses), and which it reports with the ss parameters; and a half-current stack, which must pass, in both modes;
 - one column's search line stuck at 1 and at 0, in columns 0 and 9;
 - an X on `match` after the first search;
 - a late `match`, changing 3.311 ns after the edge, which must pass in normal mode and fail at speed with a 3.0 ns high phase (the search_time limit, with no capture path in the bench).
@@ -317,18 +321,20 @@ What a chip team needs to place the macro beside its own logic: the hold at the 
 
 <!-- integration: generated by tools/integration.py (make integration) -->
 
-Every figure below comes from `make integration` at commit 74fe9cb, one `signoff sim` run each on the slice with the drawn core extracted and the other blocks schematic.
+Every figure below comes from `make integration` at commit 183ad61, one `signoff sim` run each on the slice with the drawn core extracted and the other blocks schematic.
 
 | figure | value | corner | run |
 |---|---|---|---|
-| earliest change of `match` after the rising edge, at half swing, into 10 fF (hold at a capture register) | 1.129 ns | ff, 1.98 V, -40 C | `signoff sim signoff/tcam.toml search --corner ff --at temp=-40` |
-| search time into 10 fF on every `match` | 2.642 ns | ss | `signoff sim signoff/tcam.toml search --corner ss` |
-| search time into 30 fF on every `match` | 2.734 ns | ss | `signoff sim signoff/tcam.toml search --corner ss --at match_load=30f` |
-| search time into 100 fF on every `match` | 3.051 ns | ss | `signoff sim signoff/tcam.toml search --corner ss --at match_load=100f` |
+| earliest change of `match` after the rising edge, at half swing, into 10 fF (hold at a capture register) | 1.132 ns | ff, 1.98 V, -40 C | `signoff sim signoff/tcam.toml search --corner ff --at temp=-40` |
+| search time into 10 fF on every `match` | 2.723 ns | ss | `signoff sim signoff/tcam.toml search --corner ss` |
+| search time into 30 fF on every `match` | 2.815 ns | ss | `signoff sim signoff/tcam.toml search --corner ss --at match_load=30f` |
+| search time into 100 fF on every `match` | 3.132 ns | ss | `signoff sim signoff/tcam.toml search --corner ss --at match_load=100f` |
 | energy of a write cycle (all 16 cells of the entry flip) | 3.76 pJ | tt | `signoff sim bench/integration.toml integration --corner tt` |
 | energy of an idle cycle (clock running, `se` and `we` low) | 0.40 pJ | tt | `signoff sim bench/integration.toml integration --corner tt` |
 | static supply current, clock low | 0.10 uA | tt | `signoff sim bench/integration.toml integration --corner tt` |
 | static supply current, clock low | 13.67 uA | ff, 1.98 V, 85 C | `signoff sim bench/integration.toml integration --corner ff` |
+
+The search time at ss meets the specification's 3 ns into 30 fF on each `match`, and not into 100 fF (3.132 ns). Straight between those two runs it reaches 3 ns near 71 fF, an estimate that no run checks, so a `match` output should drive no more than its capture register and a short wire.
 
 Input capacitance is the charge drawn through the pin's source resistance over one edge, divided by the swing, the larger of the rising and the falling edge, with the input latches open (`signoff sim bench/integration.toml pins --corner tt`, tt). Each bus was measured on bit 0.
 
@@ -342,7 +348,7 @@ Input capacitance is the charge drawn through the pin's source resistance over o
 | `wdata[n]` | 1.1 |
 | `wcare[n]` | 1.1 |
 
-The static current counts every periphery block and sense row of the slice once, and the cells as 256 over the 31 simulated. It is read from 30 to 40 ns after the end of the last cycle, with the clock stopped low, once the floating bit lines have settled.
+The static current counts every periphery block and sense row of the slice once, and the cells as 256 over the 31 simulated. The kit devices that stand for the other cells' compare and access devices on the search, bit, word and match lines are there at their real count, so their leakage is counted once at that count and not scaled again. It is read from 30 to 40 ns after the end of the last cycle, with the clock stopped low, once the floating bit lines have settled.
 
 ![pin timing](pin_timing.png)
 
@@ -353,7 +359,7 @@ The static current counts every periphery block and sense row of the slice once,
 | view | file | what it is |
 |---|---|---|
 | schematic netlists | `spice/tcam_*.spice` | one hand-written subcircuit a block, on the PDK's `nfet_01v8` and `pfet_01v8`, with junction areas |
-| array netlist | `spice/tcam16x16.spice` | the whole 16 x 16 macro behind its pins, typed out by `tools/gen_netlists.py` from the blocks; estimated wire loads, and the 15 undrawn sense amplifiers' input routes as capacitors |
+| array netlist | `spice/tcam16x16.spice` | the whole 16 x 16 macro behind its pins, typed out by `tools/gen_netlists.py` from the blocks; estimated wire loads; the 15 undrawn sense amplifiers carry their wiring and input routes with the core's couplings, typed from its extraction |
 | simulated slice | `spice/tcam_slice.spice` | the critical word and column with the rest as loads (`tcam_slice`), and the same without the write path (`tcam_slice_search`); generated, used by every bench |
 | drawn core | `layout/tcam_sense.py` | writes `build/gds/tcam_sense.gds` (not shipped in the repository); `signoff extract signoff/tcam_sense.toml tcam_sense` gives its C-only extracted netlist |
 | real-number model | `model/tcam16x16.sv` | SystemVerilog model of the whole array behind the macro's pins, timed per corner by the `model` bench |
@@ -366,15 +372,15 @@ There is no LEF, Liberty or abstract view of the macro yet, and no GDS of anythi
 
 ![tcam_sense layout](tcam_sense_layout.png)
 
-The drawn core `tcam_sense` is 8.45 um by 29.51 um (249.36 um²). In R1 it passed DRC in both decks (KLayout and Magic, without density and antenna rules), matched its schematic in LVS with 149 devices and 11 ports, and had 34.3 fF of wiring extracted. Every port label lies on the 5 nm grid over a pin shape of its own metal. `outp` and `outn` end in met3 pins at the core's right and left edges; `ml`, `rml` and `sae_n` are met3 pins on their columns, reached from above. Area is reported and not bound. The rest of the macro is not drawn.
+The drawn core `tcam_sense` is 8.45 um by 29.83 um (252.06 um²). In R1 it passed DRC in both decks (KLayout and Magic, without density and antenna rules), matched its schematic in LVS with 149 devices and 13 ports, and had 39.5 fF of wiring extracted. Every port label lies on the 5 nm grid over a pin shape of its own metal. `outp` and `outn` end in met3 pins at the core's right and left edges. `ml_in` and `rml_in`, the latch's input routes, are met3 pins on their columns, reached from above; each column stops over its line's precharge drain, whose met2 pad is the line's pin (`ml`, `rml`), so a via2 at that pin joins a line to its route. `sae_n` is a met4 pin on the axis, over a `vss` met3 strip. Area is reported and not bound. The rest of the macro is not drawn.
 
 ## Runs
 
 | run | command | commit | what it gave |
 |---|---|---|---|
-| R1 | `.ci/run` on a fresh clone with an empty HOME on 8 cores, which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once; both ended SIGNOFF PASS | dc7cf72 | every figure of the electrical table, the search stage times, the model's parameters and the self-test's flow |
-| R2 | `make plots`: `signoff sim signoff/tcam.toml search --corner ss`, `offset --corner tt --samples 100` and `energy --corner tt`, each on one core, and a rerun of the search deck that writes its waveform | 74fe9cb | the three plots, search time at ss, offset sigma and energy |
-| R3 | `make timing`: `signoff sim signoff/tcam.toml leakage --corner C` at each corner on one core, then two reruns of its deck, one that writes the write nodes and one with every input change 0.3 ns before the edge | 0ccb454 | input latch closing, write timing and the setup check, before the routes were put on `rml`; not rerun since |
-| R4 | `make integration`: the runs named in the integration table | 74fe9cb | the integration table and the pin timing diagram |
+| R1 | `.ci/run` on a fresh clone with an empty HOME on 8 cores, which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once; every spec item of both passed and `tcam_sense` ended SIGNOFF PASS, while three planted faults of `tcam` stopped their runs instead of failing their rows (mended in 183ad61, see below) | dcc4eb1 | every figure of the electrical table, the search stage times, the model's parameters, the offset samples and the self-test's flow |
+| R2 | `make plots`: `signoff sim signoff/tcam.toml search --corner ss`, `offset --corner tt --samples 100` and `energy --corner tt`, each on one core, and a rerun of the search deck that writes its waveform | 183ad61 | the three plots, search time at ss, offset sigma and energy |
+| R3 | `make timing`: `signoff sim signoff/tcam.toml leakage --corner C` at each corner on one core, then two reruns of its deck, one that writes the write nodes and one with every input change 0.3 ns before the edge | a0ca6cc | input latch closing, write timing and the setup check |
+| R4 | `make integration`: the runs named in the integration table | 183ad61 | the integration table and the pin timing diagram |
 
-R1, R2 and R4 ran the same circuits, slice decks and layout (those of 0cf1d95; 74fe9cb changes only documents, and dc7cf72 adds the march bench's slow-corner runs). R3 ran those of 0ccb454, before the input routes and the wiring of the 15 undrawn sense amplifiers were typed in.
+R1 to R4 ran the same circuits and layout. Beside documents, 183ad61 changes only where the search and discriminate decks find the latch's start after a slow cycle, and lets the model start the latch before `sae_n`'s half swing; neither moves a figure of R1 at the corners. In R1 the minimum search-line driver and the minimum `sae` pull-down stopped their runs (a latch-start reading not found after a late cycle, and a latch start before `sae_n`'s half swing refused). On 183ad61, run by hand, they read a search time of 3.704 ns at ss, a model search time of 3.736 ns at ss, and 3 wrong or unknown model outputs at ss and at sf, each outside its row's limit.
