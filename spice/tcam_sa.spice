@@ -1,12 +1,13 @@
 .subckt tcam_sa vdd vss sae_n ml rml outp outn
+* Each device has the junctions of its fingers in the drawn core, summed.
 
 * TAIL
 * 2 um: 4 um resolved 20 ps sooner at ss, but its gate on sae_n cost 0.5 fJ/bit
 xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.675 as=0.55 pd=5.7 ps=4.2
 
 * INPUT PAIR
-* 2 um by 0.15 um: offset sigma 13.9 mV on the extracted core, lines released before sae with
-* 16 latches on rml (offset, 100 samples at tt, CI run of dc7cf72) against 20 mV.
+* 2 um by 0.15 um: offset sigma 15.4 mV on the extracted core, lines released before sae with
+* 16 latches on rml (offset, 100 samples at tt, CI run of dcc4eb1) against 20 mV.
 * 3 um gave 10.5 mV (the earlier bench with both lines held, schematic) but loaded every
 * ml and rml enough to put energy over its limit. Every extra um on all 16 latches slowed
 * rml by 45 ps at ss (schematic, before the routes), and a longer channel

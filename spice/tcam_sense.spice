@@ -2,7 +2,8 @@
 * Every pair below, and the two precharges, are placed symmetric about one
 * axis with the tail on it. The ml and rml routes into the input gates, and
 * the outp and outn routes, are matched in layer, width, vias and length.
-* Sizes are those of tcam_mlpre and tcam_sa, which serve the other 15 entries.
+* Sizes are those of tcam_mlpre and tcam_sa, which serve the other 15 entries, and
+* each device's junctions are the sums of its drawn fingers'.
 * The input routes end in pins of their own (ml_in, rml_in), joined to ml and rml
 * outside the core, so that an offset run can swap the two routes and nothing else.
 * rml carries the input route of all 16 latches, so each route is drawn with vss
@@ -19,8 +20,8 @@ xpre2 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.504 
 xtail tail sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.675 as=0.55 pd=5.7 ps=4.2
 
 * INPUT PAIR
-* 2 um: offset sigma 13.9 mV on this extracted core, lines released before sae with
-* 16 latches on rml (offset, 100 samples at tt, CI run of dc7cf72)
+* 2 um: offset sigma 15.4 mV on this extracted core, lines released before sae with
+* 16 latches on rml (offset, 100 samples at tt, CI run of dcc4eb1)
 * against 20 mV, while every extra um on 16 latches slowed rml by 45 ps at ss (schematic)
 xin1 dp ml_in tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.8 as=0.55 pd=5.6 ps=3.1
 xin2 dn rml_in tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.8 as=0.55 pd=5.6 ps=3.1

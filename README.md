@@ -40,7 +40,7 @@ In the macro `vdd` and `vddr` are the same supply; they are separate pins of the
 
 ## Results
 
-All figures below come from one run, R1: `.ci/run` on a fresh clone of commit dcc4eb1 (empty HOME, 8 cores, nothing beside the clone), which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once. Every spec item of both configurations passed there, and `tcam_sense` ended SIGNOFF PASS. Three planted faults of `tcam` stopped their runs instead of failing their rows in R1; 183ad61 mended the two readings behind that, without moving any figure below, and the faults' own figures are from runs by hand on 183ad61 (What was not run, below). The slice's figures are read from that run's `build/signoff/tcam/spec/values.csv` and the benches' `post.log`, `run.log` and `command.log` files; the core's from `build/signoff/tcam_sense/spec/values.csv`. The run names are those of the datasheet's Runs table.
+All figures below come from one run, R1: `.ci/run` on a fresh clone of commit dcc4eb1 (empty HOME, 8 cores, nothing beside the clone), which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once. Every spec item of both configurations passed there, and `tcam_sense` ended SIGNOFF PASS. Three planted faults of `tcam` stopped their runs instead of failing their rows in R1; 183ad61 and 4e62ce5 mended the two readings behind that, without moving any figure below, and the faults' own figures are from runs by hand on those commits (What was not run, below). The slice's figures are read from that run's `build/signoff/tcam/spec/values.csv` and the benches' `post.log`, `run.log` and `command.log` files; the core's from `build/signoff/tcam_sense/spec/values.csv`. The run names are those of the datasheet's Runs table.
 
 Where they come from: the simulated slice holds the critical word (entry 15) and the critical column (bit 0) on transistors and the rest as kit-device loads. In every bench of that run, `tcam_sense` is the netlist that Magic extracted from the drawn core, with its wiring capacitance and no wire resistance (each run folder's `cells.spice` says "tcam_sense, extracted by Magic" above it). The other blocks are the schematic, with junction areas and estimated wire loads. The 15 sense amplifiers that stand for drawn ones carry the drawn latch's wiring (`outp`, `outn`, `dp`, `dn` and tail) and its two input routes with their couplings to `sae_n`, the tail, `dp`, `dn` and the other line, typed from the core's extraction; the precharge that stands for a drawn one carries the drawn drain pad. signoff's own table labels these rows "met on the schematic", as most of the slice is schematic. The core's systematic offset is the extracted core against its schematic, and its asymmetry offset the extracted core with its two input routes swapped (signoff labels both "layout"). The model's figures come from the real-number model in Icarus, with its parameters from block simulations with the core extracted; the self-test's from its RTL on the model and from its routed layout.
 
@@ -52,7 +52,7 @@ Where they come from: the simulated slice holds the critical word (entry 15) and
 | search_time_typical (stretch, gates nothing) | 2.0 ns | 1.740 | | | | | `search` |
 | no_false_miss: full-match and all don't-care entry after misses and writes | 0 | | | 0 | | | `leakage` |
 | energy: fJ per bit per search, 16 words with 15 missing | 40 | 39.80 | | | | | `energy` |
-| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest line difference when the latch starts: one-bit miss 340 mV, read in 95 samples, full match 1213 mV) | | | | `discriminate` |
+| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest line difference when the latch starts: one-bit miss 340 mV, full match 1213 mV) | | | | `discriminate` |
 | offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | 20 mV | 15.43 (100 samples, mean +88.1) | | | | | `offset` |
 | systematic_offset (the core's own row, `signoff/tcam_sense.toml`): extracted core less its schematic, no mismatch | ±5 mV | +3.42 | +3.41 | +2.44 | +4.88 | -0.51 | `offset_pair` |
 | asymmetry_offset (the core's own row): half the difference of the extracted core's offsets with its input routes on their own lines and swapped | ±2 mV | -0.50 | -0.25 | -0.76 | -0.25 | -0.25 | `offset_pair` |
@@ -140,7 +140,7 @@ make test     # draws the core and runs the tests
 
 One simulation of the slice holds about 2.4 GB (the search-only slice about 1.8 GB), and each bench's peak is recorded in `bench/peak_memory.csv` (`make memory`, which runs each bench once at tt under `/usr/bin/time -v`). `.ci/run` sets signoff's job count from that record, so that the runs at once stay within 20 GB of the 24 GB machine. Where memory runs out the kernel kills ngspice, and signoff reports only "exit code -9" for that run: run fewer jobs at once (`signoff run signoff/tcam.toml -j N`).
 
-`make demo` draws the core, runs the `function` and `search` benches at tt with the extracted core, then prints the match vector read after every cycle beside the expected one, and the search time (3 minutes 40 s on a fresh clone of 24cc20f with an empty HOME, on an otherwise idle machine; 0 of 20 read cycles wrong, search time 1.450 ns). `make layout` draws the core alone. `make BENCH CORNER=ss` runs one bench at one corner. `make crossings` remakes `doc/crossings.md` (30 minutes on 4 cores). `make plots` remakes the datasheet's plots from its own signoff runs on one core (20 minutes at 0ccb454), and `make timing` prints the input latches' closing time, the write timing and a 0.3 ns setup check at every corner (22 minutes on one core). `make integration` remakes the datasheet's integration tables and its pin timing diagram (4 minutes, three runs at once), `make memory` the record of each bench's peak memory that sets CI's job count, and `make model-params` the model's ss parameters for the march bench's slow-corner runs (`tb/tcam16x16_params_ss.vh`). `.ci/run` installs what it uses, checks that the generated netlists and benches match their generators, draws the core, runs `signoff run` on both configurations in `signoff/` at once, prints `signoff/pending` and runs the tests.
+`make demo` draws the core, runs the `function` and `search` benches at tt with the extracted core, then prints the match vector read after every cycle beside the expected one, and the search time (1 minute 52 s on a fresh clone of dcc4eb1 with an empty HOME, on an otherwise idle machine; 0 of 10 read cycles wrong, search time 1.740 ns, full match of all 16 entries 1.740 ns and one-bit miss 1.630 ns). `make test` on a fresh clone of the same commit with an empty HOME drew the core and passed the tests in 51 s. `make layout` draws the core alone. `make BENCH CORNER=ss` runs one bench at one corner. `make crossings` remakes `doc/crossings.md` (30 minutes on 4 cores). `make plots` remakes the datasheet's plots from its own signoff runs on one core (20 minutes at 0ccb454), and `make timing` prints the input latches' closing time, the write timing and a 0.3 ns setup check at every corner (22 minutes on one core). `make integration` remakes the datasheet's integration tables and its pin timing diagram (4 minutes, three runs at once), `make memory` the record of each bench's peak memory that sets CI's job count, and `make model-params` the model's ss parameters for the march bench's slow-corner runs (`tb/tcam16x16_params_ss.vh`). `.ci/run` installs what it uses, checks that the generated netlists and benches match their generators, draws the core, runs `signoff run` on both configurations in `signoff/` at once, prints `signoff/pending` and runs the tests.
 
 | path | contents |
 |---|---|
@@ -158,7 +158,7 @@ One simulation of the slice holds about 2.4 GB (the search-only slice about 1.8 
 
 CI aims at 30 minutes of wall time on 8 cores and 180 CPU minutes, so that a machine with 2 cores still lands work inside CI's 120 minutes.
 
-R1 (`.ci/run` on a fresh clone of dcc4eb1 with an empty HOME) took 1,657 s (27 minutes 37 s) of wall time on 8 cores and 127.2 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it). Both configurations ran at once: `signoff/tcam.toml` on 7 jobs (the job count that `tools/memory.py` takes from `bench/peak_memory.csv`) passed all 17 of its spec items, and `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF PASS with its layout fault caught. Three of the five faults of `tcam` ran their benches to the end but printed no figure at one or two corners, so signoff counted them as not caught and the run ended SIGNOFF FAIL before its tests; 183ad61 mended both readings (What was not run, below). The weak-stack bisection starts with the flow, at the head of the bench list, and runs one ngspice at a time at tt and at ss (12.2 CPU minutes of analysis, about 8 minutes of wall time each). Both aims are met. On 2 cores the same 127 CPU minutes would take a little over an hour at best (an estimate, not run).
+R1 (`.ci/run` on a fresh clone of dcc4eb1 with an empty HOME) took 1,657 s (27 minutes 37 s) of wall time on 8 cores and 127.2 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it). Both configurations ran at once: `signoff/tcam.toml` on 7 jobs (the job count that `tools/memory.py` takes from `bench/peak_memory.csv`) passed all 17 of its spec items, and `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF PASS with its layout fault caught. Three of the five faults of `tcam` ran their benches to the end but printed no figure at one or two corners, so signoff counted them as not caught and the run ended SIGNOFF FAIL before its tests; 183ad61 and 4e62ce5 mended both readings (What was not run, below). The weak-stack bisection starts with the flow, at the head of the bench list, and runs one ngspice at a time at tt and at ss (12.2 CPU minutes of analysis, about 8 minutes of wall time each). Both aims are met. On 2 cores the same 127 CPU minutes would take a little over an hour at best (an estimate, not run).
 
 The job count is set so that the runs at once stay within 20 GB of the 24 GB machine: the largest slice bench holds 2,379 MB at its peak and the core's 640 MB (`make memory`, one nominal run of each bench at tt on one job, at a0ca6cc; `weak_stack` and `model` 2,168 MB, the flow 678 MB, the march 101 MB), so (20,000 - 2 x 640) / 2,379 gives 7 jobs beside the core's 2. The peak resident set of the whole R1 was 2.44 GB for one process.
 
@@ -183,12 +183,12 @@ CPU time per bench in R1, the sum of ngspice's own analysis time ("Total analysi
 
 ## What was not run or is not done
 
-- R1 ended SIGNOFF FAIL for `signoff/tcam.toml`, on its planted faults alone: the minimum search-line driver's search at ss printed no line difference at the latch's start, because its slow cycle left the latch set past the next edge, where the deck looked for the drains at `vss`; and the minimum `sae` pull-down's model bench refused a latch start 80 ps before `sae_n`'s half swing at ff. 183ad61 looks for the start after the drains' reset in the cycle and lets the model start the latch before `sae_n`'s half swing (never before the trip). The three runs behind those faults were then made by hand on 183ad61 (search at ss 3.704 ns, model search time at ss 3.736 ns, 3 wrong or unknown model outputs at ss and at sf), each outside its row's limit; the other two faults and the layout fault were caught in R1. In R1, 5 of the 100 `discriminate` samples printed no line difference at the latch's start for the same reason (told_apart counts decisions and was met in all 100).
+- R1 ended SIGNOFF FAIL for `signoff/tcam.toml`, on its planted faults alone: the minimum search-line driver's search at ss printed no line difference at the latch's start, because its slow cycle left the latch set past the next edge, where the deck looked for the drains at `vss`; and the minimum `sae` pull-down's model bench refused a latch start 80 ps before `sae_n`'s half swing at ff. 183ad61 looks for the start after the drains' reset in the cycle and lets the model start the latch before `sae_n`'s half swing (never before the trip). The three runs behind those faults were then made by hand on 183ad61 (search at ss 3.704 ns, model search time at ss 3.736 ns, 3 wrong or unknown model outputs at ss and at sf), each outside its row's limit; the other two faults and the layout fault were caught in R1. In R1, 5 of the 100 `discriminate` samples printed no line difference at the latch's start for the same reason (told_apart counts decisions and was met in all 100); after a first mend (183ad61) one sample at ss lost the reading to a reset that ended at the clock edge itself, and 4e62ce5 reads the start from the cycle's replica trip instead. On 4e62ce5 every one of the 100 samples printed it, with the same smallest values as R1's 95 (`signoff sim signoff/tcam.toml discriminate --corner ss --samples 100`).
 - The core's systematic offset is within its 5 mV by 0.12 mV at sf, less than the bisection's 0.5 mV resolution; on the shielded layout before the routes were whole, a twelve-step bisection read +5.22 mV at sf where the nine-step bench read +4.84 mV (design notes, Drawn core). The whole sense column drawn is not simulated.
 - The quarter-current compare stacks are listed misses of the march at tt: with the input routes whole and shielded, the model's tt boundary is 0.230 of a one-bit miss's current and the slice's 0.246, so a quarter-current stack reads as the miss it is at tt; the march bench reports each of them on the model with its ss parameters. With the fs parameters the model's boundary is not run, and the march bench does not run the fs parameters.
 - The latch's threshold between all other entries missing and all matching is taken as linear in the model, which no run checks, and the model's threshold is the latch's without mismatch.
 - Only `tcam_sense` is drawn. The other blocks, the array and its lines are schematic with estimated wire loads; the 15 other sense amplifiers' wiring and input routes, and their precharges' drain pads, are capacitors typed from the core's extraction; no resistance is extracted anywhere.
 - The crossings and mismatch records are on the schematic core before the routes and the typed latch wiring were added, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings. The model and the self-test were not run at the crossings. The replica-wiring crossing (`rml_wire` x0.7 and x1.3 at ss: 2.483 and 2.800 ns) was run by hand on the extracted core at ac6bee1, before the input routes carried their couplings and shields, and not since; `rml_wire` now scales the replica's own trunk alone.
-- Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (1.309 ns at ss against 0.50 ns), the 34 fJ/bit energy budget (39.80), and the 1.0 ns precharge at ss (1.009 ns). The decision margins of 300 mV are met at the five corners (smallest 327 mV, the one-bit miss at sf) and in the 95 samples of R1 whose reading was printed (smallest 340 mV of line difference, 350 mV of decision margin at ss).
+- Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (1.309 ns at ss against 0.50 ns), the 34 fJ/bit energy budget (39.80), and the 1.0 ns precharge at ss (1.009 ns). The plan's 300 mV of decision margin is met at the five corners (smallest 327 mV, the one-bit miss at sf) and in the 100 samples at ss (smallest 340 mV of line difference, 350 mV of decision margin), so it is no longer in `signoff/pending`.
 - The model's lines fall at a constant current. Under the minimum sae pull-down it leaves the latch undecided where the transistor slice still decides.
 - The self-test's flow is judged by its own timing and route checks; its GDS is not checked for DRC, and the flow's own `make lvs` is not run. Only a 50 % clock duty cycle has been simulated. The 0.3 ns setup time is checked by `make timing` (R3, at a0ca6cc), not in CI.

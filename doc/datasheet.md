@@ -175,7 +175,7 @@ The margin is the limit less the figure, or the figure less the limit for a lowe
 | pattern: wrong outputs, 0/1/X words, full match and a miss in each position | tt, ss, ff, sf, fs | 0 | 0 at each | met | slice, extracted core | R1 |
 | no_false_miss: full-match and all-X entry after misses and writes | ff | 0 | 0 | met | slice, extracted core | R1 |
 | energy: one search, 16 entries with 15 missing | tt | 40 fJ/bit | 39.80 fJ/bit | 0.20 fJ/bit | slice, extracted core | R1, R2 |
-| told_apart: wrong decisions between a full match and a one-bit miss | ss, 100 mismatch samples | 0 | 0 (smallest line difference when the latch starts: one-bit miss 340 mV in 95 samples, full match 1213 mV; at `sae`'s half swing 370 and 1204 mV) | met | slice, extracted core | R1 |
+| told_apart: wrong decisions between a full match and a one-bit miss | ss, 100 mismatch samples | 0 | 0 (smallest line difference when the latch starts: one-bit miss 340 mV, full match 1213 mV; at `sae`'s half swing 370 and 1204 mV; R1 printed the first reading in 95 samples, and a rerun at 4e62ce5 in all 100, with the same smallest values) | met | slice, extracted core | R1 |
 | offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | tt, 100 mismatch samples | 20 mV | 15.43 mV | 4.57 mV | slice's sense column, extracted core | R1, R2 |
 | systematic_offset: extracted core less its schematic, no mismatch | tt | ±5 mV | +3.42 mV | 1.58 mV | core, extracted and schematic | R1 |
 | | ss | ±5 mV | +3.41 mV | 1.59 mV | core, extracted and schematic | R1 |
@@ -225,7 +225,7 @@ Each latch decides between its match line and `rml` when its tail starts to cond
 | decision margin, full match (less the larger threshold) | 1114 | 1229 | 1062 | 1295 | 812 |
 | decision margin, one-bit miss (plus the smaller threshold) | 670 | 387 | 871 | 327 | 761 |
 
-The line differences come from `signoff sim signoff/tcam.toml search --corner C` at commit 4c2943c (slice, extracted core), and the thresholds from `signoff sim signoff/tcam_sense.toml offset_pair --corner C` at commit a0ca6cc (core, extracted, without mismatch). The offset runs release both lines from `rml` as it stands when the latch starts in that corner's full match (0.672, 0.379, 0.892, 0.313 and 0.788 V). The plan aims at 300 mV of decision margin at every corner and in the 100 mismatch samples at ss; the one-bit miss at sf has the least. The latch starts 47 ps after `sae_n`'s half swing at tt and 78 ps after it at ss.
+The line differences come from `signoff sim signoff/tcam.toml search --corner C` at commit 4c2943c (slice, extracted core), and the thresholds from `signoff sim signoff/tcam_sense.toml offset_pair --corner C` at commit a0ca6cc (core, extracted, without mismatch). The offset runs release both lines from `rml` as it stands when the latch starts in that corner's full match (0.672, 0.379, 0.892, 0.313 and 0.788 V). The plan aims at 300 mV of decision margin at every corner and in the 100 mismatch samples at ss, and both are met: the one-bit miss at sf has the least at the corners, and in the 100 samples at ss the smallest one-bit-miss line difference is 340 mV, a decision margin of 350 mV with the ss threshold of 10.0 mV (`discriminate`, R1, and its rerun at 4e62ce5). The latch starts 47 ps after `sae_n`'s half swing at tt and 78 ps after it at ss.
 
 Each of the 15 other latches carries its two input routes as the drawn core has them (`tcam_sa`, typed from the core's extraction at 4c2943c). Each route couples 0.066 fF to `sae_n`, about 0.12 fF to its latch's tail, 0.027 fF to its near drain and 0.187 fF to the other route, with 2.54 fF (`ml_in`) and 2.63 fF (`rml_in`) in all. `rml` carries 16 of them, 1.06 fF to `sae_n` in all. `sae_n` runs on met4 over a `vss` strip, and `vss` shields the routes, which took the coupling to `sae_n` from 0.361 fF to 0.066 fF each.
 
@@ -378,9 +378,9 @@ The drawn core `tcam_sense` is 8.45 um by 29.83 um (252.06 um²). In R1 it passe
 
 | run | command | commit | what it gave |
 |---|---|---|---|
-| R1 | `.ci/run` on a fresh clone with an empty HOME on 8 cores, which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once; every spec item of both passed and `tcam_sense` ended SIGNOFF PASS, while three planted faults of `tcam` stopped their runs instead of failing their rows (mended in 183ad61, see below) | dcc4eb1 | every figure of the electrical table, the search stage times, the model's parameters, the offset samples and the self-test's flow |
+| R1 | `.ci/run` on a fresh clone with an empty HOME on 8 cores, which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once; every spec item of both passed and `tcam_sense` ended SIGNOFF PASS, while three planted faults of `tcam` stopped their runs instead of failing their rows (mended in 183ad61 and 4e62ce5, see below) | dcc4eb1 | every figure of the electrical table, the search stage times, the model's parameters, the offset samples and the self-test's flow |
 | R2 | `make plots`: `signoff sim signoff/tcam.toml search --corner ss`, `offset --corner tt --samples 100` and `energy --corner tt`, each on one core, and a rerun of the search deck that writes its waveform | 183ad61 | the three plots, search time at ss, offset sigma and energy |
 | R3 | `make timing`: `signoff sim signoff/tcam.toml leakage --corner C` at each corner on one core, then two reruns of its deck, one that writes the write nodes and one with every input change 0.3 ns before the edge | a0ca6cc | input latch closing, write timing and the setup check |
 | R4 | `make integration`: the runs named in the integration table | 183ad61 | the integration table and the pin timing diagram |
 
-R1 to R4 ran the same circuits and layout. Beside documents, 183ad61 changes only where the search and discriminate decks find the latch's start after a slow cycle, and lets the model start the latch before `sae_n`'s half swing; neither moves a figure of R1 at the corners. In R1 the minimum search-line driver and the minimum `sae` pull-down stopped their runs (a latch-start reading not found after a late cycle, and a latch start before `sae_n`'s half swing refused). On 183ad61, run by hand, they read a search time of 3.704 ns at ss, a model search time of 3.736 ns at ss, and 3 wrong or unknown model outputs at ss and at sf, each outside its row's limit.
+R1 to R4 ran the same circuits and layout. Beside documents, 183ad61 changes only where the search and discriminate decks find the latch's start after a slow cycle, and lets the model start the latch before `sae_n`'s half swing, and 4e62ce5 finds that start from the cycle's replica trip; none of these moves a figure of R1 at the corners (search at tt and ss read the same on 4e62ce5). In R1 the minimum search-line driver and the minimum `sae` pull-down stopped their runs (a latch-start reading not found after a late cycle, and a latch start before `sae_n`'s half swing refused). Run by hand, they read a search time of 3.704 ns at ss (on 183ad61 and again on 4e62ce5), a model search time of 3.736 ns at ss and 3 wrong or unknown model outputs at ss and at sf (183ad61), each outside its row's limit.

@@ -105,7 +105,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 - **The search bench timed a full match of 11 entries.** With the mixed column (`01X10X01X10X01X`) five of the other entries store 0, so every full match at entry 15 left them missing, and only 11 latches kicked `rml` up as their inputs started to conduct. The search bench now has a column of its own, `11X11X11X11X11X`, with no stored 0, so each of its full matches is one of all 16 entries right after a miss, and each one-bit miss at the critical cell also misses in the 10 entries that store 1. The full match became the slowest case: 1.584 to 1.613 ns at tt and 2.492 to 2.520 ns at ss, while the one-bit misses went from 1.550 to 1.525 ns at tt and from 2.471 to 2.438 ns at ss (`signoff sim signoff/tcam.toml search` at each corner, extracted core, the old deck of 5ead4d9 against the new one). The one-bit-miss margin at `sae` moved by less than 10 mV. The slice cannot give a mixed full match and an all-16 match in one run without a write: entries 0 to 14 have one real cell each, at bit 0, and their other bits are loads that never discharge, and entry 15 stores 1 at bit 0, so every full match of entry 15 has key bit 0 at 1, and the same entries match each time. Only a write to the column changes that set, and the search-only slice has no write path. The other benches keep the mixed column.
 - **The line differences are read when the latch starts.** At `sae_n`'s half swing the tails of the 16 latches do not conduct yet at ss, so that reading includes `rml`'s fall that the latch never sees. The search bench and every `discriminate` sample now also read the lines when the critical latch starts, once the sum of its inner drains (`xs.xsense.xslice_dp` and `xslice_dn` in the core's extraction) is 50 mV above `vss`, after drains that were at `vss` at the cycle's edge. A start that is not found leaves its figures unprinted, which voids the run. At ss the one-bit miss reads 313.6 mV there against 345.4 mV at half swing, 76 ps later, with `rml` at 0.313 V in the full match; at tt 567.8 against 601.3 mV, 43 ps later, with `rml` at 0.594 V (same runs).
 - **The weak-stack bench could not use the narrowest widths it was planned with.** `bench/weak_stack.py` weakens entry 15's bit-0 stored-1 stack in a deck-local copy of `tcam_cell`, `tcam_word` and the search-only slice, and bisects on the measured current ratio (the slope of `ml15` from 95 % to 80 % of `vdd`, weakened miss over a nominal miss at bit 2 in the same run) for the share at which the slice reads the miss as a match. The kit's `nfet_01v8` models cover no width under 0.42 um (ngspice finds no model at 0.36 um), so both fingers are narrowed to 0.42 um and then lengthened. At 2.78 um, about a tenth of the current, `ml15` had not reached 80 % of `vdd` when the precharge returned at tt, so that step had no ratio; the bracket starts at 0.98 um, a ratio of 0.23 at tt and 0.28 at ss. At the search bench's 20 ps step the nominal miss's fall through the window read 2 % long against 2 ps steps, so the bench steps at most 10 ps. The slice flips between ratios 0.363 and 0.377 at tt (boundary 0.370) and between 0.396 and 0.408 at ss (boundary 0.402), in 8 simulations each (`signoff sim signoff/tcam.toml weak_stack` at tt and at ss, extracted core, commit ff19c30, the model's side not yet run). Both lie well above 0.246, the share at which a line of the model's tt parameters falls at the replica's rate; the cause was not looked into here.
-- **A slow cycle before hid the latch's start.** The first latch-start reading required the critical latch's drains at `vss` at the cycle's edge. Under the planted minimum search-line driver, the one-bit miss at ss took 3.62 ns and `sae_n` came back high 0.39 ns after the next edge, so the full match's and the second miss's readings printed nothing, the search bench's post failed at ss and the fault counted as not caught (CI run of dcc4eb1); the same stopped the model bench under that fault, and 5 of the 100 `discriminate` samples at ss. The start is now the first rise of the drains through 50 mV after they have been below it in the cycle, and a cycle whose drains never reset prints nothing. On 183ad61 the fault's search read 3.704 ns at ss (`signoff sim signoff/tcam.toml search --corner ss` on a copy with the patch). In the same run the model bench under the minimum `sae` pull-down refused a latch that started 80 ps before `sae_n`'s half swing at ff, where the weak pull-down makes the edge slow; the model now reads the lines at the latch's start before or after that half swing, but never before the trip, and the fault fails model_function with 3 wrong or unknown outputs at ss and at sf.
+- **A slow cycle before hid the latch's start.** The first latch-start reading required the critical latch's drains at `vss` at the cycle's edge. Under the planted minimum search-line driver, the one-bit miss at ss took 3.62 ns and `sae_n` came back high 0.39 ns after the next edge, so the full match's and the second miss's readings printed nothing, the search bench's post failed at ss and the fault counted as not caught (CI run of dcc4eb1); the same stopped the model bench under that fault, and 5 of the 100 `discriminate` samples at ss. The start is now the first rise of the drains through 50 mV after they have been below it in the cycle, and a cycle whose drains never reset prints nothing. That first mend still lost one `discriminate` sample at ss out of 100: its drains finished their reset at the clock edge itself, ngspice missed the crossing just after it, the start measure failed and signoff voided the sample's run. The start is now the first rise of the drains after this cycle's replica trip, with the drains at `vss` at the trip; then all 100 samples printed it (`signoff sim signoff/tcam.toml discriminate --corner ss --samples 100`, commit 4e62ce5). On 183ad61 the fault's search read 3.704 ns at ss (`signoff sim signoff/tcam.toml search --corner ss` on a copy with the patch). In the same run the model bench under the minimum `sae` pull-down refused a latch that started 80 ps before `sae_n`'s half swing at ff, where the weak pull-down makes the edge slow; the model now reads the lines at the latch's start before or after that half swing, but never before the trip, and the fault fails model_function with 3 wrong or unknown outputs at ss and at sf.
 - **The slopes overstated a weak stack.** A DC sweep of the stacks at tt showed the weakened stack of the tt bracket (0.42 um by 0.51 to 0.54 um) drawing 0.29 of a nominal stack's current, within 4 % from 0.3 V to 1.8 V on the line, where its slope ratio read 0.37: the nominal line crosses the 95 % to 80 % window in about 40 ps, while `slb` is still rising, so its slope reads low. The bench now reads the ratio as the model bench measures a one-bit miss's current, from copies of the nominal and the weakened stack in the same deck, each with its line held at `vdd` by its own source and both gates on, and steps at the search bench's 20 ps. On the final circuits the slice flips between 0.239 and 0.252 at tt (boundary 0.246) and between 0.264 and 0.276 at ss (0.270), and the model's boundaries are 0.230 and 0.254, within 0.016 of the transistors' (`signoff sim signoff/tcam.toml weak_stack --corner C`, commit 4c2943c). On the circuits of e9e6615, before the routes were whole, the same bench read 0.294 against 0.246 at tt.
 
 ## Energy
