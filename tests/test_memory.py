@@ -1,4 +1,5 @@
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -66,3 +67,19 @@ def test_missing_or_garbled_record_fails():
 def test_committed_record_gives_a_job_count():
     peaks = memory.read_record(memory.RECORD.read_text())
     assert 1 <= memory.jobs(peaks, cores=8) <= 8
+
+
+def test_runs_at_once_stay_within_the_budget():
+    """The slice's jobs at their largest peak and the core's jobs at theirs, all at once."""
+    peaks = memory.read_record(memory.RECORD.read_text())
+    slice_mb = max(peak for (config, _), peak in peaks.items() if config == "tcam")
+    core_mb = max(peak for (config, _), peak in peaks.items() if config == "tcam_sense")
+    count = memory.jobs(peaks, cores=8)
+    assert count * slice_mb + memory.CORE_JOBS * core_mb <= memory.BUDGET_MB
+    assert (count + 1) * slice_mb + memory.CORE_JOBS * core_mb > memory.BUDGET_MB or count == 8
+
+
+def test_core_job_count_on_the_command_line():
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "memory.py"), "core-jobs"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and done.stdout.strip() == str(memory.CORE_JOBS)

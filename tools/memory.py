@@ -4,6 +4,7 @@ from it.
 
     python3 tools/memory.py record [--cores N]   runs each bench once at tt, writes bench/peak_memory.csv
     python3 tools/memory.py jobs --cores N        prints the job count for signoff/tcam.toml
+    python3 tools/memory.py core-jobs             prints the job count for signoff/tcam_sense.toml
 
 The record is made outside CI; CI reads it."""
 
@@ -21,7 +22,7 @@ from signoff_run import completed
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RECORD = ROOT / "bench" / "peak_memory.csv"
 BUDGET_MB = 20000  # runs at once, of the 24 GB machine
-CORE_JOBS = 2  # signoff/tcam_sense.toml runs beside the slice's configuration
+CORE_JOBS = 1  # signoff/tcam_sense.toml runs beside the slice's configuration (.ci/run)
 
 # bench, configuration
 BENCHES = [("function", "tcam"), ("pattern", "tcam"), ("search", "tcam"), ("leakage", "tcam"),
@@ -103,10 +104,13 @@ def jobs(peaks, cores, budget_mb=BUDGET_MB):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="Peak memory of the benches and signoff's job count.")
-    parser.add_argument("action", choices=["record", "jobs"])
-    parser.add_argument("--cores", type=int, required=True)
+    parser.add_argument("action", choices=["record", "jobs", "core-jobs"])
+    parser.add_argument("--cores", type=int)
     args = parser.parse_args(argv)
-    if args.cores < 1:
+    if args.action == "core-jobs":
+        print(CORE_JOBS)
+        return 0
+    if args.cores is None or args.cores < 1:
         parser.error("--cores takes 1 or more")
     try:
         if args.action == "record":

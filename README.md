@@ -160,7 +160,7 @@ CI aims at 30 minutes of wall time on 8 cores and 180 CPU minutes, so that a mac
 
 R1 (`.ci/run` on a fresh clone of dcc4eb1 with an empty HOME) took 1,657 s (27 minutes 37 s) of wall time on 8 cores and 127.2 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it). Both configurations ran at once: `signoff/tcam.toml` on 7 jobs (the job count that `tools/memory.py` takes from `bench/peak_memory.csv`) passed all 17 of its spec items, and `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF PASS with its layout fault caught. Three of the five faults of `tcam` ran their benches to the end but printed no figure at one or two corners, so signoff counted them as not caught and the run ended SIGNOFF FAIL before its tests; 183ad61 and 4e62ce5 mended both readings (What was not run, below). The weak-stack bisection starts with the flow, at the head of the bench list, and runs one ngspice at a time at tt and at ss (12.2 CPU minutes of analysis, about 8 minutes of wall time each). Both aims are met. On 2 cores the same 127 CPU minutes would take a little over an hour at best (an estimate, not run).
 
-The job count is set so that the runs at once stay within 20 GB of the 24 GB machine: the largest slice bench holds 2,379 MB at its peak and the core's 640 MB (`make memory`, one nominal run of each bench at tt on one job, at a0ca6cc; `weak_stack` and `model` 2,168 MB, the flow 678 MB, the march 101 MB), so (20,000 - 2 x 640) / 2,379 gives 7 jobs beside the core's 2. The peak resident set of the whole R1 was 2.44 GB for one process.
+The job count is set so that the runs at once stay within 20 GB of the 24 GB machine: the largest slice bench holds 2,379 MB at its peak and the core's 640 MB (`make memory`, one nominal run of each bench at tt on one job, at a0ca6cc; `weak_stack` and `model` 2,168 MB, the flow 678 MB, the march 101 MB), so (20,000 - 640) / 2,379 gives 8 jobs beside the core's 1. R1 ran 7 and 2, which left the eighth core idle once the core's configuration was done; the core's configuration needs about 10 minutes on one job, well inside the slice's. The peak resident set of the whole R1 was 2.44 GB for one process.
 
 CPU time per bench in R1, the sum of ngspice's own analysis time ("Total analysis time", printed at the end of every deck) over the run's logs. It leaves out each run's start-up and model load, Icarus, the flow, and signoff's Magic, netgen and KLayout steps.
 
