@@ -83,6 +83,28 @@ def latch_starts(values):
     return starts
 
 
+def rate_ratio(values):
+    """The ratio of rml's slope to a one-bit miss's ml15 slope over the same
+    fall, from 95 % to 80 % of vdd, in each one-bit miss: the one farther from
+    half. Each ratio must be its printed fall times' own, and rml must fall
+    slower than the missing line."""
+    ratios = []
+    for decision in DECISIONS:
+        if decision == "match":
+            continue
+        ml = need(values, f"raw_fall_ml15_{decision}_ns")
+        rml = need(values, f"raw_fall_rml_{decision}_ns")
+        ratio = need(values, f"raw_rate_{decision}")
+        if ml <= 0 or rml <= 0:
+            raise MeasureError(f"a fall time of {decision} is not positive: ml15 {ml} ns, rml {rml} ns")
+        if abs(ratio - ml / rml) > 1e-3 * ratio:
+            raise MeasureError(f"the rate ratio of {decision}, {ratio}, is not that of its falls, {ml} and {rml} ns")
+        if not 0 < ratio < 1:
+            raise MeasureError(f"rml falls {ratio} times as fast as a one-bit miss in {decision}")
+        ratios.append(ratio)
+    return max(ratios, key=lambda ratio: abs(ratio - 0.5))
+
+
 def search_figures(values):
     """The slower of the full match and the one-bit misses, the smaller
     margin of each kind and the slowest stage times. The margins are the
@@ -125,6 +147,7 @@ def search_figures(values):
         "clk_to_sae_ns": max(need(values, f"raw_sae_{d}_ns") for d in DECISIONS),
         "precharge_ns": max(restore.values()),
         "precharge_done_ns": max(back.values()),
+        "rate_ratio": rate_ratio(values),
     }
 
 

@@ -55,14 +55,12 @@ xswn_rml rml_drive release rml 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xswp_rml rml_drive release_n rml vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SENSE CLOCK
-* The sae driver's last two stages, kit devices of tcam_ctrl's sizes, from a
-* trip_n edge of 80 ps through 500 ohm, into the 16 tails and the sae_n wire.
-vtrip trip_ns 0 pwl(0 {vdd} {tsae} {vdd} {tsae+80p} 0)
-rtrip trip_ns trip_n 500
-xsaen sae trip_n 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsaep sae trip_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xsae_nn sae_n sae 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsae_np sae_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The sae driver, kit devices of tcam_ctrl's sizes, from a trip edge of 80 ps
+* through 500 ohm, into the 16 tails and the sae_n wire.
+vtrip trip_s 0 pwl(0 0 {tsae} 0 {tsae+80p} {vdd})
+rtrip trip_s trip_d 500
+xsae_nn sae_n trip_d 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsae_np sae_n trip_d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cwire_sae_n sae_n 0 {10e-15*wire_load}
 
 * CRITICAL ENTRY
@@ -75,9 +73,9 @@ cwire_ml ml 0 {12e-15*wire_load}
 xcore vdd vddr 0 pre_n rsl sae_n ml ml rml rml outp outn trip tcam_sense
 xlatch vdd 0 outp outn match tcam_outlat
 cmatch match 0 10f
-* the sae driver's first stage on trip
-xtrip_n 0 trip 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrip_p vdd trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the sae driver's gates on trip
+xtrip_n 0 trip 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtrip_p vdd trip vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * REPLICA LINE
 * its wire, scaled with the replica's wiring as in the slice

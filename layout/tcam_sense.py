@@ -221,8 +221,12 @@ HALVES = 4                           # dummy half strips per folded row
 RAIL_PITCH = 2.9                     # one upright and one flipped strip between vss rails
 DUMMY_ROWS = 8
 R1_BOTTOM = 0.2 + (DUMMY_ROWS // 2) * RAIL_PITCH + 0.55
-R0_BOTTOM = R1_BOTTOM + 0.6 + 0.275 + 0.45 + 0.32
-REPLICA_HEIGHT = R0_BOTTOM + 1.68
+STACK_W = 0.95                       # replica stack devices
+R0_BOTTOM = R1_BOTTOM + STACK_W + 0.275 + 0.45 + 0.32
+TRIP_W = 6.72                        # each of the trip pfet's two fingers
+REPLICA_PRE_W = 2.0                  # the replica precharge's two fingers in this row
+PRE_W = 1.30                         # the island's ml and rml precharge fingers
+REPLICA_HEIGHT = R0_BOTTOM + TRIP_W
 REPLICA_WIDTH = 8.2
 
 
@@ -276,18 +280,18 @@ def draw_replica(core, y0):
     top_rail = rails[-1]
     columns = core.row("n", r1, [(-1.4, "vss"), (-0.7, "trip")], [(-1.05, 0.42)])
     core.box("li", -1.485, top_rail, -1.315, columns[-1.4][1])
-    stack = core.row("n", r1, [(1.9, "rml"), (2.55, None), (3.2, "vss")], [(2.25, 0.6), (2.85, 0.6)])
+    stack = core.row("n", r1, [(1.9, "rml"), (2.55, None), (3.2, "vss")], [(2.25, STACK_W), (2.85, STACK_W)])
     core.box("li", 3.115, top_rail, 3.285, stack[3.2][1])
-    pads = r1 + 0.6 + 0.275
+    pads = r1 + STACK_W + 0.275
     for x in (2.25, 2.85):
-        core.box("poly", x - GATE / 2, r1 + 0.6, x + GATE / 2, pads)
+        core.box("poly", x - GATE / 2, r1 + STACK_W, x + GATE / 2, pads)
         core.gate_contact(x, pads)
         core.mcon(x, pads)
 
     # TRIP PFET AND RML PRECHARGE
     r0 = y0 + R0_BOTTOM
     core.row("p", r0, [(-1.4, "vddr"), (-0.7, "trip"), (0.0, "vddr"), (0.7, "rml"), (1.4, "vddr")],
-             [(-1.05, 1.68), (-0.35, 1.68), (0.35, 1.26), (1.05, 1.26)])
+             [(-1.05, TRIP_W), (-0.35, TRIP_W), (0.35, REPLICA_PRE_W), (1.05, REPLICA_PRE_W)])
     strap = r0 - 0.32
     core.box("poly", -1.05 - GATE / 2, r1 + 0.42, -1.05 + GATE / 2, r0)
     core.box("poly", -1.05, strap - 0.075, -0.35 + GATE / 2, strap + 0.075)
@@ -359,8 +363,8 @@ def draw_island(core, tree, replica_info):
         core.box("li", sign * 0.255, y_tail + 0.775, sign * 1.145, y_tail + 0.945)
 
     # PRECHARGE: ml fingers on the left mirror rml fingers on the right
-    core.row("p", y_pre, [(-1.7, "vdd"), (-1.0, "ml"), (-0.3, "vdd")], [(-1.35, 1.26), (-0.65, 1.26)])
-    core.row("p", y_pre, [(0.3, "vddr"), (1.0, "rml"), (1.7, "vddr")], [(0.65, 1.26), (1.35, 1.26)])
+    core.row("p", y_pre, [(-1.7, "vdd"), (-1.0, "ml"), (-0.3, "vdd")], [(-1.35, PRE_W), (-0.65, PRE_W)])
+    core.row("p", y_pre, [(0.3, "vddr"), (1.0, "rml"), (1.7, "vddr")], [(0.65, PRE_W), (1.35, PRE_W)])
 
     # SENSE CLOCK: reset gates and tail gates, joined on met4 along the axis
     # met4 leaves met3 to the vss over the input routes (route_inputs)
@@ -401,7 +405,7 @@ def draw_island(core, tree, replica_info):
         core.gate_contact(x, pre_top)
     r0 = replica.y + R0_BOTTOM
     for x in (0.35, 1.05):
-        top = r0 + 1.26
+        top = r0 + REPLICA_PRE_W
         core.box("poly", x - GATE / 2, top, x + GATE / 2, pre_bottom)
         core.gate_contact(x, pre_bottom)
         core.box("li", x - 0.085, pre_bottom, x + 0.085, pre_top)
@@ -673,7 +677,7 @@ def main():
     lp = Node("lp", 3.05, 1.0, gap=1.865, pairs=[("xlp1", "xlp2")], right=nrow)
     inputs = Node("input", 3.05, QUAD_PITCH + 1.0, gap=0.6, pairs=[("xin1", "xin2")], right=lp)   # common-centroid quad
     tail = Node("tail", 3.05, 0.5, gap=1.1, self_symmetric=["xtail"], right=inputs)
-    pre = Node("pre", 3.65, 1.26, gap=1.25, pairs=[("xslice.xpre1", "xreplica.xpre1"), ("xslice.xpre2", "xreplica.xpre2")], right=tail)
+    pre = Node("pre", 3.65, PRE_W, gap=1.25, pairs=[("xslice.xpre1", "xreplica.xpre1"), ("xslice.xpre2", "xreplica.xpre2")], right=tail)
     replica = Node("replica", REPLICA_WIDTH, REPLICA_HEIGHT, gap=1.54, right=pre)
     tree = pack(replica)
     at = {node.name: node for node in nodes(tree)}

@@ -131,15 +131,12 @@ xmop1 open hold vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=
 xmop2 open hold vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SAE DRIVER
-* skewed for trip rising, about 2 fF on the trip inverter
-xmsa1 trip_n trip vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsa2 trip_n trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2.5 um pull-up into the 4 um pull-down, fanout near 3
-xmsa3 sae trip_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsa4 sae trip_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* 4 um pull-down into 140 fF of tails and wire, the weak pull-up only resets the sense amplifiers
-xmsa5 sae_n sae vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsa6 sae_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* One stage after the trip inverter, so rml has fallen little further when the
+* tails conduct: 8 um pull-down into the 16 tails and resets, about 100 fF.
+* The old three stages let rml fall to 0.05 V at the latch's start on a half-rate
+* ramp at ss, against 0.23 V now (trip_path block deck).
+xmsa5 sae_n trip vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsa6 sae_n trip vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * PHASE RESET DELAY
 * six minimum stages, about 0.35 ns from sae_n to phase at tt for the latches to resolve

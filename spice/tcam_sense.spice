@@ -10,9 +10,9 @@
 * between it and sae_n, the tail, dp and dn, and sae_n runs on met4 over the axis.
 
 * MATCH-LINE PRECHARGE
-* 2 x 1.26 um: an all-bit miss restores within 1.0 ns at ss, where 2 x 1.2 um took 1.01 ns
-xpre1 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.504 pd=1.81 ps=3.32
-xpre2 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.504 pd=1.81 ps=3.32
+* 2 x 1.3 um: an all-bit miss restores in 0.995 ns at ss, where 2 x 1.26 um took 1.008 ns
+xpre1 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.3575 as=0.52 pd=1.85 ps=3.4
+xpre2 ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.3575 as=0.52 pd=1.85 ps=3.4
 
 * TAIL
 * 2 um, drawn as fingers on the axis: 4 um resolved 20 ps sooner at ss but its
@@ -61,20 +61,23 @@ xsb2 nb2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0
 * PMOS sources are on vddr.
 
 * REPLICA PRECHARGE
-* twice the ml precharge: rml carries about twice a match line, and an rml
-* left low by a weak precharge trips early. xpre1 and xpre2 mirror the two ml
-* precharge fingers about the core's axis; xpre3 and xpre4 sit in the replica row.
-xpre1 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.504 pd=1.81 ps=3.32
-xpre2 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.504 pd=1.81 ps=3.32
-xpre3 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.504 pd=1.81 ps=3.32
-xpre4 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3465 as=0.40425 pd=1.81 ps=2.23
+* about 2.5x the ml precharge for about twice a match line's capacitance, since an
+* rml left low trips early: rml restores in 0.91 ns at ss, where 4 x 1.26 um took
+* 1.03 ns once the stack was wider. xpre1 and xpre2 mirror the two ml precharge
+* fingers about the core's axis; xpre3 and xpre4 sit in the replica row.
+xpre1 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.3575 as=0.52 pd=1.85 ps=3.4
+xpre2 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.3575 as=0.52 pd=1.85 ps=3.4
+xpre3 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.55 as=0.8 pd=2.55 ps=4.8
+xpre4 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.55 as=0.55 pd=2.55 ps=2.55
 
-* HALF-CURRENT STACK
+* REPLICA STACK
 * The replica stack and the 16 dummy pairs are placed as one plain row.
-* one compare finger of the cell's size for each device, where a one-bit miss has
-* two: half a one-bit miss's current
-xrd rml vddr rn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xrs rn rsl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* 0.95 um, 0.79 of a one-bit miss's two 0.6 um fingers, on about twice a match
+* line's capacitance: rml falls at 0.39 of a one-bit miss's rate at ss, the fastest
+* that kept 300 mV of one-bit-miss decision margin at ss and sf. 1.2 um (0.49 of the
+* rate) left 250 mV of line difference at ss, 1.0 um 289 mV in 100 samples at ss.
+xrd rml vddr rn vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+xrs rn rsl vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
 
 * DUMMY PAIRS
 xd0 vss rml tcam_sense_dummy
@@ -95,10 +98,12 @@ xd14 vss rml tcam_sense_dummy
 xd15 vss rml tcam_sense_dummy
 
 * TRIP INVERTER
-* pfet 8x the nfet: switches near 0.95 V at tt. At ss it cannot switch
-* above 0.8 V because |Vt| of the pfet is near 0.9 V there.
+* At ss the pfet conducts only once rml is below about 0.56 V, and rml keeps
+* falling while trip rises into the sae driver's 8 um gate, so the pfet is wide:
+* two 6.72 um fingers put the latch's start 0.06 V higher on a half-rate ramp at
+* ss than two 1.68 um fingers (trip_path block deck), for about 10 fF on rml.
 xtn trip rml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
-xtp trip rml vddr vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.924 as=1.076 pd=4.46 ps=6.39
+xtp trip rml vddr vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.696 as=4.3 pd=14.54 ps=16.47
 .ends tcam_sense_replica
 
 .subckt tcam_sense vdd vddr vss pre_n rsl sae_n ml ml_in rml rml_in outp outn trip

@@ -51,6 +51,48 @@ def test_search_picks_the_smaller_miss_margin_in_both_orders(low, high):
     assert measure.search_figures(values)["margin_miss_mv"] == pytest.approx(120)
 
 
+def test_rate_ratio_known_answer():
+    values = search_values()
+    values["raw_fall_rml_miss_b_ns"] = 0.12
+    values["raw_rate_miss_b"] = 0.5
+    assert measure.search_figures(values)["rate_ratio"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("far, near", [("miss_a", "miss_b"), ("miss_b", "miss_a")])
+@pytest.mark.parametrize("ratio", [0.3, 0.7])
+def test_rate_ratio_picks_the_one_farther_from_half_in_both_orders(far, near, ratio):
+    values = search_values()
+    for decision, value in ((far, ratio), (near, 0.48)):
+        values[f"raw_fall_ml15_{decision}_ns"] = 0.06
+        values[f"raw_fall_rml_{decision}_ns"] = 0.06 / value
+        values[f"raw_rate_{decision}"] = value
+    assert measure.search_figures(values)["rate_ratio"] == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("name, value", [("raw_rate_miss_a", 2.5), ("raw_fall_rml_miss_a_ns", 0.3),
+                                         ("raw_fall_ml15_miss_b_ns", -0.06)])
+def test_rate_ratio_fails_when_not_its_falls_own_or_swapped(name, value):
+    values = search_values()
+    values[name] = value
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(values)
+
+
+def test_rate_ratio_fails_when_rml_falls_faster():
+    values = search_values()
+    values["raw_fall_rml_miss_a_ns"] = 0.03
+    values["raw_rate_miss_a"] = 2.0
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(values)
+
+
+def test_rate_ratio_missing_fails():
+    values = search_values()
+    del values["raw_fall_rml_miss_b_ns"]
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(values)
+
+
 def test_earliest_change_known_answer():
     assert measure.search_figures(search_values())["earliest_ns"] == pytest.approx(1.18)
 

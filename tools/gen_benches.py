@@ -514,6 +514,8 @@ def decision_measures(sequence):
             f"let raw_sae_{name}_ns = sae_{name}*1e9 - {edge}",
         ]
         lines.append(f"let raw_margin_{name}_mv = {margin}")
+        if not hit:
+            lines += rate_measures(name, edge)
         lines += earliest_change(sequence, index, name)
         lines += print_figures([f"raw_time_{name}_ns", f"raw_sl_{name}_ns", f"raw_trip_{name}_ns",
                                 f"raw_first_{name}_ns",
@@ -532,6 +534,25 @@ def decision_measures(sequence):
     for index, name in PRECHARGE_CASES.items():
         lines += precharge_measures(name, edge_ns(index))
     return lines
+
+
+# window of the slopes' ratio, in parts of vdd
+RATE_WINDOW = (0.95, 0.80)
+
+
+def rate_measures(name, edge):
+    """The ratio of rml's slope to ml15's in a one-bit miss, each over the
+    same fall from 95 % to 80 % of vdd, as the ratio of the two lines'
+    times through it."""
+    lines = [f"let level_{int(part * 100)} = {part}*vdd_cs" for part in RATE_WINDOW]
+    for line in ("ml15", "rml"):
+        for part in RATE_WINDOW:
+            tag = f"{line}_{int(part * 100)}_{name}"
+            lines.append(f"meas tran at_{tag} when v(xs.{line})=level_{int(part * 100)} fall=1 td={edge}n")
+        high, low = (f"at_{line}_{int(part * 100)}_{name}" for part in RATE_WINDOW)
+        lines.append(f"let raw_fall_{line}_{name}_ns = ({low} - {high})*1e9")
+    lines.append(f"let raw_rate_{name} = raw_fall_ml15_{name}_ns / raw_fall_rml_{name}_ns")
+    return lines + print_figures([f"raw_fall_ml15_{name}_ns", f"raw_fall_rml_{name}_ns", f"raw_rate_{name}"])
 
 
 def earliest_change(sequence, index, name):

@@ -27,7 +27,8 @@ CORE_JOBS = 1  # signoff/tcam_sense.toml runs beside the slice's configuration (
 # bench, configuration
 BENCHES = [("function", "tcam"), ("pattern", "tcam"), ("search", "tcam"), ("leakage", "tcam"),
            ("energy", "tcam"), ("discriminate", "tcam"), ("offset", "tcam"), ("model", "tcam"),
-           ("weak_stack", "tcam"), ("march", "tcam"), ("flow", "tcam"), ("offset_pair", "tcam_sense")]
+           ("weak_stack", "tcam"), ("trip_path", "tcam"), ("march", "tcam"), ("flow", "tcam"),
+           ("offset_pair", "tcam_sense")]
 PEAK = re.compile(r"^\s*Maximum resident set size \(kbytes\):\s*(\d+)\s*$", re.M)
 COLUMNS = ["config", "bench", "peak_mb"]
 
