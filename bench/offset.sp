@@ -59,8 +59,8 @@ xswp_rml rml_drive release_n rml vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 * through 500 ohm, into the 16 tails and the sae_n wire.
 vtrip trip_s 0 pwl(0 0 {tsae} 0 {tsae+80p} {vdd})
 rtrip trip_s trip_d 500
-xsae_nn sae_n trip_d 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsae_np sae_n trip_d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsae_nn sae_n trip_d 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsae_np sae_n trip_d vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_sae_n sae_n 0 {10e-15*wire_load}
 
 * CRITICAL ENTRY
@@ -74,8 +74,8 @@ xcore vdd vddr 0 pre_n rsl sae_n ml ml rml rml outp outn trip tcam_sense
 xlatch vdd 0 outp outn match tcam_outlat
 cmatch match 0 10f
 * the sae driver's gates on trip
-xtrip_n 0 trip 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtrip_p vdd trip vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtrip_n 0 trip 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtrip_p vdd trip vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REPLICA LINE
 * its wire, scaled with the replica's wiring as in the slice

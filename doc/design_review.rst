@@ -462,20 +462,26 @@ Those that the replica's retiming closes are named as such.
        match line's capacitance; ``sl`` to trip takes 1.24 ns of the search
        at ss, and a stack at a quarter of its current reads right at tt.
      - high
-     - Closed by the replica's retiming, not here: ``rml`` sheds what a match
-       line does not carry and the stack makes up half rate. Meanwhile the
-       weak-stack bench gives the boundary on transistors (0.246 at tt,
-       0.270 at ss), the quarter-current stacks are listed misses at tt,
-       and ``budget_replica_trip`` stays in ``signoff/pending``.
-     - ``weak_stack`` at tt and ss; ``march`` (listed misses and the ss
-       runs); the retiming's row replica_rate
+     - The replica's stack is sized by its rate, read by the search bench as
+       the ratio of ``rml``'s slope to a one-bit miss's ``ml15`` slope from
+       95 % to 80 % of ``vdd``. With the shorter trip path (N1) the fastest
+       stack that kept 300 mV of decision margin at every corner and in the
+       100 samples at ss falls at 0.36 to 0.40 of the rate (0.95 um devices),
+       so replica_rate (0.45 to 0.55) stays in ``signoff/pending`` with three
+       recorded attempts; the weak-stack boundary on transistors rose from
+       0.246 to the figure that row gives, and the quarter-current stacks
+       are reported by the march.
+     - ``search`` (``rate_ratio`` at every corner), row replica_rate;
+       ``weak_stack`` row weak_stack_boundary at tt and ss; ``march``
    * - K2
      - A half-rate replica alone (a second finger pair) takes the one-bit
        miss's margin at ss from 399 to 219 mV and at sf to 173 mV, because
        ``rml`` keeps falling through the path from the trip to the tails.
      - high
-     - Closed by the replica's retiming. The line differences are now read
-       when the latch starts, so that the retiming spends a known margin.
+     - The line differences are read when the latch starts, and the replica
+       went only as fast as the shortened path allows with 300 mV of decision
+       margin kept: the attempts at 0.45 to 0.51 of the rate left 196 to
+       285 mV of one-bit-miss line difference at ss or sf (design notes).
      - ``search`` (``line_miss_start_mv`` at every corner);
        ``discriminate`` at ss
    * - K3
@@ -520,9 +526,13 @@ Those that the replica's retiming closes are named as such.
      - A detector that discharges a node only as far as ``rml`` and feeds a
        static stage trips no earlier than the trip inverter it replaces.
      - high
-     - Closed by the replica's retiming: the trip level is taken as given
-       and the path from the trip to the tails is proven on a block deck.
-     - the retiming's block deck; ``search`` stage times
+     - The trip level is taken as given. The path from the trip to the tails
+       was chosen on a block deck before the core was redrawn: the ``sae``
+       driver is one inverter after the trip inverter (it was three), and
+       the trip pfet is four times as wide.
+     - ``trip_path`` at every corner (``rml`` at the trip and at the
+       latch's start, the delay, the window's top, the energy at tt);
+       ``search`` stage times
    * - N2
      - A PMOS pair at ss cannot resolve a full match while ``rml`` is above
        about 0.41 V, and 16 matching entries push ``rml`` up; no bench had
@@ -530,9 +540,10 @@ Those that the replica's retiming closes are named as such.
      - high
      - ``search`` times a full match of all 16 entries right after a miss
        (its column stores no 0), so the slowest full match sets
-       ``time_ns``. The window for ``rml`` at the latches' start comes with
-       the retiming.
-     - ``search`` at every corner
+       ``time_ns``. The block deck's window run gives each corner's top of
+       the window for ``rml`` at the latches' start, and the 300 mV aim
+       its bottom; the ``sae`` reset stays six inverters after ``sae_n``.
+     - ``search`` at every corner; ``trip_path`` (``window_high_v``)
    * - N3
      - Reading the line differences at ``sae_n``'s half swing, before the
        tails conduct, counts a fall of ``rml`` that the latch never sees.
@@ -557,7 +568,7 @@ Those that the replica's retiming closes are named as such.
      - A comparator fast enough for its share of the path at ss needs a
        bias current that does not fit the energy left under 40 fJ/bit.
      - high
-     - Closed by the replica's retiming: no stage with a bias current until
-       an energy lever has won the room, and the trip stage gets its own
-       line in the energy split.
-     - ``energy`` at tt (39.80 fJ/bit today)
+     - No stage with a bias current was added: the trip stage is the static
+       trip inverter and one static inverter into the tails. Their energy at
+       tt is the block deck's, given as its own line beside the energy split.
+     - ``energy`` at tt; ``trip_path`` (``energy_fj`` at tt)

@@ -224,7 +224,8 @@ R1_BOTTOM = 0.2 + (DUMMY_ROWS // 2) * RAIL_PITCH + 0.55
 STACK_W = 0.95                       # replica stack devices
 R0_BOTTOM = R1_BOTTOM + STACK_W + 0.275 + 0.45 + 0.32
 TRIP_W = 6.72                        # each of the trip pfet's two fingers
-REPLICA_PRE_W = 2.0                  # the replica precharge's two fingers in this row
+TRIP_N_L = 0.5                       # the trip nfet's channel, drawn over the row's gate
+REPLICA_PRE_W = 1.6                  # the replica precharge's two fingers in this row
 PRE_W = 1.30                         # the island's ml and rml precharge fingers
 REPLICA_HEIGHT = R0_BOTTOM + TRIP_W
 REPLICA_WIDTH = 8.2
@@ -278,8 +279,9 @@ def draw_replica(core, y0):
     # TRIP NFET AND HALF-CURRENT STACK
     r1 = y0 + R1_BOTTOM
     top_rail = rails[-1]
-    columns = core.row("n", r1, [(-1.4, "vss"), (-0.7, "trip")], [(-1.05, 0.42)])
-    core.box("li", -1.485, top_rail, -1.315, columns[-1.4][1])
+    columns = core.row("n", r1, [(-1.6, "vss"), (-0.7, "trip")], [(-1.15, 0.42)])
+    core.box("poly", -1.15 - TRIP_N_L / 2, r1 - ENDCAP, -1.15 + TRIP_N_L / 2, r1 + 0.42 + ENDCAP)
+    core.box("li", -1.685, top_rail, -1.515, columns[-1.6][1])
     stack = core.row("n", r1, [(1.9, "rml"), (2.55, None), (3.2, "vss")], [(2.25, STACK_W), (2.85, STACK_W)])
     core.box("li", 3.115, top_rail, 3.285, stack[3.2][1])
     pads = r1 + STACK_W + 0.275

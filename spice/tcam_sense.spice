@@ -67,8 +67,8 @@ xsb2 nb2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0
 * fingers about the core's axis; xpre3 and xpre4 sit in the replica row.
 xpre1 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.3575 as=0.52 pd=1.85 ps=3.4
 xpre2 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.3575 as=0.52 pd=1.85 ps=3.4
-xpre3 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.55 as=0.8 pd=2.55 ps=4.8
-xpre4 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.55 as=0.55 pd=2.55 ps=2.55
+xpre3 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.44 as=0.64 pd=2.15 ps=4.0
+xpre4 rml pre_n vddr vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.44 as=0.44 pd=2.15 ps=2.15
 
 * REPLICA STACK
 * The replica stack and the 16 dummy pairs are placed as one plain row.
@@ -101,8 +101,9 @@ xd15 vss rml tcam_sense_dummy
 * At ss the pfet conducts only once rml is below about 0.56 V, and rml keeps
 * falling while trip rises into the sae driver's 8 um gate, so the pfet is wide:
 * two 6.72 um fingers put the latch's start 0.06 V higher on a half-rate ramp at
-* ss than two 1.68 um fingers (trip_path block deck), for about 10 fF on rml.
-xtn trip rml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.168 pd=1.64 ps=1.64
+* ss than two 1.68 um fingers (trip_path block deck), for about 15 fF on rml.
+* The nfet's 0.5 um channel fights the pfet less as rml crosses the trip level.
+xtn trip rml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.189 as=0.168 pd=1.74 ps=1.64
 xtp trip rml vddr vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.696 as=4.3 pd=14.54 ps=16.47
 .ends tcam_sense_replica
 
