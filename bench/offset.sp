@@ -2,7 +2,7 @@ offset of the sense amplifier as the macro sees it
 * rml when the critical latch starts in the search bench's full match of all 16
 * entries, at tt with the core extracted; the core's configuration sets every
 * corner's own level
-.param vrml=0.672
+.param vrml=0.674
 * The flip is searched for by bisection over ml - rml at release, in a
 * bracket of center +- span. The 16 latches' kick on rml sets the center,
 * and the span holds five sigma of mismatch about the flip at tt, ss and ff.

@@ -99,8 +99,8 @@ xd15 vss rml tcam_sense_dummy
 
 * TRIP INVERTER
 * At ss the pfet conducts only once rml is below about 0.56 V, and rml keeps
-* falling while trip rises into the sae driver's 8 um gate, so the pfet is wide:
-* two 6.72 um fingers put the latch's start 0.06 V higher on a half-rate ramp at
+* falling while trip rises into the sae driver's 7 um of gate, so the pfet is wide:
+* two 6.72 um fingers put the latch's start 0.15 V higher on a half-rate ramp at
 * ss than two 1.68 um fingers (trip_path block deck), for about 15 fF on rml.
 * The nfet's 0.5 um channel fights the pfet less as rml crosses the trip level.
 xtn trip rml vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.189 as=0.168 pd=1.74 ps=1.64

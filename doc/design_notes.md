@@ -17,6 +17,17 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 
 - **The neighbours' input routes were plain capacitors to `vss`.** The 15 latches beside the core had 2.22 fF routes on `ml` and `rml`, while in the drawn core each route couples to `sae_n`, the tail, `dp`/`dn` and the other line, and `rml` carries 16 of them. Each `tcam_sa` now carries its two routes with the core's couplings (typed from its extraction, held to it by `tests/test_sense_devices.py`), and the routes left the slice netlist, the offset deck and the model's decks. With the unshielded routes the flip of the offset deck, read as the `sae` driver's input falls, went from +84 to +40.3 mV at tt (`offset_pair`, commit 8aaa08f), as sixteen `sae_n` couplings pulled `rml` down before the latches started. Read when the latch starts, which is where the search bench now reads the line differences, the threshold is what the decision spends: on the final circuits +41.9 mV with the other 15 entries missing and +16.5 mV with all matching at tt, +22.7 and +10.0 at ss, +62.9 and +30.1 at ff, +27.3 and +12.1 at sf, +41.6 and +12.4 at fs (`offset_pair` at each corner, commit a0ca6cc).
 
+- **The replica fell at a quarter of a one-bit miss's rate.** Its stack drew half a one-bit miss's current (one 0.6 um finger pair against the cell's two) on `rml`, which carries about twice a match line's capacitance (16 latch inputs and their routes, the trip inverter's gate), so `rml` fell at 0.244 of the one-bit miss's `ml15` slope at ss, `sl` to trip took 1.309 ns and search at ss 2.723 ns, and a stack at a quarter of its current read as a match at tt. We read the specification's "half a one-bit miss's current" as half for each match line's worth of capacitance on `rml`, which is what puts the reference halfway between a match and a one-bit miss. The search bench now prints the ratio of the two slopes from 95 % to 80 % of `vdd`, and the stack is sized by it. How far it could go is in the next two notes.
+- **The trip level is a PMOS threshold below `vdd`.** At ss the trip inverter's pfet conducts only once `rml` is below about 0.56 V, and no static stage on the kit's standard devices trips higher, so what sets `rml` when the latches start is the replica's rate times the delay from the trip to the tails. The trip path's block bench (`bench/trip_path.py`: the trip inverter, the `sae` driver and the 16 latches, `rml` on a ramp at half the one-bit miss's slope) showed that at ss the old path (three inverters after the trip inverter, the last a 4 um pull-down on `sae_n`) let `rml` fall to 0.05 V at the critical latch's start, 0.21 ns after the trip's half swing. With the `sae` driver as one inverter after the trip inverter (a 6 um pull-down), `rml` was at 0.09 V at the start with the trip pfet as it was, 0.17 V with two 3.36 um fingers and 0.23 V with two 6.72 um fingers, 0.12 ns after the trip (scratch copies of that bench on the core's extraction with the device widths edited, before the layout was redrawn). The trip pfet now has two 6.72 um fingers. The figures of the final circuits are in the datasheet.
+- **Half rate spent the one-bit-miss margin.** With the PMOS inputs at 1.62 V and -40 C, the latch's `rml` input conducts only below about 0.39 V (the block bench's window run, every tail on before the ramp), so firing the latches with `rml` higher gains no time at ss, and firing them lower takes the one-bit-miss margin, which is `rml` at the start less the missing line. Three attempts, each `signoff sim signoff/tcam.toml search` at ss and sf on scratch copies with the core redrawn and extracted, gave the one-bit miss's line difference when the latch starts:
+  1. The one-inverter `sae` driver (6 um) and two 3.36 um trip fingers: a 1.2 um stack gave a ratio of 0.51 at ss, search 1.968 ns and 196 mV; 1.0 um gave 0.43, 2.082 ns and 263 mV; 0.9 um gave 0.39, 2.178 ns and 296 mV.
+  2. Two 6.72 um trip fingers, an 8 um pull-down and the wider precharges, with the 1.2 um stack: 0.49 at ss, 1.959 ns, 250 mV at ss and 241 mV at sf.
+  3. The same with 1.1 um: 0.45 at ss, 2.019 ns, 285 mV at ss and 265 mV at sf; with 1.0 um: 0.41, 2.103 ns, 316 and 289 mV, and 289 mV in the smallest of 100 `discriminate` samples at ss (299 mV of decision margin with the 10 mV threshold of all entries matching).
+
+  The stack is 0.95 um, which kept 300 mV of decision margin at every corner and in the 100 samples at ss (1.0 um missed it by 1 mV in the samples), and `rml` falls at 0.39 of the one-bit miss's rate at ss and sf and 0.36 to 0.37 at tt, ff and fs. replica_rate (0.45 to 0.55) is therefore not met and stays in `signoff/pending` with these attempts, as does search at ss against the plan's 2.0 ns.
+- **The full match waits at ss.** A full match of all 16 entries at ss cannot start deciding until `rml` is below the window's top, and then decides as `rml` falls further, so at the faster rate the full match and the one-bit miss finish within a few tens of ps of each other at ss (before, the full match lagged by 58 ps at ss and 127 ps at fs). The `sae` reset comes from the same six-inverter delay after `sae_n` as before, and the search bench's full match of all 16 entries decides right at every corner, as do the 100 `told_apart` samples at ss.
+- **The precharge missed 1.0 ns once the path was short.** With the faster `sae`, precharge starts sooner after the decision, while the all-bit miss's inner nodes are still low, and `ml15` restored in 1.008 ns at ss and `rml` in 1.03 ns with its wider stack. The match-line precharge went from 2 x 1.26 to 2 x 1.3 um (in the core and in `tcam_mlpre`, 1.32 um put a fourth contact into the drain's li strip, 0.17 um from the `pre_n` strap) and the replica row's two precharge fingers from 1.26 to 1.6 um, so `ml15` restores in 0.994 ns and `rml` in about 0.9 ns at ss.
+
 ## Drawn core
 
 - **The offset bench measured the bench.** With `ml` and `rml` held through 1 kohm and each line's real load, the latch's own kickback had not settled on the lighter `ml` when it decided: -2.9 mV at tt, -1.8 mV at ss and -6.9 mV at ff on the schematic, over the core's 5 mV before any layout. At ss the first-cut bench found no flip at all, because `rml` was held at the tt level and the decision was read 0.6 ns after `sae`. The bench now holds each corner's `rml` level at `sae`, reads 1.3 ns after `sae` and drives both lines through 200 ohm, so the schematic reads -1.0, 0.0 and -1.0 mV at tt, ss and ff.
@@ -114,3 +125,5 @@ Each entry is a failure met while the macro was built, with its cause and the fi
   - the cell's junction areas are now those of its planned diffusion strip, in which the two data fingers share one `ml` drain and the inner nodes are uncontacted diffusion between gates;
   - the sense-amplifier inputs went from 3 to 2 um, which moved the offset sigma from 10.5 to 13.4 mV (20 samples at tt, with `rml` held at its level at `sae`, 0.57 V).
 - **Margin for the drawn core.** Before the core was drawn, the sense tail went from 4 to 2 um, since its gate on `sae_n` in 16 latches cost 0.5 fJ/bit and 4 um resolved only 20 ps sooner at ss (38.69 to 38.16 fJ/bit at tt, schematic).
+
+- **The retimed trip path put energy over its limit.** With the four times wider trip pfet (about 15 fF more gate on `rml`), an 8 um `sae` pull-down on the trip node and 2 um replica precharge fingers, the replica's supply rose from 0.53 to 0.68 pJ a search and energy read 40.03 fJ/bit at tt (`signoff sim signoff/tcam.toml energy --corner tt`, commit 961c782). A 6 um pull-down with a 1.0 um pull-up (0.05 fJ/bit, margins unchanged at ss and sf) and 1.6 um replica precharge fingers brought it to 39.99 fJ/bit. Two more were tried and left out: a narrower trip pfet (two 5.04 um fingers) saved 0.03 fJ/bit but cost 25 mV of one-bit-miss line difference at sf, and a 0.5 um long trip nfet, which cut the block bench's energy at tt by 78 fJ on its steep ramp, did not lower the slice's (40.047 against 40.029 fJ/bit); it is kept for its 1.3 mV more line difference at sf. The trip inverter and the `sae` driver have no bias current. The energy row is met by 0.01 fJ/bit, so the levers of the drawn cell come next.
