@@ -54,20 +54,16 @@ RUNS = ([("none", 0, 0, NORMAL, None), ("none", 0, 0, AT_SPEED, None)]
 # QUARTER-CURRENT STACKS
 # A stack at a quarter of a one-bit miss's current must be reported. The model
 # reads its line against the replica plus the latch's threshold as the latch
-# starts: with the tt parameters a line reads as a miss from 0.256 of the
-# current where the other 15 entries miss (0.261 where they match), and with the
-# ss parameters from 0.284, so a quarter-current stack reads as a match.
+# starts, and with the replica at about 0.37 of a one-bit miss's rate a
+# quarter-current stack reads as the miss it is, with the tt parameters and with
+# the ss ones.
 QUARTER_STACKS = {("weak_one", 15, 0, "normal"), ("weak_one", 0, 15, "normal"), ("weak_one", 7, 8, "normal"),
                   ("weak_zero", 0, 0, "normal"), ("weak_zero", 15, 15, "normal")}
 
 # LISTED MISSES
 # Runs whose report is known to be wrong, each counted in listed_misses and not
-# in failures, and each in signoff/pending. With the model's tt parameters a
-# line reads as a miss from 0.230 of a one-bit miss's current, so each
-# quarter-current stack is decided as the miss it is and the march passes; the
-# transistor slice's boundary at tt is 0.246 (weak_stack), so no self-test at tt
-# can report such a stack. The slow-corner runs below report each of them.
-LISTED_MISSES = set(QUARTER_STACKS)
+# in failures, and each in signoff/pending. There are none.
+LISTED_MISSES = set()
 
 # SLOW-CORNER RUNS
 # The clean march and the quarter-current stacks on the model with its parameters

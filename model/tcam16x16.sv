@@ -2,25 +2,25 @@
 // Real-number model of the 16 x 16 ternary CAM macro, timed from block simulations.
 module tcam16x16 #(
   // Defaults are the tt figures of the model bench, block simulations with the core extracted
-  // (signoff sim signoff/tcam.toml model --corner tt, commit 4c2943c).
+  // (signoff sim signoff/tcam.toml model --corner tt, commit 3ae4a18).
   parameter real VDD         = 1.8,
   parameter real T_CLK_SL    = 0.360,     // clk to search lines at the far word (ns)
   parameter real I_MISS      = 228.6e-6,  // one missing bit's compare stacks on a full line (A)
   parameter real C_ML        = 44.6e-15,  // match line (F)
-  parameter real C_RML       = 94.70e-15, // replica match line, timed from the far search line (F)
-  parameter real V_TRIP      = 0.866,     // rml where the trip inverter crosses half swing (V)
-  parameter real T_SAE       = 0.128,     // trip to sae_n (ns)
-  parameter real T_START     = 0.049,     // sae_n to the latch starting, dp plus dn 50 mV above vss (ns)
-  parameter real T_OUT_MATCH = 0.473,     // sae_n to match rising (ns)
-  parameter real T_OUT_MISS  = 0.413,     // sae_n to match falling (ns)
-  parameter real T_SAE_PRE   = 0.677,     // sae_n to the precharge turning on (ns)
-  parameter real T_PRE       = 0.698,     // precharge to within 20 mV of vdd (ns)
+  parameter real C_RML       = 62.99e-15, // replica match line, timed from the far search line (F)
+  parameter real V_TRIP      = 0.858,     // rml where the trip inverter crosses half swing (V)
+  parameter real T_SAE       = 0.063,     // trip to sae_n (ns)
+  parameter real T_START     = 0.045,     // sae_n to the latch starting, dp plus dn 50 mV above vss (ns)
+  parameter real T_OUT_MATCH = 0.449,     // sae_n to match rising (ns)
+  parameter real T_OUT_MISS  = 0.409,     // sae_n to match falling (ns)
+  parameter real T_SAE_PRE   = 0.682,     // sae_n to the precharge turning on (ns)
+  parameter real T_PRE       = 0.688,     // precharge to within 20 mV of vdd (ns)
   parameter real T_WRITE     = 1.656,     // clk to word line falling, the cells hold the new word (ns)
   // The latch reads a match once ml is this far above rml as it starts. The threshold moves
   // with the number of other entries that match in the search, linearly between these two,
   // which the model bench takes from its own runs of bench/offset.sp without mismatch.
-  parameter real V_THRESHOLD_MISSING  = 0.0419,  // the 15 other entries missing (V)
-  parameter real V_THRESHOLD_MATCHING = 0.0161,  // the 15 other entries matching (V)
+  parameter real V_THRESHOLD_MISSING  = 0.0300,  // the 15 other entries missing (V)
+  parameter real V_THRESHOLD_MATCHING = 0.0088,  // the 15 other entries matching (V)
   // Setup and hold are typed from the macro's timing table, not taken per corner: 0.3 ns is
   // the setup rerun of every input at every corner, and 0.5 ns the hold that every bench keeps
   // (the input latches close 0.16 to 0.27 ns after the edge).

@@ -289,8 +289,6 @@ def test_model_line_known_answer_and_missing():
         march.model_vdd("march_model vdd=1.62V c_ml=4e-14 c_rml=8e-14\n")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the tt parameters a quarter-current stack reads as a "
-                   "miss (boundary 0.230 of the current), so the march passes it; in signoff/pending")
 def test_quarter_stack_is_reported_on_the_model_at_tt(tmp_path):
     image = tmp_path / "march.vvp"
     march.run(["iverilog", "-g2012", "-o", str(image)] + march.MARCH_SOURCES)
