@@ -18,13 +18,14 @@ exits non-zero and prints no figure."""
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "bench"))
 
 import gen_netlists  # noqa: E402
+import weak_stack  # noqa: E402
 
 ENTRIES = 16
 CRITICAL = 15
@@ -134,16 +135,14 @@ def deck_text(header, netlist, slope, early_fire):
 
 
 def ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise TripPathError(f"ngspice exited with {result.returncode}; see {log}")
+    """One run of a deck in folder, as the weak-stack bench runs its steps; a
+    failed measure fails too."""
+    try:
+        text = weak_stack.ngspice(deck, folder, name)
+    except weak_stack.WeakStackError as error:
+        raise TripPathError(str(error)) from None
     if ERROR.search(text):
-        raise TripPathError(f"ngspice reported an error or a failed measure; see {log}")
+        raise TripPathError(f"ngspice reported an error or a failed measure; see {folder / name}.log")
     return text
 
 

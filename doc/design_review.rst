@@ -339,8 +339,9 @@ Those that the replica's retiming closes are named as such.
      - A deck parameter ``rml_wire`` scales the replica's wire estimate
        and its 15 routes alone. At ss (extracted core, ac6bee1) search
        read 2.483 ns at x0.7 and 2.800 ns at x1.3, and the precharge
-       1.030 ns at x1.3, over the plan's 1.0 ns (budget_precharge in
-       ``signoff/pending``).
+       1.030 ns at x1.3, over the plan's 1.0 ns. On the retimed circuits
+       (893173a) they read 2.124 and 2.182 ns, and the precharge 0.994 and
+       1.013 ns; the plan's 1.0 ns is met at the corners.
      - ``make crossings`` (ss, ``rml_wire`` 0.7 and 1.3); the two runs by
        hand recorded in the README
    * - C4
@@ -469,8 +470,9 @@ Those that the replica's retiming closes are named as such.
        100 samples at ss falls at 0.36 to 0.40 of the rate (0.95 um devices),
        so replica_rate (0.45 to 0.55) stays in ``signoff/pending`` with three
        recorded attempts; the weak-stack boundary on transistors rose from
-       0.246 to the figure that row gives, and the quarter-current stacks
-       are reported by the march.
+       0.246 to 0.383 at tt (weak_stack_boundary, 0.40 to 0.60, also in
+       ``signoff/pending``), and the quarter-current stacks are reported by
+       the march at tt and at ss.
      - ``search`` (``rate_ratio`` at every corner), row replica_rate;
        ``weak_stack`` row weak_stack_boundary at tt and ss; ``march``
    * - K2

@@ -135,7 +135,7 @@ xmop2 open hold vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=
 * tails conduct: 6 um pull-down into the 16 tails and resets. The old three
 * stages let rml fall to 0.05 V at the latch's start on a half-rate ramp at ss
 * (trip_path block deck). 8 um and a 1.5 um pull-up gave the same margins and
-* 0.08 fJ/bit more; the weak pull-up only resets the sense amplifiers.
+* 0.09 fJ/bit more; the weak pull-up only resets the sense amplifiers.
 xmsa5 sae_n trip vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsa6 sae_n trip vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1,6 +1,6 @@
 # smithy-tcam
 
-A 16-entry by 16-bit ternary CAM macro in SKY130 for the packet classifier of a switch chip. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and makes one search or one write in each 5 ns cycle. Each entry has a NOR match line, precharged high and sensed by a StrongARM latch against one replica match line, whose stack draws half a one-bit miss's current from about twice a match line's capacitance, so that it falls at about a quarter of a one-bit miss's rate. The replica also fires the 16 latches, so the decision tracks process, supply and temperature without a delay line.
+A 16-entry by 16-bit ternary CAM macro in SKY130 for the packet classifier of a switch chip. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and makes one search or one write in each 5 ns cycle. Each entry has a NOR match line, precharged high and sensed by a StrongARM latch against one replica match line, whose stack draws 0.79 of a one-bit miss's current from about twice a match line's capacitance, so that it falls at 0.35 to 0.40 of a one-bit miss's rate. The replica also fires the 16 latches, so the decision tracks process, supply and temperature without a delay line.
 
 Every block is on transistors, and the sense core of the critical entry (`tcam_sense`: its StrongARM latch, its `ml` precharge and the whole replica) is drawn. Every bench that holds the core simulates its C-only extraction; the other blocks are simulated from their hand-written schematics. A real-number SystemVerilog model of the whole array (`model/tcam16x16.sv`) takes its timing from block simulations at each corner, and a synthesisable march self-test (`rtl/tcam_march.sv`) runs on it and goes through the PDK's stock OpenROAD flow. The datasheet is [`doc/datasheet.md`](doc/datasheet.md).
 
@@ -28,7 +28,7 @@ Every block is on transistors, and the sense core of the critical entry (`tcam_s
   +----------------------------------------------------------------+   |         |
   | tcam_sense (drawn core)                                        |---+         |
   |  on vdd:  StrongARM latch + ml precharge of entry 15           |             |
-  |  on vddr: replica match line rml, its precharge, half-current  |             |
+  |  on vddr: replica match line rml, its precharge, replica       |             |
   |           stack, 16 dummy pairs, trip inverter                 |             |
   +----------------------------------------------------------------+             |
                      | outp/outn                                                  |
@@ -40,78 +40,82 @@ In the macro `vdd` and `vddr` are the same supply; they are separate pins of the
 
 ## Results
 
-All figures below come from one run, R1: `.ci/run` on a fresh clone of commit dcc4eb1 (empty HOME, 8 cores, nothing beside the clone), which ran `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_sense.toml` at once. Every spec item of both configurations passed there, and `tcam_sense` ended SIGNOFF PASS. Three planted faults of `tcam` stopped their runs instead of failing their rows in R1; 183ad61 and 4e62ce5 mended the two readings behind that, without moving any figure below, and the faults' own figures are from runs by hand on those commits (What was not run, below). The slice's figures are read from that run's `build/signoff/tcam/spec/values.csv` and the benches' `post.log`, `run.log` and `command.log` files; the core's from `build/signoff/tcam_sense/spec/values.csv`. The run names are those of the datasheet's Runs table.
+The figures below come from R1, `signoff run signoff/tcam.toml` at commit 893173a, and R2, `signoff run signoff/tcam_sense.toml` at 3ae4a18, with the self-test from R3 (`signoff sim signoff/tcam.toml march` at 8146001); the datasheet's Runs table lists them with the others. Beside documents, 3ae4a18 moves only the offset bench's release levels to R1's own, and 8146001 only the model's defaults, its ss parameters and the march's listed misses, so the three ran the same circuits and layout. R1 ran in a worktree on 8 cores shared with other runs, so its times are not CI's; the CI run is in "CI time" below. The slice's figures are read from R1's `build/signoff/tcam/spec/values.csv` and the benches' `post.log`, `run.log` and `command.log` files, the core's from R2's `build/signoff/tcam_sense/spec/values.csv`.
 
-Where they come from: the simulated slice holds the critical word (entry 15) and the critical column (bit 0) on transistors and the rest as kit-device loads. In every bench of that run, `tcam_sense` is the netlist that Magic extracted from the drawn core, with its wiring capacitance and no wire resistance (each run folder's `cells.spice` says "tcam_sense, extracted by Magic" above it). The other blocks are the schematic, with junction areas and estimated wire loads. The 15 sense amplifiers that stand for drawn ones carry the drawn latch's wiring (`outp`, `outn`, `dp`, `dn` and tail) and its two input routes with their couplings to `sae_n`, the tail, `dp`, `dn` and the other line, typed from the core's extraction; the precharge that stands for a drawn one carries the drawn drain pad. signoff's own table labels these rows "met on the schematic", as most of the slice is schematic. The core's systematic offset is the extracted core against its schematic, and its asymmetry offset the extracted core with its two input routes swapped (signoff labels both "layout"). The model's figures come from the real-number model in Icarus, with its parameters from block simulations with the core extracted; the self-test's from its RTL on the model and from its routed layout.
+Where they come from: the simulated slice holds the critical word (entry 15) and the critical column (bit 0) on transistors and the rest as kit-device loads. In every bench, `tcam_sense` is the netlist that Magic extracted from the drawn core, with its wiring capacitance and no wire resistance (each run folder's `cells.spice` says "tcam_sense, extracted by Magic" above it). The other blocks are the schematic, with junction areas and estimated wire loads. The 15 sense amplifiers that stand for drawn ones carry the drawn latch's wiring (`outp`, `outn`, `dp`, `dn` and tail) and its two input routes with their couplings to `sae_n`, the tail, `dp`, `dn` and the other line, typed from the core's extraction; the precharge that stands for a drawn one carries the drawn drain pad. signoff's own table labels these rows "met on the schematic", as most of the slice is schematic. The core's systematic offset is the extracted core against its schematic, and its asymmetry offset the extracted core with its two input routes swapped (signoff labels both "layout"). The model's figures come from the real-number model in Icarus, with its parameters from block simulations with the core extracted; the self-test's from its RTL on the model and from its routed layout.
 
 | row | limit | tt | ss | ff | sf | fs | bench |
 |---|---|---|---|---|---|---|---|
 | function_typical, function: wrong outputs writing and searching a pattern | 0 | 0 | 0 | 0 | 0 | 0 | `function` |
 | pattern: wrong outputs, 0/1/X words, full match and a miss in each position | 0 | 0 | 0 | 0 | 0 | 0 | `pattern` |
-| search_time: clock edge to `match`, slower of a full match of all 16 entries and a one-bit miss | 3.0 ns | 1.740 | 2.723 | 1.269 | 2.198 | 2.220 | `search` |
-| search_time_typical (stretch, gates nothing) | 2.0 ns | 1.740 | | | | | `search` |
+| search_time: clock edge to `match`, slower of a full match of all 16 entries and a one-bit miss | 3.0 ns | 1.396 | 2.153 | 1.013 | 1.819 | 1.743 | `search` |
+| search_time_typical (stretch, gates nothing) | 2.0 ns | 1.396 | | | | | `search` |
 | no_false_miss: full-match and all don't-care entry after misses and writes | 0 | | | 0 | | | `leakage` |
-| energy: fJ per bit per search, 16 words with 15 missing | 40 | 39.80 | | | | | `energy` |
-| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest line difference when the latch starts: one-bit miss 340 mV, full match 1213 mV) | | | | `discriminate` |
-| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | 20 mV | 15.43 (100 samples, mean +88.1) | | | | | `offset` |
-| systematic_offset (the core's own row, `signoff/tcam_sense.toml`): extracted core less its schematic, no mismatch | ±5 mV | +3.42 | +3.41 | +2.44 | +4.88 | -0.51 | `offset_pair` |
-| asymmetry_offset (the core's own row): half the difference of the extracted core's offsets with its input routes on their own lines and swapped | ±2 mV | -0.50 | -0.25 | -0.76 | -0.25 | -0.25 | `offset_pair` |
-| model_agreement: the model against the slice, case by case, the larger error | 10 % | 3.15 (miss 1.675 against 1.624 ns; match 1.734 against 1.740 ns) | 2.42, printed, not bound | | | | `model` |
-| model_search_time (the project's own): the model's search time | 3.0 ns | 1.734 | 2.717 | 1.264 | 2.194 | 2.215 | `model` |
+| energy: fJ per bit per search, 16 words with 15 missing | 40 | 39.99 | | | | | `energy` |
+| told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest line difference when the latch starts: one-bit miss 314 mV, full match 1258 mV) | | | | `discriminate` |
+| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | 20 mV | 13.43 (100 samples, mean +76.7) | | | | | `offset` |
+| systematic_offset (the core's own row, `signoff/tcam_sense.toml`): extracted core less its schematic, no mismatch | ±5 mV | +3.95 | +3.44 | +4.49 | +4.43 | -0.01 | `offset_pair` |
+| asymmetry_offset (the core's own row): half the difference of the extracted core's offsets with its input routes on their own lines and swapped | ±2 mV | -0.50 | -0.50 | -0.50 | -0.50 | -0.50 | `offset_pair` |
+| replica_rate (the project's own, not met, in `signoff/pending`): `rml`'s slope over a one-bit miss's `ml15` slope, 95 % to 80 % of `vdd` | 0.45 to 0.55 | 0.369 | 0.391 | 0.354 | 0.395 | 0.355 | `search` |
+| weak_stack_boundary (the project's own): share of a one-bit miss's current at which a weak stack at entry 15 bit 0 reads as a match | 0.40 to 0.60 | 0.383 (not met, in `signoff/pending`) | 0.435 | | | | `weak_stack` |
+| model_agreement: the model against the slice, case by case, the larger error | 10 % | 2.09 (miss 1.351 against 1.328 ns; match 1.391 against 1.396 ns) | 1.74, printed, not bound | | | | `model` |
+| model_search_time (the project's own): the model's search time | 3.0 ns | 1.391 | 2.150 | 1.008 | 1.840 | 1.740 | `model` |
 | model_function (the project's own): wrong or unknown outputs of the model's search testbench | 0 | 0 | 0 | 0 | 0 | 0 | `model` |
-| weak_stack_model (the project's own): the model's weak-stack boundary less the slice's, in shares of a one-bit miss's current | 0.05 | 0.015 (0.230 against 0.246) | 0.016 (0.254 against 0.270) | | | | `weak_stack` |
-| march: wrong reports of the self-test on the model, clean and with a planted defect or weak stack, 5 listed misses apart | 0 | 0 | | | | | `march` |
-| march_reset: unknown outputs of the self-test after reset | 0 | 0 in 1,698 samples in each mode | | | | | `march` |
+| weak_stack_model (the project's own): the model's weak-stack boundary less the slice's, in shares of a one-bit miss's current | 0.05 | 0.035 (0.348 against 0.383) | 0.040 (0.395 against 0.435) | | | | `weak_stack` |
+| march: wrong reports of the self-test on the model, clean and with a planted defect or weak stack (R3) | 0 | 0, no listed miss | | | | | `march` |
+| march_reset: unknown outputs of the self-test after reset (R3) | 0 | 0 in 1,698 samples in each mode | | | | | `march` |
 | flow_violations: routing and antenna violations of the self-test's flow | 0 | 0 | | | | | `flow` |
 | flow_slack_slow, flow_slack_fast: worst setup or hold slack, 5 % derate, worse of both modes | 0 ns at least | slow 0.077, fast 0.075 | | | | | `flow` |
 
-Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C. systematic_offset is met by 0.12 mV at sf, less than the bisection's 0.5 mV resolution.
+Corners are those of `signoff/tcam.limits.toml`: tt 1.80 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.62 V 85 C. energy is met by 0.01 fJ/bit and systematic_offset by 0.51 mV at ff.
 
-The sense margins, read when the critical latch starts (its `dp` plus `dn` 50 mV above `vss`), in R1:
+The sense margins, read when the critical latch starts (its `dp` plus `dn` 50 mV above `vss`):
 
 | figure (mV) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| line difference, full match of all 16 entries | 1156 | 1252 | 1125 | 1322 | 853 |
-| line difference, one-bit miss | 653 | 377 | 841 | 314 | 749 |
-| latch threshold, the other 15 entries missing (`offset_pair`) | 41.9 | 22.7 | 62.9 | 27.3 | 41.6 |
-| latch threshold, the other 15 entries matching | 16.5 | 10.0 | 30.1 | 12.1 | 12.4 |
-| decision margin, full match (less the larger threshold) | 1114 | 1229 | 1062 | 1295 | 812 |
-| decision margin, one-bit miss (plus the smaller threshold) | 670 | 387 | 871 | 327 | 761 |
+| line difference, full match of all 16 entries (R1) | 1156 | 1283 | 993 | 1327 | 876 |
+| line difference, one-bit miss (R1) | 581 | 333 | 778 | 301 | 585 |
+| latch threshold, the other 15 entries missing (`offset_pair`, R2) | 30.0 | 21.6 | 45.4 | 21.3 | 30.1 |
+| latch threshold, the other 15 entries matching (R2) | 8.7 | 10.4 | 11.4 | 9.9 | 5.9 |
+| decision margin, full match (less the larger threshold) | 1126 | 1261 | 948 | 1306 | 846 |
+| decision margin, one-bit miss (plus the smaller threshold) | 590 | 343 | 790 | 311 | 590 |
 
 The search bench's other figures in R1 (extracted core):
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| one-bit miss, clock edge to `match` (ns) | 1.630 | 2.611 | 1.193 | 2.150 | 2.019 |
-| earliest change of `match` after the edge (ns) | 1.622 | 2.577 | 1.187 | 2.113 | 2.001 |
-| `clk` to search lines (ns) | 0.361 | 0.517 | 0.291 | 0.464 | 0.435 |
-| `clk` to replica trip (ns) | 1.184 | 1.826 | 0.882 | 1.422 | 1.484 |
-| `clk` to `sae` (ns) | 1.313 | 2.012 | 0.982 | 1.573 | 1.667 |
-| `sae_n` half swing to the latch's start (ns) | 0.047 | 0.078 | 0.024 | 0.073 | 0.055 |
-| precharge restore, `ml15` and `rml` within 20 mV of vdd, from `pre_n` (ns) | 0.698 | 1.009 | 0.555 | 0.932 | 0.772 |
-| the same from the clock edge (ns) | 2.636 | 3.885 | 2.049 | 3.231 | 3.246 |
+| one-bit miss, clock edge to `match` (ns) | 1.328 | 2.117 | 0.943 | 1.814 | 1.628 |
+| earliest change of `match` after the edge (ns) | 1.318 | 2.084 | 0.937 | 1.772 | 1.613 |
+| `clk` to search lines (ns) | 0.361 | 0.516 | 0.291 | 0.464 | 0.435 |
+| `clk` to replica trip (ns) | 0.927 | 1.413 | 0.663 | 1.163 | 1.139 |
+| `clk` to `sae` (ns) | 0.989 | 1.491 | 0.713 | 1.226 | 1.235 |
+| `sae_n` half swing to the latch's start (ns) | 0.044 | 0.065 | 0.025 | 0.063 | 0.049 |
+| precharge restore, `ml15` and `rml` within 20 mV of vdd, from `pre_n` (ns) | 0.687 | 0.994 | 0.545 | 0.923 | 0.764 |
+| the same from the clock edge (ns) | 2.334 | 3.380 | 1.798 | 2.895 | 2.860 |
 
-The energy bench at tt splits one search of 10.19 pJ into 359 fJ for each missing row (117 fJ for the matching one), 2.39 pJ for the search lines and their drivers, 1.73 pJ for the control, 0.54 pJ for the replica, 25 fJ for the 256 cells and 0.09 fJ for the write drivers (`doc/energy_split.png`, R2).
+The replica falls at 0.35 to 0.40 of a one-bit miss's rate, where the plan asks half: faster replicas spent the one-bit-miss margin, since the trip inverter can fire only once `rml` is below a PMOS threshold (`doc/design_notes.md`, and the datasheet's trip path section). Search at ss is 2.153 ns against the plan's 2.0 ns and 1.396 ns at tt against the 1.3 ns it aims at; both stay in `signoff/pending`, as do replica_rate and weak_stack_boundary.
 
-The flow rows are figures of the flow's own slow and fast views, so signoff files them under tt. The model's stages at tt lie within 6 ps of the slice's (clock to trip 1.134 against 1.139 ns, to `sae` 1.262 against 1.268 ns in the model bench's own run of the slice).
+The energy bench at tt splits one search of 10.24 pJ into 356 fJ for each missing row (116 fJ for the matching one), 2.39 pJ for the search lines and their drivers, 1.70 pJ for the control, 0.67 pJ for the replica, 24 fJ for the 256 cells and 0.09 fJ for the write drivers (`doc/energy_split.png`, R4, at the same commit as R1).
+
+The flow rows are figures of the flow's own slow and fast views, so signoff files them under tt. The model's stages at tt lie within 5 ps of the slice's (clock to trip 0.879 against 0.882 ns, to `sae` 0.942 against 0.944 ns in the model bench's own run of the slice).
 
 ## The drawn core
 
-`layout/tcam_sense.py` (run by `make layout`) draws `tcam_sense` with `klayout.db` as rectangles on the kit's layers and writes `build/gds/tcam_sense.gds`, which is not committed, and `doc/tcam_sense_layout.png`. The core is 8.45 um by 29.83 um, 252.06 um² (signoff's figure; the area is not bound by a row).
+`layout/tcam_sense.py` (run by `make layout`) draws `tcam_sense` with `klayout.db` as rectangles on the kit's layers and writes `build/gds/tcam_sense.gds`, which is not committed, and `doc/tcam_sense_layout.png`. The core is 8.45 um by 35.26 um, 297.95 um² (signoff's figure in R2; the area is not bound by a row).
 
 ![tcam_sense layout](doc/tcam_sense_layout.png)
 
-Placement is a B*-tree (as in "Towards Expert-Level Analog Physical Design: Large Language Model as Optimizer", Section 2 and Appendix B.2): a left child abuts its parent on the right, a right child sits above it. The replica row (the half-current stack, the 16 dummy pairs as folded strips, the trip inverter and two of the four `rml` precharge fingers) is the root, and the sense island is a right-child chain on the core's axis above it: the precharge group (the two `ml` fingers mirrored about the axis against two `rml` fingers), the tail on the axis, the input pair as a common-centroid cross-coupled quad, the PMOS latch pair, and the NMOS row with the latch pair and the reset pairs of `dp`/`dn` and of `outp`/`outn`. The script checks that every matched group is its own mirror image about the axis, and that each matched pair of routes has the same length, widths, layers and via counts, and that every port label lies on the 5 nm grid over a pin shape of its own metal, with `outp` and `outn` at the core's edges; it exits non-zero when any of these fails. Its printout in R1:
+Placement is a B*-tree (as in "Towards Expert-Level Analog Physical Design: Large Language Model as Optimizer", Section 2 and Appendix B.2): a left child abuts its parent on the right, a right child sits above it. The replica row (the replica stack, the 16 dummy pairs as folded strips, the trip inverter and two of the four `rml` precharge fingers) is the root, and the sense island is a right-child chain on the core's axis above it: the precharge group (the two `ml` fingers mirrored about the axis against two `rml` fingers), the tail on the axis, the input pair as a common-centroid cross-coupled quad, the PMOS latch pair, and the NMOS row with the latch pair and the reset pairs of `dp`/`dn` and of `outp`/`outn`. The script checks that every matched group is its own mirror image about the axis, and that each matched pair of routes has the same length, widths, layers and via counts, and that every port label lies on the 5 nm grid over a pin shape of its own metal, with `outp` and `outn` at the core's edges; it exits non-zero when any of these fails. Its printout at 3ae4a18:
 
 | route | length (um) | widths (um) | layers | vias |
 |---|---|---|---|---|
-| ml_in, rml_in (from the line's precharge drain into the input gates) | 7.750 each | 0.14, 0.15, 0.3 | poly, met2, met3 | mcon 2, via1 2, via2 2 |
+| ml_in, rml_in (from the line's precharge drain into the input gates) | 7.790 each | 0.14, 0.15, 0.3 | poly, met2, met3 | mcon 2, via1 2, via2 2 |
 | dp, dn | 11.025 each | 0.14 | met1, met2 | mcon 4, via1 2 |
 | outp, outn (to their met3 pins at the core's edges) | 7.275 each | 0.14, 0.3 | met1, met2, met3 | mcon 3, via1 2, via2 1 |
 
-The latch's two input routes end in pins of their own, `ml_in` and `rml_in`, met3 columns that stop over their lines' precharge drains without a via. The drains' met2 pads are the lines' pins, `ml` and `rml`, so a via2 at each joins a line to its route, as the macro's netlists do; the offset bench can then swap the two routes and nothing else. Because 16 latches sit on `rml`, every coupling of a latch's `sae_n`, tail or drains onto its `rml_in` route counts 16 times there, so `sae_n` runs on met4 over a `vss` met3 strip on the axis, and `vss` met1, met2 and met4 shields lie around the routes. Each route couples 0.066 fF to `sae_n` (0.361 fF before the shields), 0.187 fF to the other route, about 0.12 fF to its tail and 0.027 fF to its near drain, with about 2.6 fF in all. `outp` and `outn` leave their drains on met3 and end in 0.3 um met3 pins at the left (`outn`) and right (`outp`) edges of the core, 0.15 um inside it, so a route on met3 reaches them from outside; `sae_n` is a met4 pin on the axis, and the other ports are met1, met2 or met3 pins inside the core. In R1 `signoff/tcam_sense.toml` ended SIGNOFF PASS: no violation in either DRC deck (KLayout and Magic; density and antenna rules are not run by it), 149 devices and 13 ports matched in LVS, 39.5 fF of wiring extracted, and the systematic and asymmetry offsets within their limits at every corner (above). The planted layout fault (`tests/faults/outp_route_detour.patch`, the `outp` bar running past both its ends with the script's own route check removed) fails systematic_offset, and moves the asymmetry too (+13.96 and +9.03 mV at tt, +10.91 and +5.76 at sf, +10.53 and +9.78 at fs, on a copy of 4c2943c by hand; caught in R1). No end dummies are drawn: both DRC decks are clean without them.
+The latch's two input routes end in pins of their own, `ml_in` and `rml_in`, met3 columns that stop over their lines' precharge drains without a via. The drains' met2 pads are the lines' pins, `ml` and `rml`, so a via2 at each joins a line to its route, as the macro's netlists do; the offset bench can then swap the two routes and nothing else. Because 16 latches sit on `rml`, every coupling of a latch's `sae_n`, tail or drains onto its `rml_in` route counts 16 times there, so `sae_n` runs on met4 over a `vss` met3 strip on the axis, and `vss` met1, met2 and met4 shields lie around the routes. Each route couples 0.066 fF to `sae_n` (0.361 fF before the shields), 0.187 fF to the other route, about 0.12 fF to its tail and 0.027 fF to its near drain, with about 2.6 fF in all. `outp` and `outn` leave their drains on met3 and end in 0.3 um met3 pins at the left (`outn`) and right (`outp`) edges of the core, 0.15 um inside it, so a route on met3 reaches them from outside; `sae_n` is a met4 pin on the axis, and the other ports are met1, met2 or met3 pins inside the core. In R2 `signoff/tcam_sense.toml` ended SIGNOFF PASS: no violation in either DRC deck (KLayout and Magic; density and antenna rules are not run by it), 149 devices and 13 ports matched in LVS, 46.3 fF of wiring extracted, and the systematic and asymmetry offsets within their limits at every corner (above). The planted layout fault (`tests/faults/outp_route_detour.patch`, the `outp` bar running past both its ends with the script's own route check removed) fails systematic_offset, and moves the asymmetry too (+14.49 and +9.28 mV at tt, +9.95 and +5.76 at ss, +18.08 and +12.07 at ff, +10.95 and +5.76 at sf, +11.01 and +9.76 at fs; caught in R2). No end dummies are drawn: both DRC decks are clean without them.
 
-The offset bench (`bench/offset.sp`) measures the latch as the macro sees it: both lines are driven to a level through 200 ohm and kit transmission gates and released at 0.1 ns, and the `sae` driver's input falls at 0.3 ns; `ml` carries a stored word with every search line low, and all 16 latches sit on `rml` (15 of them `tcam_sa` with their precharge, line, input routes and output-latch inputs), fired by the `sae` driver's last two stages. The other 15 entries either all miss (each line held low by one compare stack pair) or all match (each line precharged until the release, then floating). `rml` starts at its level when the latch starts in each corner's full match in `search` (0.672 V at tt, 0.379 at ss, 0.892 at ff, 0.313 at sf, 0.788 at fs), and the flip in `ml` - `rml` is found by bisection in nine decisions, each read 1.2 ns later (2.4 ns below 1.7 V). It is printed as the `sae` driver's input falls (`offset_mv`, the figure of offset_sigma, systematic_offset and asymmetry_offset) and when the critical latch starts (`threshold_mv`, the latch's threshold that the decision margin spends). `bench/offset_pair.py` runs the deck at each corner on the extracted core and on its schematic (their difference is systematic_offset), on the extracted core with its routes swapped (asymmetry_offset is half the difference with the plain run) and on the extracted core with the other entries matching (the threshold's other extreme). The core's schematic carries the junctions of the drawn fingers, so only the wiring differs between its two views.
+The offset bench (`bench/offset.sp`) measures the latch as the macro sees it: both lines are driven to a level through 200 ohm and kit transmission gates and released at 0.1 ns, and the `sae` driver's input falls at 0.3 ns; `ml` carries a stored word with every search line low, and all 16 latches sit on `rml` (15 of them `tcam_sa` with their precharge, line, input routes and output-latch inputs), fired by the `sae` driver, a kit inverter of `tcam_ctrl`'s sizes driven by a trip edge. The other 15 entries either all miss (each line held low by one compare stack pair) or all match (each line precharged until the release, then floating). `rml` starts at its level when the latch starts in each corner's full match in `search` (0.674 V at tt, 0.353 at ss, 1.027 at ff, 0.312 at sf, 0.770 at fs, from R1), and the flip in `ml` - `rml` is found by bisection in nine decisions, each read 1.2 ns later (2.4 ns below 1.7 V). It is printed as the `sae` driver's input falls (`offset_mv`, the figure of offset_sigma, systematic_offset and asymmetry_offset) and when the critical latch starts (`threshold_mv`, the latch's threshold that the decision margin spends). `bench/offset_pair.py` runs the deck at each corner on the extracted core and on its schematic (their difference is systematic_offset), on the extracted core with its routes swapped (asymmetry_offset is half the difference with the plain run) and on the extracted core with the other entries matching (the threshold's other extreme). The core's schematic carries the junctions of the drawn fingers, so only the wiring differs between its two views.
 
 ## Crossings and mismatch records
 
@@ -121,7 +125,7 @@ The kit's R and C corners act on nothing in the macro. It uses no kit resistor o
 
 ## Model and self-test
 
-`model/tcam16x16.sv` has the macro's pins. Each match line and the replica are `real` voltages: precharged to `vdd`, a match line falls at n `I_MISS` / `C_ML` for its n missing bits and the replica at (`I_MISS` / 2) / `C_RML`. `sae_n` falls `T_SAE` after the replica reaches `V_TRIP`, and the latches start `T_START` later. Each then decides against the sense latch's threshold, as the transistor latch does: it reads a match only where its line is that far above `rml`. The threshold is `V_THRESHOLD_MISSING` where the other 15 entries miss and `V_THRESHOLD_MATCHING` where they all match, linear in their number between the two. `match` follows the output latch's delay after `sae_n`. The `model` bench (`bench/model.py`) simulates two block decks at the corner being judged through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the lines deck (one entry's match line on 16 search-line drivers) and the control deck (`tcam_ctrl` with its drivers, and the extracted core with its replica on the real replica search line, the 15 other entries' sense inputs and routes on `rml`, the sense amplifiers and the output latches). The latch's threshold comes from the bench's own offset deck: it runs `bench/offset.sp` without mismatch on the extracted core, once with the other entries missing and once with them matching, released from `rml` as the critical latch starts in the control deck's full match (41.9 and 16.1 mV at tt in R1). Its `characterise` returns all the model's parameters at a corner, and `model_boundary` bisects the share of a one-bit miss's current at which the model reads a weak compare stack as a match (0.230 at tt and 0.254 at ss for entry 15, bit 0, in R1's `weak_stack` runs, against the slice's 0.246 and 0.270). It writes the parameters, runs the model in Icarus and prints its search time. At tt and ss it also runs the search bench's own deck on the slice and sets the model against it case by case, full match against full match and one-bit miss against one-bit miss, with the stage times of both; the larger error is the figure (model_agreement at tt, `search_error_ss_pct` at ss). Unknown inputs, a write with a search, the illegal cell state and broken setup or hold give X where they reach `match` (`tests/sv/tcam16x16_unknown_tb.sv`). For a zero-delay chip simulation, where the inputs change at the clock edge itself, `TIMING_CHECKS = 0` or the plusarg `+tcam_no_timing_check` turns the setup and hold check off; the model takes its inputs at the edge before any nonblocking update of that edge. Under the define `TCAM_SPECIFY_CHECKS` a `specify` block with `$setuphold` is compiled for simulators that run timing checks (Icarus parses it and never runs it, so the procedural check stays).
+`model/tcam16x16.sv` has the macro's pins. Each match line and the replica are `real` voltages: precharged to `vdd`, a match line falls at n `I_MISS` / `C_ML` for its n missing bits and the replica at (`I_MISS` / 2) / `C_RML`. `sae_n` falls `T_SAE` after the replica reaches `V_TRIP`, and the latches start `T_START` later. Each then decides against the sense latch's threshold, as the transistor latch does: it reads a match only where its line is that far above `rml`. The threshold is `V_THRESHOLD_MISSING` where the other 15 entries miss and `V_THRESHOLD_MATCHING` where they all match, linear in their number between the two. `match` follows the output latch's delay after `sae_n`. The `model` bench (`bench/model.py`) simulates two block decks at the corner being judged through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the lines deck (one entry's match line on 16 search-line drivers) and the control deck (`tcam_ctrl` with its drivers, and the extracted core with its replica on the real replica search line, the 15 other entries' sense inputs and routes on `rml`, the sense amplifiers and the output latches). The latch's threshold comes from the bench's own offset deck: it runs `bench/offset.sp` without mismatch on the extracted core, once with the other entries missing and once with them matching, released from `rml` as the critical latch starts in the control deck's full match (30.0 and 8.8 mV at tt in R1). Its `characterise` returns all the model's parameters at a corner, and `model_boundary` bisects the share of a one-bit miss's current at which the model reads a weak compare stack as a match (0.348 at tt and 0.395 at ss for entry 15, bit 0, in R1's `weak_stack` runs, against the slice's 0.383 and 0.435). It writes the parameters, runs the model in Icarus and prints its search time. At tt and ss it also runs the search bench's own deck on the slice and sets the model against it case by case, full match against full match and one-bit miss against one-bit miss, with the stage times of both; the larger error is the figure (model_agreement at tt, `search_error_ss_pct` at ss). Unknown inputs, a write with a search, the illegal cell state and broken setup or hold give X where they reach `match` (`tests/sv/tcam16x16_unknown_tb.sv`). For a zero-delay chip simulation, where the inputs change at the clock edge itself, `TIMING_CHECKS = 0` or the plusarg `+tcam_no_timing_check` turns the setup and hold check off; the model takes its inputs at the edge before any nonblocking update of that edge. Under the define `TCAM_SPECIFY_CHECKS` a `specify` block with `$setuphold` is compiled for simulators that run timing checks (Icarus parses it and never runs it, so the procedural check stays).
 
 `rtl/tcam_march.sv` writes and searches all 0 and all 1, flips each bit in turn after each of them (every flipped search after a matching one, so that each compare stack of the 512 gets a one-bit miss and every decision is a change of `match`), both checkerboards, each entry's address word and a walking X over 0 and over 1. It checks the whole match vector a cycle after each search result arrives and reports `done`, `pass`, the lowest failing entry (an output that differs or is unknown, `!== 1'b0`), `fail_multiple`, and the element and bit of the failure. With `at_speed` high it captures `match` on the falling edge of its clock, so a tester's high phase bounds the search time. Its bench (`bench/march.py`) runs it in Icarus on the clean model and on models with one planted defect: a stuck match, a stuck miss, a dead word line (a stale all-0 word), a cell that cannot store X, a compare stack at a quarter of a one-bit miss's current (stored 1 and stored 0), a search-line column stuck at 1 and at 0, an X on `match` after the first search, a late `match` (3.311 ns, which must pass in normal mode and fail at speed with a 3.0 ns high phase) and a stack at half current, which decides right and must pass. With the model's tt parameters the five quarter-current stacks are read as the misses they are (the model's boundary is 0.230 of the current there, the slice's 0.246), so they are listed misses (`listed_misses`, in `signoff/pending`); the clean march and those five run again on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, from `make model-params`), where each stack must be reported. It prints how many of the 512 stacks got a one-bit miss, and a reset test counts every unknown output. `flow/run.sh` takes the self-test through the stock ORFS flow on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views and a 5 % derate at 5 ns, and times the routed block with OpenSTA one view and one mode at a time: normal mode with the falling capture a false path, and at-speed mode with a 3.5 ns high phase, each with case analysis on `at_speed`. The flow's own `make lvs` is not run, and its GDS is not checked for DRC.
 
@@ -183,12 +187,13 @@ CPU time per bench in R1, the sum of ngspice's own analysis time ("Total analysi
 
 ## What was not run or is not done
 
-- R1 ended SIGNOFF FAIL for `signoff/tcam.toml`, on its planted faults alone: the minimum search-line driver's search at ss printed no line difference at the latch's start, because its slow cycle left the latch set past the next edge, where the deck looked for the drains at `vss`; and the minimum `sae` pull-down's model bench refused a latch start 80 ps before `sae_n`'s half swing at ff. 183ad61 looks for the start after the drains' reset in the cycle and lets the model start the latch before `sae_n`'s half swing (never before the trip). The three runs behind those faults were then made by hand on 183ad61 (search at ss 3.704 ns, model search time at ss 3.736 ns, 3 wrong or unknown model outputs at ss and at sf), each outside its row's limit; the other two faults and the layout fault were caught in R1. In R1, 5 of the 100 `discriminate` samples printed no line difference at the latch's start for the same reason (told_apart counts decisions and was met in all 100); after a first mend (183ad61) one sample at ss lost the reading to a reset that ended at the clock edge itself, and 4e62ce5 reads the start from the cycle's replica trip instead. On 4e62ce5 every one of the 100 samples printed it, with the same smallest values as R1's 95 (`signoff sim signoff/tcam.toml discriminate --corner ss --samples 100`).
-- The core's systematic offset is within its 5 mV by 0.12 mV at sf, less than the bisection's 0.5 mV resolution; on the shielded layout before the routes were whole, a twelve-step bisection read +5.22 mV at sf where the nine-step bench read +4.84 mV (design notes, Drawn core). The whole sense column drawn is not simulated.
-- The quarter-current compare stacks are listed misses of the march at tt: with the input routes whole and shielded, the model's tt boundary is 0.230 of a one-bit miss's current and the slice's 0.246, so a quarter-current stack reads as the miss it is at tt; the march bench reports each of them on the model with its ss parameters. With the fs parameters the model's boundary is not run, and the march bench does not run the fs parameters.
+- The replica falls at 0.35 to 0.40 of a one-bit miss's rate, not the plan's half (replica_rate, 0.45 to 0.55), and the weak-stack boundary on transistors is 0.383 at tt against the plan's 0.40 to 0.60. Three recorded attempts at half rate left the one-bit miss under the 300 mV of decision margin at ss or sf (`doc/design_notes.md`), so the replica stays at the fastest rate that kept it, and both rows stand in `signoff/pending`.
+- Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: search at ss (2.153 ns against 2.0 ns), the replica-trip line (0.896 ns at ss against 0.50 ns) and the 34 fJ/bit energy budget (39.99). The 1.3 ns aimed at tt is missed at 1.396 ns. The 1.0 ns precharge is met (0.994 ns at ss, 0.764 ns at fs), but not with the replica's wiring estimate at x1.3 at ss (1.013 ns, R6).
+- energy is met by 0.01 fJ/bit; the drawn cell's energy levers come next. `sae_n` returns high through the `sae` driver's 1.0 um pull-up as the trip inverter's long nfet pulls `trip` low, so it rises slowly after each search (1.31 V at the next rising edge at ss, 81 % of `vdd`, in a rerun of R4's search deck that wrote `sae_n` out; the tails are off from about 0.56 V there and the resets on); every bench decided right at every corner with it, and no row binds how high it is at the next edge.
 - The latch's threshold between all other entries missing and all matching is taken as linear in the model, which no run checks, and the model's threshold is the latch's without mismatch.
 - Only `tcam_sense` is drawn. The other blocks, the array and its lines are schematic with estimated wire loads; the 15 other sense amplifiers' wiring and input routes, and their precharges' drain pads, are capacitors typed from the core's extraction; no resistance is extracted anywhere.
-- The crossings and mismatch records are on the schematic core before the routes and the typed latch wiring were added, not the extracted one, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings. The model and the self-test were not run at the crossings. The replica-wiring crossing (`rml_wire` x0.7 and x1.3 at ss: 2.483 and 2.800 ns) was run by hand on the extracted core at ac6bee1, before the input routes carried their couplings and shields, and not since; `rml_wire` now scales the replica's own trunk alone.
-- Figures of the architecture's plan missed while the specification's limits are met, each a row of `signoff/pending`: the replica-trip line (1.309 ns at ss against 0.50 ns), the 34 fJ/bit energy budget (39.80), and the 1.0 ns precharge at ss (1.009 ns). The plan's 300 mV of decision margin is met at the five corners (smallest 327 mV, the one-bit miss at sf) and in the 100 samples at ss (smallest 340 mV of line difference, 350 mV of decision margin), so it is no longer in `signoff/pending`.
+- The crossings and mismatch records (`doc/crossings.md`) are of the schematic core before the routes, the typed latch wiring and the retiming, and `pattern`, `energy`, `discriminate` and `offset` were not run at the crossings; they are remade with the drawn cell. The model and the self-test were not run at the crossings. The replica-wiring crossing was rerun on the retimed circuits (R6).
+- The trip path's block bench (`trip_path`) has no row, so CI does not run it; its figures are R5's.
+- The write timing, the input latches' closing and the 0.3 ns setup check (`make timing`, R7) ran on the circuits before the retiming, which left the input latches and the write path as they were. They are not in CI.
 - The model's lines fall at a constant current. Under the minimum sae pull-down it leaves the latch undecided where the transistor slice still decides.
-- The self-test's flow is judged by its own timing and route checks; its GDS is not checked for DRC, and the flow's own `make lvs` is not run. Only a 50 % clock duty cycle has been simulated. The 0.3 ns setup time is checked by `make timing` (R3, at a0ca6cc), not in CI.
+- The self-test's flow is judged by its own timing and route checks; its GDS is not checked for DRC, and the flow's own `make lvs` is not run. Only a 50 % clock duty cycle has been simulated.

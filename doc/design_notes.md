@@ -26,6 +26,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 
   The stack is 0.95 um, which kept 300 mV of decision margin at every corner and in the 100 samples at ss (1.0 um missed it by 1 mV in the samples), and `rml` falls at 0.39 of the one-bit miss's rate at ss and sf and 0.36 to 0.37 at tt, ff and fs. replica_rate (0.45 to 0.55) is therefore not met and stays in `signoff/pending` with these attempts, as does search at ss against the plan's 2.0 ns.
 - **The full match waits at ss.** A full match of all 16 entries at ss cannot start deciding until `rml` is below the window's top, and then decides as `rml` falls further, so at the faster rate the full match and the one-bit miss finish within a few tens of ps of each other at ss (before, the full match lagged by 58 ps at ss and 127 ps at fs). The `sae` reset comes from the same six-inverter delay after `sae_n` as before, and the search bench's full match of all 16 entries decides right at every corner, as do the 100 `told_apart` samples at ss.
+- **`sae_n` comes back slowly.** With the `sae` driver one inverter after the trip inverter, `sae_n` returns high only through that inverter's 1.0 um pull-up once `trip` has fallen, and at ss it reaches 1.31 V (81 % of `vdd`) by the next rising edge, where the three-stage driver was 31 mV short of `vdd` (a rerun of the `search` deck at ss that wrote `sae_n` out, commit 893173a). The tails turn on only below about 0.56 V there and the resets are on, so every bench decided right at every corner; the next search's `sae_n` starts lower and fires the tails a little sooner, which the search bench's consecutive cycles include. The 6 um pull-down and 1.0 um pull-up together saved 0.09 fJ/bit against 8 um and 1.5 um (below), and energy is met by 0.01 fJ/bit, so the 1.5 um pull-up was not tried back alone; no row binds the level.
 - **The precharge missed 1.0 ns once the path was short.** With the faster `sae`, precharge starts sooner after the decision, while the all-bit miss's inner nodes are still low, and `ml15` restored in 1.008 ns at ss and `rml` in 1.03 ns with its wider stack. The match-line precharge went from 2 x 1.26 to 2 x 1.3 um (in the core and in `tcam_mlpre`, 1.32 um put a fourth contact into the drain's li strip, 0.17 um from the `pre_n` strap) and the replica row's two precharge fingers from 1.26 to 1.6 um, so `ml15` restores in 0.994 ns and `rml` in about 0.9 ns at ss.
 
 ## Drawn core
@@ -85,7 +86,7 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 
 - **The routes on `rml` made the quarter-current stack invisible.** In the first CI run with the 15 input routes on `rml` and the model's replica taken from the real replica line (R1 of f9b704c), the march bench read 5: each of its quarter-current stacks passed the march. The model's tt parameters now have `C_RML` 90.1 fF against `C_ML` 44.3 fF, so a line falls at the replica's rate when its stack draws 0.246 of a one-bit miss's current, and a quarter-current line is 20 mV under `rml` at `sae`, read as the miss it is. With the slower replica the macro tolerates a weaker stack at tt; the self-test on the tt model cannot see one. The five runs stay in the bench as listed misses (counted in `listed_misses`, not in `failures`, and kept in `signoff/pending`), and a stack at an eighth of the current, which reads 539 mV over `rml`, is planted at four places and caught. At ss, ff and sf the boundary is 0.268 to 0.274, where a quarter-current stack reads as a match. The bench now also runs the clean march and the five quarter-current stacks on the model with its ss parameters (`tb/tcam16x16_params_ss.vh`, defparams written by `tools/model_params.py` from the model bench's ss run of 0cf1d95), and there each is reported at its entry, element and bit: a self-test run at 1.62 V and -40 C screens the stack that a run at tt cannot see. The five tt runs stay listed.
 - **The quarter-current stack is caught at tt again.** With the model's tt parameters of 54be3a7 a line reads as a miss from 0.256 of a one-bit miss's current where the other 15 entries miss and from 0.261 where they match, so a quarter-current line reads as a match and each of the five is reported at its entry, element and bit. Two things moved the boundary. The replica line is lighter since the input routes of d67277f (4.24 um against 7.43 um, 1.54 fF each in `tcam_sa` against 2.22 fF), so `C_RML` is 81.65 fF against 90.1 fF and `C_ML` / (2 `C_RML`) is 0.270. The latch's threshold then takes it down to 0.256. The march bench (`signoff sim signoff/tcam.toml march -j 1 --out build/march` at 4ac0b85) read 0 failures and 0 listed misses, 512 of 512 stacks, and 0 unknown outputs in 1,698 reset samples in each mode. The five runs have left the listed misses and `signoff/pending`. They still run on the model with its ss parameters (0.284 there), where each is reported too. With the fs parameters the boundary is 0.245 to 0.255, so a quarter-current stack is on the edge there; the march bench does not run the fs parameters.
-- **The quarter-current stack is a listed miss at tt once more.** With the input routes whole again and shielded, `C_RML` at tt is 94.7 fF against `C_ML` 44.6 fF, and a line of the model's tt parameters reads as a miss from 0.230 of a one-bit miss's current (`weak_stack` at tt, commit 4c2943c), so each quarter-current stack is decided as the miss it is and the march passes it (`signoff sim signoff/tcam.toml march`, commit a0ca6cc: 5 wrong reports, all five quarter-current runs). The transistor slice agrees: its boundary at tt is 0.246 (same `weak_stack` run), so no self-test at tt can report such a stack. The five runs are listed misses again, in `signoff/pending`, and `tests/test_march.py` keeps its tt case as an expected failure. With the ss parameters (model boundary 0.254, transistors 0.270) each is reported at its entry, element and bit.
+- **The quarter-current stack is a listed miss at tt once more.** With the input routes whole again and shielded, `C_RML` at tt is 94.7 fF against `C_ML` 44.6 fF, and a line of the model's tt parameters reads as a miss from 0.230 of a one-bit miss's current (`weak_stack` at tt, commit 4c2943c), so each quarter-current stack is decided as the miss it is and the march passes it (`signoff sim signoff/tcam.toml march`, commit a0ca6cc: 5 wrong reports, all five quarter-current runs). The transistor slice agrees: its boundary at tt is 0.246 (same `weak_stack` run), so no self-test at tt can report such a stack. The five runs are listed misses again, in `signoff/pending`, and `tests/test_march.py` keeps its tt case as an expected failure. With the ss parameters (model boundary 0.254, transistors 0.270) each is reported at its entry, element and bit. Once the replica was retimed (0.37 of a one-bit miss's rate at tt), the slice's boundary at tt became 0.383 and the model's 0.348, the march reports all five quarter-current stacks at tt and at ss, and the listed misses are gone (`signoff sim signoff/tcam.toml march`, commit 8146001).
 
 ## Control
 
@@ -126,4 +127,4 @@ Each entry is a failure met while the macro was built, with its cause and the fi
   - the sense-amplifier inputs went from 3 to 2 um, which moved the offset sigma from 10.5 to 13.4 mV (20 samples at tt, with `rml` held at its level at `sae`, 0.57 V).
 - **Margin for the drawn core.** Before the core was drawn, the sense tail went from 4 to 2 um, since its gate on `sae_n` in 16 latches cost 0.5 fJ/bit and 4 um resolved only 20 ps sooner at ss (38.69 to 38.16 fJ/bit at tt, schematic).
 
-- **The retimed trip path put energy over its limit.** With the four times wider trip pfet (about 15 fF more gate on `rml`), an 8 um `sae` pull-down on the trip node and 2 um replica precharge fingers, the replica's supply rose from 0.53 to 0.68 pJ a search and energy read 40.03 fJ/bit at tt (`signoff sim signoff/tcam.toml energy --corner tt`, commit 961c782). A 6 um pull-down with a 1.0 um pull-up (0.05 fJ/bit, margins unchanged at ss and sf) and 1.6 um replica precharge fingers brought it to 39.99 fJ/bit. Two more were tried and left out: a narrower trip pfet (two 5.04 um fingers) saved 0.03 fJ/bit but cost 25 mV of one-bit-miss line difference at sf, and a 0.5 um long trip nfet, which cut the block bench's energy at tt by 78 fJ on its steep ramp, did not lower the slice's (40.047 against 40.029 fJ/bit); it is kept for its 1.3 mV more line difference at sf. The trip inverter and the `sae` driver have no bias current. The energy row is met by 0.01 fJ/bit, so the levers of the drawn cell come next.
+- **The retimed trip path put energy over its limit.** With the four times wider trip pfet (about 15 fF more gate on `rml`), an 8 um `sae` pull-down on the trip node and 2 um replica precharge fingers, the replica's supply rose from 0.53 to 0.68 pJ a search and energy read 40.03 fJ/bit at tt (`signoff sim signoff/tcam.toml energy --corner tt`, commit 961c782). A 6 um pull-down with a 1.0 um pull-up saved 0.09 fJ/bit with the margins unchanged at ss and sf (40.06 against 39.97 fJ/bit, scratch copies with the match-line precharge at 2 x 1.26 um), and with 1.6 um replica precharge fingers and the 2 x 1.3 um match-line precharge the circuits read 39.99 fJ/bit (R1 of the datasheet, commit 893173a). Two more were tried and left out: a narrower trip pfet (two 5.04 um fingers) saved 0.03 fJ/bit but cost 25 mV of one-bit-miss line difference at sf, and a 0.5 um long trip nfet, which cut the block bench's energy at tt by 78 fJ on its steep ramp, did not lower the slice's (40.047 against 40.029 fJ/bit); it is kept for its 1.3 mV more line difference at sf. The trip inverter and the `sae` driver have no bias current. The energy row is met by 0.01 fJ/bit, so the levers of the drawn cell come next.
