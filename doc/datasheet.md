@@ -406,7 +406,7 @@ The drawn core `tcam_sense` is 8.45 um by 35.26 um (297.95 um²); the retiming's
 
 | run | command | commit | what it gave |
 |---|---|---|---|
-| R1 | `signoff run signoff/tcam.toml -j 6` in a worktree, beside other runs on the same 8 cores; every spec item but replica_rate and weak_stack_boundary passed, the planted faults were caught, and it ended SIGNOFF OPEN | 893173a | every slice figure of the electrical table, the search stage times, the model's parameters, the offset samples, the weak-stack boundaries and the self-test's flow |
+| R1 | `signoff run signoff/tcam.toml -j 6` in a worktree, beside other runs on the same 8 cores; every spec item but replica_rate and weak_stack_boundary passed and all five planted faults were caught; it ended SIGNOFF FAIL on those two rows, which `signoff/pending` lists from 9e3f0db on | 893173a | every slice figure of the electrical table, the search stage times, the model's parameters, the offset samples, the weak-stack boundaries and the self-test's flow |
 | R2 | `signoff run signoff/tcam_sense.toml -j 1`; SIGNOFF PASS | 3ae4a18 | DRC, LVS, extraction, systematic and asymmetry offsets, thresholds, the layout fault |
 | R3 | `signoff sim signoff/tcam.toml march` | 8146001 | the self-test on the model with the new defaults and ss parameters |
 | R4 | `make plots`: `signoff sim signoff/tcam.toml search --corner ss`, `offset --corner tt --samples 100` and `energy --corner tt`, each on one core, and a rerun of the search deck that writes its waveform | 893173a | the three plots |
