@@ -56,9 +56,11 @@ $(BENCHES): all layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # MAIN JOB: write and search a pattern on transistors at typical
+# A row that stands in signoff/pending (replica_rate) is missed in the search run, so
+# the runs count where every row was measured.
 demo: all layout
-	$(SIGNOFF) sim $(CONFIG) function --corner tt
-	$(SIGNOFF) sim $(CONFIG) search --corner tt
+	$(PYTHON) tools/signoff_run.py $(SIGNOFF) sim $(CONFIG) function --corner tt
+	$(PYTHON) tools/signoff_run.py $(SIGNOFF) sim $(CONFIG) search --corner tt
 	$(PYTHON) tools/show_run.py bench/function.sp build/signoff/tcam.sim.function/spec/function/tt/run.log \
 		build/signoff/tcam.sim.search/spec/search/tt/run.log
 

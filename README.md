@@ -53,7 +53,7 @@ Where they come from: the simulated slice holds the critical word (entry 15) and
 | no_false_miss: full-match and all don't-care entry after misses and writes | 0 | | | 0 | | | `leakage` |
 | energy: fJ per bit per search, 16 words with 15 missing | 40 | 39.99 | | | | | `energy` |
 | told_apart: wrong decisions in each mismatch sample | 0 | | 0 in 100 samples (smallest line difference when the latch starts: one-bit miss 314 mV, full match 1258 mV) | | | | `discriminate` |
-| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | 20 mV | 13.43 (100 samples, mean +76.7) | | | | | `offset` |
+| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | 20 mV | 13.43 (100 samples, mean +76.7; 13.45 in R9, released 2 mV higher) | | | | | `offset` |
 | systematic_offset (the core's own row, `signoff/tcam_sense.toml`): extracted core less its schematic, no mismatch | ±5 mV | +3.95 | +3.44 | +4.49 | +4.43 | -0.01 | `offset_pair` |
 | asymmetry_offset (the core's own row): half the difference of the extracted core's offsets with its input routes on their own lines and swapped | ±2 mV | -0.50 | -0.50 | -0.50 | -0.50 | -0.50 | `offset_pair` |
 | replica_rate (the project's own, not met, in `signoff/pending`): `rml`'s slope over a one-bit miss's `ml15` slope, 95 % to 80 % of `vdd` | 0.45 to 0.55 | 0.369 | 0.391 | 0.354 | 0.395 | 0.355 | `search` |
@@ -160,30 +160,32 @@ One simulation of the slice holds about 2.4 GB (the search-only slice about 1.8 
 
 ## CI time
 
-CI aims at 30 minutes of wall time on 8 cores and 180 CPU minutes, so that a machine with 2 cores still lands work inside CI's 120 minutes.
+CI aims at 30 minutes of wall time on 8 cores and 180 CPU minutes, so that a machine with 2 cores still lands work inside CI's 120 minutes. Both are missed, and the miss stands in `signoff/pending` as ci_time.
 
-R1 (`.ci/run` on a fresh clone of dcc4eb1 with an empty HOME) took 1,657 s (27 minutes 37 s) of wall time on 8 cores and 127.2 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it). Both configurations ran at once: `signoff/tcam.toml` on 7 jobs (the job count that `tools/memory.py` takes from `bench/peak_memory.csv`) passed all 17 of its spec items, and `signoff/tcam_sense.toml` on 2 jobs ended SIGNOFF PASS with its layout fault caught. Three of the five faults of `tcam` ran their benches to the end but printed no figure at one or two corners, so signoff counted them as not caught and the run ended SIGNOFF FAIL before its tests; 183ad61 and 4e62ce5 mended both readings (What was not run, below). The weak-stack bisection starts with the flow, at the head of the bench list, and runs one ngspice at a time at tt and at ss (12.2 CPU minutes of analysis, about 8 minutes of wall time each). Both aims are met. On 2 cores the same 127 CPU minutes would take a little over an hour at best (an estimate, not run).
+R9 (`.ci/run` on a fresh clone of 5dd2543 with an empty HOME, nothing else running) took 3,212 s (53 minutes 32 s) of wall time on 8 cores and 248.6 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it), and exited 0. Both configurations ran at once: `signoff/tcam.toml` on 8 jobs passed 17 of its 19 spec items, caught all five planted faults and ended SIGNOFF OPEN (replica_rate and weak_stack_boundary are in `signoff/pending`); `signoff/tcam_sense.toml` on 1 job ended SIGNOFF PASS with its layout fault caught; the 528 tests passed. signoff took 2,183 s for the slice's spec group and 919 s for its faults, which it runs after the group, each fault's corners one after another.
 
-The job count is set so that the runs at once stay within 20 GB of the 24 GB machine: the largest slice bench holds 2,379 MB at its peak and the core's 640 MB (`make memory`, one nominal run of each bench at tt on one job, at a0ca6cc; `weak_stack` and `model` 2,168 MB, the flow 678 MB, the march 101 MB), so (20,000 - 640) / 2,379 gives 8 jobs beside the core's 1. R1 ran 7 and 2, which left the eighth core idle once the core's configuration was done; the core's configuration needs about 10 minutes on one job, well inside the slice's. The peak resident set of the whole R1 was 2.44 GB for one process.
+The benches ran about 1.7 times slower on this machine than in the CI run of dcc4eb1 (27 minutes 37 s and 127.2 CPU minutes then), and not because of the retiming: on the quiet machine after R9, `signoff sim signoff/tcam.toml search --corner tt` took 98.6 s of analysis on the circuits before the retiming (1689e30) and 76.3 s on these, two runs side by side, where dcc4eb1's CI run took about 56 s a corner. The CI run of 1689e30 earlier the same day took 4,127 s, beside scratch simulations on the same cores, so it is no measure either. Two things would shorten the run whatever the machine: the weak-stack bisection started about 20 minutes into R9 instead of at its head, and runs its eight steps one after another; and the faults' reruns of `model` at five corners take 12 to 14 CPU minutes each, one corner after another, after the spec group.
 
-CPU time per bench in R1, the sum of ngspice's own analysis time ("Total analysis time", printed at the end of every deck) over the run's logs. It leaves out each run's start-up and model load, Icarus, the flow, and signoff's Magic, netgen and KLayout steps.
+The job count is set so that the runs at once stay within 20 GB of the 24 GB machine: the largest slice bench holds 2,376 MB at its peak and the core's 639 MB (`make memory`, one nominal run of each bench at tt on one job, at 9e3f0db; `weak_stack` and `model` 2,164 MB, the trip path 1,070 MB, the flow 671 MB, the march 102 MB), so (20,000 - 639) / 2,376 gives 8 jobs beside the core's 1. In R9 the machine's used memory peaked at 20,269 MB, and the largest process at 2.43 GB.
+
+CPU time per bench in R9, the sum of ngspice's own analysis time ("Total analysis time", printed at the end of every deck) over the run's logs. It leaves out each run's start-up and model load, Icarus, the flow, and signoff's Magic, netgen and KLayout steps.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| `discriminate` | 100 samples at ss | 20.5 |
-| `pattern` | 5 corners | 19.1 |
-| `weak_stack` | tt and ss, 10 to 12 slice runs each with the model's block decks | 12.2 |
-| `offset` | 100 samples at tt | 10.1 |
-| `model` (block decks, offset decks, and the slice's search at tt and ss) | 5 corners | 8.6 |
-| `function` | 5 corners | 7.3 |
-| `model` under the minimum search-line driver fault | 5 corners, slice at tt and ss | 7.2 |
-| `model` under the minimum sae pull-down fault | 5 corners | 5.9 |
-| `search` | 5 corners | 4.7 |
-| `search` under the minimum search-line driver fault | 5 corners | 4.0 |
-| `offset_pair` on the core alone (`tcam_sense.toml`), and under the layout fault | 5 corners, four decks each | 5.5 |
-| `leakage`, and under the swapped write bit lines fault | ff | 2.2 |
-| `energy` | tt | 1.1 |
-| total | | 108.5 |
+| `pattern` | 5 corners | 37.2 |
+| `discriminate` | 100 samples at ss | 32.7 |
+| `offset` | 100 samples at tt | 26.0 |
+| `weak_stack` | tt and ss, 8 slice runs each with the model's block decks | 25.6 |
+| `model` (block decks, offset decks, and the slice's search at tt and ss) | 5 corners | 18.4 |
+| `function` | 5 corners | 17.2 |
+| `model` under the minimum search-line driver fault | 5 corners, slice at tt and ss | 14.0 |
+| `search` | 5 corners | 13.1 |
+| `model` under the minimum sae pull-down fault | 5 corners | 12.2 |
+| `search` under the minimum search-line driver fault | 5 corners | 8.5 |
+| `offset_pair` on the core alone (`tcam_sense.toml`), and under the layout fault | 5 corners, four decks each | 14.3 |
+| `leakage`, and under the swapped write bit lines fault | ff | 5.5 |
+| `energy` | tt | 3.2 |
+| total | | 227.8 |
 
 ## What was not run or is not done
 

@@ -200,7 +200,7 @@ The margin is the limit less the figure, or the figure less the limit for a lowe
 | no_false_miss: full-match and all-X entry after misses and writes | ff | 0 | 0 | met | slice, extracted core | R1 |
 | energy: one search, 16 entries with 15 missing | tt | 40 fJ/bit | 39.99 fJ/bit | 0.01 fJ/bit | slice, extracted core | R1, R4 |
 | told_apart: wrong decisions between a full match and a one-bit miss | ss, 100 mismatch samples | 0 | 0 (smallest line difference when the latch starts: one-bit miss 314 mV, full match 1258 mV; at `sae_n`'s half swing 352 and 1220 mV) | met | slice, extracted core | R1 |
-| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | tt, 100 mismatch samples | 20 mV | 13.43 mV | 6.57 mV | slice's sense column, extracted core | R1, R4 |
+| offset_sigma: sense-amplifier offset, no trim, lines released before `sae` with 16 latches on `rml` | tt, 100 mismatch samples | 20 mV | 13.43 mV released from 0.672 V (R1, R4), 13.45 mV from 0.674 V (R9) | 6.55 mV | slice's sense column, extracted core | R1, R4, R9 |
 | systematic_offset: extracted core less its schematic, no mismatch | tt | ±5 mV | +3.95 mV | 1.05 mV | core, extracted and schematic | R2 |
 | | ss | ±5 mV | +3.44 mV | 1.56 mV | core, extracted and schematic | R2 |
 | | ff | ±5 mV | +4.49 mV | 0.51 mV | core, extracted and schematic | R2 |
@@ -234,7 +234,7 @@ One search at tt uses 10.24 pJ, or 39.99 fJ per bit (R1). Each supply class of t
 
 The histogram is of the 100 fixed-seed mismatch samples of the `offset` bench at tt from R4, on the extracted core. Each sample releases both lines before `sae`, with a stored word on `ml` and all 16 latches on `rml` from the level of `rml` when the latch starts in the full match (0.672 V in R1 and R4; the deck now starts from 0.674 V, the level of R1's own search), and finds by bisection the difference `ml` - `rml` at which the decision flips, read as the `sae` driver's input falls.
 
-In R1 the 100 samples have a mean of +76.7 mV and a sigma of 13.43 mV, from +52.0 to +116.4 mV. The mean is the kick of the 16 latches on `rml` against the one on `ml`; read when the latch starts, after `sae_n` has pulled both lines through the input routes, the same flip is the threshold of the sense-margin section (+30.0 mV at tt without mismatch). The bisection takes nine decisions over a 256 mV bracket, so each sample is known to 0.5 mV.
+In R1 the 100 samples have a mean of +76.7 mV and a sigma of 13.43 mV, from +52.0 to +116.4 mV; released from 0.674 V in R9 their sigma is 13.45 mV. The mean is the kick of the 16 latches on `rml` against the one on `ml`; read when the latch starts, after `sae_n` has pulled both lines through the input routes, the same flip is the threshold of the sense-margin section (+30.0 mV at tt without mismatch). The bisection takes nine decisions over a 256 mV bracket, so each sample is known to 0.5 mV.
 
 ### Sense margin
 
@@ -414,6 +414,6 @@ The drawn core `tcam_sense` is 8.45 um by 35.26 um (297.95 um²); the retiming's
 | R6 | `signoff sim signoff/tcam.toml search --corner ss --at rml_wire=0.7` and `1.3`, on a copy of the tree | 893173a | the replica wiring crossed alone |
 | R7 | `make timing`: `signoff sim signoff/tcam.toml leakage --corner C` at each corner on one core, then two reruns of its deck, one that writes the write nodes and one with every input change 0.3 ns before the edge | a0ca6cc, before the retiming | input latch closing, write timing and the setup check |
 | R8 | `make integration`: the runs named in the integration table | 8146001 | the integration table and the pin timing diagram |
-| R9 | `.ci/run` on a fresh clone with an empty HOME on 8 cores | R9_COMMIT | CI time, and every row again |
+| R9 | `.ci/run` on a fresh clone with an empty HOME on 8 cores, which exited 0: `tcam` SIGNOFF OPEN (17 of 19 spec items, the other two in `signoff/pending`; faults 5 of 5), `tcam_sense` SIGNOFF PASS, 528 tests passed | 5dd2543 | CI time (3,212 s and 248.6 CPU minutes), and every row again |
 
 R1 to R6 and R8 ran the same circuits and layout: beside documents, 3ae4a18 moves only the offset bench's release levels to R1's, and 8146001 only the model's defaults, the ss parameters and the march's listed misses. Before the retiming (the figures of commit 1689e30, whose CI run passed every spec item of both configurations), search took 1.740 ns at tt and 2.723 ns at ss, energy was 39.80 fJ/bit, offset sigma 15.43 mV and the weak-stack boundary 0.246 at tt.

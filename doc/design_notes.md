@@ -19,13 +19,13 @@ Each entry is a failure met while the macro was built, with its cause and the fi
 
 - **The replica fell at a quarter of a one-bit miss's rate.** Its stack drew half a one-bit miss's current (one 0.6 um finger pair against the cell's two) on `rml`, which carries about twice a match line's capacitance (16 latch inputs and their routes, the trip inverter's gate), so `rml` fell at 0.244 of the one-bit miss's `ml15` slope at ss, `sl` to trip took 1.309 ns and search at ss 2.723 ns, and a stack at a quarter of its current read as a match at tt. We read the specification's "half a one-bit miss's current" as half for each match line's worth of capacitance on `rml`, which is what puts the reference halfway between a match and a one-bit miss. The search bench now prints the ratio of the two slopes from 95 % to 80 % of `vdd`, and the stack is sized by it. How far it could go is in the next two notes.
 - **The trip level is a PMOS threshold below `vdd`.** At ss the trip inverter's pfet conducts only once `rml` is below about 0.56 V, and no static stage on the kit's standard devices trips higher, so what sets `rml` when the latches start is the replica's rate times the delay from the trip to the tails. The trip path's block bench (`bench/trip_path.py`: the trip inverter, the `sae` driver and the 16 latches, `rml` on a ramp at half the one-bit miss's slope) showed that at ss the old path (three inverters after the trip inverter, the last a 4 um pull-down on `sae_n`) let `rml` fall to 0.05 V at the critical latch's start, 0.21 ns after the trip's half swing. With the `sae` driver as one inverter after the trip inverter (a 6 um pull-down), `rml` was at 0.09 V at the start with the trip pfet as it was, 0.17 V with two 3.36 um fingers and 0.23 V with two 6.72 um fingers, 0.12 ns after the trip (scratch copies of that bench on the core's extraction with the device widths edited, before the layout was redrawn). The trip pfet now has two 6.72 um fingers. The figures of the final circuits are in the datasheet.
-- **Half rate spent the one-bit-miss margin.** With the PMOS inputs at 1.62 V and -40 C, the latch's `rml` input conducts only below about 0.39 V (the block bench's window run, every tail on before the ramp), so firing the latches with `rml` higher gains no time at ss, and firing them lower takes the one-bit-miss margin, which is `rml` at the start less the missing line. Three attempts, each `signoff sim signoff/tcam.toml search` at ss and sf on scratch copies with the core redrawn and extracted, gave the one-bit miss's line difference when the latch starts:
+- **Half rate spent the one-bit-miss margin.** With the PMOS inputs at 1.62 V and -40 C, the latch's `rml` input conducts only below about 0.54 V (0.535 V in the block bench's window run on the final circuits, every tail on before the ramp, R5 of the datasheet), so firing the latches with `rml` higher gains no time at ss, and firing them lower takes the one-bit-miss margin, which is `rml` at the start less the missing line. Three attempts, each `signoff sim signoff/tcam.toml search` at ss and sf on scratch copies with the core redrawn and extracted, gave the one-bit miss's line difference when the latch starts:
   1. The one-inverter `sae` driver (6 um) and two 3.36 um trip fingers: a 1.2 um stack gave a ratio of 0.51 at ss, search 1.968 ns and 196 mV; 1.0 um gave 0.43, 2.082 ns and 263 mV; 0.9 um gave 0.39, 2.178 ns and 296 mV.
   2. Two 6.72 um trip fingers, an 8 um pull-down and the wider precharges, with the 1.2 um stack: 0.49 at ss, 1.959 ns, 250 mV at ss and 241 mV at sf.
   3. The same with 1.1 um: 0.45 at ss, 2.019 ns, 285 mV at ss and 265 mV at sf; with 1.0 um: 0.41, 2.103 ns, 316 and 289 mV, and 289 mV in the smallest of 100 `discriminate` samples at ss (299 mV of decision margin with the 10 mV threshold of all entries matching).
 
   The stack is 0.95 um, which kept 300 mV of decision margin at every corner and in the 100 samples at ss (1.0 um missed it by 1 mV in the samples), and `rml` falls at 0.39 of the one-bit miss's rate at ss and sf and 0.36 to 0.37 at tt, ff and fs. replica_rate (0.45 to 0.55) is therefore not met and stays in `signoff/pending` with these attempts, as does search at ss against the plan's 2.0 ns.
-- **The full match waits at ss.** A full match of all 16 entries at ss cannot start deciding until `rml` is below the window's top, and then decides as `rml` falls further, so at the faster rate the full match and the one-bit miss finish within a few tens of ps of each other at ss (before, the full match lagged by 58 ps at ss and 127 ps at fs). The `sae` reset comes from the same six-inverter delay after `sae_n` as before, and the search bench's full match of all 16 entries decides right at every corner, as do the 100 `told_apart` samples at ss.
+- **The full match waits at ss.** A full match of all 16 entries at ss cannot start deciding until `rml` is below the window's top, and then decides as `rml` falls further, so the full match is still the slower decision: it lags the one-bit miss by 36 ps at ss and 115 ps at fs (R1 of the datasheet), against 58 and 127 ps before the retiming. The `sae` reset comes from the same six-inverter delay after `sae_n` as before, and the search bench's full match of all 16 entries decides right at every corner, as do the 100 `told_apart` samples at ss.
 - **`sae_n` comes back slowly.** With the `sae` driver one inverter after the trip inverter, `sae_n` returns high only through that inverter's 1.0 um pull-up once `trip` has fallen, and at ss it reaches 1.31 V (81 % of `vdd`) by the next rising edge, where the three-stage driver was 31 mV short of `vdd` (a rerun of the `search` deck at ss that wrote `sae_n` out, commit 893173a). The tails turn on only below about 0.56 V there and the resets are on, so every bench decided right at every corner; the next search's `sae_n` starts lower and fires the tails a little sooner, which the search bench's consecutive cycles include. The 6 um pull-down and 1.0 um pull-up together saved 0.09 fJ/bit against 8 um and 1.5 um (below), and energy is met by 0.01 fJ/bit, so the 1.5 um pull-up was not tried back alone; no row binds the level.
 - **The precharge missed 1.0 ns once the path was short.** With the faster `sae`, precharge starts sooner after the decision, while the all-bit miss's inner nodes are still low, and `ml15` restored in 1.008 ns at ss and `rml` in 1.03 ns with its wider stack. The match-line precharge went from 2 x 1.26 to 2 x 1.3 um (in the core and in `tcam_mlpre`, 1.32 um put a fourth contact into the drain's li strip, 0.17 um from the `pre_n` strap) and the replica row's two precharge fingers from 1.26 to 1.6 um, so `ml15` restores in 0.994 ns and `rml` in about 0.9 ns at ss.
 
