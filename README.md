@@ -144,7 +144,7 @@ make test     # draws the core and runs the tests
 
 One simulation of the slice holds about 2.4 GB (the search-only slice about 1.8 GB), and each bench's peak is recorded in `bench/peak_memory.csv` (`make memory`, which runs each bench once at tt under `/usr/bin/time -v`). `.ci/run` sets signoff's job count from that record, so that the runs at once stay within 20 GB of the 24 GB machine. Where memory runs out the kernel kills ngspice, and signoff reports only "exit code -9" for that run: run fewer jobs at once (`signoff run signoff/tcam.toml -j N`).
 
-`make demo` draws the core, runs the `function` and `search` benches at tt with the extracted core, then prints the match vector read after every cycle beside the expected one, and the search time (1 minute 52 s on a fresh clone of dcc4eb1 with an empty HOME, on an otherwise idle machine; 0 of 10 read cycles wrong, search time 1.740 ns, full match of all 16 entries 1.740 ns and one-bit miss 1.630 ns). `make test` on a fresh clone of the same commit with an empty HOME drew the core and passed the tests in 51 s. `make layout` draws the core alone. `make BENCH CORNER=ss` runs one bench at one corner. `make crossings` remakes `doc/crossings.md` (30 minutes on 4 cores). `make plots` remakes the datasheet's plots from its own signoff runs on one core (20 minutes at 0ccb454), and `make timing` prints the input latches' closing time, the write timing and a 0.3 ns setup check at every corner (22 minutes on one core). `make integration` remakes the datasheet's integration tables and its pin timing diagram (4 minutes, three runs at once), `make memory` the record of each bench's peak memory that sets CI's job count, and `make model-params` the model's ss parameters for the march bench's slow-corner runs (`tb/tcam16x16_params_ss.vh`). `.ci/run` installs what it uses, checks that the generated netlists and benches match their generators, draws the core, runs `signoff run` on both configurations in `signoff/` at once, prints `signoff/pending` and runs the tests.
+`make demo` draws the core, runs the `function` and `search` benches at tt with the extracted core, then prints the match vector read after every cycle beside the expected one, and the search time (3 minutes 4 s on a fresh clone of 5a9d073 with an empty HOME, on an otherwise idle machine; 0 of 10 read cycles wrong, search time 1.396 ns, full match of all 16 entries 1.396 ns and one-bit miss 1.328 ns). The search run misses replica_rate, a row of `signoff/pending`, so the demo counts a run in which every row was measured, met or missed (`tools/signoff_run.py`). `make test` on a fresh clone of the same commit with an empty HOME drew the core and passed the 530 tests in 101 s. `make layout` draws the core alone. `make BENCH CORNER=ss` runs one bench at one corner. `make crossings` remakes `doc/crossings.md` (30 minutes on 4 cores). `make plots` remakes the datasheet's plots from its own signoff runs on one core (20 minutes at 0ccb454), and `make timing` prints the input latches' closing time, the write timing and a 0.3 ns setup check at every corner (22 minutes on one core). `make integration` remakes the datasheet's integration tables and its pin timing diagram (4 minutes, three runs at once), `make memory` the record of each bench's peak memory that sets CI's job count, and `make model-params` the model's ss parameters for the march bench's slow-corner runs (`tb/tcam16x16_params_ss.vh`). `.ci/run` installs what it uses, checks that the generated netlists and benches match their generators, draws the core, runs `signoff run` on both configurations in `signoff/` at once, prints `signoff/pending` and runs the tests.
 
 | path | contents |
 |---|---|
