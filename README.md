@@ -162,7 +162,7 @@ One simulation of the slice holds about 2.4 GB (the search-only slice about 1.8 
 
 CI aims at 30 minutes of wall time on 8 cores and 180 CPU minutes, so that a machine with 2 cores still lands work inside CI's 120 minutes. Both are missed, and the miss stands in `signoff/pending` as ci_time.
 
-R9 (`.ci/run` on a fresh clone of 5dd2543 with an empty HOME, nothing else running) took 3,212 s (53 minutes 32 s) of wall time on 8 cores and 248.6 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it), and exited 0. Both configurations ran at once: `signoff/tcam.toml` on 8 jobs passed 17 of its 19 spec items, caught all five planted faults and ended SIGNOFF OPEN (replica_rate and weak_stack_boundary are in `signoff/pending`); `signoff/tcam_sense.toml` on 1 job ended SIGNOFF PASS with its layout fault caught; the 528 tests passed. signoff took 2,183 s for the slice's spec group and 919 s for its faults, which it runs after the group, each fault's corners one after another.
+R9 (`.ci/run` on a fresh clone of 5dd2543 with an empty HOME, nothing else running) took 3,212 s (53 minutes 32 s) of wall time on 8 cores and 248.6 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it), and exited 0 (the run of 44a0f24, which changes only `make demo`'s handling of a pending row, tests and documents, took 2,998 s and 237.7 CPU minutes with the same verdicts and 530 tests). Both configurations ran at once: `signoff/tcam.toml` on 8 jobs passed 17 of its 19 spec items, caught all five planted faults and ended SIGNOFF OPEN (replica_rate and weak_stack_boundary are in `signoff/pending`); `signoff/tcam_sense.toml` on 1 job ended SIGNOFF PASS with its layout fault caught; the 528 tests passed. signoff took 2,183 s for the slice's spec group and 919 s for its faults, which it runs after the group, each fault's corners one after another.
 
 The benches ran about 1.7 times slower on this machine than in the CI run of dcc4eb1 (27 minutes 37 s and 127.2 CPU minutes then), and not because of the retiming: on the quiet machine after R9, `signoff sim signoff/tcam.toml search --corner tt` took 98.6 s of analysis on the circuits before the retiming (1689e30) and 76.3 s on these, two runs side by side, where dcc4eb1's CI run took about 56 s a corner. The CI run of 1689e30 earlier the same day took 4,127 s, beside scratch simulations on the same cores, so it is no measure either. Two things would shorten the run whatever the machine: the weak-stack bisection started about 20 minutes into R9 instead of at its head, and runs its eight steps one after another; and the faults' reruns of `model` at five corners take 12 to 14 CPU minutes each, one corner after another, after the spec group.
 
