@@ -574,3 +574,11 @@ Those that the replica's retiming closes are named as such.
        trip inverter and one static inverter into the tails. Their energy at
        tt is the block deck's, given as its own line beside the energy split.
      - ``energy`` at tt; ``trip_path`` (``energy_fj`` at tt)
+   * - A1
+     - The array netlist's ``rsl`` lacked the slice's column load, so its
+       replica tripped early; its static current exceeds the slice's
+       estimate.
+     - medium
+     - ``rsl`` carries that load; the static current is called the slice's
+       estimate.
+     - ``tests/test_generators.py``

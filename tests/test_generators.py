@@ -31,6 +31,31 @@ def test_array_netlist_has_every_cell_once():
     assert len(re.findall(r"^xcell\d+ .*tcam_cell$", word, re.M)) == 16
 
 
+def search_gates(netlist, top, line):
+    """Compare gates on a search line of a generated netlist: two a cell on
+    each tcam_word or tcam_cell instance on it, and the m of each kit load
+    whose gate it is (the replica's own finger is in tcam_sense)."""
+    text = re.sub(r"\n\+", " ", (ROOT / "spice" / netlist).read_text())
+    body = re.search(rf"^\.subckt {top} .*?^\.ends {top}$", text, re.M | re.S).group(0)
+    count = 0
+    for words in (l.split() for l in body.splitlines()[1:]):
+        if not words or words[0].startswith("*"):
+            continue
+        if words[-1] in ("tcam_word", "tcam_cell") and line in words:
+            count += 2 * words.count(line)
+        elif words[0].startswith("xload_") and "sky130_fd_pr__nfet_01v8" in words and words[2] == line:
+            count += int(re.search(r"\bm=(\d+)", " ".join(words)).group(1))
+    return count
+
+
+@pytest.mark.parametrize("netlist, top", [("tcam16x16.spice", "tcam16x16"), ("tcam_slice.spice", "tcam_slice"),
+                                         ("tcam_slice.spice", "tcam_slice_search")])
+def test_replica_search_line_carries_a_full_column_less_its_own_finger(netlist, top):
+    assert search_gates(netlist, top, "sl0") == 32
+    assert search_gates(netlist, top, "sl5") == 32
+    assert search_gates(netlist, top, "rsl") == 31
+
+
 def test_no_multiplier_on_our_own_subcircuits():
     for path in list((ROOT / "spice").glob("*.spice")) + list((ROOT / "bench").glob("*.sp")):
         for line in path.read_text().splitlines():

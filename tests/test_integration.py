@@ -97,6 +97,9 @@ def test_tables_carry_each_figure_and_its_run():
     assert "| search time into 100 fF on every `match` | 2.900 ns | ss |" in section
     assert "--at match_load=100f" in section and "--at temp=-40" in section
     assert "abc1234" in section and section.startswith(integration.BEGIN) and section.endswith(integration.END)
+    # the static current is the slice's estimate, at both corners and in the text under the tables
+    assert section.count("clock low, estimated from the slice (the array netlist draws more) | 0.50 uA |") == 2
+    assert "The static current is an estimate from the slice, and it understates the array netlist's." in section
 
 
 def test_tables_fail_on_a_missing_figure():

@@ -145,6 +145,13 @@ def nfet(name, d, g, s, w, l, m, drain=None):
             f"ad={drain_area:.4g} as={area:.4g} pd={drain_perim:.4g} ps={perim:.4g} m={m}")
 
 
+def replica_column_load():
+    """The replica search line's column load, in the slice and in the array, so
+    that rsl's edge arrives with the far word's search line."""
+    return ["* a full column on the replica search line, less the replica's own finger",
+            nfet("xload_rsl", "vss", "rsl", "vss", COMPARE_W, COMPARE_L, 2 * ENTRIES - 1)]
+
+
 def slice_loads(cell_vdd, write=True):
     """Kit devices of the cell's own sizes stand for the cells that are not
     simulated. Off data devices keep their sources at vss, which slightly
@@ -158,8 +165,7 @@ def slice_loads(cell_vdd, write=True):
             out.append(nfet(f"xload_{line}", "vss", line, "vss", COMPARE_W, COMPARE_L, 2 * others))
         for line in (f"bla{bit}", f"blab{bit}", f"blb{bit}", f"blbb{bit}"):
             out.append(nfet(f"xload_{line}", line, "vss", "vss", ACCESS_W, ACCESS_L, others))
-    out.append("* a full column on the replica search line, less the replica's own finger")
-    out.append(nfet("xload_rsl", "vss", "rsl", "vss", COMPARE_W, COMPARE_L, 2 * ENTRIES - 1))
+    out += replica_column_load()
     for entry in range(ENTRIES):
         if entry == CRITICAL_ENTRY:
             continue
@@ -218,6 +224,8 @@ def array_netlist():
         for bit in range(BITS):
             nets += column_nets(bit)
         out.append(wrap(nets + ["tcam_word"], f"xword{entry}"))
+    out += ["", "* REPLICA SEARCH-LINE LOAD"]
+    out += replica_column_load()
     out += common_wires()
     out.append(".ends tcam16x16\n")
     return "\n".join(out)

@@ -132,9 +132,11 @@ def tables(results, commit):
               f"{need(cycles_tt, 'write_pj', 'cycles_tt'):.2f} pJ | tt | {by['cycles_tt'].described()} |",
               f"| energy of an idle cycle (clock running, `se` and `we` low) | "
               f"{need(cycles_tt, 'idle_pj', 'cycles_tt'):.2f} pJ | tt | {by['cycles_tt'].described()} |",
-              f"| static supply current, clock low | {need(cycles_tt, 'leakage_ua', 'cycles_tt'):.2f} uA | tt | "
+              "| static supply current, clock low, estimated from the slice (the array netlist draws more) | "
+              f"{need(cycles_tt, 'leakage_ua', 'cycles_tt'):.2f} uA | tt | "
               f"{by['cycles_tt'].described()} |",
-              f"| static supply current, clock low | {need(cycles_ff, 'leakage_ua', 'cycles_ff'):.2f} uA | "
+              "| static supply current, clock low, estimated from the slice (the array netlist draws more) | "
+              f"{need(cycles_ff, 'leakage_ua', 'cycles_ff'):.2f} uA | "
               f"ff, 1.98 V, 85 C | {by['cycles_ff'].described()} |", ""]
     lines += [load_sentence(loads), ""]
     lines += ["Input capacitance is the charge drawn through the pin's source resistance over one edge, divided by "
@@ -144,7 +146,8 @@ def tables(results, commit):
     for pin in ("clk", "se", "we", "addr0", "key0", "wdata0", "wcare0"):
         label = pin if pin in ("clk", "se", "we") else f"{pin[:-1]}[n]"
         lines.append(f"| `{label}` | {need(pins, f'cap_{pin}_ff', 'pins'):.1f} |")
-    lines += ["", "The static current counts every periphery block and sense row of the slice once, and the "
+    lines += ["", "The static current is an estimate from the slice, and it understates the array netlist's. "
+              "It counts every periphery block and sense row of the slice once, and the "
               "cells as 256 over the 31 simulated. The kit devices that stand for the other cells' compare and "
               "access devices on the search, bit, word and match lines are there at their real count, so their "
               "leakage is counted once at that count and not scaled again. It is read from 30 to 40 ns after the "

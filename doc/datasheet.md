@@ -359,8 +359,8 @@ Every figure below comes from `make integration` at commit 8146001, one `signoff
 | search time into 100 fF on every `match` | 2.561 ns | ss | `signoff sim signoff/tcam.toml search --corner ss --at match_load=100f` |
 | energy of a write cycle (all 16 cells of the entry flip) | 3.76 pJ | tt | `signoff sim bench/integration.toml integration --corner tt` |
 | energy of an idle cycle (clock running, `se` and `we` low) | 0.40 pJ | tt | `signoff sim bench/integration.toml integration --corner tt` |
-| static supply current, clock low | 0.09 uA | tt | `signoff sim bench/integration.toml integration --corner tt` |
-| static supply current, clock low | 13.98 uA | ff, 1.98 V, 85 C | `signoff sim bench/integration.toml integration --corner ff` |
+| static supply current, clock low, estimated from the slice (the array netlist draws more) | 0.09 uA | tt | `signoff sim bench/integration.toml integration --corner tt` |
+| static supply current, clock low, estimated from the slice (the array netlist draws more) | 13.98 uA | ff, 1.98 V, 85 C | `signoff sim bench/integration.toml integration --corner ff` |
 
 The search time stays within the specification's 3 ns at ss into every load above, up to 100 fF on each `match`.
 
@@ -376,7 +376,7 @@ Input capacitance is the charge drawn through the pin's source resistance over o
 | `wdata[n]` | 1.1 |
 | `wcare[n]` | 1.1 |
 
-The static current counts every periphery block and sense row of the slice once, and the cells as 256 over the 31 simulated. The kit devices that stand for the other cells' compare and access devices on the search, bit, word and match lines are there at their real count, so their leakage is counted once at that count and not scaled again. It is read from 30 to 40 ns after the end of the last cycle, with the clock stopped low, once the floating bit lines have settled.
+The static current is an estimate from the slice, and it understates the array netlist's. It counts every periphery block and sense row of the slice once, and the cells as 256 over the 31 simulated. The kit devices that stand for the other cells' compare and access devices on the search, bit, word and match lines are there at their real count, so their leakage is counted once at that count and not scaled again. It is read from 30 to 40 ns after the end of the last cycle, with the clock stopped low, once the floating bit lines have settled.
 
 ![pin timing](pin_timing.png)
 
