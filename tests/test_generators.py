@@ -31,17 +31,24 @@ def test_array_netlist_has_every_cell_once():
     assert len(re.findall(r"^xcell\d+ .*tcam_cell$", word, re.M)) == 16
 
 
+def subckt_bodies(path):
+    """name -> [header words, then each device line's words] of every .subckt
+    in a netlist, with + continuations joined and comments dropped."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = {}
+    for block in re.findall(r"^\.subckt (.*?)^\.ends", text, re.M | re.S):
+        lines = [l.split("*")[0].split() for l in block.splitlines()]
+        found[lines[0][0]] = [lines[0]] + [l for l in lines[1:] if l]
+    return found
+
+
 def search_gates(netlist, top, line):
     """Compare gates on a search line of a generated netlist: two a cell on
     each tcam_word or tcam_cell instance on it, and the m of each kit load
     whose gate it is (the replica's own finger is in tcam_sense)."""
-    text = re.sub(r"\n\+", " ", (ROOT / "spice" / netlist).read_text())
-    body = re.search(rf"^\.subckt {top} .*?^\.ends {top}$", text, re.M | re.S).group(0)
     count = 0
-    for words in (l.split() for l in body.splitlines()[1:]):
-        if not words or words[0].startswith("*"):
-            continue
-        if words[-1] in ("tcam_word", "tcam_cell") and line in words:
+    for words in subckt_bodies(ROOT / "spice" / netlist)[top][1:]:
+        if words[-1] in ("tcam_word", "tcam_cell"):
             count += 2 * words.count(line)
         elif words[0].startswith("xload_") and "sky130_fd_pr__nfet_01v8" in words and words[2] == line:
             count += int(re.search(r"\bm=(\d+)", " ".join(words)).group(1))
@@ -344,20 +351,17 @@ def test_decks_are_short(name):
 
 def subcircuits():
     """name -> (tokens used as nets, {instance: subcircuit}) of every .subckt
-    under spice/, with + continuations joined."""
+    under spice/."""
     found = {}
     for path in (ROOT / "spice").glob("*.spice"):
-        text = re.sub(r"\n\+", " ", path.read_text())
-        for block in re.findall(r"^\.subckt (.*?)^\.ends", text, re.M | re.S):
-            lines = [l.split("*")[0].split() for l in block.splitlines()]
-            header, body = lines[0], [l for l in lines[1:] if l]
+        for name, (header, *body) in subckt_bodies(path).items():
             nets = set(header[1:])
             instances = {}
             for words in body:
                 nets.update(w for w in words[1:] if "=" not in w)
                 if words[0].lower().startswith("x"):
                     instances[words[0].lower()] = words[-1] if "=" not in words[-1] else None
-            found[header[0]] = (nets, instances)
+            found[name] = (nets, instances)
     return found
 
 

@@ -148,7 +148,9 @@ def nfet(name, d, g, s, w, l, m, drain=None):
 def replica_column_load():
     """The replica search line's column load, in the slice and in the array, so
     that rsl's edge arrives with the far word's search line."""
-    return ["* a full column on the replica search line, less the replica's own finger",
+    return ["* a full column on the replica search line, less the replica's own finger: the",
+            "* cell's 0.6 um compare gates, two an entry, so that rsl rises with the far word's sl;",
+            "* with the replica's 0.95 um finger rsl carries 0.35 um of gate more than an sl",
             nfet("xload_rsl", "vss", "rsl", "vss", COMPARE_W, COMPARE_L, 2 * ENTRIES - 1)]
 
 
