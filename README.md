@@ -162,7 +162,7 @@ One simulation of the slice holds about 2.4 GB (the search-only slice about 1.8 
 
 CI aims at 30 minutes of wall time on 8 cores and 180 CPU minutes, so that a machine with 2 cores still lands work inside CI's 120 minutes. The wall time is missed, and the miss stands in `signoff/pending` as ci_time.
 
-The best run is `.ci/run` on a fresh clone of 2890e78 with an empty HOME, nothing else running: 2,034 s (33 minutes 54 s) of wall time and 160.8 CPU minutes (user and system of the run and every process it waited for, from bash's `time` around it), exit 0, with the verdicts and spec figures of R9 below and 533 tests passed. signoff took 1,345 s for the slice's spec group and 599 s for its faults. Beside the array netlist, which no bench simulates, and `make demo`, its benches, layout, sign-off configurations and CI script are those of R9, so the 1,178 s less wall time is not from the work that CI does.
+The best run is `.ci/run` on a fresh clone of 927b6d4 with an empty HOME, nothing else running: 1,981 s (33 minutes 1 s) of wall time and 157.3 CPU minutes (user and system of the run and every process it waited for, from bash's `time` around it), exit 0, with the verdicts and spec figures of R9 below and 533 tests passed (2,034 s and 160.8 CPU minutes at 2890e78, the same figures). signoff took 1,323 s for the slice's spec group and 588 s for its faults. Beside the array netlist, which no bench simulates, and `make demo`, its benches, layout, sign-off configurations and CI script are those of R9, so the 1,178 s less wall time is not from the work that CI does.
 
 R9 (`.ci/run` on a fresh clone of 5dd2543 with an empty HOME, nothing else running) took 3,212 s (53 minutes 32 s) of wall time on 8 cores and 248.6 CPU minutes (user and system of the run and every process it waited for, from `/usr/bin/time -v` around it), and exited 0 (the run of 44a0f24, which changes only `make demo`'s handling of a pending row, tests and documents, took 2,998 s and 237.7 CPU minutes with the same verdicts and 530 tests). Both configurations ran at once: `signoff/tcam.toml` on 8 jobs passed 17 of its 19 spec items, caught all five planted faults and ended SIGNOFF OPEN (replica_rate and weak_stack_boundary are in `signoff/pending`); `signoff/tcam_sense.toml` on 1 job ended SIGNOFF PASS with its layout fault caught; the 528 tests passed. signoff took 2,183 s for the slice's spec group and 919 s for its faults, which it runs after the group, each fault's corners one after another.
 
